@@ -1,0 +1,33 @@
+# Cirfet flow: each step reads the repository and what the step before it wrote under build/.
+
+export PDK := ihp-sg13g2
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := lna_unit lna_dummy lna_tie
+LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl $(LEAVES:%=cells/%.tcl)
+
+.PHONY: all leaf leaf-pex test check clean
+
+all: leaf leaf-pex
+
+# leaf cells and their test array
+leaf: build/gds/lna_leaf_array.gds
+
+build/gds/lna_leaf_array.gds: $(LEAF_SOURCES)
+	mkdir -p build && $(MAGIC) cells/build.tcl > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
+	grep '^magic drc' build/leaf.log
+
+# The unit has no tie of its own, so it is extracted alone but signed off
+# inside the array.
+leaf-pex: build/extracted/lna_unit.spice
+
+build/extracted/lna_unit.spice: build/gds/lna_leaf_array.gds cells/lna_unit.spice
+	signoff extract -D leaf=lna_unit -D leaf_joined=S signoff/lna.toml lna_unit
+
+test:
+	tclsh tests/all.tcl
+
+check: all test
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# Draws the leaf cells and the leaf test array in Magic, then writes each
+# as .mag under build/mag and as GDS under build/gds.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set magdir [file join $root build mag]
+set gdsdir [file join $root build gds]
+file mkdir $magdir $gdsdir
+cd $magdir
+addpath $magdir
+
+source [file join $root cells draw.tcl]
+source [file join $root cirfet tiler.tcl]
+
+set leaves {lna_unit lna_dummy lna_tie}
+foreach cell $leaves {
+    source [file join $root cells $cell.tcl]
+}
+
+::cirfet::draw::start lna_leaf_array
+::cirfet::tiler::leaf_array 2
+::cirfet::draw::finish lna_leaf_array $magdir
+
+# Magic's rules are a quick look only: the kit's KLayout deck in signoff
+# judges, and a planted DRC fault must still build.
+foreach cell [concat $leaves lna_leaf_array] {
+    load $cell
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set count [llength [drc listall why]]
+    puts "magic drc $cell: $count kinds of error"
+    foreach {why boxes} [drc listall why] {
+        puts "    $why at [lindex $boxes 0]"
+    }
+    gds write [file join $gdsdir $cell.gds]
+}
+quit -noprompt

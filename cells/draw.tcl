@@ -1,0 +1,35 @@
+# Box-and-paint helpers shared by the leaf drawings. Coordinates are in um.
+
+namespace eval ::cirfet::draw {
+    namespace export rect port_label start finish
+}
+
+proc ::cirfet::draw::rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# A port label on metal, made a port so that LEF and extraction see it.
+proc ::cirfet::draw::port_label {name layer x0 y0 x1 y1 {index {}}} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    if {$index ne {}} {
+        port make $index
+    } else {
+        port make
+    }
+}
+
+proc ::cirfet::draw::start {cell} {
+    drc off
+    snap internal
+    load $cell -silent
+    select top cell
+    erase *
+}
+
+proc ::cirfet::draw::finish {cell magdir} {
+    select top cell
+    property FIXED_BBOX [box values]
+    save [file join $magdir $cell]
+}

@@ -1,0 +1,6 @@
+foreach module {draw tiler ngspice yparam tables characterise} {
+    set file [file join $dir $module.tcl]
+    if {[file exists $file]} {
+        package ifneeded cirfet::$module 0.1 [list source $file]
+    }
+}

@@ -1,0 +1,142 @@
+Design review findings
+======================
+
+This table holds the faults that the design review of the architecture found
+in the plan ("Cirfet architecture") before any design work started, with the
+fix that the plan now carries for each. The section of the plan that holds a
+fix is given in parentheses. Only the leaf cells and their sign-off are being
+built so far, and none of the tests below exists yet. The last column names
+the test or run that will cover each finding and the part it comes with, by
+that part's key in the open items of sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 32 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - serious
+     - The input had no DC block. Lg and the 50 ohm port (or a 0 V
+       controlled-source balun) tied the M1 gate to ground at DC. The gate
+       settled at 3 to 17 mV and M1 drew nanoamps, and every row of the
+       specification failed at every corner.
+     - Cc (cap_cmim, 2 pF or more) is placed in series between INP and the M1
+       gate. Rb feeds the gate side of Cc, and Cc is part of the resonance. At
+       2 pF, Lg rises from 4.51 to 4.97 nH and S21 falls by 0.1 dB.
+       (Circuit)
+     - The dc bench supply current at every corner, and the M1 current printed by
+       the sparam bench. Comes with cirfet:benches.
+   * - R2
+     - serious
+     - In ngspice 45 the temp parameter of a resistor gives a noise
+       temperature of 300.15 K plus the value. With temp = 16.85 the source
+       was at 317 K, NF read about 0.2 dB low, and a true 3.7 dB met the
+       specification's 3.5 dB limit. The pad case expected 3.01 dB, which
+       holds only for a pad at 290 K.
+     - The source carries dtemp = 16.85 - T for the corner temperature T.
+       Known answers are 0.00 dB for the source alone at 0, 27 and 85 C, and
+       10 log10(1 + T / 290) for a matched 3 dB pad at T. (Benches)
+     - Known-answer noise bench cases in tests/cases. Comes with
+       cirfet:benches.
+   * - R3
+     - serious
+     - Feeding tt tables into ss sizing cannot make S21 fail at ss. The mirror
+       holds the current density, and at fixed density tt and ss differ by
+       about 2% in gm. That is worth 0.16 to 0.24 dB of S21, which the 0.5 dB
+       sizing margin absorbs.
+     - No fix to the S21 row, because cutting the margin would weaken the
+       design. The S21 fault entry stays in as a listed miss with this reason.
+       A second entry with the same patch must fail the prediction check,
+       which holds VGS of M1 and Mb to 20 mV at every corner. The patch moves
+       VGS by about 55 mV. (Sign-off)
+     - Fault entries tt_tables_in_ss_sizing_s21 (listed miss) and
+       tt_tables_in_ss_sizing. Both come with
+       cirfet:fault:tt_tables_in_ss_sizing, and the second also needs
+       cirfet:prediction.
+   * - R4
+     - serious
+     - Cgd was read from Y21 (38 fF for 60 um), which is a transcapacitance.
+       The Miller current flows through the Y12 capacitance (25.7 fF). Cin
+       came out 16% high, the input resonated at 5.68 GHz and S11 at 5.15 GHz
+       was -9.3 dB. The resonance invariant still passed because it used the
+       same formula.
+     - Cgd comes from Y12. Cin comes from a sweep of a biased cascode replica,
+       with the Miller gain gm1 / (gm2 + gmb2 + gds1 + gds2) as a cross-check.
+       The prediction check finds the resonance from an AC sweep of Im(Zin)
+       and compares Cgd. (Characterisation, Prediction check)
+     - Characterisation cross-check, with cirfet:characterisation. Prediction
+       check, with cirfet:prediction.
+   * - R5
+     - moderate
+     - Re(Zin) = gm Ls / Cin left out the loss of Lg (w Lg / Q, near
+       15 ohm). A design at 48 to 53 ohm by the formula simulated at 59 to
+       60 ohm, and at ss 85 C its Im(Zin) = 0 point was at 5.43 GHz, above the
+       band.
+     - The sizer's Re(Zin) is the device term plus Rg, w Lg / Q and
+       R_bond / n. Both invariants are also tested on the Re(Zin) and
+       Im(Zin) = 0 point that the sparam bench reads at every corner.
+       (Sizing)
+     - Sizer invariant tests, with cirfet:sizer. The sparam bench figures
+       zin_re_ohm and f_res_ghz, with cirfet:benches.
+   * - R6
+     - moderate
+     - Taken literally with the intrinsic Cgs (Cgg - Cgd = 53 fF for 80 um),
+       gm Ls / Cgs gives 134 ohm and a resonance at 8.7 GHz for a design that
+       is matched in simulation.
+     - In the invariants Cgs stands for the capacitance that resonates at the
+       gate, the effective Cin, because Cgd is half of Cgg in this process.
+       The design notes give both readings with their numbers. (Invariants)
+     - Sizer invariant tests, with cirfet:sizer.
+   * - R7
+     - moderate
+     - The headroom invariant looked only at M2, whose margin is about VT
+       (0.57 V at ss 0 C) and cannot fail. M1 sits at VDD - VGS2. With a
+       cascode of N1/4 fingers M1 is in triode at ss 0 C (margin -0.01 V)
+       while the M2 check passes by 0.65 V.
+     - The invariant holds M1 and M2 at least 50 mV above VDSsat at the ss
+       corners. The N1/4 cascode is the case just past the limit. The dc bench
+       prints both margins at every corner. (Invariants, Benches)
+     - Sizer invariant tests, with cirfet:sizer. The dc bench figures
+       m1_margin_mv and m2_margin_mv, with cirfet:benches.
+   * - R8
+     - moderate
+     - A plain diode-connected Mb sits at VDS = VGS (0.62 to 0.76 V) and M1
+       at 0.42 to 0.53 V. M1 carried 4 to 13% less than the mirror ratio and
+       its gm was 5.6 to 7.3% low. The cascode and the mirror also ran above
+       the 0.7 V top of the VDS grid, which had no VSB axis for the cascode.
+     - Mb is a replica mirror under a cascode Mbc with its gate on VDD. The
+       sizer solves each device at its own VDS and VSB. The grid spans VDS
+       from 0.2 to 0.9 V with VSB at 0 and 0.5 V. (Circuit,
+       Characterisation)
+     - Prediction check on VGS and gm at every corner, with
+       cirfet:prediction.
+   * - R9
+     - moderate
+     - ``make views`` wrote the datasheet and the measured Verilog-A values
+       from sign-off figures that exist only after ``signoff run``, and that
+       run reads the views. On a clean checkout it fails or picks up stale
+       numbers.
+     - The views taken from the layout (LEF, symbol, model skeleton) are
+       built before sign-off. The datasheet and the measured values of the
+       model are built after it, from spec/values.csv. (Flow)
+     - The order of ``make check``, which comes with the views and datasheet
+       parts (cirfet:views:lef, cirfet:views:symbol, cirfet:views:verilog_a
+       and cirfet:views:datasheet).
+   * - R10
+     - moderate
+     - Read from 0.1 GHz up, mu was 1.00002 to 1.0001. The DC blocks reflect
+       almost fully down there and set that value, and a locked mu >= 1 row
+       would flip on numerical noise.
+     - The stability row reads mu from 1 to 20 GHz. (Benches, Sign-off)
+     - The sparam bench figure mu_min, with cirfet:benches.
+   * - R11
+     - moderate
+     - ``meas`` on an .sp plot made ngspice 45 crash with exit code 139 in
+       two separate decks.
+     - Bench figures are taken with vector functions, or from wrdata output
+       read by a post script that has its own tests. (Benches)
+     - The sparam bench and the tests of its post script, with cirfet:benches.

@@ -1,0 +1,39 @@
+# Cirfet
+
+Cirfet sizes inductively degenerated CMOS LNAs and current-bleeding Gilbert mixers on IHP SG13G2 from the layout that it will draw. A hand-drawn unit finger is extracted with its parasitics and characterised, so the sizing tables already carry the finger's Cgd, gate resistance and wiring. The proof design is a differential 5.25 GHz LNA for a WLAN receiver (5.15 to 5.35 GHz).
+
+This release holds the leaf cells, their test array and the sign-off path. The characterisation, the sizer, the core tiler and the benches follow, and each one that is missing has a row in signoff/pending.
+
+## Set-up
+
+```
+make          # draws the leaf cells and their test array, and extracts the unit finger
+make check    # runs the unit tests and then signoff run signoff/lna.toml
+```
+
+The project needs `signoff`, the sign-off command of this machine, besides Magic, ngspice and KLayout with the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Until every row of signoff/pending is met, the run ends SIGNOFF OPEN. `.ci/run` installs the Debian packages that a fresh machine lacks and runs `make check` with an empty HOME.
+
+## Leaf cells
+
+The leaves are drawn in Magic with box and paint by the scripts in cells/, with no device generator.
+
+| leaf | contents | ports |
+|---|---|---|
+| lna_unit | two fingers of sg13_lv_nmos, W = 2 um each, L = 0.13 um, S G D G S with one shared drain, poly gate bars contacted at both ends, source and drain up to Metal2 strips | D, G (both bars), S (both strips) |
+| lna_dummy | the same device with gate, source and drain joined on Metal1 | VSS |
+| lna_tie | a 0.8 um square ptap segment (Activ, pSD, Cont, Metal1) that abuts into a ring | VSS |
+| lna_leaf_array | A B B A units between two dummies in one row, the sides on Metal3 buses, every gate strapped at both ends, inside a closed ring of 48 tie segments | SA, DA, DB, SB, GA, GB, VSS |
+
+Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. The unit is still extracted alone (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml) for the characterisation, which brings the substrate node out as the body terminal.
+
+The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf drawings, their schematics and the build script run by Magic |
+| cirfet/ | the Tcl package, with a .test file beside each module |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | the tcltest harness, the listed misses, test cases and fault patches |
+| doc/ | the leaf measurement and the design review table |
