@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests]
 file mkdir $scratch
 set log [file join $scratch tcltest.out]
+file delete $log
 
 # listed misses
 set misses [dict create]
