@@ -5,9 +5,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LEAVES := lna_unit lna_dummy lna_tie
 LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl $(LEAVES:%=cells/%.tcl)
 
-.PHONY: all leaf leaf-pex test check clean
+.PHONY: all leaf leaf-pex tables test check clean
 
-all: leaf leaf-pex
+NPROC := $(shell nproc)
+CORNERS := tt ss ff sf fs
+TEMPS := 0 27 85
+POINTS := $(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(c)_$(t)))
+TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv)
+CHARACTERISE := bin/cirfet cirfet/characterise.tcl cirfet/ngspice.tcl
+
+all: leaf leaf-pex tables
 
 # leaf cells and their test array
 leaf: build/gds/lna_leaf_array.gds
@@ -22,6 +29,16 @@ leaf-pex: build/extracted/lna_unit.spice
 
 build/extracted/lna_unit.spice: build/gds/lna_leaf_array.gds cells/lna_unit.spice
 	signoff extract -D leaf=lna_unit -D leaf_joined=S signoff/lna.toml lna_unit
+
+# one ngspice deck for each corner, temperature and device, one per core
+tables: build/extracted/lna_unit.spice
+	$(MAKE) -j$(NPROC) $(TABLES)
+
+build/tables/%.tsv: build/extracted/lna_unit.spice $(CHARACTERISE)
+	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) extracted
+
+build/tables/bare/%.tsv: $(CHARACTERISE)
+	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) bare
 
 test:
 	tclsh tests/all.tcl

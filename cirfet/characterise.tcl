@@ -1,0 +1,280 @@
+# Sweeps one unit finger pair in ngspice at one corner and temperature, and
+# writes its gm/ID, fT and capacitance table, plus the table of a cascode of
+# two units. Every quantity comes from Y-parameters of four copies of the
+# device, each driven at one terminal with the other three on AC ground.
+
+package provide cirfet::characterise 0.1
+package require cirfet::ngspice
+
+namespace eval ::cirfet::characterise {
+    variable vgs_start 0.25
+    variable vgs_step 0.025
+    variable vgs_count 39
+    variable vds_grid {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+    variable vsb_grid {0 0.5}
+    variable cascode_vdd 1.2
+    variable kit_corners {tt ss ff sf fs}
+    variable temperatures {0 27 85}
+    variable low_frequency 100e6
+    variable rf_frequency 5.25e9
+    variable columns {VGS VDS VSB ID gm gmb gds Cgs Cgd Cgg Cdb Rg VDSsat fT}
+    variable cascode_columns {VGS VDS VSB VDS1 ID gm Cin}
+}
+
+proc ::cirfet::characterise::vgs_grid {} {
+    variable vgs_start
+    variable vgs_step
+    variable vgs_count
+    set values {}
+    for {set i 0} {$i < $vgs_count} {incr i} {
+        lappend values [format %.3f [expr {$vgs_start + $i * $vgs_step}]]
+    }
+    return $values
+}
+
+proc ::cirfet::characterise::check_point {corner temp} {
+    variable kit_corners
+    variable temperatures
+    if {$corner ni $kit_corners} {
+        error "characterise: the kit has no MOS corner '$corner' (it has $kit_corners)"
+    }
+    if {$temp ni $temperatures} {
+        error "characterise: temperature '$temp' is not one of $temperatures C"
+    }
+}
+
+# device subcircuits
+
+# The bare kit device of the unit's size, as the schematic draws it
+proc ::cirfet::characterise::bare_subckt {} {
+    return [join {
+        ".subckt lna_unit D G S B"
+        "XM1 D G S B sg13_lv_nmos w=2u l=0.13u ng=1"
+        "XM2 D G S B sg13_lv_nmos w=2u l=0.13u ng=1"
+        ".ends"
+    } \n]\n
+}
+
+# The first transistor of the subckt, probed for VDSsat
+proc ::cirfet::characterise::first_device {text} {
+    set inside 0
+    foreach line [split $text \n] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".subckt"} {
+            set inside 1
+        } elseif {$inside && [string index $word 0] eq "x"} {
+            return $word
+        }
+    }
+    error "characterise: no transistor in the device netlist"
+}
+
+# the sweep deck
+
+proc ::cirfet::characterise::copy {drive} {
+    set lines [list "* copy driven at [dict get {g gate d drain s source b bulk} $drive]"]
+    foreach terminal {g d s b} {
+        set ac [expr {$terminal eq $drive ? "dc 0 ac 1" : "0"}]
+        lappend lines "v$drive$terminal bias_$terminal $drive$terminal $ac"
+    }
+    lappend lines "x$drive ${drive}d ${drive}g ${drive}s ${drive}b lna_unit"
+    return [join $lines \n]
+}
+
+# Each series source runs from the bias node to the terminal, so the driven
+# terminal sits at -1 V AC and Y(j, k) = -i(v k j).
+proc ::cirfet::characterise::deck {corner temp device_file probe} {
+    variable vds_grid
+    variable vsb_grid
+    variable cascode_vdd
+    variable low_frequency
+    variable rf_frequency
+
+    set w "(2*pi*$low_frequency)"
+    set lines [list "unit finger characterisation, mos_$corner, $temp C" \
+        ".lib cornerMOSlv.lib mos_$corner" \
+        ".include $device_file" \
+        ".temp $temp" \
+        "" \
+        "* bias, source on ground and bulk at -VSB" \
+        "vbias_g bias_g 0 0.7" \
+        "vbias_d bias_d 0 0.6" \
+        "vbias_s bias_s 0 0" \
+        "vbias_b bias_b 0 0"]
+    foreach drive {g d s b} {
+        lappend lines "" [copy $drive]
+    }
+    lappend lines "" "* cascode of two units" \
+        "vcas_dd cas_vdd 0 $cascode_vdd" \
+        "vcas_bias cas_bias 0 0.7" \
+        "vcas_g cas_bias cas_g dc 0 ac 1" \
+        "vcas_d cas_vdd cas_d 0" \
+        "xlower cas_mid cas_g 0 0 lna_unit" \
+        "xupper cas_d cas_vdd cas_mid 0 lna_unit"
+
+    set vgs [vgs_grid]
+    lappend lines "" ".control" \
+        "foreach vsb $vsb_grid" \
+        " alter vbias_b dc = -\$vsb" \
+        " foreach vds $vds_grid" \
+        "  alter vbias_d dc = \$vds" \
+        "  foreach vgs $vgs" \
+        "   alter vbias_g dc = \$vgs" \
+        "   op" \
+        "   let id = i(vgd)" \
+        "   let vdsat = @n.xg.$probe.nsg13_lv_nmos\[vdss\]" \
+        "   ac lin 1 $low_frequency $low_frequency" \
+        "   let gm = real(-i(vgd))" \
+        "   let gds = real(-i(vdd))" \
+        "   let gmb = real(-i(vbd))" \
+        "   let cgg = imag(-i(vgg))/$w" \
+        "   let cgd = -imag(-i(vdg))/$w" \
+        "   let cgs = -imag(-i(vsg))/$w" \
+        "   let cdb = -imag(-i(vdb))/$w" \
+        "   ac lin 1 $rf_frequency $rf_frequency" \
+        "   let rg = real(1/(-i(vgg)))" \
+        "   echo row \$vgs \$vds \$vsb \$&op1.id \$&ac1.gm \$&ac1.gmb \$&ac1.gds\
+                \$&ac1.cgs \$&ac1.cgd \$&ac1.cgg \$&ac1.cdb \$&rg \$&op1.vdsat" \
+        "   destroy all" \
+        "  end" \
+        " end" \
+        "end" \
+        "foreach vgs $vgs" \
+        " alter vcas_bias dc = \$vgs" \
+        " op" \
+        " let id = i(vcas_d)" \
+        " let vds1 = v(cas_mid)" \
+        " ac lin 1 $low_frequency $low_frequency" \
+        " let gm = real(-i(vcas_d))" \
+        " let cin = imag(-i(vcas_g))/$w" \
+        " echo cascode \$vgs $cascode_vdd 0 \$&op1.vds1 \$&op1.id \$&ac1.gm \$&ac1.cin" \
+        " destroy all" \
+        "end" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
+# results
+
+proc ::cirfet::characterise::number {text where} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "characterise: '$text' is not a number in $where"
+    }
+    return [expr {double($text)}]
+}
+
+# Reads the row and cascode lines of the log into table rows, and fails on
+# a count or a field that is not what the deck prints.
+proc ::cirfet::characterise::parse {log} {
+    variable vds_grid
+    variable vsb_grid
+    variable columns
+    variable cascode_columns
+
+    set rows {}
+    set cascode {}
+    set index 0
+    foreach line [split $log \n] {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            row {set fields [lrange $words 1 end]; set width 13; set into rows}
+            cascode {set fields [lrange $words 1 end]; set width 7; set into cascode}
+            default {continue}
+        }
+        if {[llength $fields] != $width} {
+            error "characterise: log line $index has [llength $fields] fields, not $width: $line"
+        }
+        set values {}
+        foreach field $fields {
+            lappend values [number $field "log line $index"]
+        }
+        if {$into eq "rows"} {
+            lassign $values vgs - - id gm - - - - cgg
+            if {$cgg <= 0} {
+                error "characterise: Cgg is not positive at log line $index: $line"
+            }
+            lappend values [expr {$gm / (2 * acos(-1) * $cgg)}]
+        }
+        lappend $into $values
+    }
+    set expected [expr {[llength [vgs_grid]] * [llength $vds_grid] * [llength $vsb_grid]}]
+    if {[llength $rows] != $expected} {
+        error "characterise: the log holds [llength $rows] sweep rows, not $expected"
+    }
+    if {[llength $cascode] != [llength [vgs_grid]]} {
+        error "characterise: the log holds [llength $cascode] cascode rows, not [llength [vgs_grid]]"
+    }
+    return [list $rows $cascode]
+}
+
+proc ::cirfet::characterise::write_table {file header names rows} {
+    set channel [open $file w]
+    puts $channel "# made by\tcirfet characterise"
+    foreach {key value} $header {
+        puts $channel "# $key\t$value"
+    }
+    puts $channel [join $names \t]
+    foreach row $rows {
+        set fields {}
+        foreach value $row {
+            lappend fields [format %.6g $value]
+        }
+        puts $channel [join $fields \t]
+    }
+    close $channel
+}
+
+proc ::cirfet::characterise::revision {root paths} {
+    if {[catch {exec git -C $root log -1 --format=%h -- {*}$paths} hash] || $hash eq ""} {
+        error "characterise: no git revision for $paths in $root"
+    }
+    if {![catch {exec git -C $root status --porcelain -- {*}$paths} changes] && $changes ne ""} {
+        append hash +changed
+    }
+    return $hash
+}
+
+# One table: device is 'extracted' (the leaf's netlist, with its substrate
+# brought out as the body) or 'bare' (the kit device of the same size).
+proc ::cirfet::characterise::run {root corner temp device netlist tables runs} {
+    variable columns
+    variable cascode_columns
+
+    check_point $corner $temp
+    set folder [file join $runs ${device}_${corner}_$temp]
+    file mkdir $folder
+    set device_file [file join $folder lna_unit4.spice]
+    switch -- $device {
+        extracted {
+            ::cirfet::ngspice::expose_substrate $netlist $device_file lna_unit
+        }
+        bare {
+            set channel [open $device_file w]
+            puts -nonewline $channel [bare_subckt]
+            close $channel
+        }
+        default {
+            error "characterise: device '$device' is neither extracted nor bare"
+        }
+    }
+    set channel [open $device_file]
+    set probe [first_device [read $channel]]
+    close $channel
+
+    ::cirfet::ngspice::run $folder [deck $corner $temp lna_unit4.spice $probe] {}
+    set channel [open [file join $folder ngspice.log]]
+    lassign [parse [read $channel]] rows cascode
+    close $channel
+
+    set header [list corner mos_$corner temperature $temp leaf lna_unit device $device \
+        revision [revision $root {cells/lna_unit.tcl cells/draw.tcl}] \
+        units "V A S F ohm Hz, per lna_unit (two fingers, W = 2 um each)"]
+    file mkdir $tables
+    set file [file join $tables ${corner}_$temp.tsv]
+    write_table $file $header $columns $rows
+    write_table [file join $tables ${corner}_$temp.cascode.tsv] $header $cascode_columns $cascode
+    return $file
+}
