@@ -1,0 +1,347 @@
+# Reader and lookup for the characterisation tables, one per corner and
+# temperature. Rows are grouped by (VDS, VSB) and run in VGS, and lookup
+# interpolates one figure against another in the manner of the gm/ID
+# starter kit, linearly between rows and between grid values.
+
+namespace eval ::cirfet::tables {
+    variable corners {tt ss ff sf fs}
+    variable required {VGS VDS VSB}
+
+    # Grid values closer than this are the same bias point (V)
+    variable grid_tolerance 1e-9
+
+    # Rounding slack at the ends of a figure's range, relative to its size
+    variable range_tolerance 1e-9
+}
+
+proc ::cirfet::tables::corners {} {
+    variable corners
+    return $corners
+}
+
+proc ::cirfet::tables::path {folder corner temp} {
+    variable corners
+    if {$corner ni $corners} {
+        error "tables: unknown corner '$corner', expected one of $corners"
+    }
+    if {![regexp {^-?(0|[1-9][0-9]*)$} $temp]} {
+        error "tables: temperature '$temp' is not a whole number of degrees"
+    }
+    return [file join $folder ${corner}_$temp.tsv]
+}
+
+# reading
+
+proc ::cirfet::tables::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Canonical text of a grid value, so 0.3 and 0.30000000000000004 are one key
+proc ::cirfet::tables::key {value} {
+    return [format %.9g $value]
+}
+
+proc ::cirfet::tables::read_lines {file} {
+    if {![file isfile $file]} {
+        error "tables: $file: no such file"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return [split $text \n]
+}
+
+proc ::cirfet::tables::fields {line} {
+    set fields {}
+    foreach field [split [string trimright $line \r] \t] {
+        lappend fields [string trim $field]
+    }
+    return $fields
+}
+
+proc ::cirfet::tables::header_line {file number line header} {
+    set text [string trimleft [string range $line 1 end]]
+    set tab [string first \t $text]
+    if {$tab < 0} {
+        return $header
+    }
+    set field [string trim [string range $text 0 $tab-1]]
+    set value [string trim [string range $text $tab+1 end]]
+    if {[dict exists $header $field]} {
+        error "tables: $file line $number: header field '$field' given twice"
+    }
+    dict set header $field $value
+    return $header
+}
+
+proc ::cirfet::tables::column_line {file number line} {
+    variable required
+    set columns [fields $line]
+    if {[number [lindex $columns 0]]} {
+        error "tables: $file line $number: no column line before the first row"
+    }
+    foreach name $columns {
+        if {$name eq "" || [string first / $name] >= 0 || [number $name]} {
+            error "tables: $file line $number: bad column name '$name'"
+        }
+        if {[llength [lsearch -exact -all $columns $name]] > 1} {
+            error "tables: $file line $number: column $name given twice"
+        }
+    }
+    foreach name $required {
+        if {$name ni $columns} {
+            error "tables: $file line $number: no $name column"
+        }
+    }
+    return $columns
+}
+
+proc ::cirfet::tables::row_line {file number line count} {
+    set row [fields $line]
+    if {[llength $row] != $count} {
+        error "tables: $file line $number: [llength $row] fields, expected $count"
+    }
+    set values {}
+    foreach field $row {
+        if {![number $field]} {
+            error "tables: $file line $number: '$field' is not a finite number"
+        }
+        set value [expr {double($field)}]
+        if {$value != $value || abs($value) > 1.7976931348623157e308} {
+            error "tables: $file line $number: '$field' is not a finite number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc ::cirfet::tables::load {file} {
+    set header [dict create]
+    set columns {}
+    set groups [dict create]
+    set last [dict create]
+    set number 0
+    foreach line [read_lines $file] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "#"} {
+            if {[llength $columns]} {
+                error "tables: $file line $number: header comment after the column line"
+            }
+            set header [header_line $file $number $line $header]
+            continue
+        }
+        if {![llength $columns]} {
+            set columns [column_line $file $number $line]
+            set vgs [lsearch -exact $columns VGS]
+            set vds [lsearch -exact $columns VDS]
+            set vsb [lsearch -exact $columns VSB]
+            continue
+        }
+        set row [row_line $file $number $line [llength $columns]]
+        set group [list [key [lindex $row $vds]] [key [lindex $row $vsb]]]
+        if {[dict exists $last $group] && [lindex $row $vgs] <= [dict get $last $group]} {
+            error "tables: $file line $number: VGS [lindex $row $vgs] does not rise\
+                above [dict get $last $group] at VDS [lindex $group 0] VSB [lindex $group 1]"
+        }
+        dict set last $group [lindex $row $vgs]
+        dict lappend groups $group $row
+    }
+
+    if {![llength $columns]} {
+        error "tables: $file: no column line"
+    }
+    if {![dict size $groups]} {
+        error "tables: $file: no rows"
+    }
+    set table [dict create file $file header $header columns $columns groups $groups]
+    dict set table grid [grid $file $groups]
+    return $table
+}
+
+# Every (VDS, VSB) pair of the grid must have rows, so lookup never
+# meets a hole between two neighbouring grid values.
+proc ::cirfet::tables::grid {file groups} {
+    set vds {}
+    set vsb {}
+    foreach group [dict keys $groups] {
+        lappend vds [lindex $group 0]
+        lappend vsb [lindex $group 1]
+    }
+    set vds [lsort -real -unique $vds]
+    set vsb [lsort -real -unique $vsb]
+    foreach d $vds {
+        foreach s $vsb {
+            if {![dict exists $groups [list $d $s]]} {
+                error "tables: $file: no rows at VDS $d VSB $s"
+            }
+        }
+    }
+    return [dict create VDS $vds VSB $vsb]
+}
+
+proc ::cirfet::tables::header {table field} {
+    if {![dict exists $table header $field]} {
+        error "tables: [dict get $table file]: no header field '$field'"
+    }
+    return [dict get $table header $field]
+}
+
+# lookup
+
+# A column name or a ratio A/B, as column indices
+proc ::cirfet::tables::figure {table expression} {
+    set columns [dict get $table columns]
+    set parts [split $expression /]
+    if {[llength $parts] > 2} {
+        error "tables: figure '$expression' is neither a column nor a ratio A/B"
+    }
+    set indices {}
+    foreach name $parts {
+        set index [lsearch -exact $columns [string trim $name]]
+        if {$index < 0} {
+            error "tables: [dict get $table file]: no column '[string trim $name]'\
+                (in '$expression'), the table has $columns"
+        }
+        lappend indices $index
+    }
+    return $indices
+}
+
+proc ::cirfet::tables::series {table expression indices rows where} {
+    set values {}
+    foreach row $rows {
+        set value [lindex $row [lindex $indices 0]]
+        if {[llength $indices] == 2} {
+            set divisor [lindex $row [lindex $indices 1]]
+            if {$divisor == 0} {
+                error "tables: [dict get $table file]: $expression divides by zero\
+                    at VGS [lindex $row [lsearch -exact [dict get $table columns] VGS]] $where"
+            }
+            set value [expr {$value / $divisor}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Weights of the grid values around one bias, one pair for a grid value
+# and two for a bias between two of them
+proc ::cirfet::tables::weights {table axis value} {
+    variable grid_tolerance
+    set values [dict get $table grid $axis]
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    if {$value < $low - $grid_tolerance || $value > $high + $grid_tolerance} {
+        error "tables: [dict get $table file]: $axis $value is outside the grid, $low to $high"
+    }
+    foreach grid $values {
+        if {abs($value - $grid) <= $grid_tolerance} {
+            return [list $grid 1.0]
+        }
+    }
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set upper [lindex $values $i]
+        if {$value < $upper} {
+            set lower [lindex $values $i-1]
+            set fraction [expr {($value - $lower) / ($upper - $lower)}]
+            return [list $lower [expr {1.0 - $fraction}] $upper $fraction]
+        }
+    }
+}
+
+# Index of the gm/ID peak, the last of equal peaks
+proc ::cirfet::tables::peak {values} {
+    set best 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] >= [lindex $values $best]} {
+            set best $i
+        }
+    }
+    return $best
+}
+
+proc ::cirfet::tables::monotonic {values} {
+    set rising 1
+    set falling 1
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set step [expr {[lindex $values $i] - [lindex $values $i-1]}]
+        if {$step <= 0} {
+            set rising 0
+        }
+        if {$step >= 0} {
+            set falling 0
+        }
+    }
+    return [expr {[llength $values] == 1 || $rising || $falling}]
+}
+
+# Linear interpolation of y at x = value between the bracketing points
+proc ::cirfet::tables::bracket {xs ys value} {
+    if {[llength $xs] == 1} {
+        return [lindex $ys 0]
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x0 [lindex $xs $i-1]
+        set x1 [lindex $xs $i]
+        if {($value - $x0) * ($value - $x1) <= 0} {
+            set fraction [expr {($value - $x0) / ($x1 - $x0)}]
+            set y0 [lindex $ys $i-1]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + $fraction * ($y1 - $y0)}]
+        }
+    }
+    error "tables: no bracket for $value"
+}
+
+proc ::cirfet::tables::at_group {table quantity against value vds vsb} {
+    variable range_tolerance
+    set file [dict get $table file]
+    set where "at VDS $vds VSB $vsb"
+    set rows [dict get $table groups [list $vds $vsb]]
+    set xs [series $table $against [figure $table $against] $rows $where]
+    set ys [series $table $quantity [figure $table $quantity] $rows $where]
+
+    # strong-inversion branch only
+    if {[string map {" " ""} $against] eq "gm/ID"} {
+        set first [peak $xs]
+        set xs [lrange $xs $first end]
+        set ys [lrange $ys $first end]
+    }
+    if {![monotonic $xs]} {
+        error "tables: $file: $against is not monotonic in VGS $where"
+    }
+
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set slack [expr {$range_tolerance * max(abs($low), abs($high))}]
+    if {$value < $low - $slack || $value > $high + $slack} {
+        error "tables: $file: $against $value is outside the range\
+            [format %.6g $low] to [format %.6g $high] $where"
+    }
+    set value [expr {min(max($value, $low), $high)}]
+    return [bracket $xs $ys $value]
+}
+
+proc ::cirfet::tables::lookup {table quantity against value vds vsb} {
+    foreach {name bias} [list $against $value VDS $vds VSB $vsb] {
+        if {![string is double -strict $bias] || $bias != $bias} {
+            error "tables: $name '$bias' is not a number"
+        }
+    }
+    figure $table $quantity
+    figure $table $against
+
+    set result 0.0
+    foreach {d vds_weight} [weights $table VDS $vds] {
+        foreach {s vsb_weight} [weights $table VSB $vsb] {
+            set part [at_group $table $quantity $against $value $d $s]
+            set result [expr {$result + $vds_weight * $vsb_weight * $part}]
+        }
+    }
+    return $result
+}
+
+package provide cirfet::tables 0.1
