@@ -62,6 +62,8 @@ proc ::cirfet::characterise::first_device {text} {
         set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
         if {$word eq ".subckt"} {
             set inside 1
+        } elseif {$word eq ".ends"} {
+            set inside 0
         } elseif {$inside && [string index $word 0] eq "x"} {
             return $word
         }
@@ -159,7 +161,7 @@ proc ::cirfet::characterise::deck {corner temp device_file probe} {
 
 proc ::cirfet::characterise::number {text where} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text]
-            || [string match -nocase *inf* $text]} {
+            || [string match -nocase *inf* $text] || abs(double($text)) > 1e300} {
         error "characterise: '$text' is not a number in $where"
     }
     return [expr {double($text)}]
@@ -210,9 +212,9 @@ proc ::cirfet::characterise::parse {log} {
     return [list $rows $cascode]
 }
 
-proc ::cirfet::characterise::write_table {file header names rows} {
+proc ::cirfet::characterise::write_table {file command header names rows} {
     set channel [open $file w]
-    puts $channel "# made by\tcirfet characterise"
+    puts $channel "# made by\t$command"
     foreach {key value} $header {
         puts $channel "# $key\t$value"
     }
@@ -274,7 +276,8 @@ proc ::cirfet::characterise::run {root corner temp device netlist tables runs} {
         units "V A S F ohm Hz, per lna_unit (two fingers, W = 2 um each)"]
     file mkdir $tables
     set file [file join $tables ${corner}_$temp.tsv]
-    write_table $file $header $columns $rows
-    write_table [file join $tables ${corner}_$temp.cascode.tsv] $header $cascode_columns $cascode
+    set command "cirfet characterise $corner $temp $device"
+    write_table $file $command $header $columns $rows
+    write_table [file join $tables ${corner}_$temp.cascode.tsv] $command $header $cascode_columns $cascode
     return $file
 }

@@ -1,4 +1,4 @@
-foreach module {draw tiler ngspice yparam tables characterise} {
+foreach module {draw tiler ngspice yparam tables characterise crosscheck report} {
     set file [file join $dir $module.tcl]
     if {[file exists $file]} {
         package ifneeded cirfet::$module 0.1 [list source $file]
