@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LEAVES := lna_unit lna_dummy lna_tie
 LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl $(LEAVES:%=cells/%.tcl)
 
-.PHONY: all leaf leaf-pex tables test check clean
+.PHONY: all leaf leaf-pex tables charts test check-tables check clean
 
 NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
@@ -14,7 +14,7 @@ POINTS := $(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(c)_$(t)))
 TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv)
 CHARACTERISE := bin/cirfet cirfet/characterise.tcl cirfet/ngspice.tcl
 
-all: leaf leaf-pex tables
+all: leaf leaf-pex tables charts
 
 # leaf cells and their test array
 leaf: build/gds/lna_leaf_array.gds
@@ -40,10 +40,19 @@ build/tables/%.tsv: build/extracted/lna_unit.spice $(CHARACTERISE)
 build/tables/bare/%.tsv: $(CHARACTERISE)
 	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) bare
 
+# fT and Cgd/Cgg against gm/ID, bare and extracted, per corner at 27 C
+charts: tables
+	bin/cirfet charts
+
 test:
 	tclsh tests/all.tcl
 
-check: all test
+# one point of each table against a second simulation
+check-tables: tables
+	bin/cirfet check tables > build/check-tables.txt || { cat build/check-tables.txt; exit 1; }
+	grep -c pass build/check-tables.txt
+
+check: all test check-tables
 	signoff run signoff/lna.toml
 
 clean:

@@ -4,8 +4,9 @@ Design review findings
 This table holds the faults that the design review of the architecture found
 in the plan ("Cirfet architecture") before any design work started, with the
 fix that the plan now carries for each. The section of the plan that holds a
-fix is given in parentheses. Only the leaf cells and their sign-off are being
-built so far, and none of the tests below exists yet. The last column names
+fix is given in parentheses. The leaf cells, their sign-off and the
+characterisation are built so far, so only the characterisation part of R4
+has its test yet. The last column names
 the test or run that will cover each finding and the part it comes with, by
 that part's key in the open items of sign-off.
 
@@ -68,8 +69,11 @@ that part's key in the open items of sign-off.
        with the Miller gain gm1 / (gm2 + gmb2 + gds1 + gds2) as a cross-check.
        The prediction check finds the resonance from an AC sweep of Im(Zin)
        and compares Cgd. (Characterisation, Prediction check)
-     - Characterisation cross-check, with cirfet:characterisation. Prediction
-       check, with cirfet:prediction.
+     - Cgd from Y12 in the sweep deck, checked on a network with a one-way
+       gate-to-drain term (cirfet/characterise.test), and `bin/cirfet check
+       tables`, which holds one point of every table to a second simulation
+       and whose test compare-7 fails a Cgd read from Y21. The prediction
+       check comes with cirfet:prediction.
    * - R5
      - moderate
      - Re(Zin) = gm Ls / Cin left out the loss of Lg (w Lg / Q, near

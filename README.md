@@ -2,13 +2,13 @@
 
 Cirfet sizes inductively degenerated CMOS LNAs and current-bleeding Gilbert mixers on IHP SG13G2 from the layout that it will draw. A hand-drawn unit finger is extracted with its parasitics and characterised, so the sizing tables already carry the finger's Cgd, gate resistance and wiring. The proof design is a differential 5.25 GHz LNA for a WLAN receiver (5.15 to 5.35 GHz).
 
-This release holds the leaf cells, their test array and the sign-off path. The characterisation, the sizer, the core tiler and the benches follow, and each one that is missing has a row in signoff/pending.
+This release holds the leaf cells, their test array, the sign-off path and the characterisation of the unit finger. The sizer, the core tiler and the benches follow, and each one that is missing has a row in signoff/pending.
 
 ## Set-up
 
 ```
-make          # draws the leaf cells and their test array, and extracts the unit finger
-make check    # runs the unit tests and then signoff run signoff/lna.toml
+make          # draws the leaves and their test array, extracts the unit, builds its tables and charts
+make check    # runs the unit tests, the second simulation of the tables, then signoff run signoff/lna.toml
 ```
 
 The project needs `signoff`, the sign-off command of this machine, besides Magic, ngspice and KLayout with the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Until every row of signoff/pending is met, the run ends SIGNOFF OPEN. `.ci/run` installs the Debian packages that a fresh machine lacks and runs `make check` with an empty HOME.
@@ -28,6 +28,10 @@ Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no subst
 
 The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
 
+## Characterisation
+
+`make tables` sweeps the extracted unit and the bare kit device of the same size at the five MOS corners and at 0, 27 and 85 C, one ngspice deck per corner, temperature and device, into build/tables/. `bin/cirfet check tables` compares gm, Cgg and Cgd at one point of each table with a single-point simulation of the bare device with the unit's parasitics added by hand (tests/cases/lna_unit_by_hand.spice), within 5%. The definitions, the comparison of the two devices and what it shows are in doc/characterisation.md, and `make charts` draws fT and Cgd/Cgg against gm/ID under build/charts/ with gnuplot.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -36,4 +40,5 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 | cirfet/ | the Tcl package, with a .test file beside each module |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tcltest harness, the listed misses, test cases and fault patches |
-| doc/ | the leaf measurement and the design review table |
+| bin/ | the cirfet command |
+| doc/ | the leaf note, the characterisation report and the design review table |
