@@ -54,9 +54,10 @@ proc ::cirfet::ngspice::run {folder deck figures} {
     close $channel
     set log [file join $folder ngspice.log]
 
-    # child environment, restored below
+    # child environment, restored below. A waiting OpenMP thread spins by
+    # default, which made eight decks side by side run eight times slower.
     set saved [dict create]
-    foreach {name value} [list PDK $kit OMP_NUM_THREADS 1] {
+    foreach {name value} [list PDK $kit OMP_NUM_THREADS 1 OMP_WAIT_POLICY PASSIVE] {
         if {[info exists ::env($name)]} {
             dict set saved $name [list 1 $::env($name)]
         } else {
