@@ -49,7 +49,7 @@ The comparison is made at VDS = 0.5 V and VSB = 0, mos_tt and 27 C, because the 
 | 12 | Rg (ohm) | 25.0 | 37.4 | +49.1% |
 | 12 | ID (uA) | 49.6 | 49.2 | -0.7% |
 
-Made by `bin/cirfet report` at commit COMMIT.
+Made by `bin/cirfet report` at commit 9a1c694.
 
 ## What the numbers show
 
@@ -71,7 +71,7 @@ The difference holds at every corner and temperature. The table gives the extrac
 | mos_sf | 1.152 | 1.149 | 1.142 | 0.863 | 0.869 | 1.495 |
 | mos_fs | 1.155 | 1.152 | 1.145 | 0.860 | 0.866 | 1.498 |
 
-Made by `bin/cirfet report corners` at commit COMMIT.
+Made by `bin/cirfet report corners` at commit 9a1c694.
 
 The fT ratio spans 1.141 to 1.158 over the fifteen points, and the Cgg, Cgd and Rg ratios at 27 C vary by less than 0.01 between corners. The difference therefore belongs to the layout and to the pre_layout switch, not to a process corner, and it is slightly larger in fast and cold silicon.
 
@@ -79,4 +79,4 @@ The fT ratio spans 1.141 to 1.158 over the fifteen points, and the Cgg, Cgd and 
 
 `make charts` runs `bin/cirfet charts` after the tables. For each corner at 27 C it writes into build/charts/ the data (CORNER_27.tsv), a gnuplot script (CORNER_27.gp) and two charts against gm/ID from 5 to 20 S/A at VDS = 0.5 V and VSB = 0, with the bare and extracted curves on each. CORNER_27_fT.png shows fT and CORNER_27_cgd_cgg.png shows Cgd/Cgg. The step needs gnuplot (Debian package gnuplot-nox) and fails if gnuplot is missing, exits non-zero or leaves a chart unwritten. The charts are build output and are not committed.
 
-In the data that `bin/cirfet charts` wrote at commit COMMIT, the fT ratio at mos_tt falls from 1.165 at 5 S/A to 1.116 at 20 S/A. The two Cgd/Cgg curves cross between 12.5 and 13.25 S/A at every corner, and at 20 S/A the extracted unit is 2.5% lower.
+In the data that `bin/cirfet charts` wrote at commit 9a1c694, the fT ratio at mos_tt falls from 1.165 at 5 S/A to 1.116 at 20 S/A. The two Cgd/Cgg curves cross between 12.5 and 13.25 S/A at every corner, and at 20 S/A the extracted unit is 2.5% lower.
