@@ -160,8 +160,7 @@ proc ::cirfet::characterise::deck {corner temp device_file probe} {
 # results
 
 proc ::cirfet::characterise::number {text where} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text]
-            || [string match -nocase *inf* $text] || abs(double($text)) > 1e300} {
+    if {![::cirfet::ngspice::finite $text]} {
         error "characterise: '$text' is not a number in $where"
     }
     return [expr {double($text)}]

@@ -22,7 +22,7 @@ proc ::cirfet::crosscheck::compare {tabled measured} {
             if {![dict exists $values $figure]} {
                 error "crosscheck: the $side has no $figure"
             }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [dict get $values $figure]]} {
+            if {![::cirfet::ngspice::finite [dict get $values $figure]]} {
                 error "crosscheck: $figure of the $side is not a number: '[dict get $values $figure]'"
             }
         }

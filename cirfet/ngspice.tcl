@@ -107,10 +107,18 @@ proc ::cirfet::ngspice::error_line {line} {
     return [regexp -nocase {^\s*(error|fatal)\M|\maborted\M|^\s*doanalyses:} $line]
 }
 
+# A plain decimal number that is finite as a double. ngspice writes nan and
+# inf as text, and Tcl would read both, and 1e999 too, as a double.
+proc ::cirfet::ngspice::finite {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {![catch {expr {double($text)}} value] && abs($value) <= 1e300}]
+}
+
 # Every line of the form 'name = value' is a figure and must hold a plain
-# number. ngspice writes nan and inf as text, which this rejects.
+# finite number.
 proc ::cirfet::ngspice::figures {output wanted {where log}} {
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set result [dict create]
     foreach line [split $output \n] {
         if {[error_line $line]} {
@@ -120,7 +128,7 @@ proc ::cirfet::ngspice::figures {output wanted {where log}} {
             continue
         }
         set name [string tolower $name]
-        if {![regexp $number $value]} {
+        if {![finite $value]} {
             error "ngspice: figure $name in $where is not a number: '$value'"
         }
         if {[dict exists $result $name]} {

@@ -96,6 +96,10 @@ test ngspice-3.3 {figure asked for and not printed} -body {
     cirfet::ngspice::run [file join $runs unprinted] [control {{echo "a = 1"}}] {a b}
 } -returnCodes error -match glob -result {*figure b not printed*}
 
+test ngspice-3.4a {a number too large for a double} -body {
+    ::cirfet::ngspice::figures "a = 1e999" a
+} -returnCodes error -match glob -result {*figure a*not a number: '1e999'*}
+
 test ngspice-3.4 {garbled number} -body {
     cirfet::ngspice::run [file join $runs garbled] [control {{echo "a = 1.5x"}}] a
 } -returnCodes error -match glob -result {*figure a*not a number: '1.5x'*}
