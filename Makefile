@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LEAVES := lna_unit lna_dummy lna_tie lna_unit_strap
 LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/core.tcl cirfet/sizer.tcl cells/extblock.py $(LEAVES:%=cells/%.tcl)
 
-.PHONY: all leaf leaf-pex tables charts size layout layout-pex test check-tables check-prediction check-guard-ring check clean
+.PHONY: all leaf leaf-pex tables charts size layout layout-pex test check-tables check-prediction check-guard-ring check-invariants check clean
 
 NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
@@ -53,8 +53,8 @@ build/tables/%.tsv: build/extracted/lna_unit_strap.spice $(CHARACTERISE)
 build/tables/bare/%.tsv: $(CHARACTERISE)
 	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) bare
 
-# the sized LNA: values, netlist and prediction, from the tables and the
-# gate wiring of both leaf arrays
+# the sized LNA: values, netlist, bench models and prediction, from the
+# tables and the gate wiring of both leaf arrays
 SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex,cirfet/$(module).tcl) \
     designs/wlan5g_lna.tcl signoff/lna.limits.toml
 size: build/lna/sizing.tcl
@@ -88,7 +88,8 @@ build/extracted/lna_core.spice: build/gds/lna_core.gds build/lna/lna.sp
 charts: tables
 	bin/cirfet charts
 
-test:
+# the tests read the tables, the sizing and the extracted core
+test: all layout-pex
 	tclsh tests/all.tcl
 
 # one point of each table against a second simulation
@@ -110,8 +111,14 @@ GUARDED := lna_leaf_array lna_pair lna_core
 check-guard-ring: $(GUARDED:%=build/gds/%.gds)
 	status=0; for cell in $(GUARDED); do bin/cirfet check guard-ring $$cell || status=1; done; exit $$status
 
+# the bench figures of the extracted core against the sizer's invariants,
+# which exist only once signoff has run the benches
+check-invariants:
+	bin/cirfet check invariants
+
 check: all test check-tables check-prediction check-guard-ring
 	signoff run signoff/lna.toml
+	$(MAKE) check-invariants
 
 clean:
 	rm -rf build

@@ -38,7 +38,7 @@ test compare-6 {a zero simulation figure fails} -body {
 
 test compare-7 {Cgd taken from Y21 instead of Y12 fails against the simulation} -body {
     set bias {vgs 0.7 vds 0.6 vsb 0 corner mos_tt temp 27}
-    set folder [file join [tcltest::temporaryDirectory] crosscheck_y21]
+    set folder [file join [file dirname $here] build tests crosscheck_y21]
     set measured [::cirfet::yparam::measure $folder [::cirfet::yparam::bare 2 2u 1] $bias]
     set tabled [dict replace $measured Cgd [dict get $measured Cgd_y21]]
     verdicts [::cirfet::crosscheck::compare $tabled $measured]

@@ -1,6 +1,6 @@
 # Netlister of the sized LNA. lna_pair and lna_core are the LVS schematics
 # of the layout, built from lna_unit_bulk instances repeated without m=, and
-# lna wraps the core in the bench models of Lg, Ld and the bond wires.
+# a second file holds the bench models of Lg, Ld and the bond wires.
 
 package provide cirfet::netlist 0.1
 package require cirfet::passives
@@ -89,30 +89,26 @@ proc ::cirfet::netlist::core {sizing} {
         ".ends lna_core"] \n]
 }
 
-# The LNA around the core: Lg from each input, bond wires from each source
-# to VSS, and Ld from each drain to VDD, all of the stated Q
-proc ::cirfet::netlist::lna {sizing} {
-    set q [dict get $sizing q]
-    set bond [dict get $sizing bond]
-    return [join [list \
-        [::cirfet::passives::inductor lna_lg [dict get $sizing lg] $q] \
-        [::cirfet::passives::inductor lna_ld [dict get $sizing ld] $q] \
-        [::cirfet::passives::bond_wires lna_bond [dict get $sizing bond_wires] \
-            [dict get $bond L] [dict get $bond R] [dict get $bond k]] \
+# The bench models around the core and its reference current, which the
+# benches and the prediction check include. The spirals' loss and the bond
+# wires follow the params that each corner of the specification sets.
+proc ::cirfet::netlist::bench {sizing command} {
+    return [join [list "* made by $command" \
+        "* [dict get $sizing name]: bench models of Lg, Ld and the bond wires, and the reference current." \
+        "* Their Q, bond_l, bond_r and bond_k are the params ind_q, bond_l, bond_r and bond_k" \
+        "* of the corner, which the deck must set." \
         "" \
-        "* the LNA with its bench models" \
-        ".subckt lna RFP RFN OUTP OUTN IBIAS VDD VSS" \
-        "XLGP RFP INP VSS lna_lg" \
-        "XLGN RFN INN VSS lna_lg" \
-        "XBONDP SP VSS lna_bond" \
-        "XBONDN SN VSS lna_bond" \
-        "XLDP DP VDD VSS lna_ld" \
-        "XLDN DN VDD VSS lna_ld" \
-        "Xcore INP INN SP SN DP DN OUTP OUTN IBIAS VDD VSS lna_core" \
-        ".ends lna"] \n]
+        ".param lna_ibias = [number [dict get $sizing ibias]]" \
+        "" \
+        [::cirfet::passives::stated_inductor lna_lg [dict get $sizing lg]] \
+        "" \
+        [::cirfet::passives::stated_inductor lna_ld [dict get $sizing ld]] \
+        "" \
+        [::cirfet::passives::stated_bond_wires lna_bond [dict get $sizing bond_wires]] \
+        ""] \n]
 }
 
 proc ::cirfet::netlist::text {sizing command} {
     return "* made by $command\n* [dict get $sizing name]: differential LNA, sized at\
-        gm/ID [format %.1f [dict get $sizing density]] S/A\n\n[unit_subckt]\n\n[pair $sizing]\n\n[core $sizing]\n\n[lna $sizing]\n"
+        gm/ID [format %.1f [dict get $sizing density]] S/A\n\n[unit_subckt]\n\n[pair $sizing]\n\n[core $sizing]\n"
 }

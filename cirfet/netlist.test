@@ -10,7 +10,7 @@ set runs [file join $root build tests netlist]
 
 set sizing [dict create name proof density 9.0 units {m1 4 m2 2 mb 1 mbc 1} \
     cc_side 36.5 c1_side 10 rb_size {w 0.5 l 38} lg 3e-9 ld 4e-9 q 10 \
-    bond_wires 2 bond {L 0.6e-9 R 0.2 k 0.25}]
+    bond_wires 2 bond {L 0.6e-9 R 0.2 k 0.25} ibias 200e-6]
 
 proc count {text pattern} {
     llength [regexp -all -inline -line $pattern $text]
@@ -47,12 +47,28 @@ test netlist-1.5 {a unit count of zero or a garbled count fails} -body {
 test netlist-2.1 {the netlist runs in ngspice and M1 carries the mirrored current} -body {
     set deck [join [list "netlist operating point" ".lib cornerMOSlv.lib mos_tt" \
         ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
-        [cirfet::netlist::text $sizing test] \
-        "vdd vdd 0 1.2" "ib vdd ibias 200u" "x1 0 0 outp outn ibias vdd 0 lna" \
+        [cirfet::netlist::text $sizing test] [cirfet::netlist::bench $sizing test] \
+        ".param ind_q=10 bond_l=0.6n bond_r=0.2 bond_k=0.25" \
+        "vdd vdd 0 1.2" "iref vdd ibias {lna_ibias}" \
+        "xlgp 0 inp 0 lna_lg" "xlgn 0 inn 0 lna_lg" "xbondp sp 0 lna_bond" "xbondn sn 0 lna_bond" \
+        "xldp dp vdd 0 lna_ld" "xldn dn vdd 0 lna_ld" \
+        "xcore inp inn sp sn dp dn outp outn ibias vdd 0 lna_core" \
         ".control" "op" "let idd = -i(vdd)" "print idd" ".endc" ".end"] \n]
     set figures [cirfet::ngspice::run [file join $runs op] $deck idd]
     set idd [dict get $figures idd]
     expr {$idd > 1.5e-3 && $idd < 2.4e-3}
 } -result 1
+
+test netlist-3.1 {the bench models name the command, the reference current and no numeric Q} -body {
+    set text [cirfet::netlist::bench $sizing "cirfet size designs/x.tcl"]
+    list [lindex [split $text \n] 0] [count $text {^\.param lna_ibias = 0\.0002$}] \
+        [count $text {^Rseries series B \{.*ind_q.*\}$}] [count $text {^[RLK][0-9]+ .*\{bond_[lrk]\}$}] \
+        [count $text {^\.subckt lna_(?:lg|ld) A B SUB$}] [count $text {^\.subckt lna_bond A B$}]
+} -result {{* made by cirfet size designs/x.tcl} 1 2 5 2 1}
+
+test netlist-3.2 {the LVS netlist holds no bench model} -body {
+    set text [cirfet::netlist::text $sizing test]
+    count $text {^\.subckt lna_(?:lg|ld|bond)\M}
+} -result 0
 
 cleanupTests

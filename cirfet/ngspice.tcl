@@ -29,8 +29,8 @@ proc ::cirfet::ngspice::run_file {folder deckfile figures} {
 
 # Writes the deck as deck.sp in folder, runs it there and returns the
 # printed figures. ngspice prints vector names in lower case, so figures are
-# looked up in lower case.
-proc ::cirfet::ngspice::run {folder deck figures} {
+# looked up in lower case. environment holds more variables for the child.
+proc ::cirfet::ngspice::run {folder deck figures {environment {}}} {
     variable program
     variable kit
 
@@ -57,7 +57,7 @@ proc ::cirfet::ngspice::run {folder deck figures} {
     # child environment, restored below. A waiting OpenMP thread spins by
     # default, which made eight decks side by side run eight times slower.
     set saved [dict create]
-    foreach {name value} [list PDK $kit OMP_NUM_THREADS 1 OMP_WAIT_POLICY PASSIVE] {
+    foreach {name value} [concat [list PDK $kit OMP_NUM_THREADS 1 OMP_WAIT_POLICY PASSIVE] $environment] {
         if {[info exists ::env($name)]} {
             dict set saved $name [list 1 $::env($name)]
         } else {

@@ -53,6 +53,10 @@ proc ::cirfet::pair::rows {n1 n2 nb nbc} {
     if {$nb != $nbc} {
         error "pair: Mb has $nb units and Mbc $nbc, which must stand one above the other"
     }
+    # the ring and the buses follow the input row
+    if {$n2 > $n1} {
+        error "pair: the cascode row of $n2 units per side is longer than the input row of $n1"
+    }
     set mirror [lrepeat $nb M]
     set first [::cirfet::tiler::check_order [::cirfet::tiler::order $n1]]
     set second [::cirfet::tiler::check_order [::cirfet::tiler::order $n2]]

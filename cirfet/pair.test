@@ -22,6 +22,11 @@ test pair-1.4 {a count of zero or a garbled count fails} -body {
         [string match {*N2 is '0'*} $one] [string match {*Nb is 'x'*} $two]
 } -result {1 1 1 1}
 
+test pair-1.5 {a cascode row as long as the input row is drawn, one of two more units fails} -body {
+    list [llength [lindex [::cirfet::pair::rows 4 4 1 1] 1]] [catch {::cirfet::pair::rows 4 6 1 1} message] \
+        [string match {*cascode row of 6 units per side is longer than the input row of 4*} $message]
+} -result {11 1 1}
+
 # straps
 
 test pair-2.1 {row 1: two source straps down and one drain strap up per unit, none from Mb's sources} -body {

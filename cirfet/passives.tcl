@@ -140,18 +140,39 @@ proc ::cirfet::passives::inductor {name L Q {frequency {}}} {
     check_name $name
     set values [inductor_values $L $Q $frequency]
     set frequency [at $frequency]
-    dict with values {
-        return [join [list \
-            "* pi model of [value $L] H, Q [value $Q] at [value $frequency] Hz" \
-            ".subckt $name A B SUB" \
-            "Lseries A series [value $L]" \
-            "Rseries series B [value $R]" \
-            "CoxA A substrateA [value $Cox]" \
-            "RsubA substrateA SUB [value $Rsub]" \
-            "CoxB B substrateB [value $Cox]" \
-            "RsubB substrateB SUB [value $Rsub]" \
-            ".ends $name"] \n]
-    }
+    return [pi_model $name "* pi model of [value $L] H, Q [value $Q] at [value $frequency] Hz" \
+        {} [value $L] [value [dict get $values R]] [value [dict get $values Cox]] [value [dict get $values Rsub]]]
+}
+
+proc ::cirfet::passives::pi_model {name title params L R Cox Rsub} {
+    return [join [list $title ".subckt $name A B SUB" {*}$params \
+        "Lseries A series $L" \
+        "Rseries series B $R" \
+        "CoxA A substrateA $Cox" \
+        "RsubA substrateA SUB $Rsub" \
+        "CoxB B substrateB $Cox" \
+        "RsubB substrateB SUB $Rsub" \
+        ".ends $name"] \n]
+}
+
+# The same pi model for the benches, with Rseries solved inside ngspice for
+# the Q of the global .param named by param, which each corner of the
+# specification sets. No default is written, so a deck without the param
+# fails rather than falling back on the design's own Q.
+proc ::cirfet::passives::stated_inductor {name L {param ind_q} {frequency {}}} {
+    check_name $name
+    check_name $param
+    set L [positive L $L]
+    set frequency [positive frequency [at $frequency]]
+    set w [expr {2 * acos(-1) * $frequency}]
+    lassign [shunt $L $w] Cox Rsub g b
+    set wl [value [expr {$w * $L}]]
+    set params [list \
+        ".param pi_c = {[value $b] + $param * [value $g]}" \
+        ".param pi_k = {$wl * (1 - pi_c * $wl)}"]
+    return [pi_model $name "* pi model of [value $L] H at [value $frequency] Hz, Rseries solved for Q = $param" \
+        $params [value $L] "{2 * pi_k / ($param + sqrt($param * $param + 4 * pi_c * pi_k))}" \
+        [value $Cox] [value $Rsub]]
 }
 
 # bond wires
@@ -159,18 +180,29 @@ proc ::cirfet::passives::inductor {name L Q {frequency {}}} {
 proc ::cirfet::passives::bond_wires {name n L R k} {
     check_name $name
     set count [wire_count $n]
-    set L [positive L $L]
-    set R [positive R $R]
-    set k [coupling $k]
+    set L [value [positive L $L]]
+    set R [value [positive R $R]]
+    set k [value [coupling $k]]
+    return [bond_model $name $count "* $count bond wires of $L H and $R ohm, k $k" $L $R $k]
+}
 
-    set lines [list "* $count bond wires of [value $L] H and [value $R] ohm, k [value $k]" \
-        ".subckt $name A B"]
+# The bond wires for the benches, from the global params bond_l, bond_r and
+# bond_k that each corner of the specification sets
+proc ::cirfet::passives::stated_bond_wires {name n} {
+    check_name $name
+    set count [wire_count $n]
+    return [bond_model $name $count "* $count bond wires of bond_l H and bond_r ohm, coupled by bond_k" \
+        {{bond_l}} {{bond_r}} {{bond_k}}]
+}
+
+proc ::cirfet::passives::bond_model {name count title L R k} {
+    set lines [list $title ".subckt $name A B"]
     for {set i 1} {$i <= $count} {incr i} {
-        lappend lines "R$i A wire$i [value $R]" "L$i wire$i B [value $L]"
+        lappend lines "R$i A wire$i $R" "L$i wire$i B $L"
     }
     for {set i 1} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
-            lappend lines "K$i$j L$i L$j [value $k]"
+            lappend lines "K$i$j L$i L$j $k"
         }
     }
     lappend lines ".ends $name"
@@ -187,9 +219,17 @@ proc ::cirfet::passives::bond_effective {n L R k} {
 
 # ngspice checks
 
-proc ::cirfet::passives::inductor_deck {L Q {frequency {}}} {
+# The Q check's deck, on the numeric model or, for form stated, on the
+# benches' model with the Q given as the param ind_q
+proc ::cirfet::passives::inductor_deck {L Q {frequency {}} {form numeric}} {
     set frequency [at $frequency]
-    set model [inductor spiral $L $Q $frequency]
+    if {$form eq "stated"} {
+        set model "[stated_inductor spiral $L ind_q $frequency]\n.param ind_q=[value [positive Q $Q]]"
+    } elseif {$form ne "numeric"} {
+        error "passives: no model form '$form'"
+    } else {
+        set model [inductor spiral $L $Q $frequency]
+    }
     set frequency [value $frequency]
     return [join [list "Q of the spiral pi model at $frequency Hz" $model "" \
         "V1 a 0 dc 0 ac 1" "X1 a 0 0 spiral" "" \
@@ -199,9 +239,16 @@ proc ::cirfet::passives::inductor_deck {L Q {frequency {}}} {
         "let q = -imag(y11)/real(y11)" "print f_ac q" .endc .end ""] \n]
 }
 
-proc ::cirfet::passives::bond_deck {n L R k {frequency {}}} {
+proc ::cirfet::passives::bond_deck {n L R k {frequency {}} {form numeric}} {
     set frequency [at $frequency]
-    set model [bond_wires wires $n $L $R $k]
+    if {$form eq "stated"} {
+        set model "[stated_bond_wires wires $n]\n[format ".param bond_l=%s bond_r=%s bond_k=%s" \
+            [value [positive L $L]] [value [positive R $R]] [value [coupling $k]]]"
+    } elseif {$form ne "numeric"} {
+        error "passives: no model form '$form'"
+    } else {
+        set model [bond_wires wires $n $L $R $k]
+    }
     set frequency [value [positive frequency $frequency]]
     return [join [list "Effective L and R of the bond wires at $frequency Hz" $model "" \
         "V1 a 0 dc 0 ac 1" "X1 a 0 wires" "" \
@@ -218,16 +265,16 @@ proc ::cirfet::passives::check_frequency {printed expected where} {
     }
 }
 
-proc ::cirfet::passives::measure_inductor {folder L Q {frequency {}}} {
+proc ::cirfet::passives::measure_inductor {folder L Q {frequency {}} {form numeric}} {
     set frequency [at $frequency]
-    set printed [cirfet::ngspice::run $folder [inductor_deck $L $Q $frequency] {f_ac q}]
+    set printed [cirfet::ngspice::run $folder [inductor_deck $L $Q $frequency $form] {f_ac q}]
     check_frequency $printed $frequency $folder
     return [dict get $printed q]
 }
 
-proc ::cirfet::passives::measure_bond_wires {folder n L R k {frequency {}}} {
+proc ::cirfet::passives::measure_bond_wires {folder n L R k {frequency {}} {form numeric}} {
     set frequency [at $frequency]
-    set printed [cirfet::ngspice::run $folder [bond_deck $n $L $R $k $frequency] {f_ac l_eff r_eff}]
+    set printed [cirfet::ngspice::run $folder [bond_deck $n $L $R $k $frequency $form] {f_ac l_eff r_eff}]
     check_frequency $printed $frequency $folder
     return [dict create L [dict get $printed l_eff] R [dict get $printed r_eff]]
 }

@@ -275,6 +275,50 @@ test passives-6.5 {AC point 5e-7 off passes} -body {
     cirfet::passives::check_frequency {f_ac 5.2500026e9} 5.25e9 here
 } -result {}
 
+# the benches' models, which follow the corner's params
+
+foreach L {1.2e-9 2.5e-9 4e-9} {
+    foreach Q {10 20} {
+        test passives-8.1.$L.$Q "stated pi model of $L H at ind_q $Q: Q by ngspice" -body {
+            near [cirfet::passives::measure_inductor [file join $runs stated_${L}_$Q] $L $Q {} stated] $Q
+        } -result 1
+    }
+}
+
+foreach n {1 2 3} {
+    test passives-8.2.$n "stated bond wires by ngspice, n = $n, at two values of each param" -body {
+        set result {}
+        foreach values [list $bond {0.9e-9 0.3 0.5}] {
+            lassign $values L R k
+            set effective [cirfet::passives::measure_bond_wires [file join $runs stated_bond_${n}_$k] \
+                $n $L $R $k {} stated]
+            lappend result [near [dict get $effective L] [expr {$L * (1 + ($n - 1) * $k) / $n}]] \
+                [near [dict get $effective R] [expr {$R / $n}]]
+        }
+        set result
+    } -result {1 1 1 1}
+}
+
+test passives-8.3 {the stated pi model holds no number for Q and the bond wires none for L, R, k} -body {
+    list [regexp -line {^Rseries series B \{.*ind_q.*\}$} [cirfet::passives::stated_inductor Lg 2.5e-9]] \
+        [regexp -all -line {\{bond_[lrk]\}$} [cirfet::passives::stated_bond_wires Ls 2]]
+} -result {1 5}
+
+test passives-8.4 {a deck that sets no ind_q fails} -body {
+    set deck [string map {".param ind_q=10" ""} [cirfet::passives::inductor_deck 2.5e-9 10 {} stated]]
+    cirfet::ngspice::run [file join $runs stated_no_q] $deck q
+} -returnCodes error -match glob -result {ngspice:*}
+
+foreach {case value} {digit 1q space {ind q} empty {}} {
+    test passives-8.5.$case "stated pi model with the param name $case" -body {
+        cirfet::passives::stated_inductor Lg 2.5e-9 $value
+    } -returnCodes error -match glob -result {passives: NAME *}
+}
+
+test passives-8.6 {a model form that is not known} -body {
+    cirfet::passives::inductor_deck 2.5e-9 10 {} nokit
+} -returnCodes error -match glob -result {*no model form 'nokit'*}
+
 # summary
 
 test passives-7.1 {summary: three spirals at Q 10 and three bond-wire counts} -body {

@@ -2,12 +2,13 @@
 # sized LNA at every corner of the specification, without the tables. The
 # schematic form runs a copy of the sized netlist in which each unit is the
 # extracted strapped unit and each gate net carries the sizer's wiring; the
-# input is driven through 50 ohm and the Lg model, as in the benches.
+# core sits in the benches' own fixture, driven through 50 ohm and Lg.
 
 package provide cirfet::prediction 0.1
 package require cirfet::ngspice
 package require cirfet::yparam
 package require cirfet::limits
+package require cirfet::bench
 
 namespace eval ::cirfet::prediction {
     # quantity, prediction column, kind of limit and limit
@@ -28,7 +29,7 @@ namespace eval ::cirfet::prediction {
     variable forms {schematic extracted}
 
     # M1P's drain inside the core of each form
-    variable drains {schematic x1.xcore.xpair.xp extracted x1.xcore.xpair_xp}
+    variable drains {schematic xcore.xpair.xp extracted xcore.xpair_xp}
 }
 
 # inputs
@@ -122,8 +123,8 @@ proc ::cirfet::prediction::insert_before {text anchor lines where} {
     return "[string range $text 0 $at-1][join $lines \n]\n[string range $text $at end]"
 }
 
-# The schematic form: units as the extracted strapped unit, the sizer's
-# gate wiring on each gate net, and a probe in each source lead
+# The schematic form: units as the extracted strapped unit, and the sizer's
+# gate wiring on each gate net
 proc ::cirfet::prediction::schematic {paths sizing folder} {
     set netlist [dict get $paths netlist]
     set unit [dict get $paths unit]
@@ -150,53 +151,29 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
         "CWGNC GN VSS [dict get $input gate]" \
         "CWBRP GP INP [dict get $input bridge]" \
         "CWBRN GN INN [dict get $input bridge]"] $netlist]
-    return [probe $text $netlist]
+    return $text
 }
 
 # The extracted form: lna_core as signoff extracts it from the layout, with
-# its wiring and Rg, and a probe in each source lead
+# its wiring and Rg
 proc ::cirfet::prediction::extracted {paths sizing folder} {
     set netlist [dict get $paths netlist]
     set core [string trim [read_text [dict get $paths core] "extracted core"]]
     regsub {^\*[^\n]*\n} $core {} core
-    set text [replace_subckt [read_text $netlist netlist] lna_core $core $netlist]
-    return [probe $text $netlist]
-}
-
-proc ::cirfet::prediction::probe {text where} {
-    foreach side {P N} {
-        set line "XBOND$side S$side VSS lna_bond"
-        if {[string first $line $text] < 0} {
-            error "prediction: '$line' not found in $where"
-        }
-        set text [string map [list $line "VPROBE$side S$side S${side}B 0\nXBOND$side S${side}B VSS lna_bond"] $text]
-    }
-    return $text
+    return [replace_subckt [read_text $netlist netlist] lna_core $core $netlist]
 }
 
 # the deck of one corner
 
-proc ::cirfet::prediction::models {corner} {
-    set process [dict get $corner process]
-    set lines [list ".lib cornerMOSlv.lib mos_$process"]
-    foreach {key lib} {res cornerRES.lib cap cornerCAP.lib} {
-        set value [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"}]
-        lappend lines ".lib $lib ${key}_$value"
-    }
-    return $lines
-}
-
-proc ::cirfet::prediction::deck {corner sizing {drain x1.xcore.xpair.xp}} {
+# The core in the benches' fixture, which probes each source lead and
+# takes the corner's models, params and reference current
+proc ::cirfet::prediction::deck {root corner {drain xcore.xpair.xp}} {
     variable sweep
     lassign $sweep first last points
-    set temp [dict get $corner temp]
-    return [join [concat [list "prediction check at [dict get $corner name]"] [models $corner] [list \
-        ".temp $temp" \
+    return [join [concat [list "prediction check at [dict get $corner name]"] \
+        [::cirfet::bench::header $corner] [list \
         ".include lna.sp" \
-        "" \
-        "* supply, reference from VDD" \
-        "vdd vdd 0 [dict get $corner vdd]" \
-        "ib vdd ibias [dict get $sizing ibias]" \
+        ".include [file join [file normalize $root] benches lna_fixture.inc]" \
         "" \
         "* 100 ohm differential port through ideal baluns, 50 ohm loads" \
         "vin s 0 dc 0 ac 1" \
@@ -204,17 +181,16 @@ proc ::cirfet::prediction::deck {corner sizing {drain x1.xcore.xpair.xp}} {
         "e2 rfn_s 0 s 0 -0.5" \
         "rsp rfp_s rfp 50" \
         "rsn rfn_s rfn 50" \
-        "x1 rfp rfn outp outn ibias vdd 0 lna" \
         "rlp outp 0 50" \
         "rln outn 0 50" \
         "" \
         ".control" \
         "op" \
-        "let vgs_m1 = v(x1.xcore.gp) - v(x1.sp)" \
+        "let vgs_m1 = v(xcore.gp) - v(sp)" \
         "let vgs_mb = v(ibias)" \
-        "let vds_m1 = v($drain) - v(x1.sp)" \
-        "let vsb_m1 = v(x1.sp)" \
-        "let id_m1 = i(v.x1.vprobep)" \
+        "let vds_m1 = v($drain) - v(sp)" \
+        "let vsb_m1 = v(sp)" \
+        "let id_m1 = i(vprobep)" \
         "print vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1" \
         "ac lin $points $first $last" \
         "let zin = (v(rfp) - v(rfn)) / ((v(rfp_s) - v(rfp)) / 50)" \
@@ -272,9 +248,9 @@ proc ::cirfet::prediction::resonance {file} {
 
 # Measured values of one corner: the operating point and resonance of the
 # LNA, then Y-parameters of one unit at M1's bias, scaled to the side
-proc ::cirfet::prediction::measure {folder corner sizing unit {drain x1.xcore.xpair.xp}} {
-    set figures [::cirfet::ngspice::run $folder [deck $corner $sizing $drain] \
-        {vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1}]
+proc ::cirfet::prediction::measure {root folder corner sizing unit {drain xcore.xpair.xp}} {
+    set figures [::cirfet::ngspice::run $folder [deck $root $corner $drain] \
+        {vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1} [list ROOT [file normalize $root]]]
     lassign [resonance [file join $folder zin.txt]] f_res re_zin
     set bias [dict create vgs [dict get $figures vgs_m1] vds [dict get $figures vds_m1] \
         vsb [dict get $figures vsb_m1] corner mos_[dict get $corner process] temp [dict get $corner temp]]
@@ -402,7 +378,7 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         set channel [open [file join $run lna.sp] w]
         puts -nonewline $channel $netlist
         close $channel
-        set measured [measure $run $corner $sized [dict get $paths unit] [dict get $drains $form]]
+        set measured [measure $root $run $corner $sized [dict get $paths unit] [dict get $drains $form]]
         dict set results $name [compare [dict get $predicted $name] $measured]
     }
     return $results

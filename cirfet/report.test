@@ -6,7 +6,7 @@ lappend auto_path [file join $root cirfet]
 package require cirfet::report
 
 set cases [file join $root tests cases]
-set charts [file join [temporaryDirectory] report_charts]
+set charts [file join $root build tests report_charts]
 
 proc case {name} {
     return [file join $::cases report_$name.tsv]
@@ -67,7 +67,7 @@ test report-1.5 {missing extracted table} -body {
 } -returnCodes error -match glob -result {*report_absent.tsv: no such file}
 
 test report-1.6 {folder without tables} -body {
-    cirfet::report::table [file join [temporaryDirectory] report_no_tables]
+    cirfet::report::table [file join $root build tests report_no_tables]
 } -returnCodes error -match glob -result {*report_no_tables/bare/tt_27.tsv: no such file}
 
 test report-1.7 {garbled table} -body {
@@ -96,7 +96,7 @@ test report-3.2 {bare against extracted} -body {
 } -result 0.833333
 
 test report-3.3 {every corner and temperature} -setup {
-    set folder [file join [temporaryDirectory] report_folder]
+    set folder [file join $root build tests report_folder]
     file mkdir [file join $folder bare]
     foreach corner {tt ss ff sf fs} {
         foreach temp {0 27 85} {
@@ -111,7 +111,7 @@ test report-3.3 {every corner and temperature} -setup {
 } -result {|---|---|---|---|---|---|---| {| mos_tt | 1.200 | 1.200 | 1.200 | 0.800 | 0.900 | 1.500 |}}
 
 test report-3.4 {one table missing} -setup {
-    set folder [file join [temporaryDirectory] report_folder]
+    set folder [file join $root build tests report_folder]
     file mkdir [file join $folder bare]
     foreach corner {tt ss ff sf fs} {
         foreach temp {0 27 85} {

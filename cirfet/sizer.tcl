@@ -642,8 +642,8 @@ proc ::cirfet::sizer::prediction_text {sizing command} {
     return [join $lines \n]\n
 }
 
-# Sizes the design and writes sizing.tcl, lna.sp and prediction.tsv into
-# folder. Nothing is written unless all three are made.
+# Sizes the design and writes sizing.tcl, lna.sp, bench.sp and
+# prediction.tsv into folder. Nothing is written unless all four are made.
 proc ::cirfet::sizer::run {root file folder {inputs {}}} {
     set command "cirfet size $file"
     if {$inputs eq ""} {
@@ -653,6 +653,7 @@ proc ::cirfet::sizer::run {root file folder {inputs {}}} {
     set texts [dict create \
         sizing.tcl [sizing_text $sizing $command] \
         lna.sp [::cirfet::netlist::text $sizing $command] \
+        bench.sp [::cirfet::netlist::bench $sizing $command] \
         prediction.tsv [prediction_text $sizing $command]]
     file mkdir $folder
     dict for {name text} $texts {

@@ -1,0 +1,286 @@
+# Invariant check on the extracted core: reads the figures that signoff's
+# sparam and headroom benches print at each corner of the specification and
+# holds them to the sizer's own invariant procedure. A miss fails unless it
+# is listed with its reason, and a listed miss that no longer misses fails.
+
+package provide cirfet::invariants 0.1
+package require json
+package require cirfet::design
+package require cirfet::limits
+package require cirfet::ngspice
+package require cirfet::sizer
+
+namespace eval ::cirfet::invariants {
+    # log of each bench, and the figures read from it
+    variable logs {
+        sparam {post.log {f_res_ghz zin_re_ohm}}
+        headroom {run.log {m1_margin_mv m2_margin_mv}}
+    }
+
+    variable names {re_zin resonance m1_margin m2_margin}
+}
+
+proc ::cirfet::invariants::defaults {root} {
+    set signoff [file join $root build signoff lna]
+    return [dict create \
+        report [file join $signoff report.json] \
+        spec [file join $signoff spec] \
+        misses [file join $root tests invariant_misses] \
+        design [file join $root designs wlan5g_lna.tcl]]
+}
+
+proc ::cirfet::invariants::read_text {file what} {
+    if {![file isfile $file]} {
+        error "invariants: $what $file: no such file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# report.json
+
+# Whether value is a dict holding each key of path in turn
+proc ::cirfet::invariants::holds {value path} {
+    foreach key $path {
+        if {![string is list $value] || [llength $value] % 2 || ![dict exists $value $key]} {
+            return 0
+        }
+        set value [dict get $value $key]
+    }
+    return 1
+}
+
+# tcllib's parser skips text that is no JSON token and stops after the first
+# value, so the text is also held to the token grammar and to one value.
+proc ::cirfet::invariants::read_report {file} {
+    set text [read_text $file report]
+    if {![::json::validate $text] || [catch {::json::many-json2dict $text} values]} {
+        error "invariants: report $file is not JSON"
+    }
+    if {[llength $values] != 1} {
+        error "invariants: report $file holds [llength $values] JSON values, not one"
+    }
+    set report [lindex $values 0]
+    if {[string index [string trim $text] 0] ne "\{"} {
+        error "invariants: report $file is not a JSON object"
+    }
+    if {![holds $report verdict] || [dict get $report verdict] in {"" null}} {
+        error "invariants: report $file has no verdict"
+    }
+    if {![holds $report {checks spec}]} {
+        error "invariants: report $file has no checks.spec, so the spec check did not run"
+    }
+    if {![holds $report {checks spec items}] || ![llength [dict get $report checks spec items]]} {
+        error "invariants: report $file has no items in checks.spec"
+    }
+    foreach item [dict get $report checks spec items] {
+        if {![holds $item name] || ![holds $item status]} {
+            error "invariants: report $file has an item without name or status in checks.spec"
+        }
+    }
+    return $report
+}
+
+# logs
+
+# The last value printed under each wanted name; every value printed under
+# a wanted name must be a plain finite number.
+proc ::cirfet::invariants::figures {file wanted {where ""}} {
+    set text [read_text $file "${where}log"]
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line - name value]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {$name ni $wanted} {
+            continue
+        }
+        if {![::cirfet::ngspice::finite $value]} {
+            error "invariants: ${where}$file line $number: $name '$value' is not a finite number"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    foreach name $wanted {
+        if {![dict exists $result $name]} {
+            error "invariants: ${where}$file: figure $name not printed"
+        }
+    }
+    return $result
+}
+
+# Every corner's figures, as corner -> name -> value
+proc ::cirfet::invariants::gather {folder corners} {
+    variable logs
+    if {![file isdirectory $folder]} {
+        error "invariants: spec folder $folder: no such folder"
+    }
+    set result [dict create]
+    foreach corner $corners {
+        set values [dict create]
+        dict for {bench entry} $logs {
+            lassign $entry log wanted
+            set run [file join $folder $bench $corner]
+            if {![file isdirectory $run]} {
+                error "invariants: corner $corner: no folder $run"
+            }
+            set values [dict merge $values \
+                [figures [file join $run $log] $wanted "corner $corner: "]]
+        }
+        dict set result $corner $values
+    }
+    return $result
+}
+
+# comparison
+
+# One row per corner, {corner figures misses}, where each miss is as the
+# sizer gives it, {invariant value limit corner}, in SI units
+proc ::cirfet::invariants::compare {design corners figures} {
+    set inputs [dict create design $design corners {}]
+    set sizing [dict create corners {}]
+    dict for {corner process} $corners {
+        if {![dict exists $figures $corner]} {
+            error "invariants: no figures for corner $corner"
+        }
+        set values [dict get $figures $corner]
+        dict set inputs corners $corner [dict create process $process]
+        dict set sizing corners $corner [dict create \
+            re_zin [dict get $values zin_re_ohm] \
+            f_res [expr {[dict get $values f_res_ghz] * 1e9}] \
+            m1_margin [expr {[dict get $values m1_margin_mv] / 1000.0}] \
+            m2_margin [expr {[dict get $values m2_margin_mv] / 1000.0}]]
+    }
+    set misses [::cirfet::sizer::invariant_misses $inputs $sizing]
+    set rows {}
+    dict for {corner process} $corners {
+        set own {}
+        foreach miss $misses {
+            if {[lindex $miss 3] eq $corner} {
+                lappend own $miss
+            }
+        }
+        lappend rows [list $corner [dict get $figures $corner] $own]
+    }
+    return $rows
+}
+
+# listed misses
+
+# The misses file as {corner invariant} -> reason
+proc ::cirfet::invariants::read_misses {file} {
+    variable names
+    set listed [dict create]
+    set number 0
+    foreach line [split [read_text $file misses] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s+(\S+)\s+(\S.*)$} $line - corner name reason]} {
+            error "invariants: misses $file line $number: expected CORNER INVARIANT reason"
+        }
+        if {$name ni $names} {
+            error "invariants: misses $file line $number: no invariant '$name', expected one of $names"
+        }
+        if {[dict exists $listed [list $corner $name]]} {
+            error "invariants: misses $file line $number: $corner $name listed twice"
+        }
+        dict set listed [list $corner $name] $reason
+    }
+    return $listed
+}
+
+# every corner
+
+proc ::cirfet::invariants::check {root {paths {}}} {
+    set paths [dict merge [defaults $root] $paths]
+    set report [read_report [dict get $paths report]]
+    set design [::cirfet::design::load [dict get $paths design] $root]
+    set limits [::cirfet::limits::load [file join $root [dict get $design specification]]]
+    set corners [dict create]
+    foreach corner [dict get $limits corners] {
+        dict set corners [dict get $corner name] [dict get $corner process]
+    }
+    set figures [gather [dict get $paths spec] [dict keys $corners]]
+    return [dict create \
+        verdict [dict get $report verdict] \
+        items [llength [dict get $report checks spec items]] \
+        rows [compare $design $corners $figures] \
+        listed [read_misses [dict get $paths misses]] \
+        misses [dict get $paths misses]]
+}
+
+# report
+
+proc ::cirfet::invariants::miss_text {miss} {
+    lassign $miss name value limit corner
+    switch -- $name {
+        re_zin {
+            set text [format "Re(Zin) %.6g ohm, outside %s" $value $limit]
+        }
+        resonance {
+            set text [format "f_res %.6g GHz, outside %s Hz" [expr {$value / 1e9}] $limit]
+        }
+        default {
+            set text [format "%s margin %.6g mV, below %.6g mV" [string toupper [string range $name 0 1]] \
+                [expr {1000 * $value}] [expr {1000 * $limit}]]
+        }
+    }
+    return "$corner $name $text"
+}
+
+# Lines to print and the number of failures
+proc ::cirfet::invariants::report {result} {
+    set listed [dict get $result listed]
+    set lines [list "signoff verdict [dict get $result verdict], spec check items\
+        [dict get $result items]"]
+    lappend lines "corner\tf_res GHz\tRe(Zin) ohm\tM1 margin mV\tM2 margin mV\tresult"
+    set notes {}
+    set failed 0
+    set seen {}
+    foreach row [dict get $result rows] {
+        lassign $row corner figures misses
+        set verdict pass
+        foreach miss $misses {
+            set key [list $corner [lindex $miss 0]]
+            lappend seen $key
+            if {[dict exists $listed $key]} {
+                lappend notes "listed miss: [miss_text $miss] ([dict get $listed $key])"
+                if {$verdict eq "pass"} {
+                    set verdict "listed miss"
+                }
+            } else {
+                lappend notes "FAIL: [miss_text $miss]"
+                set verdict FAIL
+                incr failed
+            }
+        }
+        foreach key [dict keys $listed] {
+            if {[lindex $key 0] eq $corner && $key ni $seen} {
+                set verdict FAIL
+            }
+        }
+        lappend lines [format "%s\t%.6g\t%.6g\t%.6g\t%.6g\t%s" $corner \
+            [dict get $figures f_res_ghz] [dict get $figures zin_re_ohm] \
+            [dict get $figures m1_margin_mv] [dict get $figures m2_margin_mv] $verdict]
+    }
+    set corners [lmap row [dict get $result rows] {lindex $row 0}]
+    dict for {key reason} $listed {
+        if {$key in $seen} {
+            continue
+        }
+        incr failed
+        if {[lindex $key 0] in $corners} {
+            lappend notes "listed miss that no longer misses (take it off [dict get $result misses]): [join $key]"
+        } else {
+            lappend notes "listed miss at [lindex $key 0], which is no corner of the specification: [join $key]"
+        }
+    }
+    return [list [concat $lines $notes] $failed]
+}

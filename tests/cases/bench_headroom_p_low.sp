@@ -1,0 +1,13 @@
+* Known circuit of the headroom bench: fixed voltages on the nets that the
+* replicas read, in place of the core. Side P has the lower M1 drain and
+* side N the lower M2 drain-source voltage, so the bench must take M1's
+* margin from side P and M2's from side N.
+vdd vdd 0 1.2
+vgp xcore.gp 0 0.65
+vgn xcore.gn 0 0.65
+vsp sp 0 0
+vsn sn 0 0
+vxp xcore.xpair.xp 0 0.40
+vxn xcore.xpair.xn 0 0.50
+vdp dp 0 1.15
+vdn dn 0 1.00
