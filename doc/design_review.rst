@@ -5,7 +5,7 @@ This table holds the faults that the design review of the architecture found
 in the plan ("Cirfet architecture") before any design work started, with the
 fix that the plan now carries for each. The section of the plan that holds a
 fix is given in parentheses. The leaf cells, their sign-off and the
-characterisation, the sizer and its inputs, the prediction check and the core's layout are built so far. The last column names
+characterisation, the sizer and its inputs, the prediction check, the core's layout and the sparam, noise, dc and headroom benches are built so far. The last column names
 the test or run that will cover each finding and the part it comes with, by
 that part's key in the open items of sign-off.
 
@@ -29,9 +29,10 @@ that part's key in the open items of sign-off.
        2 pF, Lg rises from 4.51 to 4.97 nH and S21 falls by 0.1 dB.
        (Circuit)
      - Test prediction-6.1, in which a copy of the sized netlist with Cc
-       shorted fails the prediction check on the VGS of M1. The dc bench
-       supply current at every corner, and the M1 current printed by the
-       sparam bench, come with cirfet:benches.
+       shorted fails the prediction check on the VGS of M1. The dc bench's
+       supply current and the sparam bench's M1 current at every corner of
+       ``signoff run`` (4.48 to 4.65 mA and 2.17 to 2.26 mA at commit
+       b7ea39a, the design note "Benches").
    * - R2
      - serious
      - In ngspice 45 the temp parameter of a resistor gives a noise
@@ -42,8 +43,10 @@ that part's key in the open items of sign-off.
      - The source carries dtemp = 16.85 - T for the corner temperature T.
        Known answers are 0.00 dB for the source alone at 0, 27 and 85 C, and
        10 log10(1 + T / 290) for a matched 3 dB pad at T. (Benches)
-     - Known-answer noise bench cases in tests/cases. Comes with
-       cirfet:benches.
+     - Tests bench-3.1 (the source alone, 0.00 dB at 0, 27 and 85 C) and
+       bench-3.2 (the 3 dB pad, 2.882, 3.086 and 3.493 dB), on circuits in
+       tests/cases, and the second reading of NF by the device
+       contributions, bench-3.3.
    * - R3
      - serious
      - Feeding tt tables into ss sizing cannot make S21 fail at ss. The mirror
@@ -57,8 +60,9 @@ that part's key in the open items of sign-off.
        VGS by about 55 mV. (Sign-off)
      - Fault entry tt_tables_in_ss_sizing, caught by the prediction check
        (VGS of M1 at ss_85c 60 mV off, three times the limit). The S21
-       entry tt_tables_in_ss_sizing_s21 needs the sparam bench and stays
-       open with cirfet:benches.
+       entry tt_tables_in_ss_sizing_s21 comes with the repair of S21,
+       because s21_center already fails on the clean design, and stays open
+       under cirfet:fault:tt_tables_in_ss_sizing.
    * - R4
      - serious
      - Cgd was read from Y21 (38 fF for 60 um), which is a transcapacitance.
@@ -89,8 +93,11 @@ that part's key in the open items of sign-off.
        Im(Zin) = 0 point that the sparam bench reads at every corner.
        (Sizing)
      - Tests lna-3.2 (the formula with every loss), sizer-1.1 to 1.4 and
-       sizer-5.1. The sparam bench figures zin_re_ohm and f_res_ghz, with
-       cirfet:benches. The sizer's node model reads 38 ohm where the formula
+       sizer-5.1. The sparam bench's zin_re_ohm and f_res_ghz at every
+       corner, held by ``bin/cirfet check invariants`` after ``signoff run``
+       (R21). Re(Zin) of the extracted core is 43.2 to 44.9 ohm at five
+       corners and its resonance above the band at tt and ss 85 C, listed
+       misses of that check. The sizer's node model reads 38 ohm where the formula
        reads 45 to 48 ohm (the design note "Sizing", section Invariants).
    * - R6
      - moderate
@@ -112,8 +119,9 @@ that part's key in the open items of sign-off.
        corners. The N1/4 cascode is the case just past the limit. The dc bench
        prints both margins at every corner. (Invariants, Benches)
      - Tests sizer-1.5 to 1.7 and sizer-5.1; the N1/4 case sizer-5.3 is a
-       listed miss. The dc bench figures m1_margin_mv and m2_margin_mv, with
-       cirfet:benches.
+       listed miss. The headroom bench's m1_margin_mv and m2_margin_mv at
+       every corner (226 and 381 mV at their least), held at the ss corners
+       by the invariant check (R18).
    * - R8
      - moderate
      - A plain diode-connected Mb sits at VDS = VGS (0.62 to 0.76 V) and M1
@@ -147,14 +155,17 @@ that part's key in the open items of sign-off.
        almost fully down there and set that value, and a locked mu >= 1 row
        would flip on numerical noise.
      - The stability row reads mu from 1 to 20 GHz. (Benches, Sign-off)
-     - The sparam bench figure mu_min, with cirfet:benches.
+     - The sparam bench's mu_min from 1 to 20 GHz, 1.0011 to 1.0017 and
+       least at 1 GHz at every corner. Tests bench-2.4 hold the mu of a
+       lossy and of a slightly active line on either side of 1.
    * - R11
      - moderate
      - ``meas`` on an .sp plot made ngspice 45 crash with exit code 139 in
        two separate decks.
      - Bench figures are taken with vector functions, or from wrdata output
        read by a post script that has its own tests. (Benches)
-     - The sparam bench and the tests of its post script, with cirfet:benches.
+     - The sparam bench writes its sweeps with wrdata, and its post step
+       (cirfet/sparam.tcl) is held by tests bench-6.1 to 7.7.
 
 Second round
 ------------
@@ -231,3 +242,48 @@ the numbering. The rows below are those whose part is built.
        unit, gate wiring per unit, design input, passive models), the
        sizer, the prediction check, the pair layout, the guard-ring check
        and the core layout are built.
+
+Third round
+-----------
+
+After the first extracted core missed S21, a third reading looked at the
+benches, the pair's wiring and the output prediction. Its findings carry
+on the numbering, and the rows below are those whose part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 32 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R18
+     - serious
+     - A dc bench that printed the headroom margins would read each
+       device's VDSsat by name, which the extracted netlist renumbers. The
+       read is an error, the error voids the run, and idd_ma from the same
+       run fails supply_current at all six corners.
+     - The margins have a headroom bench of their own. It copies the gate,
+       drain and source voltages of M1's and M2's nets onto a named replica
+       finger through controlled sources and reads the replica's vdss.
+     - The headroom bench at every corner of ``signoff run``, apart from the
+       dc bench. Test bench-5.1 holds the replicas to the schematic
+       devices' own margins at tt 0 C (273.06 and 487.03 mV, equal to
+       0.01 mV), and bench-5.2 the choice of the lesser side in both orders.
+   * - R21
+     - serious
+     - Unit tests that held the sparam bench's f_res_ghz and zin_re_ohm to
+       the invariants would run before ``signoff run``, which writes the
+       figures and empties its folder first. On a clean clone there is
+       nothing to read.
+     - The invariant check is a make step after ``signoff run`` in ``make
+       check``. It reads report.json and the sparam and headroom logs of
+       every corner, because report.json holds only each row's worst
+       figure, fails on a missing file, figure or corner, and keeps its own
+       listed misses.
+     - ``bin/cirfet check invariants`` in ``make check``, with tests
+       invariants-1.1 onward on committed fixtures (each limit just past
+       and just inside, a missing figure, a garbled file, a missing
+       corner). Its misses are listed in tests/invariant_misses.

@@ -2,13 +2,13 @@
 
 Cirfet sizes inductively degenerated CMOS LNAs and current-bleeding Gilbert mixers on IHP SG13G2 from the layout that it will draw. A hand-drawn unit finger is extracted with its parasitics and characterised, so the sizing tables already carry the finger's Cgd, gate resistance and wiring. The proof design is a differential 5.25 GHz LNA for a WLAN receiver (5.15 to 5.35 GHz).
 
-This release holds the leaf cells, their test arrays, the sign-off path, the characterisation of the unit finger, the sizer's inputs (the gate wiring per unit, the design input and the passive models) and the sizer with its netlister. The core tiler and the benches follow, and each one that is missing has a row in signoff/pending.
+This release holds the leaf cells, their test arrays, the sign-off path, the characterisation of the unit finger, the sizer's inputs (the gate wiring per unit, the design input and the passive models), the sizer with its netlister, the core tiler, and the sparam, noise, dc and headroom benches on the extracted core. The two-tone and PSRR benches follow, and each part that is missing or unmet has a row in signoff/pending.
 
 ## Set-up
 
 ```
 make          # draws the leaves and their test arrays, extracts the unit, builds its tables and charts, sizes the LNA, tiles lna_pair and lna_core
-make check    # runs the unit tests, the second simulation of the tables, the prediction check, the guard-ring check, then signoff run signoff/lna.toml
+make check    # runs the unit tests, the second simulation of the tables, the prediction check, the guard-ring check, signoff run signoff/lna.toml, then the invariant check on its bench figures
 ```
 
 The project needs `signoff`, the sign-off command of this machine, besides Magic, ngspice and KLayout with the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Until every row of signoff/pending is met, the run ends SIGNOFF OPEN. `.ci/run` installs the Debian packages that a fresh machine lacks and runs `make check` with an empty HOME.
@@ -36,11 +36,15 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Sizing
 
-`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics, and lna with the bench models of Lg, Ld and the bond wires) and build/lna/prediction.tsv. The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
+`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives, and the reference current) and build/lna/prediction.tsv. The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
 
 ## Layout
 
 `make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths.
+
+## Benches
+
+The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current) and headroom (VDS over VDSsat of M1 and M2 on named replicas). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants. doc/benches.md gives the definitions, the known answers and the figures of every row.
 
 ## Layout of the repository
 
@@ -50,7 +54,8 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 | lef/ | the committed LEF of lna_core |
 | cirfet/ | the Tcl package, with a .test file beside each module |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the tcltest harness, the listed misses, test cases and fault patches |
+| tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases and fault patches |
 | bin/ | the cirfet command |
 | designs/ | the design input of the proof LNA and its sized values |
-| doc/ | the leaf note, the characterisation report, the sizing note and the design review table |
+| benches/ | the bench decks and their fixture |
+| doc/ | the leaf note, the characterisation report, the sizing note, the layout note, the bench note and the design review table |

@@ -15,6 +15,8 @@ The spirals Lg and Ld are not drawn in this release, so every bench uses a lumpe
 | CoxB | B | substrateB | 6 fF per nH of L |
 | RsubB | substrateB | SUB | 1500 ohm nH / L |
 
+The benches take the same model from `cirfet::passives::stated_inductor NAME L`, which writes Rseries as the same root in ngspice expressions of the param ind_q, so that each corner's stated Q reaches the bench, and `cirfet::passives::stated_bond_wires NAME n` writes the bond wires from the params bond_l, bond_r and bond_k. The sizer writes both into build/lna/bench.sp (the design note "Benches").
+
 The Q of the model is -Im(Y11)/Re(Y11) at A with B and SUB grounded. The shunt branch at B then carries no current, and Y11 is the series branch 1/(R + jwL) beside the shunt branch at A, which we write as g + jb. Setting Q equal to the stated Q0 gives a quadratic in R,
 
 c R^2 + Q0 R + c (wL)^2 - wL = 0, with c = b + Q0 g,
@@ -175,7 +177,7 @@ Tests sizer-1.1 to 1.8 hold the invariant procedure at 45 and 55 ohm and just ou
 
 ## Prediction check
 
-`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit and each side carries the sizer's gate wiring and input fixture figures. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both put a 0 V probe in each source lead and drive the input through ideal baluns, a 50 ohm port on each side and the Lg model, with the reference current from VDD and 50 ohm loads, and the models follow the corner's MOS, resistor and capacitor libraries.
+`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit and each side carries the sizer's gate wiring and input fixture figures. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
 
 For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero in an AC sweep from 4 to 7 GHz at 10 MHz steps, and reads Re(Zin) of one side there and the effective Cin that resonates there. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
 
