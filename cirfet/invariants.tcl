@@ -93,6 +93,9 @@ proc ::cirfet::invariants::figures {file wanted {where ""}} {
     set number 0
     foreach line [split $text \n] {
         incr number
+        if {[::cirfet::ngspice::error_line $line]} {
+            error "invariants: ${where}$file line $number: [string trim $line]"
+        }
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line - name value]} {
             continue
         }

@@ -210,4 +210,14 @@ test invariants-7.8 {a missing misses file fails} -body {
     run good absent
 } -returnCodes error -match glob -result {invariants: misses */misses/absent: no such file}
 
+test invariants-8.1 {a log with an ngspice error line fails, though its figures are there} -body {
+    set folder [file join $root build tests invariants]
+    file mkdir $folder
+    set file [file join $folder error.log]
+    set channel [open $file w]
+    puts $channel "Error: singular matrix\nm1_margin_mv = 2.6e+02\nm2_margin_mv = 4.8e+02"
+    close $channel
+    cirfet::invariants::figures $file {m1_margin_mv m2_margin_mv}
+} -returnCodes error -match glob -result {*error.log line 1: Error: singular matrix}
+
 cleanupTests

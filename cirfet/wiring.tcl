@@ -51,14 +51,11 @@ proc ::cirfet::wiring::add {name key value} {
     dict set sums $key $value
 }
 
-# Capacitance from NET to each other net, in farads, from the capacitors
-# of the subckt. Only plain numbers are read, as Magic writes them.
-proc ::cirfet::wiring::capacitance {file subckt net} {
+# The capacitors of the subckt as {a b value}, each end named by its net.
+# Only plain numbers are read, as Magic writes them.
+proc ::cirfet::wiring::capacitors {file subckt} {
     lassign [subckt_lines $file $subckt] ports body
-    if {[lsearch -exact $ports $net] < 0} {
-        error "wiring: $net is not a port of $subckt in $file"
-    }
-    set result [dict create]
+    set result {}
     set number 0
     foreach line $body {
         incr number
@@ -73,8 +70,20 @@ proc ::cirfet::wiring::capacitance {file subckt net} {
         if {$value < 0} {
             error "wiring: negative capacitor on line $number of $subckt in $file: $line"
         }
-        set first [net_of $a]
-        set second [net_of $b]
+        lappend result [list [net_of $a] [net_of $b] $value]
+    }
+    return [list $ports $result]
+}
+
+# Capacitance from NET to each other net, in farads
+proc ::cirfet::wiring::capacitance {file subckt net} {
+    lassign [capacitors $file $subckt] ports capacitors
+    if {[lsearch -exact $ports $net] < 0} {
+        error "wiring: $net is not a port of $subckt in $file"
+    }
+    set result [dict create]
+    foreach capacitor $capacitors {
+        lassign $capacitor first second value
         if {$first eq $net && $second ne $net} {
             add result $second $value
         } elseif {$second eq $net && $first ne $net} {
@@ -203,4 +212,85 @@ proc ::cirfet::wiring::input {file {subckt lna_input}} {
         }
     }
     return [dict create input $input gate $gate bridge $bridge]
+}
+
+# the signal nets of the core
+
+namespace eval ::cirfet::wiring {
+    # each kind of net of the pair, P side then N side, as the extracted
+    # core names them in lower case
+    variable core_nets {
+        gate {gp gn}
+        cascode {xpair_xp xpair_xn}
+        source {sp sn}
+        drain {dp dn}
+    }
+    variable sides {
+        P {gp xpair_xp sp dp inp outp}
+        N {gn xpair_xn sn dn inn outn}
+    }
+}
+
+# The wiring load of each signal net of the core, in farads, split by
+# where it goes: to the rails and the shared bias nets, to the other side's
+# net of the same kind, to its own side's other nets and to the other
+# side's other nets. In differential drive the coupling to the other side's
+# same net counts twice, so the differential capacitance is rails + 2 same.
+proc ::cirfet::wiring::core_loads {file {subckt lna_core}} {
+    variable core_nets
+    variable sides
+    lassign [capacitors $file $subckt] ports capacitors
+    set result [dict create]
+    dict for {kind pair} $core_nets {
+        foreach net $pair other [lreverse $pair] side {P N} {
+            set own [dict get $sides $side]
+            set far [dict get $sides [expr {$side eq "P" ? "N" : "P"}]]
+            set load [dict create rails 0.0 same 0.0 own 0.0 other 0.0]
+            set found 0
+            foreach capacitor $capacitors {
+                lassign $capacitor first second value
+                set first [string tolower $first]
+                set second [string tolower $second]
+                if {$first eq $net && $second ne $net} {
+                    set end $second
+                } elseif {$second eq $net && $first ne $net} {
+                    set end $first
+                } else {
+                    continue
+                }
+                set found 1
+                if {$end eq $other} {
+                    add load same $value
+                } elseif {$end in $own} {
+                    add load own $value
+                } elseif {$end in $far} {
+                    add load other $value
+                } else {
+                    add load rails $value
+                }
+            }
+            if {!$found} {
+                error "wiring: no capacitor on $net of $subckt in $file"
+            }
+            dict set load differential [expr {[dict get $load rails] + 2 * [dict get $load same]}]
+            dict set result $net $load
+        }
+    }
+    return $result
+}
+
+# The layout note's table of the core's signal nets, in fF
+proc ::cirfet::wiring::core_table {loads} {
+    set lines {
+        "| net | to the rails and bias | to the other side's same net | to its own side's other nets | to the other side's other nets | differential |"
+        "|---|---|---|---|---|---|"
+    }
+    dict for {net load} $loads {
+        set cells [list $net]
+        foreach part {rails same own other differential} {
+            lappend cells [format %.2f [expr {[dict get $load $part] * 1e15}]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
 }

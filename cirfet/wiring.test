@@ -145,4 +145,35 @@ test wiring-4.2 {Rg of the unit in the tables against the hand sum} -body {
     list [llength $gate] [expr {abs($simulated / $hand - 1) <= 0.10}]
 } -result {1 1}
 
+# the core's signal nets
+
+proc loads_fF {net} {
+    set load [dict get [cirfet::wiring::core_loads [file join $::cases wiring_core.spice]] $net]
+    lmap part {rails same own other differential} {format %.2f [expr {[dict get $load $part] * 1e15}]}
+}
+
+test wiring-5.1 {a drain net's load split by where it goes, pieces joined} -body {
+    loads_fF dp
+} -result {3.00 3.00 4.00 5.00 9.00}
+
+test wiring-5.2 {the other side's net the other way round} -body {
+    loads_fF dn
+} -result {6.00 3.00 0.50 7.00 12.00}
+
+test wiring-5.3 {a signal net with no capacitor fails} -body {
+    set file [file join $root build tests wiring_core_bare.spice]
+    file mkdir [file dirname $file]
+    set channel [open [file join $cases wiring_core.spice]]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts $channel [regsub -all -line {^C(?:5|13) .*$} $text {}]
+    close $channel
+    cirfet::wiring::core_loads $file
+} -returnCodes error -match glob -result {*no capacitor on xpair_xn*}
+
+test wiring-5.4 {a garbled capacitor fails} -body {
+    cirfet::wiring::core_loads [file join $cases wiring_garbled.spice] wiring_unit
+} -returnCodes error -match glob -result {*is not 'C a b value'*}
+
 cleanupTests

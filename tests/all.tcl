@@ -20,8 +20,8 @@ if {[file exists $listed]} {
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
         }
-        set name [lindex $line 0]
-        dict set ::all::misses $name [string trim [string range [string trim $line] [string length $name] end]]
+        regexp {^(\S+)\s*(.*)$} [string trim $line] -> name reason
+        dict set ::all::misses $name $reason
     }
     close $handle
 }
