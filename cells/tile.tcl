@@ -19,7 +19,8 @@ close $handle
 set units [dict get $sizing units]
 
 ::cirfet::draw::start lna_pair
-set geometry [::cirfet::pair::draw [dict get $units m1] [dict get $units m2] [dict get $units mb] [dict get $units mbc]]
+set geometry [::cirfet::pair::draw [dict get $units m1] [dict get $units m2] [dict get $units mb] \
+    [dict get $units mbc] [dict get $sizing current]]
 ::cirfet::draw::finish lna_pair $magdir
 
 ::cirfet::draw::start lna_core

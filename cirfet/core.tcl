@@ -15,7 +15,8 @@ namespace eval ::cirfet::core {
     variable head 0.8
     variable gap 0.5
 
-    # the bias line above everything, and C1 above the drain buses
+    # the bias line above everything, and C1 above the drain buses, 1 um
+    # clear of them at least
     variable ibias_line 44.5
     variable c1_base 20.0
 }
@@ -172,14 +173,24 @@ proc ::cirfet::core::draw {geometry sizing} {
     # C1 above the drain buses, each top plate strapped down on TopMetal1
     lassign [dict get $geometry buses DP] dpx0 dpy0 dpx1 dpy1
     lassign [dict get $geometry buses DN] dnx0 dny0 dnx1 dny1
+    set c1_y [expr {max($c1_base, $dny1 + 1.0 + $plate)}]
+    # Both stand over the middle of DP, the left one clear of the bias line
+    # from the pair's IBIAS bus; where a short cascode row leaves a drain bus
+    # short of its C1's strap, the bus is drawn on to it.
     set middle [expr {($dpx0 + $dpx1) / 2}]
-    set c1p_x [expr {$middle - 1.5 - $c1_side}]
-    set c1n_x [expr {$middle + 1.5}]
-    foreach {x y0 y1} [list $c1p_x $dpy0 $dpy1 $c1n_x $dny0 $dny1] {
-        mim $x $c1_base $c1_side
+    set c1p_x [expr {max($middle - 1.5 - $c1_side, $bias_x + 1.5 + $plate)}]
+    set c1n_x [expr {$c1p_x + $c1_side + 3.0}]
+    if {$c1n_x + $c1_side + $plate > [dict get $right bias_x] - 1.5} {
+        error "core: C1 of [format %.2f $c1_side] um does not fit between the bias lines"
+    }
+    foreach {x y0 y1 bx0 bx1} [list $c1p_x $dpy0 $dpy1 $dpx0 $dpx1 $c1n_x $dny0 $dny1 $dnx0 $dnx1] {
+        mim $x $c1_y $c1_side
         set strap_x [expr {$x + $c1_side / 2}]
         set via_y [expr {($y0 + $y1) / 2}]
-        rect m6 [expr {$strap_x - $top_width / 2}] [expr {$via_y - 0.75}] [expr {$strap_x + $top_width / 2}] [expr {$c1_base + 1.0}]
+        if {$strap_x - 0.6 < $bx0 || $strap_x + 0.6 > $bx1} {
+            rect m5 [expr {min($bx0, $strap_x - 0.6)}] $y0 [expr {max($bx1, $strap_x + 0.6)}] $y1
+        }
+        rect m6 [expr {$strap_x - $top_width / 2}] [expr {$via_y - 0.75}] [expr {$strap_x + $top_width / 2}] [expr {$c1_y + 1.0}]
         via5 $strap_x $via_y
     }
 
@@ -194,8 +205,8 @@ proc ::cirfet::core::draw {geometry sizing} {
         ::cirfet::tiler::label_port $net m5 $x0 $y0 [expr {$x0 + 0.5}] $y1 [incr port]
     }
     foreach {net x} [list OUTP $c1p_x OUTN $c1n_x] {
-        ::cirfet::tiler::label_port $net m5 [expr {$x - $plate}] [expr {$c1_base - $plate}] \
-            [expr {$x - $plate + 0.5}] [expr {$c1_base - $plate + 0.5}] [incr port]
+        ::cirfet::tiler::label_port $net m5 [expr {$x - $plate}] [expr {$c1_y - $plate}] \
+            [expr {$x - $plate + 0.5}] [expr {$c1_y - $plate + 0.5}] [incr port]
     }
     ::cirfet::tiler::label_port IBIAS m5 [expr {$bias_x - 0.5}] $ibias_line [expr {$bias_x + 0.5}] [expr {$ibias_line + 1.0}] [incr port]
     lassign [dict get $geometry vdd] x y0 y1

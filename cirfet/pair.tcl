@@ -20,13 +20,20 @@ namespace eval ::cirfet::pair {
     variable top_pad 2.675
     variable bottom_pad 0.115
 
-    # rows, buses and ring, in um; the ring's sides are whole 0.8 um steps
+    # rows, buses and ring, in um; the ring's sides are whole 0.8 um steps.
+    # Metal5 buses, bottom edge and width, as plan sets them for a design;
+    # these are its values for 16 units on both rows and 1.63 mA a side.
     variable row2 6.6
-    # Metal5 buses, bottom edge and width: the source and drain buses run
-    # outside the ring at 3 um, which keeps their end-to-end resistance near
-    # 1.5 ohm; the buses between the rows have room for 1 um
-    variable buses {SP {-4.4 3.0} SN {-7.8 3.0} XP {3.8 1.0} XN {5.2 1.0} XB {3.8 1.0}
-        DP {12.0 3.0} DN {15.4 3.0} IBIAS {12.0 1.0}}
+    variable buses {SP {-4.1 2.0} SN {-8.1 2.0} XP {4.5 0.5} XN {6.0 0.5} XB {4.5 0.5}
+        DP {12.0 1.0} DN {15.0 1.0} IBIAS {12.0 1.0}}
+
+    # the space between the two sides' buses of one kind
+    variable bus_gap 2.0
+    variable node_gap 1.0
+
+    # current density of Metal5 above 0.3 um, A/um, and the share to spare
+    variable density 2e-3
+    variable spare 1.2
     variable ring_margin 1.2
     variable strap_room 1.6
 
@@ -125,6 +132,47 @@ proc ::cirfet::pair::check_buses {extents} {
     return $extents
 }
 
+# Heights and widths of the Metal5 buses, and the height of the cascode
+# row, for n1 and n2 units per side and the worst M1 current of a side. A
+# bus that carries a side's current is wide enough for it with a fifth to
+# spare, and the source buses are 2 um at least, because their resistance
+# degenerates M1. Where every input unit has its cascode above it (n2 = n1)
+# the cascode nodes carry one unit's current sideways at most, so those
+# buses are 0.5 um. The two sides' buses of one kind lie bus_gap or
+# node_gap apart, where the first layout had them 0.4 um apart.
+proc ::cirfet::pair::plan {n1 n2 current} {
+    variable buses
+    variable row2
+    variable bus_gap
+    variable node_gap
+    variable density
+    variable spare
+    if {![string is double -strict $current] || $current <= 0 || $current > 0.02} {
+        error "pair: a side's current of '$current' A is not a number from 0 to 20 mA"
+    }
+    rows $n1 $n2 1 1
+    set side [expr {max(1.0, ceil($spare * $current / $density * 10 - 1e-9) / 10.0)}]
+    set source [expr {max(2.0, $side)}]
+    set node [expr {$n2 == $n1 ? 0.5 : $side}]
+
+    # SP under the ring, SN below it; XP above the far B gate bus, XN above it
+    set sp [expr {-2.1 - $source}]
+    set sn [expr {$sp - $bus_gap - $source}]
+    set xp 4.5
+    set xn [expr {$xp + $node + $node_gap}]
+
+    # row 2 at the first height above XN that keeps the ring whole 0.8 um steps
+    set row2 6.6
+    while {$row2 < $xn + $node + 0.1 - 1e-9} {
+        set row2 [expr {$row2 + 0.8}]
+    }
+    set dp [expr {$row2 + 5.4}]
+    set dn [expr {$dp + $side + $bus_gap}]
+    set buses [dict create SP [list $sp $source] SN [list $sn $source] XP [list $xp $node] \
+        XN [list $xn $node] XB [list $xp 0.5] DP [list $dp $side] DN [list $dn $side] IBIAS [list $dp 1.0]]
+    return [list $buses $row2]
+}
+
 # drawing, in Magic
 
 proc ::cirfet::pair::rect {layer x0 y0 x1 y1} {
@@ -137,11 +185,13 @@ proc ::cirfet::pair::via {kind x y} {
 }
 
 # One strip's way to its bus: a Via2 on the strip, a Metal3 pad, a Via3,
-# and a Metal4 strap to a Via4 on the bus, 0.4 um inside its near edge
+# and a Metal4 strap to a Via4 on the bus, 0.4 um inside its near edge or
+# in the middle of a narrower bus
 proc ::cirfet::pair::strap {x y0 direction bus} {
     variable width
     lassign $bus bottom size
-    set middle [expr {$direction eq "down" ? $bottom + $size - 0.6 : $bottom + 0.4}]
+    set inset [expr {min(0.4, ($size - 0.2) / 2)}]
+    set middle [expr {$direction eq "down" ? $bottom + $size - $inset - 0.2 : $bottom + $inset}]
     if {$direction eq "down"} {
         set pad0 [expr {$y0 + 0.77}]
         via via2 $x [expr {$pad0 + 0.45}]
@@ -158,7 +208,7 @@ proc ::cirfet::pair::strap {x y0 direction bus} {
     via via4 $x $middle
 }
 
-proc ::cirfet::pair::draw {n1 n2 nb nbc} {
+proc ::cirfet::pair::draw {n1 n2 nb nbc current} {
     variable pitch
     variable width
     variable pad
@@ -172,6 +222,7 @@ proc ::cirfet::pair::draw {n1 n2 nb nbc} {
     lassign $pad px0 px1
 
     lassign [rows $n1 $n2 $nb $nbc] first second
+    plan $n1 $n2 $current
     set length [expr {[llength $first] * $pitch}]
     set main0 [expr {(1 + $nb) * $pitch}]
     set main1 [expr {$length - $pitch}]
@@ -210,13 +261,14 @@ proc ::cirfet::pair::draw {n1 n2 nb nbc} {
     # pads and a far bus above, each pair of buses strapped at the right.
     # The far buses are 0.51 um wide, because a 0.21 um bus along the row
     # put some 20 ohm in series with the far units' gates.
-    set ga_far -0.41
-    set gb_far 3.20
-    set far_extra 0.30
+    set ga_far $::cirfet::tiler::ga_far
+    set gb_far $::cirfet::tiler::gb_far
+    set far_extra 0.60
     set ga_strap [expr {$length + 0.30}]
     set gb_strap [expr {$length + 0.90}]
-    rect m3 [expr {$main0 + 0.40}] $top_pad [expr {$ga_strap + 0.26}] [expr {$top_pad + 0.21}]
-    rect m3 [expr {$main0 + 0.40}] [expr {$ga_far - $far_extra}] [expr {$ga_strap + 0.26}] [expr {$ga_far + 0.21}]
+    set ga_left [expr {$main0 - 0.24}]
+    rect m3 [expr {$ga_left - 0.05}] $top_pad [expr {$ga_strap + 0.26}] [expr {$top_pad + 0.21}]
+    rect m3 $ga_left [expr {$ga_far - $far_extra}] [expr {$ga_strap + 0.26}] [expr {$ga_far + 0.21}]
     rect m3 [expr {$main0 + 0.40}] $bottom_pad [expr {$gb_strap + 0.26}] [expr {$bottom_pad + 0.21}]
     rect m3 [expr {$main0 + 0.40}] $gb_far [expr {$gb_strap + 0.26}] [expr {$gb_far + 0.21 + $far_extra}]
     set index 0
@@ -246,10 +298,17 @@ proc ::cirfet::pair::draw {n1 n2 nb nbc} {
     ::cirfet::tiler::via2 $gb_strap $bottom_pad
     ::cirfet::tiler::via2 $gb_strap $gb_far
 
+    # A's buses joined at the end where the core feeds them too, so the top
+    # pads are not reached through the whole far bus and back. Metal4 crosses
+    # the row between Mb and the first unit, where no strap runs.
+    rect m4 $ga_left [expr {$ga_far - 0.19}] [expr {$ga_left + 0.21}] [expr {$top_pad + 0.255}]
+    via via3 $ga_left [expr {$ga_far - 0.145}]
+    via via3 $ga_left [expr {$top_pad + 0.005}]
+
     # the mirror's gate, IBIAS: a Metal3 bus on Mb's top pads, reached from
     # the IBIAS bus above through the first dummy's column
     set ibias_x $px0
-    rect m3 [expr {$ibias_x - 0.05}] $top_pad [expr {$main0 - 0.45}] [expr {$top_pad + 0.21}]
+    rect m3 [expr {$ibias_x - 0.05}] $top_pad [expr {$main0 - 0.60}] [expr {$top_pad + 0.21}]
     via via3 $ibias_x [expr {$top_pad + 0.005}]
     lassign [dict get $buses IBIAS] ibias_bus ibias_size
     rect m4 $ibias_x [expr {$top_pad - 0.045}] [expr {$ibias_x + $width}] [expr {$ibias_bus + 0.65}]

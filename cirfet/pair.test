@@ -65,4 +65,48 @@ test pair-3.4 {buses at different heights may overlap in x} -body {
     dict keys [::cirfet::pair::check_buses [dict create SP {1.0 9.0} SN {1.0 9.0}]]
 } -result {SP SN}
 
+# bus plan
+
+proc widths {n1 n2 current} {
+    lassign [::cirfet::pair::plan $n1 $n2 $current] buses row2
+    list [lindex [dict get $buses DP] 1] [lindex [dict get $buses SP] 1] [lindex [dict get $buses XP] 1] $row2
+}
+
+test pair-4.1 {drain buses carry a side's current with a fifth to spare, 1 um at least} -body {
+    list [widths 16 16 1.6e-3] [widths 16 16 1.7e-3] [widths 16 16 2.5e-3]
+} -result {{1.0 2.0 0.5 6.6} {1.1 2.0 0.5 6.6} {1.5 2.0 0.5 6.6}}
+
+test pair-4.2 {source buses 2 um until the current needs more} -body {
+    lindex [widths 16 16 3.4e-3] 1
+} -result 2.1
+
+test pair-4.3 {cascode nodes carry a side's current where the rows differ, and row 2 moves up in 0.8 um steps} -body {
+    list [widths 18 10 2.5e-3] [widths 18 18 2.5e-3]
+} -result {{1.5 2.0 1.5 9.0} {1.5 2.0 0.5 6.6}}
+
+test pair-4.4 {the two sides' buses of a kind keep their gaps, in either order of width} -body {
+    set result {}
+    foreach current {1.6e-3 2.5e-3} {
+        lassign [::cirfet::pair::plan 18 10 $current] buses
+        lassign [dict get $buses SP] sp source
+        lassign [dict get $buses SN] sn
+        lassign [dict get $buses DP] dp side
+        lassign [dict get $buses DN] dn
+        lassign [dict get $buses XP] xp node
+        lassign [dict get $buses XN] xn
+        lappend result [format %.2f [expr {$sp - ($sn + $source)}]] [format %.2f [expr {$dn - ($dp + $side)}]] \
+            [format %.2f [expr {$xn - ($xp + $node)}]]
+    }
+    set result
+} -result {2.00 2.00 1.00 2.00 2.00 1.00}
+
+test pair-4.5 {a current of zero, past 20 mA or garbled fails} -body {
+    list [catch {::cirfet::pair::plan 16 16 0} one] [catch {::cirfet::pair::plan 16 16 0.021} two] \
+        [catch {::cirfet::pair::plan 16 16 2mA} three] [string match "*not a number from 0 to 20 mA*" $three]
+} -result {1 1 1 1}
+
+test pair-4.6 {the plan refuses rows that can't be drawn} -body {
+    ::cirfet::pair::plan 16 18 1e-3
+} -returnCodes error -match glob -result {*cascode row of 18 units*}
+
 cleanupTests

@@ -477,6 +477,16 @@ proc ::cirfet::sizer::worst_corner {sizing key} {
     return $worst
 }
 
+# The greatest M1 current of a side over the corners, which the tiler's
+# buses must carry
+proc ::cirfet::sizer::worst_id {sizing} {
+    set worst 0.0
+    dict for {name values} [dict get $sizing corners] {
+        set worst [expr {max($worst, [dict get $values id])}]
+    }
+    return $worst
+}
+
 proc ::cirfet::sizer::worst_current {sizing} {
     set worst 0.0
     dict for {name values} [dict get $sizing corners] {
@@ -603,7 +613,8 @@ proc ::cirfet::sizer::sizing_text {sizing command} {
         "lg_formula      [g [dict get $sizing lg_formula]]" \
         "ld              [g [dict get $sizing ld]]" \
         "q               [g [dict get $sizing q]]" \
-        "loading         [g [dict get $sizing loading]]"]
+        "loading         [g [dict get $sizing loading]]" \
+        "current         [g [worst_id $sizing]]"]
     set parts {}
     foreach part {ground drain gate} {
         lappend parts $part [g [expr {$n1 * [dict get $wiring added $part] + [dict get $wiring fixed $part]}]]

@@ -14,6 +14,13 @@ namespace eval ::cirfet::tiler {
     variable pad_top {2.675 2.885}
     variable pad_bottom {0.115 0.325}
     variable tie_pitch 0.80
+
+    # The far gate buses lie 0.615 um from the other side's pad bus, where
+    # the first layout had 0.315 um: the sides' gate buses run beside each
+    # other along the whole row, and their coupling counts twice in
+    # differential drive.
+    variable ga_far -0.71
+    variable gb_far 3.50
 }
 
 # interdigitation
@@ -235,8 +242,8 @@ proc ::cirfet::tiler::leaf_array {per_side} {
     lassign $pad_x px0 px1
     set ga_top [lindex $pad_top 0]
     set gb_bottom [lindex $pad_bottom 0]
-    set ga_far -0.41
-    set gb_far 3.20
+    variable ga_far
+    variable gb_far
     set left_strap -0.70
     set right_strap [expr {$right + 0.49}]
     rect m3 [expr {$left_strap - 0.05}] $ga_top $last [expr {$ga_top + 0.21}]

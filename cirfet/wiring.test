@@ -113,12 +113,18 @@ set extracted [file join $root build extracted]
 # The GA buses of the leaf array each run beside a GB bus 0.315 um away on
 # Metal3, and each A unit adds two unit pitches (3.2 um) to each of the two.
 # Magic's sidewall rule for Metal3 is 37.679 aF/um over (s - 0.045 um).
+# Per unit of a side the array grows by 3.2 um of each of the two gate bus
+# pairs, beside each other on Metal3 at 0.615 um, and each side's pad bus
+# crosses one pad of the other side's unit: Metal3 over 0.72 um by 0.21 um
+# of Metal2, with the pad's two ends under the bus.
 test wiring-4.1 {gate-to-gate coupling per unit against the hand figure} -body {
     set result [cirfet::wiring::leaf $root]
-    set hand [expr {2 * 3.2 * 37.679e-18 / (0.315 - 0.045)}]
+    set buses [expr {2 * 3.2 * 37.679e-18 / (0.615 - 0.045)}]
+    set pads [expr {2 * (0.72 * 0.21 * 67.225e-18 + 2 * 0.21 * 36.907e-18)}]
+    set hand [expr {$buses + $pads}]
     set ratio [expr {[dict get $result slope gate] / $hand}]
     list [format %.3f [expr {$hand * 1e15}]] [expr {$ratio > 0.85 && $ratio < 1.15}]
-} -result {0.893 1}
+} -result {0.474 1}
 
 # Rg of the strapped unit: its gate wiring, the kit's rint of the pair
 # (rint / (W L) per finger, 25.05 ohm for two) shunted by the wiring

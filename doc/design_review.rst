@@ -272,6 +272,24 @@ on the numbering, and the rows below are those whose part is built.
        dc bench. Test bench-5.1 holds the replicas to the schematic
        devices' own margins at tt 0 C (273.06 and 487.03 mV, equal to
        0.01 mV), and bench-5.2 the choice of the lesser side in both orders.
+   * - R20
+     - serious
+     - A grounded shield between the A and B buses of a differential pair
+       leaves each net's differential capacitance unchanged, because the
+       midplane is already at AC ground. A before-and-after table of
+       couplings would show them cut while the drain tank stays where it
+       was.
+     - The layout cuts each net's differential capacitance, its
+       capacitance to ground plus twice its coupling to the other side, by
+       spacing the two sides' buses apart, by buses no wider than their
+       current needs, and by moving the far gate buses off the other side's
+       pad buses. The record is each net's differential capacitance and the
+       extracted drain tank, before and after.
+     - The layout note "Layout of the LNA core", section The differential
+       load of each net: with the sizing of commit 8982a85 the drain's
+       differential capacitance falls from 36.7 to 22.2 fF and the drain
+       tank rises by 0.13 to 0.15 GHz at every corner, by ``bin/cirfet
+       wiring core`` and the sparam bench on the extracted core.
    * - R21
      - serious
      - Unit tests that held the sparam bench's f_res_ghz and zin_re_ohm to

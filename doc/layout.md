@@ -8,8 +8,8 @@ lna_pair holds both sides of the input pair, their cascodes and the replica mirr
 
 | row | cells, left to right |
 |---|---|
-| 1 (bottom) | dummy, Mb (1 unit), M1P and M1N interleaved A B B A by pairs (16 units per side), dummy |
-| 2 (top) | dummy, Mbc (1 unit), M2P and M2N interleaved A B B A by pairs (16 units per side), dummy |
+| 1 (bottom) | dummy, Mb (1 unit), M1P and M1N interleaved A B B A by pairs (18 units per side), dummy |
+| 2 (top) | dummy, Mbc (1 unit), M2P and M2N interleaved A B B A by pairs (10 units per side), dummy |
 
 Mb stands under Mbc at the left end, so the mirror's devices see the same neighbours in both rows. Both sides of each row share one centroid, which `cirfet::tiler::check_order` holds before anything is placed. The dummies have gate, source and drain on VSS, and each ties to the ring on Metal1.
 
@@ -24,21 +24,85 @@ Mb stands under Mbc at the left end, so the mirror's devices see the same neighb
 
 ### Routing and current
 
-The input gates keep the bus scheme of the leaf array: each A unit is reached on its top pad from a Metal3 bus along the pad row and on its bottom pad from a far bus below the row, through a Metal2 strap, and each B unit the other way round, so both gate bars of every unit are driven. The far buses are 0.51 um wide, because 0.21 um along the row put about 20 ohm in series with the farthest gates. The cascode gates are all on VDD and take both pads of every unit to two Metal3 buses.
+The input gates keep the bus scheme of the leaf array: each A unit is reached on its top pad from a Metal3 bus along the pad row and on its bottom pad from a far bus below the row, through a Metal2 strap, and each B unit the other way round, so both gate bars of every unit are driven. The far buses lie 0.615 um from the other side's pad bus and are 0.81 um wide, and the leaf arrays that the sizer reads draw them at the same spacing (`cirfet::tiler::ga_far` and `gb_far`). The A buses are joined at both ends: on Metal2 at the right, beyond the last dummy, and on Metal4 at the left, across the row between Mb and the first unit, where no strap runs, because the core feeds GP at the left and the top pads were otherwise reached through the whole far bus and back. The B buses are joined at the right, where the core feeds GN. The cascode gates are all on VDD and take both pads of every unit to two Metal3 buses.
 
 Every source and drain strip reaches its net on its own: a Via2 onto a Metal3 pad, a Via3, and a Metal4 strap to a Via4 on a Metal5 bus. Row 1's sources go down to SP and SN below the ring, its drains up to XP and XN between the rows, where row 2's sources come down to meet them, and row 2's drains go up to DP and DN above the ring. Mb's sources share a Metal3 bus tied to the first dummy on Metal1.
 
-The widths follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal2 to Metal5 carry 0.6 mA up to 0.3 um of width and 2 mA per um above it, each Via2 to Via4 carries 0.4 mA, and each contact 0.3 mA. A strap carries one strip's current, at most 0.1 mA (one unit's 0.1 mA at ff 85 C goes through three strips), against 0.6 mA for a 0.21 um strap and 0.4 mA for its single vias. The buses carry a side's whole current, up to 1.63 mA at ff 85 C, and are 1 um wide between the rows (2 mA) and 3 um wide outside the ring (6 mA), which keeps the end-to-end resistance of SP, SN, DP and DN near 1.5 ohm.
+The widths follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal2 to Metal5 carry 0.6 mA up to 0.3 um of width and 2 mA per um above it, each Via2 to Via4 carries 0.4 mA, and each contact 0.3 mA. A strap carries one strip's current, at most 0.1 mA, against 0.6 mA for a 0.21 um strap and 0.4 mA for its single vias. `cirfet::pair::plan` sets the Metal5 buses from the worst M1 current of a side, which the sizer writes into sizing.tcl as current (2.48 mA for the design below, at ff 85 C).
+
+| bus | width | why |
+|---|---|---|
+| DP, DN | the side's current at 2 mA/um with a fifth to spare, 1 um at least (1.5 um) | the whole side's current |
+| SP, SN | 2 um at least (2 um) | the whole side's current, and their resistance degenerates M1 |
+| XP, XN | 0.5 um where both rows hold as many units, else as DP (1.5 um) | with a cascode above every input unit a node bus carries one unit's current sideways at most |
+| XB | 0.5 um | the mirror's 0.14 mA |
+
+The two sides' buses of one kind are 2 um apart (SP from SN, DP from DN) and 1 um (XP from XN), where the first layout had them 0.4 um apart. Row 2 stands at the first height above XN that keeps the ring's sides whole 0.8 um steps, and C1 stands at least 1 um above DN.
+
+### The differential load of each net
+
+In differential drive each net of one side moves against the same net of the other, so its load is its capacitance to ground plus twice its coupling to that net. A grounded shield between the two sides' buses would not lower it: the midplane between them is already at AC ground, and a shield turns the coupling into an equal capacitance to ground (design review, finding R20). The layout lowers it by spacing the two sides' buses apart, by buses no wider than their current needs (the first drain buses were 3 um wide, for resistance), and by moving the far gate buses away from the other side's pad buses.
+
+The table gives each net of the extracted lna_core, split as `bin/cirfet wiring core` splits it: to the rails and the bias nets, to the other side's same net, to its own side's other nets (most of which is the units' own wiring between their strips, which the tables hold), and to the other side's other nets, in fF. The first layout is that of commit 8982a85, with its sizing (16 input and 16 cascode units a side). The present layout is shown with that same sizing, tiled by this layout's code, and with the sizing that `make size` now gives for it (18 and 10 units, section The sizing that follows).
+
+| net | differential, 8982a85 | differential, this layout, 8982a85's sizing | differential, this layout and sizing | to the other side's same net, 8982a85 | same, this layout, 8982a85's sizing | same, this layout and sizing |
+|---|---|---|---|---|---|---|
+| GP | 50.63 | 36.66 | 40.19 | 17.35 | 9.84 | 10.99 |
+| GN | 49.97 | 35.65 | 39.11 | 17.35 | 9.84 | 10.99 |
+| XP | 54.72 | 43.10 | 42.53 | 23.86 | 18.25 | 18.12 |
+| XN | 53.33 | 41.78 | 41.90 | 23.86 | 18.25 | 18.12 |
+| SP | 56.06 | 45.73 | 51.51 | 25.94 | 20.87 | 23.49 |
+| SN | 57.64 | 47.51 | 53.61 | 25.94 | 20.87 | 23.49 |
+| DP | 36.66 | 22.17 | 15.46 | 13.91 | 6.89 | 4.77 |
+| DN | 37.21 | 22.91 | 15.40 | 13.91 | 6.89 | 4.77 |
+
+The couplings to the own side's other nets are mostly the units' own wiring between their strips, which the tables hold, and they follow the unit counts rather than the buses (P side, in fF; the N side is within 1 fF of it):
+
+| coupling | 8982a85 | this layout, 8982a85's sizing | this layout and sizing |
+|---|---|---|---|
+| DP to XP | 15.8 | 15.85 | 9.87 |
+| XP to SP | 16.7 | 16.49 | 18.40 |
+| XP to GP | 4.0 | 4.06 | 4.59 |
+| SP to GP | 3.1 | 4.18 | 4.63 |
+
+SP to GP grows by about 1 fF, where the far A bus, now wider and lower, meets more of the source straps that cross it. Rg per side, from `tclsh cirfet/pair_report.tcl` (M1P of the extracted lna_pair at the sized bias, tt 27 C):
+
+| layout and sizing | Rg per unit (ohm) | units per side | Rg per side (ohm) | the tables' own (ohm) |
+|---|---|---|---|---|
+| 8982a85 | 126.4 | 16 | 7.90 | 2.01 |
+| this layout, 8982a85's sizing | 106.0 | 16 | 6.63 | 2.01 |
+| this layout and sizing | 111.1 | 18 | 6.17 | 1.78 |
+
+The gate's resistance per side falls by 1.3 to 1.7 ohm, and most of what is left over the tables' figure is the 0.21 um Metal3 pad buses along the row, about 22 ohm end to end each. Their width is the unit's pad's, and a wider bus would need the far bus and the other side's pad bus moved further off.
+
+Two couplings could not be cut to the level of the drain's. SP to SN and XP to XN sit mostly inside the rows: at each of the 16 boundaries where an A unit meets a B unit, the two sides' source strips face each other 0.37 um apart on Metal1 and Metal2, and their Metal3 pads and Metal4 straps run side by side to the buses. By Magic's sidewall rules for the kit that is 0.18 fF on Metal1, 0.19 fF on Metal2, 0.08 fF on the pads and 0.50 fF on the 3.8 um of parallel straps of row 1, about 0.95 fF a boundary and 15 fF of SP to SN, against 20.9 fF extracted with 8982a85's sizing. It follows from the A B B A order, which the plan keeps for matching, and it scales with the units of the row, which is why XP to XN fell to 18.1 fF with 10 cascode units where 16 gave 18.3 fF on wider buses. The sizer reads these couplings from the pair in the repair that follows.
+
+The drain tank and S21 at 5.25 GHz of the extracted lna_core, by the sparam bench:
+
+| corner | drain tank (GHz), 8982a85 | this layout, 8982a85's sizing | this layout and sizing | S21 (dB), 8982a85 | this layout, 8982a85's sizing | this layout and sizing |
+|---|---|---|---|---|---|---|
+| tt_0c | 4.739 | 4.877 | 4.880 | 13.94 | 14.81 | 15.09 |
+| tt_85c | 4.728 | 4.865 | 4.872 | 13.03 | 13.89 | 14.19 |
+| ss_0c | 4.645 | 4.777 | 4.763 | 13.47 | 14.31 | 14.48 |
+| ss_85c | 4.636 | 4.768 | 4.758 | 12.52 | 13.35 | 13.53 |
+| ff_0c | 4.848 | 4.992 | 5.012 | 14.62 | 15.47 | 15.72 |
+| ff_85c | 4.834 | 4.978 | 5.001 | 13.74 | 14.59 | 14.86 |
+
+The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at the commit that brings this layout. The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that follows: the sizer reads every net of the pair.
+
+### The sizing that follows
+
+The leaf arrays draw their gate buses as the pair does, so the gate wiring per unit that the sizer reads from them fell with the layout, from 0.983 to 0.527 fF per unit between the sides' gates. `make size` then chose 18 input and 10 cascode units a side at 8 S/A (Lg 4.31 nH, Ld 4.53 nH, C1 159.2 fF), where 8982a85's tables and wiring gave 16 and 16 (the design note "Sizing"). The tiler sizes the buses for this design's 2.48 mA a side, and because the rows now differ, XP and XN carry current sideways and are 1.5 um wide, which puts row 2 at 9.0 um.
 
 ### Sign-off
 
-lna_pair is listed in signoff/lna.toml with the schematic build/lna/lna.sp and parasitics "rc". At commit 3185a74 `signoff run signoff/lna.toml --only faults,drc,lvs,pex,lef,rebuilt,lock` passed it with no violation in the kit's deck, 140 devices and 9 ports matching, and 240.6 fF and 1045 resistors of wiring. Its area is 1615 um^2, including the buses outside the ring. Tiling both cells takes about 1.5 s, and the drc, lvs and pex of the three listed cells took 9 s.
+lna_pair is listed in signoff/lna.toml with the schematic build/lna/lna.sp and parasitics "rc". With the present layout and sizing `signoff run signoff/lna.toml` passed it with no violation in the kit's deck, 124 devices and 9 ports matching, and 207.3 fF and 1001 resistors of wiring (240.6 fF and 140 devices at commit 3185a74, with 16 and 16 units). Its area is 1872 um^2, including the buses outside the ring. Tiling both cells takes about 1.5 s, and the drc, lvs and pex of the three listed cells took 9 s.
 
 The planted fault cascode_gate_drain_short adds Metal1 from the top gate bar of the first M2P unit to its drain strip, which joins VDD to DP, and must fail lvs of lna_pair. guard_ring_removed leaves the ring out and must fail the guard-ring check.
 
 ## lna_core
 
-lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um square, 2.004 pF), the bias resistor Rb (rppd, 0.5 um by 38 um) and the output capacitor C1 (cap_cmim, 10.55 um square). Cc stands beside the pair, left for the P side and right for the N side, with its top plate on the gate side, as the plan asks, so that its bottom plate's capacitance to the substrate sits at INP. A TopMetal1 strap takes the top plate to a TopVia1 and a stack down to Metal3, and a Metal3 line runs from there to the end of the pair's far gate bus: the GA bus at its left end for GP, the GB bus at its right end for GN. Both lines are 10.85 um long, the longer of the two that the pair's ends give, so the two sides see the same wiring. Rb stands vertically 0.8 um outside the ring, its lower head tied to that gate line and its upper head to a Metal5 bias line across the top of the core, which also takes IBIAS from the pair's mirror. C1 stands above the drain buses, each top plate strapped down on TopMetal1 to a TopVia1 on DP or DN, and its bottom plate is OUTP or OUTN.
+lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um square, 2.004 pF), the bias resistor Rb (rppd, 0.5 um by 38 um) and the output capacitor C1 (cap_cmim, 10.25 um square, 159.2 fF). Cc stands beside the pair, left for the P side and right for the N side, with its top plate on the gate side, as the plan asks, so that its bottom plate's capacitance to the substrate sits at INP. A TopMetal1 strap takes the top plate to a TopVia1 and a stack down to Metal3, and a Metal3 line runs from there to the end of the pair's far gate bus: the GA bus at its left end for GP, the GB bus at its right end for GN. Both lines are as long as the longer of the two that the pair's ends give, so the two sides see the same wiring. Rb stands vertically 0.8 um outside the ring, its lower head tied to that gate line and its upper head to a Metal5 bias line across the top of the core, which also takes IBIAS from the pair's mirror. C1 stands above the drain buses, 1 um clear of DN at least, each top plate strapped down on TopMetal1 to a TopVia1 on DP or DN, and its bottom plate is OUTP or OUTN. The two stand over the middle of DP, the left one clear of the bias line, and a drain bus that a short cascode row leaves short of its C1's strap is drawn on to it.
 
 | port | layer | where |
 |---|---|---|
@@ -51,7 +115,7 @@ lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um s
 
 Magic writes Rb without EXTBlock (111/0), so the kit's rules would not see a resistor there. `make layout` adds it afterwards with cells/extblock.py, a KLayout script that covers each PolyRes shape and its heads' GatPoly with EXTBlock 0.18 um larger (Rppd.d). Rb's contacts lie exactly 0.2 um from the SalBlock that Magic ends at the body (Rppd.c), and the EXTBlock keeps more than 0.31 um from the ring's pSD (EXTB.c).
 
-At commit 3185a74 signoff passed lna_core in drc with no violation, in lvs with 146 devices and 11 ports matching, in pex with 316 fF and 1029 resistors of wiring, and in lef with 11 pins, no metal outside a pin or obstruction and a size of 148.96 by 64.805 um, 9653 um^2. The committed lef/lna_core.lef equals the built one, which signoff's rebuilt check holds. In the extraction that `make layout-pex` writes (build/extracted/lna_core.spice), GP carries 46.1 fF of wiring and GN 45.3 fF: 17.35 fF between them, 15.5 and 14.3 fF to VSS, 4.0 and 4.3 fF to their own side's M1 drain, 3.1 fF each across Cc to INP and INN, and the rest to the sources.
+With the present layout and sizing signoff passed lna_core in drc with no violation, in lvs with 130 devices and 11 ports matching, in pex with 282.4 fF and 940 resistors of wiring, and in lef with 11 pins, no metal outside a pin or obstruction and a size of 155.36 by 65.255 um, 10138 um^2 (316 fF, 148.96 by 64.805 um and 9653 um^2 at commit 3185a74). The committed lef/lna_core.lef equals the built one, which signoff's rebuilt check holds. In the extraction that `make layout-pex` writes (build/extracted/lna_core.spice), GP carries 45.1 fF of wiring and GN 43.1 fF: 11.0 fF between them, 18.2 and 17.1 fF to the rails and the bias nets, 4.6 and 5.4 fF to their own side's M1 drain, and the rest across Cc and to the sources.
 
 ## Guard-ring check
 
