@@ -95,10 +95,12 @@ that part's key in the open items of sign-off.
      - Tests lna-3.2 (the formula with every loss), sizer-1.1 to 1.4 and
        sizer-5.1. The sparam bench's zin_re_ohm and f_res_ghz at every
        corner, held by ``bin/cirfet check invariants`` after ``signoff run``
-       (R21). Re(Zin) of the extracted core is 43.2 to 44.9 ohm at five
-       corners and its resonance above the band at tt and ss 85 C, listed
-       misses of that check. The sizer's node model reads 38 ohm where the formula
-       reads 45 to 48 ohm (the design note "Sizing", section Invariants).
+       (R21). At commit f45bd73 the extracted core reads 46.5 to 47.9 ohm
+       and resonates at 5.21 to 5.34 GHz, and every corner passes; at
+       commit b7ea39a it read 43.2 to 44.9 ohm at five corners and
+       resonated above the band at tt and ss 85 C. The sizer's node model
+       reads 35 to 36 ohm where the formula reads 49 to 53 ohm (the design
+       note "Sizing", section Invariants).
    * - R6
      - moderate
      - Taken literally with the intrinsic Cgs (Cgg - Cgd = 53 fF for 80 um),
@@ -120,7 +122,7 @@ that part's key in the open items of sign-off.
        prints both margins at every corner. (Invariants, Benches)
      - Tests sizer-1.5 to 1.7 and sizer-5.1; the N1/4 case sizer-5.3 is a
        listed miss. The headroom bench's m1_margin_mv and m2_margin_mv at
-       every corner (226 and 381 mV at their least), held at the ss corners
+       every corner (163 and 407 mV at their least at commit f45bd73), held at the ss corners
        by the invariant check (R18).
    * - R8
      - moderate

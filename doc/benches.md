@@ -16,7 +16,7 @@ The fixture holds the LNA with its bench models around the core, and nothing els
 | xldp, xldn | DP, DN | VDD | Ld, pi model |
 | xcore | | | lna_core |
 
-The models and the reference current come from build/lna/bench.sp, which `cirfet size` writes beside the netlist. The spirals' inductance and the number of bond wires are the sizer's, and the rest follows the corner. Each pi model solves its series resistance inside ngspice for the corner's ind_q, with the closed form of the design note "Sizing" (section Passive models), and the bond wires take bond_l, bond_r and bond_k as they stand. bench.sp writes no default for these params, so a deck that does not set them fails. The sizer's own copy of the values, in the design input, must equal every corner's, or `cirfet size` stops (test design-2.1). A corner with other values changes the bench: at tt 0 C an ind_q of 20 raises S21 from 13.95 to 15.49 dB, and a bond_l of 0.9 nH raises Re(Zin) from 44.2 to 50.1 ohm (test bench-4.1).
+The models and the reference current come from build/lna/bench.sp, which `cirfet size` writes beside the netlist. The spirals' inductance and the number of bond wires are the sizer's, and the rest follows the corner. Each pi model solves its series resistance inside ngspice for the corner's ind_q, with the closed form of the design note "Sizing" (section Passive models), and the bond wires take bond_l, bond_r and bond_k as they stand. bench.sp writes no default for these params, so a deck that does not set them fails. The sizer's own copy of the values, in the design input, must equal every corner's, or `cirfet size` stops (test design-2.1). A corner with other values changes the bench: at tt 0 C and commit b7ea39a an ind_q of 20 raised S21 from 13.95 to 15.49 dB, and a bond_l of 0.9 nH raised Re(Zin) from 44.2 to 50.1 ohm (test bench-4.1 holds the direction on every build).
 
 The fixture leaves the ports RFP, RFN, OUTP and OUTN to the bench. A known circuit can take the place of the fixture's line, which is how the known answers below run the benches' own ports and arithmetic.
 
@@ -72,40 +72,40 @@ The post step itself is held by cases on written sweeps: the differential matrix
 
 Two figures of the benches are read a second way in `make test`.
 
-NF at tt 0 C and 5.25 GHz (test bench-3.3). The noise bench's circuit on the extracted core is run again with one frequency point whose device contributions ngspice lists, and F is the sum of every device's output noise over the source resistor's own. The contributions sum to the whole output noise within 1e-7, and the NF they give is 2.4778 dB against the bench's 2.4778 dB. The second method needs neither the source's 290 K nor the 100 ohm of the bench's formula, so a wrong dtemp or reference would part them.
+NF at tt 0 C and 5.25 GHz (test bench-3.3). The noise bench's circuit on the extracted core is run again with one frequency point whose device contributions ngspice lists, and F is the sum of every device's output noise over the source resistor's own. At commit b7ea39a the contributions summed to the whole output noise within 1e-7, and the NF they gave was 2.4778 dB against the bench's 2.4778 dB. The second method needs neither the source's 290 K nor the 100 ohm of the bench's formula, so a wrong dtemp or reference would part them.
 
-The headroom margins at tt 0 C (test bench-5.1). On the schematic netlist, where M1's and M2's own devices can be read by name, the replicas read 273.06 mV for M1 and 487.03 mV for M2, and the devices' own VDS minus VDSsat read the same to 0.01 mV. On the extracted core the replicas read 266.6 and 486.8 mV, because the wiring of the source and drain nets drops a few millivolts that the schematic has not.
+The headroom margins at tt 0 C (test bench-5.1). On the schematic netlist, where M1's and M2's own devices can be read by name, the replicas read 273.06 mV for M1 and 487.03 mV for M2 at commit b7ea39a, and the devices' own VDS minus VDSsat read the same to 0.01 mV. On that extracted core the replicas read 266.6 and 486.8 mV, because the wiring of the source and drain nets drops a few millivolts that the schematic has not.
 
 ## The extracted core at the six corners
 
 | corner | S11 max (dB) | S21 (dB) | S12 max (dB) | mu min | f_res (GHz) | Re(Zin) (ohm) | f_peak (GHz) | ID M1 (mA) | NF max (dB) | NF centre (dB) | IDD (mA) | M1 margin (mV) | M2 margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | -19.18 | 13.94 | -35.28 | 1.0014 | 5.322 | 44.24 | 4.739 | 2.182 | 2.483 | 2.478 | 4.501 | 266.6 | 486.8 |
-| tt_85c | -18.18 | 13.03 | -34.03 | 1.0014 | 5.360 | 44.29 | 4.728 | 2.209 | 3.157 | 3.148 | 4.554 | 277.9 | 434.0 |
-| ss_0c | -17.88 | 13.47 | -36.50 | 1.0017 | 5.344 | 43.37 | 4.645 | 2.172 | 2.474 | 2.469 | 4.481 | 226.2 | 540.0 |
-| ss_85c | -16.91 | 12.52 | -35.25 | 1.0017 | 5.378 | 43.20 | 4.636 | 2.188 | 3.159 | 3.151 | 4.512 | 234.9 | 491.1 |
-| ff_0c | -20.87 | 14.62 | -34.29 | 1.0011 | 5.284 | 44.94 | 4.848 | 2.204 | 2.485 | 2.480 | 4.545 | 315.9 | 434.0 |
-| ff_85c | -19.99 | 13.74 | -33.09 | 1.0011 | 5.324 | 45.32 | 4.834 | 2.255 | 3.146 | 3.138 | 4.647 | 325.0 | 381.0 |
+| tt_0c | -23.88 | 15.09 | -34.82 | 1.0012 | 5.267 | 47.65 | 4.880 | 2.349 | 2.518 | 2.512 | 4.836 | 203.7 | 508.3 |
+| tt_85c | -22.24 | 14.19 | -33.62 | 1.0012 | 5.305 | 47.93 | 4.872 | 2.369 | 3.198 | 3.190 | 4.877 | 209.3 | 461.0 |
+| ss_0c | -22.20 | 14.48 | -36.03 | 1.0014 | 5.301 | 47.67 | 4.763 | 2.337 | 2.519 | 2.514 | 4.811 | 163.0 | 562.9 |
+| ss_85c | -20.59 | 13.53 | -34.87 | 1.0014 | 5.337 | 47.60 | 4.758 | 2.344 | 3.215 | 3.208 | 4.826 | 165.5 | 519.9 |
+| ff_0c | -24.08 | 15.72 | -33.95 | 1.0009 | 5.212 | 46.48 | 5.012 | 2.377 | 2.515 | 2.510 | 4.892 | 253.5 | 454.5 |
+| ff_85c | -24.16 | 14.86 | -32.75 | 1.0009 | 5.243 | 47.15 | 5.001 | 2.425 | 3.183 | 3.175 | 4.987 | 256.7 | 406.7 |
 
-Made by `signoff run signoff/lna.toml` at commit b7ea39a, from the run logs under build/signoff/lna/spec/.
+Made by `signoff run signoff/lna.toml` at commit f45bd73, from the run logs under build/signoff/lna/spec/.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| s11_band | -10 dB or less | -16.91 dB | ss_85c | met |
-| s21_center | 14 dB or more | 12.52 dB | ss_85c | missed at five corners, open in signoff/pending |
-| s12_band | -30 dB or less | -33.09 dB | ff_85c | met |
-| nf_band | 3.5 dB or less | 3.159 dB | ss_85c | met |
+| s11_band | -10 dB or less | -20.59 dB | ss_85c | met |
+| s21_center | 14 dB or more | 13.53 dB | ss_85c | missed at ss_85c, open in signoff/pending |
+| s12_band | -30 dB or less | -32.75 dB | ff_85c | met |
+| nf_band | 3.5 dB or less | 3.215 dB | ss_85c | met |
 | iip3 | -12 dBm or more | | | no two-tone bench yet, open in signoff/pending |
-| supply_current | 10 mA or less | 4.647 mA | ff_85c | met |
-| stability | mu 1 or more | 1.0011 | ff_0c | met |
-| nf_band_stretch | 2.8 dB or less, stretch | 3.159 dB | ss_85c | missed at the three 85 C corners |
+| supply_current | 10 mA or less | 4.987 mA | ff_85c | met |
+| stability | mu 1 or more | 1.0009 | ff_0c | met |
+| nf_band_stretch | 2.8 dB or less, stretch | 3.215 dB | ss_85c | missed at the three 85 C corners |
 | s11_yield | every sample of 40 at tt_0c, stretch | 1 | tt_0c | met |
 
-S21 is the row that the extracted core misses, by up to 1.5 dB, as a bench independent of the project had found. The sizer predicted 16.68 to 17.64 dB, and the core gives 12.52 to 14.62 dB. The drain tank resonates at 4.64 to 4.85 GHz, where the S21 peak lies, instead of near 5.2 GHz. The cause is the wiring of the pair's drain, cascode and source nets and the resistance of the gate buses, which the sizer does not read (the design note "Layout", and the two repairs that follow this bench work). The input holds: S11 is -16.9 dB or better, and the resonance lies within 2% of the prediction.
+S21 is the row that the extracted core misses. The sizer predicts 16.96 to 17.97 dB, and the core gives 13.53 to 15.72 dB, which misses 14 dB at ss 85 C. The drain tank resonates at 4.76 to 5.01 GHz, where the S21 peak lies, instead of near 5.25 GHz, because the sizer sets Ld and C1 without the wiring of the pair's drain, cascode and source nets and the resistance of the gate buses (the repair of the sizer that follows). The input holds: S11 is -20.6 dB or better, and the resonance lies within 0.7% of the prediction. At commit b7ea39a, with the first pair layout and its sizing of 16 and 16 units, the core gave 12.52 to 14.62 dB and missed 14 dB at five corners, with the drain tank at 4.64 to 4.85 GHz (the layout note, section The differential load of each net).
 
-mu is least at 1 GHz, the bottom of its range, at every corner, and at 4 GHz it is already 1.15 to 1.35. At 1 GHz Cc and C1 still reflect most of the power, so the figure sits only 0.1 to 0.2% above 1 there, as the design review's finding R10 expected of lower frequencies. It is met, but it says little about the stability of the core in the band.
+mu is least at 1 GHz, the bottom of its range, at every corner, and at 4 GHz it is already 1.10 to 1.24. At 1 GHz Cc and C1 still reflect most of the power, so the figure sits only 0.1% above 1 there, as the design review's finding R10 expected of lower frequencies. It is met, but it says little about the stability of the core in the band.
 
-The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -19.94 to -18.74 dB (mean -19.19 dB, standard deviation 0.24 dB), S21 from 13.52 to 14.48 dB, f_res from 5.310 to 5.330 GHz and Re(Zin) from 43.9 to 44.7 ohm, from the same run.
+The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -24.90 to -22.96 dB (mean -23.89 dB, standard deviation 0.44 dB), S21 from 14.74 to 15.43 dB, f_res from 5.253 to 5.280 GHz and Re(Zin) from 47.4 to 47.9 ohm, from the same run.
 
 ## The invariants on the extracted core
 
@@ -113,15 +113,15 @@ The plan's invariants hold the input resonance inside the band, Re(Zin) within 1
 
 | corner | f_res (GHz) | Re(Zin) (ohm) | M1 margin (mV) | M2 margin (mV) | result |
 |---|---|---|---|---|---|
-| tt_0c | 5.322 | 44.24 | 266.6 | 486.8 | Re(Zin) listed miss |
-| tt_85c | 5.360 | 44.29 | 277.9 | 434.0 | Re(Zin) and resonance listed misses |
-| ss_0c | 5.344 | 43.37 | 226.2 | 540.0 | Re(Zin) listed miss |
-| ss_85c | 5.378 | 43.20 | 234.9 | 491.1 | Re(Zin) and resonance listed misses |
-| ff_0c | 5.284 | 44.94 | 315.9 | 434.0 | Re(Zin) listed miss |
-| ff_85c | 5.324 | 45.32 | 325.0 | 381.0 | pass |
+| tt_0c | 5.267 | 47.65 | 203.7 | 508.3 | pass |
+| tt_85c | 5.305 | 47.93 | 209.3 | 461.0 | pass |
+| ss_0c | 5.301 | 47.67 | 163.0 | 562.9 | pass |
+| ss_85c | 5.337 | 47.60 | 165.5 | 519.9 | pass |
+| ff_0c | 5.212 | 46.48 | 253.5 | 454.5 | pass |
+| ff_85c | 5.243 | 47.15 | 256.7 | 406.7 | pass |
 
-Made by `bin/cirfet check invariants` after the same run. Re(Zin) lies 0.1 to 1.8 ohm below 45 ohm at five corners, and the resonance 10 and 28 MHz above the band at the two hot corners of tt and ss. The prediction check reads the resonance from its own AC sweep of the balun-driven input and puts the two hot corners at 5.354 and 5.373 GHz, about 5 MHz below the sparam bench, whose Zin is the pure differential mode with each input on its own 50 ohm port.
+Made by `bin/cirfet check invariants` after the same run, and tests/invariant_misses lists no miss. At commit b7ea39a, with the first pair layout, Re(Zin) lay 0.1 to 1.8 ohm below 45 ohm at five corners and the resonance 10 and 28 MHz above the band at tt 85 C and ss 85 C, and those seven misses were listed. The prediction check reads the resonance from its own AC sweep of the balun-driven input, a few MHz from the sparam bench, whose Zin is the pure differential mode with each input on its own 50 ohm port.
 
 ## Planted fault
 
-m1_width_halved_s11 halves the M1 units in the sizer's output, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout (tests/faults/m1_width_halved_s11.patch). signoff's fault check simulates s11_band alone on that core, and it fails: on the same patched core `signoff sim` of the sparam bench reads S11 of -3.1 to -3.2 dB and the input resonance at 6.69 to 6.76 GHz at the six corners. Its S21 entry comes with the repair of S21, since that row already fails without it.
+m1_width_halved_s11 halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout (tests/faults/m1_width_halved_s11.patch). signoff's fault check simulates s11_band alone on that core, and it fails: on the same patched core of 8 and 4 units `signoff sim` of the sparam bench reads S11 of -2.9 to -3.0 dB at the six corners. Its S21 entry comes with the repair of S21, since that row already fails without it.

@@ -88,7 +88,7 @@ The drain tank and S21 at 5.25 GHz of the extracted lna_core, by the sparam benc
 | ff_0c | 4.848 | 4.992 | 5.012 | 14.62 | 15.47 | 15.72 |
 | ff_85c | 4.834 | 4.978 | 5.001 | 13.74 | 14.59 | 14.86 |
 
-The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at the commit that brings this layout. The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that follows: the sizer reads every net of the pair.
+The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at commit f45bd73, as are the wiring tables above (`bin/cirfet wiring core` and `tclsh cirfet/pair_report.tcl` on the cores of 8982a85, of this layout with 8982a85's sizing, and of f45bd73). The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that follows: the sizer reads every net of the pair.
 
 ### The sizing that follows
 

@@ -68,16 +68,16 @@ The tables hold one unit with its own gate wiring and the strap of the fixture l
 
 | part | to the substrate and other nets | to the own drain | to the other side's gate |
 |---|---|---|---|
-| array, per unit | 0.905 | 0.191 | 0.983 |
-| array, fixed part at the ends | 0.713 | 0.001 | 0.010 |
+| array, per unit | 0.928 | 0.191 | 0.527 |
+| array, fixed part at the ends | 0.750 | 0.001 | 0.010 |
 | strapped unit of the tables | 0.800 | 0.205 | 0.000 |
-| added to the tables, per unit | 0.105 | -0.015 | 0.983 |
+| added to the tables, per unit | 0.128 | -0.015 | 0.527 |
 
-Made by `bin/cirfet wiring` on the extraction of commit 91e4de8, in fF.
+Made by `bin/cirfet wiring` on the extraction of commit f45bd73, in fF. At commit 91e4de8, with the far gate buses 0.315 um from the other side's pad buses, the coupling between the gates was 0.983 fF per unit.
 
-The gate-to-gate coupling is the part that matters. In differential drive it adds 1.97 fF per unit, against a unit Cgg near 6 fF and an effective Cin near 8 fF, so it moves the input resonance by about 12%. The buses to ground cost little more than the fixture's strap, which the tables already hold.
+The gate-to-gate coupling is the part that matters. In differential drive it adds 1.05 fF per unit, against a unit Cgg near 6 fF and an effective Cin near 8 fF, so it moves the input resonance by about 6%. The buses to ground cost little more than the fixture's strap, which the tables already hold.
 
-We check the coupling by hand from the drawing. Each A unit adds 3.2 um to each of the two GA buses, and each GA bus runs beside a GB bus on Metal3 at a spacing of 0.315 um (the top A bus at y = 2.675 um under the far B bus at 3.20 um, and the far A bus at -0.41 um under the bottom B bus at 0.115 um). Magic's sidewall rule for Metal3 in the kit gives 37.679 aF/um / (s - 0.045 um), which is 139.6 aF/um at that spacing. The hand figure is 2 x 3.2 um x 139.6 aF/um = 0.893 fF per unit, against 0.983 fF from the extraction. The extraction is 10% higher because it also counts the fringe between the pads, vias and straps of neighbouring units. Test wiring-4.1 holds the two within 15% on every build.
+We check the coupling by hand from the drawing. Each A unit adds 3.2 um to each of the two GA buses, and each GA bus runs beside a GB bus on Metal3 at a spacing of 0.615 um (the top A bus at y = 2.675 um under the far B bus at 3.50 um, and the far A bus at -0.71 um under the bottom B bus at 0.115 um). Magic's sidewall rule for Metal3 in the kit gives 37.679 aF/um / (s - 0.045 um), which is 66.1 aF/um at that spacing, and 0.423 fF per unit for the two bus pairs. Each side's pad bus also crosses one pad of the other side's unit, 0.72 um by 0.21 um of Metal2 under the Metal3, which Magic's overlap rule (67.225 aF/um^2) and the fringe of the pad's two ends under the bus (36.907 aF/um) give 25.7 aF, twice per unit. The hand figure is 0.474 fF per unit, against 0.527 fF from the extraction, which also counts the fringe of the vias and straps of neighbouring units. Test wiring-4.1 holds the two within 15% on every build. With the first layout's 0.315 um the same sum gives 0.944 fF against 0.983 fF extracted.
 
 ## The sizer
 
@@ -99,7 +99,7 @@ C1 sets the load's conductance at the drain node to the loading times the node's
 
 ### Cin and Lg
 
-The plan's formula takes Lg = (1/Cin + 1/Cc)/w0^2 - Ls with Cin from the cascode table or Cgg + Cgd gm1/(gm2 + gmb2 + gds1 + gds2). Both are 100 MHz values of a cascode of equal size. The sizer reads Cin instead from the node model at the band centre, with the real cascode and the loaded drain (Cin_device in the table below), which lands within 1.5% of the 100 MHz formula (Cin_low) for the chosen design. Lg from the formula with that Cin still put the port's Im(Zin) = 0 point below the band (4.96 to 5.08 GHz for the first candidates of this work), because the Lg pi model's oxide capacitance at the gate end (about 25 fF behind its substrate resistance), Rb and the core's input parasitics load the ladder as well. The sizer therefore takes Lg from the formula first and then trims it until the mean Im(Zin) of the six corners is zero at the band centre. The trimmed Lg of the chosen design is 4.51 nH against 5.79 nH from the formula (lg_formula in sizing.tcl).
+The plan's formula takes Lg = (1/Cin + 1/Cc)/w0^2 - Ls with Cin from the cascode table or Cgg + Cgd gm1/(gm2 + gmb2 + gds1 + gds2). Both are 100 MHz values of a cascode of equal size. The sizer reads Cin instead from the node model at the band centre, with the real cascode and the loaded drain (Cin_device in the table below), which lands within 1.5% of the 100 MHz formula (Cin_low) for the chosen design. Lg from the formula with that Cin still put the port's Im(Zin) = 0 point below the band (4.96 to 5.08 GHz for the first candidates of this work), because the Lg pi model's oxide capacitance at the gate end (about 25 fF behind its substrate resistance), Rb and the core's input parasitics load the ladder as well. The sizer therefore takes Lg from the formula first and then trims it until the mean Im(Zin) of the six corners is zero at the band centre. The trimmed Lg of the chosen design is 4.31 nH against 5.42 nH from the formula (lg_formula in sizing.tcl).
 
 The resonance that the sizer predicts is the port's Im(Zin) = 0 point, read between five points across the band. The effective Cin of the invariants is the capacitance that resonates there with Lg + Ls and Cc in series, as the design review's finding R6 reads it.
 
@@ -120,43 +120,44 @@ Made by `make leaf-pex` and `cirfet::wiring::input` at commit 3185a74. The predi
 | value | chosen |
 |---|---|
 | gm/ID of M1 at tt 27 C | 8 S/A |
-| N1, N2 (units per side) | 16, 16 |
+| N1, N2 (units per side) | 18, 10 |
 | Nb, Nbc | 1, 1 |
 | IBIAS | 136.9 uA |
 | bond wires per side | 2 (Ls = 0.375 nH) |
-| Lg | 4.51 nH, Q 10 |
-| Ld | 4.09 nH, Q 10 |
+| Lg | 4.31 nH, Q 10 |
+| Ld | 4.53 nH, Q 10 |
 | Cc | 2.004 pF (cap_cmim 36.5 um square) |
-| C1 | 168.6 fF (cap_cmim 10.55 um square) |
+| C1 | 159.2 fF (cap_cmim 10.25 um square) |
 | Rb | 19.7 kohm (rppd 0.5 um by 38 um) |
 | output loading | 2 |
-| gate wiring per side | 2.4 fF to ground, -0.23 fF to the drain, 15.7 fF to the other gate |
+| gate wiring per side | 3.1 fF to ground, -0.26 fF to the drain, 9.5 fF to the other gate |
+| worst M1 current per side | 2.48 mA (ff 85 C), for the tiler's buses |
 
-Each M1 is 16 units of two 2 um fingers, 64 um of gate on each side. The whole LNA is predicted to draw 4.57 to 4.74 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. The plan expected more current, but the least current that meets every row with the margins is what the search is asked for. The cascode came out as large as M1 and the mirror as one unit, where the sizer's first designs had chosen half-size cascodes to meet S12.
+Each M1 is 18 units of two 2 um fingers, 72 um of gate on each side, under a cascode of 10 units. The whole LNA is predicted to draw 4.91 to 5.09 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. The plan expected more current, but the least current that meets every row with the margins is what the search is asked for. At commit 3185a74, with the first layout's gate wiring between the sides (15.7 fF per side), the search chose 16 and 16 units and 4.57 to 4.74 mA. With less capacitance between the gates the sides' input resonates higher for a given M1, and the search found its least current with two more input units and a cascode of half their number.
 
 Predicted operating point and input, one side (Cgs, Cgd, Cin in fF; Re(Zin) in ohm; f_res in GHz):
 
 | corner | VGS | ID (mA) | gm (mS) | Cgs | Cgd | Cin | Cin_low | Cin_device | fT (GHz) | Re(Zin) | model Re(Zin) | intrinsic Re(Zin) | f_res | intrinsic f_res |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 0.673 | 2.229 | 19.30 | 49.6 | 35.0 | 208.5 | 160.6 | 161.7 | 31.5 | 51.7 | 33.0 | 146 | 5.240 | 10.35 |
-| tt_85c | 0.635 | 2.255 | 17.56 | 48.0 | 34.5 | 206.7 | 157.7 | 160.1 | 29.3 | 48.8 | 33.0 | 137 | 5.260 | 10.51 |
-| ss_0c | 0.729 | 2.216 | 19.15 | 49.3 | 34.6 | 205.9 | 159.3 | 159.4 | 31.6 | 51.9 | 32.7 | 146 | 5.269 | 10.38 |
-| ss_85c | 0.696 | 2.230 | 17.30 | 47.8 | 34.1 | 204.1 | 156.7 | 157.9 | 29.0 | 48.7 | 32.6 | 136 | 5.290 | 10.54 |
-| ff_0c | 0.613 | 2.255 | 19.68 | 50.3 | 35.4 | 211.1 | 162.2 | 164.1 | 31.7 | 51.9 | 33.4 | 147 | 5.209 | 10.28 |
-| ff_85c | 0.575 | 2.300 | 18.05 | 48.7 | 34.8 | 209.6 | 159.3 | 162.7 | 29.7 | 49.3 | 33.5 | 139 | 5.227 | 10.44 |
+| tt_0c | 0.673 | 2.406 | 21.09 | 56.0 | 39.7 | 218.1 | 174.4 | 172.9 | 30.5 | 52.4 | 36.0 | 141 | 5.241 | 9.96 |
+| tt_85c | 0.635 | 2.420 | 19.12 | 54.2 | 39.1 | 215.9 | 170.9 | 170.9 | 28.2 | 49.3 | 35.7 | 132 | 5.265 | 10.11 |
+| ss_0c | 0.729 | 2.388 | 20.85 | 55.7 | 39.3 | 215.8 | 173.6 | 170.8 | 30.4 | 52.3 | 35.7 | 140 | 5.266 | 9.99 |
+| ss_85c | 0.696 | 2.389 | 18.80 | 54.0 | 38.8 | 213.7 | 170.6 | 169.0 | 27.9 | 49.1 | 35.4 | 130 | 5.290 | 10.13 |
+| ff_0c | 0.613 | 2.439 | 21.54 | 56.8 | 40.1 | 221.3 | 176.1 | 175.7 | 30.7 | 52.6 | 36.3 | 142 | 5.206 | 9.89 |
+| ff_85c | 0.575 | 2.476 | 19.71 | 55.0 | 39.5 | 219.4 | 172.7 | 173.9 | 28.7 | 49.8 | 36.1 | 134 | 5.227 | 10.04 |
 
 Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA in mA; margins above VDSsat in mV):
 
 | corner | S11 max | S21 | S12 max | NF max | IIP3 | IDD | M1 margin | M2 margin |
 |---|---|---|---|---|---|---|---|---|
-| tt_0c | -12.7 | 17.56 | -32.6 | 2.36 | 2.8 | 4.59 | 274 | 487 |
-| tt_85c | -12.5 | 16.68 | -31.2 | 2.96 | 6.9 | 4.65 | 285 | 434 |
-| ss_0c | -12.3 | 17.64 | -33.2 | 2.36 | 9.4 | 4.57 | 234 | 540 |
-| ss_85c | -12.1 | 16.72 | -31.9 | 2.97 | 3.7 | 4.60 | 242 | 491 |
-| ff_0c | -13.0 | 17.60 | -32.3 | 2.35 | 1.0 | 4.65 | 323 | 434 |
-| ff_85c | -12.9 | 16.79 | -30.9 | 2.93 | 3.4 | 4.74 | 333 | 381 |
+| tt_0c | -14.3 | 17.91 | -33.0 | 2.29 | 4.3 | 4.95 | 198 | 514 |
+| tt_85c | -14.0 | 17.03 | -31.7 | 2.88 | 10.2 | 4.98 | 203 | 467 |
+| ss_0c | -14.0 | 17.89 | -33.6 | 2.30 | 6.8 | 4.91 | 157 | 569 |
+| ss_85c | -13.6 | 16.96 | -32.4 | 2.90 | 3.5 | 4.92 | 158 | 527 |
+| ff_0c | -14.7 | 17.97 | -32.6 | 2.27 | 2.1 | 5.01 | 248 | 459 |
+| ff_85c | -14.5 | 17.17 | -31.3 | 2.85 | 4.9 | 5.09 | 250 | 413 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit 3185a74, from build/lna/prediction.tsv; the intrinsic resonance column at commit 59eb797, which reads it through the plan's formula with Cc in series. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. NF at 85 C (2.97 dB against 3.0 dB with the margin) and S12 at ff 85 C are the rows nearest their limits. The sizer predicts no stability figure, so mu is left to the sparam bench. No bench has checked the S-parameter, noise or IIP3 figures yet.
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit f45bd73, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. NF at 85 C (2.90 dB against 3.0 dB with the margin) and S12 at ff 85 C are the rows nearest their limits. The sizer predicts no stability figure, so mu is left to the sparam bench. The predicted S21 of 16.96 to 17.97 dB is well above what the extracted core gives (13.53 to 15.72 dB, the design note "Benches"), because the sizer's node model leaves out the wiring of the pair's drain, cascode and source nets (the layout note, section The differential load of each net).
 
 ### Invariants
 
@@ -164,14 +165,14 @@ The first three invariants of the plan are held by `cirfet::sizer::invariant_mis
 
 | invariant | limit | chosen design, worst corner |
 |---|---|---|
-| Re(Zin) = gm Ls / Cin + Rg + w Lg / Q + R_bond / n | 45 to 55 ohm | 48.7 ohm, ss_85c |
-| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.209 GHz, ff_0c |
-| M1 above VDSsat at ss | 50 mV or more | 234 mV, ss_0c |
-| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 491 mV, ss_85c |
+| Re(Zin) = gm Ls / Cin + Rg + w Lg / Q + R_bond / n | 45 to 55 ohm | 49.1 ohm, ss_85c |
+| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.206 GHz, ff_0c |
+| M1 above VDSsat at ss | 50 mV or more | 157 mV, ss_0c |
+| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 527 mV, ss_85c |
 
-The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 136 to 147 ohm and 10.3 to 10.5 GHz, which is what finding R6 warned of.
+The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 130 to 142 ohm and 9.9 to 10.1 GHz, which is what finding R6 warned of.
 
-The plan's formula and the sizer's own node model disagree on Re(Zin). The formula gives 48.7 to 51.9 ohm, while the node model of the same design gives 33 ohm, because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. A trial run of the sizer that held the node model's reading to 45 to 55 ohm as well found no candidate (its best node-model reading was 43.5 ohm), so the sizer holds the plan's reading and the prediction prints both. S11 comes from the node model and holds either way. The extracted core reads 43 to 45 ohm (section Prediction check), because its gate and source networks add real part.
+The plan's formula and the sizer's own node model disagree on Re(Zin). The formula gives 49.1 to 52.6 ohm, while the node model of the same design gives 35 to 36 ohm, because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. A trial run of the sizer that held the node model's reading to 45 to 55 ohm as well found no candidate (its best node-model reading was 43.5 ohm), so the sizer holds the plan's reading and the prediction prints both. S11 comes from the node model and holds either way. The extracted core reads 46 to 48 ohm (section Prediction check), because its gate and source networks add real part.
 
 Tests sizer-1.1 to 1.8 hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
 
@@ -193,24 +194,24 @@ Predicted, schematic and extracted, one side (VGS in V, gm in mS, Cgd and Cin in
 
 | corner | VGS pred. | VGS sch. | VGS ext. | gm pred. | gm sch. | gm ext. | Cgd pred. | Cgd sch. | Cgd ext. | Cin pred. | Cin sch. | Cin ext. | f_res pred. | f_res sch. | f_res ext. | Re(Zin) formula | Re(Zin) model | Re(Zin) sch. | Re(Zin) ext. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 0.6733 | 0.6731 | 0.6748 | 19.30 | 19.28 | 19.43 | 34.99 | 34.99 | 35.01 | 208.5 | 209.8 | 202.0 | 5.240 | 5.225 | 5.316 | 51.7 | 33.0 | 32.9 | 44.2 |
-| tt_85c | 0.6350 | 0.6349 | 0.6367 | 17.56 | 17.54 | 17.67 | 34.48 | 34.48 | 34.51 | 206.7 | 207.9 | 198.8 | 5.260 | 5.246 | 5.354 | 48.8 | 33.0 | 33.3 | 44.2 |
-| ss_0c | 0.7295 | 0.7295 | 0.7312 | 19.15 | 19.15 | 19.29 | 34.60 | 34.59 | 34.62 | 205.9 | 206.5 | 200.1 | 5.269 | 5.262 | 5.338 | 51.9 | 32.7 | 34.2 | 43.3 |
-| ss_85c | 0.6962 | 0.6960 | 0.6978 | 17.30 | 17.29 | 17.40 | 34.14 | 34.14 | 34.16 | 204.1 | 204.3 | 197.3 | 5.290 | 5.288 | 5.373 | 48.7 | 32.6 | 34.4 | 43.2 |
-| ff_0c | 0.6128 | 0.6127 | 0.6145 | 19.68 | 19.66 | 19.82 | 35.36 | 35.36 | 35.39 | 211.1 | 212.0 | 205.3 | 5.209 | 5.200 | 5.277 | 51.9 | 33.4 | 30.5 | 44.8 |
-| ff_85c | 0.5750 | 0.5747 | 0.5766 | 18.05 | 18.02 | 18.16 | 34.83 | 34.83 | 34.86 | 209.6 | 210.9 | 201.9 | 5.227 | 5.212 | 5.316 | 49.3 | 33.5 | 30.8 | 45.2 |
+| tt_0c | 0.6733 | 0.6730 | 0.6748 | 21.09 | 21.17 | 21.33 | 39.68 | 39.62 | 39.66 | 218.1 | 221.7 | 216.8 | 5.241 | 5.202 | 5.255 | 52.4 | 36.0 | 36.0 | 47.4 |
+| tt_85c | 0.6350 | 0.6349 | 0.6367 | 19.12 | 19.22 | 19.35 | 39.13 | 39.06 | 39.10 | 215.9 | 219.5 | 213.4 | 5.265 | 5.227 | 5.293 | 49.3 | 35.7 | 36.2 | 47.7 |
+| ss_0c | 0.7295 | 0.7295 | 0.7312 | 20.85 | 21.01 | 21.14 | 39.31 | 39.20 | 39.24 | 215.8 | 218.5 | 213.7 | 5.266 | 5.237 | 5.290 | 52.3 | 35.7 | 37.8 | 47.5 |
+| ss_85c | 0.6962 | 0.6960 | 0.6978 | 18.80 | 18.92 | 19.03 | 38.78 | 38.70 | 38.73 | 213.7 | 215.8 | 210.4 | 5.290 | 5.266 | 5.327 | 49.1 | 35.4 | 37.8 | 47.4 |
+| ff_0c | 0.6128 | 0.6127 | 0.6145 | 21.54 | 21.63 | 21.80 | 40.11 | 40.05 | 40.08 | 221.3 | 224.0 | 221.9 | 5.206 | 5.178 | 5.201 | 52.6 | 36.3 | 33.1 | 46.1 |
+| ff_85c | 0.5750 | 0.5747 | 0.5766 | 19.71 | 19.78 | 19.93 | 39.52 | 39.46 | 39.49 | 219.4 | 222.7 | 219.1 | 5.227 | 5.193 | 5.231 | 49.8 | 36.1 | 33.1 | 46.8 |
 
-Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit 3185a74. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 0.3 mV on VGS (ff_85c), 0.17% on gm, 0.02% on Cgs and Cgd and -0.29% on the resonance, and on the extracted core 2.0 mV on VGS of Mb (ss_0c), 0.73% on gm and 0.66% on fT (ss_0c), 0.14% on Cgs, 0.08% on Cgd, and +1.78% on the resonance (tt_85c), 0.89 of its limit. The extracted core's M1 current is 1 to 2.3% below the prediction, through the source network. Each form takes 4 to 10 s.
+Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit f45bd73. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 0.4 mV on VGS (ff_85c), 0.7% on gm (ss_0c), 0.3% on Cgd and -0.74% on the resonance (tt_85c), and on the extracted core 2.0 mV on VGS of Mb (ss_0c), 1.4% on gm and 1.5% on fT (ss_0c), 0.2% on Cgd, and +0.70% on the resonance (ss_85c), 0.35 of its limit. The extracted core's M1 current is 1.9 to 2.5% below the prediction, through the source network. At commit 3185a74, with the first pair layout and 16 and 16 units, the extracted core resonated 1.3 to 1.8% above the prediction. Each form takes 4 to 12 s.
 
 Note what this agreement does and does not show. gm, Cgs and Cgd are measured on one extracted unit with the same definitions as the tables, so they hold the sizer's bias (the mirror and the cascode solved on the tables) and its interpolation, not the tables themselves, which `bin/cirfet check tables` holds to a second simulation. The resonance, Cin and Re(Zin) come from the whole circuit and are the independent part.
 
 ### Where the extracted core resonates
 
-The extracted core resonates 1.3 to 1.8% above the prediction, at 5.28 to 5.37 GHz. Its effective Cin is 3 to 4% (about 7 fF) below the prediction's, so the gate wiring that the sizer takes from the leaf arrays and the input fixture is a little more than the core has. The corners spread by 1.5% with temperature, so the shift puts tt 85 C at 5.354 GHz and ss 85 C at 5.373 GHz, just above the band's upper edge, while the other four corners lie inside it. The prediction check's 2% holds, but the plan's invariant of a resonance inside the band does not hold on the extracted core at those two corners, and test prediction-7.1 stays in as a listed miss with these figures.
+The extracted core resonates within 0.7% of the prediction, at 5.20 to 5.33 GHz, inside the band at every corner, and its effective Cin lies within 1.5% of the prediction's. At commit 3185a74 it resonated 1.3 to 1.8% above the prediction, at 5.28 to 5.37 GHz, above the band at tt 85 C and ss 85 C, because the gate wiring that the sizer took from the leaf arrays was about 3% more than the core's. The pair's far gate buses now lie as far from the other side's pad buses as the leaf arrays draw them, and test prediction-7.1, which holds the extracted resonance inside the band at every corner, passes.
 
-The history of this figure is the project's premise in numbers. The first core, sized without Cc's and Rb's parasitics, resonated 4.3 to 4.6% below its prediction and below the band, as the premise expects of a match set without the layout: Cc's bottom plate at INP (14.2 fF) and the strap, top plate and Rb at the gate (6.6 fF) were the pieces of the layout that moved it. With those read from the input fixture, the sizer's prediction lands within 1.8% of the extracted core.
+The history of this figure is the project's premise in numbers. The first core, sized without Cc's and Rb's parasitics, resonated 4.3 to 4.6% below its prediction and below the band, as the premise expects of a match set without the layout: Cc's bottom plate at INP (14.2 fF) and the strap, top plate and Rb at the gate (6.6 fF) were the pieces of the layout that moved it. With those read from the input fixture, the sizer's prediction landed within 1.8% of the extracted core, and with the leaf arrays' gate buses drawn as the pair's, within 0.7%.
 
-Re(Zin) of the extracted core is 43 to 45 ohm, against 31 to 34 ohm on the schematic form. The difference is the gate and source networks of the layout (section The extracted pair against the tables), which add series resistance at the gate. It lies below the invariant's 45 ohm at five corners, by up to 1.8 ohm.
+Re(Zin) of the extracted core is 46 to 48 ohm, against 33 to 38 ohm on the schematic form, inside the invariant's 45 to 55 ohm at every corner. The difference is the gate and source networks of the layout (section The extracted pair against the tables), which add series resistance at the gate. At commit 3185a74 it was 43 to 45 ohm, below 45 ohm at five corners.
 
 ### Planted faults
 
@@ -221,7 +222,7 @@ Two [[fault]] entries of signoff/lna.toml plant a patch in a copy of the project
 | cgs_doubled | the table reader returns twice Cgs | FAIL Cgs at every corner: the prediction is twice the simulation, -50% |
 | tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | FAIL VGS_M1 and VGS_Mb at ss_0c (56.2 mV off) and ss_85c (61.0 mV, 3.0 times the limit) |
 
-Both were caught by `signoff run signoff/lna.toml --only faults,drc,lvs,pex,lef,rebuilt,lock` at commit 3185a74. The S21 entry of the tt-tables patch (tt_tables_in_ss_sizing_s21) needs the sparam bench and stays in signoff/pending.
+Both were caught by `signoff run signoff/lna.toml --only faults,drc,lvs,pex,lef,rebuilt,lock` at commit 3185a74. The S21 entry of the tt-tables patch (tt_tables_in_ss_sizing_s21) comes with the repair of S21, because s21_center still fails on the clean design, and stays in signoff/pending.
 
 ## The extracted pair against the tables
 
@@ -229,11 +230,11 @@ The sizer works from the strapped unit's tables and adds the gate wiring that th
 
 | figure, per unit | unit table | table plus gate wiring | extracted lna_pair | pair against table plus wiring |
 |---|---|---|---|---|
-| gm (mS) | 1.174 | 1.174 | 1.119 | -4.7% |
-| Cgg (fF) | 6.05 | 7.17 | 7.22 | +0.8% |
-| Cgd (fF) | 2.18 | 2.16 | 2.22 | +2.9% |
-| Rg (ohm) | 32.1 | 32.1 | 126.4 | +294.3% |
+| gm (mS) | 1.145 | 1.145 | 1.077 | -5.9% |
+| Cgg (fF) | 6.07 | 6.75 | 6.92 | +2.4% |
+| Cgd (fF) | 2.19 | 2.18 | 2.25 | +3.2% |
+| Rg (ohm) | 32.1 | 32.1 | 111.1 | +246.1% |
 
-Bias: VGS 0.6605 V, VDS 0.4969 V, VSB 0. Made by `tclsh cirfet/pair_report.tcl` at commit 3185a74.
+Bias: VGS 0.6605 V, VDS 0.4327 V, VSB 0. Made by `tclsh cirfet/pair_report.tcl` at commit f45bd73, on the pair of 18 and 10 units.
 
-The capacitances land where the sizer put them. Cgg is 0.8% and Cgd 2.9% above the tables plus the wiring read from the leaf arrays, so the leaf arrays' buses are a fair stand-in for the pair's at the gate. gm is 4.7% low: the source network (about 1.5 ohm for the side, through each strap's single vias) degenerates M1 and lowers its current. Rg is the figure that moves. Per side it is 7.9 ohm against the tables' 2.0 ohm, because the Metal3 gate buses along the 36-unit row add about 6.8 ohm from the end where the core feeds them, and the source network adds its 1.5 ohm to Re(1/Y11). The sizer does not carry the bus resistance, and it is most of why the extracted core's Re(Zin) sits 10 ohm above the schematic's.
+The capacitances land where the sizer put them. Cgg is 2.4% and Cgd 3.2% above the tables plus the wiring read from the leaf arrays, so the leaf arrays' buses are a fair stand-in for the pair's at the gate. gm is 5.9% low: the source network (through each strap's single vias and the 2 um source bus) degenerates M1 and lowers its current. Rg is the figure that moves. Per side it is 6.2 ohm against the tables' 1.8 ohm, because the Metal3 gate buses along the 40-unit row add their resistance, mostly the 0.21 um pad buses, and the source network adds its part to Re(1/Y11). The sizer does not carry the bus resistance, and it is most of why the extracted core's Re(Zin) sits 10 ohm above the schematic's. At commit 3185a74, with the first layout and 16 and 16 units, the pair read gm -4.7%, Cgg +0.8%, Cgd +2.9% and Rg 126.4 ohm per unit, 7.9 ohm per side.
