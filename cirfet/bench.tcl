@@ -1,7 +1,8 @@
 # Our own runs of the bench decks under benches/, for their known answers
 # and second simulations. A deck is made as signoff makes it: the corner's
-# models, temperature and params ahead of the deck, $ROOT replaced, and the
-# circuit under test in place of the one line that includes the fixture.
+# models, temperature and params ahead of the deck, $ROOT set for ngspice,
+# and the circuit under test in place of the one line that includes the
+# fixture.
 
 package provide cirfet::bench 0.1
 package require cirfet::ngspice
@@ -152,10 +153,16 @@ proc ::cirfet::bench::sparam_post {root design_file folder} {
 # its analysis replaced by one point whose device contributions ngspice
 # lists. F is the sum of every device's output noise over the source's.
 proc ::cirfet::bench::noise_contributions {root corner_name folder cells frequency {options {}}} {
-    set limits [expr {[dict exists $options limits] ? [dict get $options limits] : [file join $root signoff lna.limits.toml]}]
-    set corner [corner $limits $corner_name]
-    set form [expr {[dict exists $options form] ? [dict get $options form] : "schematic"}]
-    set lines [split [deck $root [file join $root benches noise.sp] $corner $cells {} $form] \n]
+    set options [dict merge [dict create form schematic \
+        limits [file join $root signoff lna.limits.toml]] $options]
+    dict for {key value} $options {
+        if {$key ni {form limits}} {
+            error "bench: no option $key"
+        }
+    }
+    set corner [corner [dict get $options limits] $corner_name]
+    set lines [split [deck $root [file join $root benches noise.sp] $corner $cells {} \
+        [dict get $options form]] \n]
     set first [lsearch -regexp $lines {^noise\s}]
     set last [lsearch -exact $lines .endc]
     if {$first < 0 || $last < $first} {
