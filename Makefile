@@ -3,9 +3,12 @@
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := lna_unit lna_dummy lna_tie lna_unit_strap
-LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/core.tcl cirfet/sizer.tcl cells/extblock.py $(LEAVES:%=cells/%.tcl)
+LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl cirfet/sizer.tcl cells/extblock.py $(LEAVES:%=cells/%.tcl)
 
-.PHONY: all leaf leaf-pex tables charts size layout layout-pex test check-tables check-prediction check-guard-ring check-invariants check clean
+# the pair fixtures whose wiring the sizer reads, as cirfet/pair.tcl lists them
+FIXTURES := $(shell echo 'source cirfet/pair.tcl; puts [lmap f [::cirfet::pair::fixture_list] {lindex $$f 0}]' | tclsh)
+
+.PHONY: all leaf leaf-pex tables charts size layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check clean
 
 NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
@@ -26,7 +29,8 @@ build/gds/lna_leaf_array.gds: $(LEAF_SOURCES)
 
 # The unit has no tie of its own, so it is extracted alone, in the fixture
 # that drives both gate bars, and signed off inside the array.
-leaf-pex: build/extracted/lna_unit_strap.spice build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice
+leaf-pex: build/extracted/lna_unit_strap.spice build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
+    $(FIXTURES:%=build/extracted/%.spice)
 
 build/extracted/lna_unit_strap.spice: build/gds/lna_leaf_array.gds cells/lna_unit.spice cells/lna_unit_strap.spice
 	signoff extract -D leaf=lna_unit_strap -D leaf_joined=S signoff/lna.toml lna_unit_strap
@@ -39,6 +43,14 @@ build/extracted/lna_leaf_array4.spice: build/gds/lna_leaf_array.gds cells/lna_le
 # what Cc, Rb and the gate strap add at the input, for the sizer
 build/extracted/lna_input.spice: build/gds/lna_leaf_array.gds cells/lna_input.spice
 	signoff extract -D leaf=lna_input signoff/lna.toml lna_input
+
+# the pair fixtures: their schematics from the netlister, then each extracted
+build/fixtures/made: bin/cirfet cirfet/netlist.tcl cirfet/pair.tcl
+	bin/cirfet fixtures
+	touch $@
+
+build/extracted/lna_pair_%.spice: build/gds/lna_leaf_array.gds build/fixtures/made
+	signoff extract -D leaf=lna_pair_$* -D leaf_schematic=build/fixtures/lna_pair_$*.spice signoff/lna.toml lna_pair_$*
 
 # one ngspice deck for each corner, temperature and device, one per core
 tables: build/tables/made
@@ -59,7 +71,8 @@ SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives de
     designs/wlan5g_lna.tcl signoff/lna.limits.toml
 size: build/lna/sizing.tcl
 
-build/lna/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice build/tables/made
+build/lna/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
+    $(FIXTURES:%=build/extracted/%.spice) build/tables/made
 	bin/cirfet size designs/wlan5g_lna.tcl
 
 # the core's layout, tiled in Magic from the leaf cells and the sizing
@@ -69,10 +82,22 @@ layout: build/gds/lna_core.gds build/lef/lna_core.lef
 build/lef/lna_core.lef: build/gds/lna_core.gds
 
 # Magic writes no EXTBlock over Rb, so it is added to the GDS afterwards
-build/gds/lna_core.gds: $(TILER) cells/extblock.py build/gds/lna_leaf_array.gds build/lna/sizing.tcl
+define tile
 	$(MAGIC) cells/tile.tcl > build/tile.log 2>&1 || { cat build/tile.log; exit 1; }
 	grep '^magic drc' build/tile.log
 	$(PYTHON_EXE) cells/extblock.py build/gds/lna_core.gds
+endef
+
+build/gds/lna_core.gds: $(TILER) cells/extblock.py build/gds/lna_leaf_array.gds build/lna/sizing.tcl
+	$(tile)
+
+# lna_pair and lna_core tiled again from the built leaf cells, pair
+# fixtures and sizing, and nothing else remade: the build of the layout
+# faults, whose patch to the tiler must not reach the fixtures that the
+# sizer reads
+retile:
+	test -f build/lna/sizing.tcl -a -f build/mag/lna_unit.mag || { echo "retile: build the layout first"; exit 1; }
+	$(tile)
 
 build/gds/lna_pair.gds: build/gds/lna_core.gds
 

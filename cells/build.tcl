@@ -33,9 +33,21 @@ source [file join $root cirfet core.tcl]
 ::cirfet::core::fixture $::cirfet::sizer::cc_side [dict get $::cirfet::sizer::rb l]
 ::cirfet::draw::finish lna_input $magdir
 
+# the pair fixtures, tiled by the pair's own code at the sizes whose
+# wiring the sizer reads
+source [file join $root cirfet pair.tcl]
+set fixtures {}
+foreach fixture [::cirfet::pair::fixture_list] {
+    lassign $fixture cell n1 n2 current
+    ::cirfet::draw::start $cell
+    ::cirfet::pair::draw $n1 $n2 1 1 $current
+    ::cirfet::draw::finish $cell $magdir
+    lappend fixtures $cell
+}
+
 # Magic's rules are a quick look only: the kit's KLayout deck in signoff
 # judges, and a planted DRC fault must still build.
-foreach cell [concat $leaves lna_leaf_array lna_leaf_array4 lna_unit_strap lna_input] {
+foreach cell [concat $leaves lna_leaf_array lna_leaf_array4 lna_unit_strap lna_input $fixtures] {
     ::cirfet::draw::write_gds $cell $gdsdir
 }
 quit -noprompt

@@ -33,26 +33,44 @@ proc ::cirfet::core::mim {x y side} {
     rect mimcc $x $y [expr {$x + $side}] [expr {$y + $side}]
 }
 
-# A stack of vias from Metal1 (or a lower metal) to Metal5 on 0.5 um pads,
-# centred at x y
-proc ::cirfet::core::stack {x y {from 1} {to 5}} {
+# A stack of vias from Metal1 (or a lower metal) to Metal5, centred at x
+# y, with count by count vias on each level at 0.42 um pitch: one on 0.5 um
+# pads, three on 1.2 um pads. A single Via3 or Via4 is 9 ohm in the kit's
+# extraction rules, so a stack that carries signal takes three by three.
+proc ::cirfet::core::stack {x y {from 1} {to 5} {count 1}} {
     set layers {m1 m2 m3 m4 m5}
     set vias {via1 via2 via3 via4}
+    set half [expr {0.25 + 0.21 * ($count - 1) + ($count > 1 ? 0.14 : 0.0)}]
     for {set level $from} {$level <= $to} {incr level} {
-        rect [lindex $layers $level-1] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        if {$level < $to} {
-            rect [lindex $vias $level-1] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect [lindex $layers $level-1] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        if {$level == $to} {
+            continue
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j 0} {$j < $count} {incr j} {
+                set vx [expr {$x + 0.42 * ($i - ($count - 1) / 2.0)}]
+                set vy [expr {$y + 0.42 * ($j - ($count - 1) / 2.0)}]
+                rect [lindex $vias $level-1] [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx + 0.1}] [expr {$vy + 0.1}]
+            }
         }
     }
 }
 
-# TopVia1 from Metal5 to TopMetal1, centred at x y
-proc ::cirfet::core::via5 {x y} {
+# TopVia1 from Metal5 to TopMetal1, centred at x y, count by count at
+# 1.04 um pitch
+proc ::cirfet::core::via5 {x y {count 1}} {
     variable via5
     variable top_width
     set half [expr {$via5 / 2}]
-    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    rect via5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set reach [expr {0.5 + ($count - 1) * 0.52}]
+    rect m5 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
+            set vx [expr {$x + 1.04 * ($i - ($count - 1) / 2.0)}]
+            set vy [expr {$y + 1.04 * ($j - ($count - 1) / 2.0)}]
+            rect via5 [expr {$vx - $half}] [expr {$vy - $half}] [expr {$vx + $half}] [expr {$vy + $half}]
+        }
+    }
 }
 
 # A vertical rppd: body of the given length above y, a contacted poly head
@@ -103,13 +121,18 @@ proc ::cirfet::core::side {sense edge gate cc_side rb_length line} {
     set x1 [expr {max($gate_x + 0.4, $stack_x + 0.25)}]
     rect m3 $x0 $gate_y0 $x1 $gate_y1
 
+    # outside the pair the line is 0.8 um wider, below the bus's band
+    set out0 [expr {$sense < 0 ? $x0 : $edge}]
+    set out1 [expr {$sense < 0 ? $edge : $x1}]
+    rect m3 $out0 [expr {$gate_y0 - 0.8}] $out1 $gate_y1
+
     # Cc, its top plate strapped on TopMetal1 to the stack
     mim $cc_x $cc_y $cc_side
-    set strap0 [expr {$sense < 0 ? $cc_x + $cc_side : $stack_x - 0.75}]
-    set strap1 [expr {$sense < 0 ? $stack_x + 0.75 : $cc_x}]
-    rect m6 $strap0 [expr {$gate_y - $top_width / 2}] $strap1 [expr {$gate_y + $top_width / 2}]
-    via5 $stack_x $gate_y
-    stack $stack_x $gate_y 3 5
+    set strap0 [expr {$sense < 0 ? $cc_x + $cc_side : $stack_x - 1.27}]
+    set strap1 [expr {$sense < 0 ? $stack_x + 1.27 : $cc_x}]
+    rect m6 $strap0 [expr {$gate_y - 1.27}] $strap1 [expr {$gate_y + 1.27}]
+    via5 $stack_x $gate_y 2
+    stack $stack_x $gate_y 3 5 3
 
     # Rb from the gate up to the bias line
     set body0 [expr {$gate_y + 1.0}]

@@ -197,43 +197,98 @@ proc ::cirfet::lna::point {tables vgs {ratio 1}} {
 # one side at one corner
 
 # Element values of one side from the design dict (units m1 m2, bond_wires,
-# bond {L R k}, wiring {added fixed}) and the operating point per unit.
-# The wiring to the other side's gate is doubled to ground, as in
-# differential drive, and the wiring to the own drain sits from gate to
-# drain, where the device's Miller gain acts on it.
+# bond {L R k}, pair: the pair's wiring at this size as
+# cirfet::wiring::pair_at gives it) and the operating point per unit. The
+# wiring enters the node equations as a matrix over the nodes g s x d (see
+# wiring_matrix), the gate's and the source's spread and the input
+# fixture's series resistance from Cc to the gate line as series resistance.
 proc ::cirfet::lna::side {design point} {
     set n1 [dict get $design units m1]
     set n2 [dict get $design units m2]
-    set wiring [dict get $design wiring]
-    foreach part {ground drain gate} {
-        set $part [expr {$n1 * [dict get $wiring added $part] + [dict get $wiring fixed $part]}]
-    }
+    set pair [dict get $design pair]
     set miller [dict get $point miller]
     set bond [dict get $design bond]
     set effective [::cirfet::passives::bond_effective [dict get $design bond_wires] \
         [dict get $bond L] [dict get $bond R] [dict get $bond k]]
     set m1 [dict get $point m1]
     set m2 [dict get $point m2]
-    set wiring_ground [expr {$ground + 2 * $gate}]
+    set matrix [wiring_matrix $pair]
+
+    # the gate's wiring as the 100 MHz formulas see it, with M1's drain at
+    # minus the Miller gain times the gate and the source left still
+    set gate [expr {[part $pair rail g] + 2 * [part $pair same g] + [part $pair own {g s}] \
+        + [part $pair cross {g s}] + (1 + $miller) * [part $pair own {g x}] \
+        + (1 - $miller) * [part $pair cross {g x}]}]
+    set drain [expr {[part $pair rail d] + 2 * [part $pair same d] + [part $pair own {x d}] \
+        + [part $pair cross {x d}]}]
     return [dict create \
         gm [expr {$n1 * [dict get $m1 gm]}] \
         gmb [expr {$n1 * [dict get $m1 gmb]}] \
         gds1 [expr {$n1 * [dict get $m1 gds]}] \
         cgs [expr {$n1 * [dict get $m1 Cgs]}] \
-        cgd [expr {$n1 * [dict get $m1 Cgd] + $drain}] \
-        cgb [expr {$n1 * ([dict get $m1 Cgg] - [dict get $m1 Cgs] - [dict get $m1 Cgd]) + $wiring_ground}] \
+        cgd [expr {$n1 * [dict get $m1 Cgd]}] \
+        cgb [expr {$n1 * ([dict get $m1 Cgg] - [dict get $m1 Cgs] - [dict get $m1 Cgd])}] \
         csb [expr {$n1 * [dict get $m1 Cdb]}] \
-        cin [expr {$n1 * [dict get $point cin] + $wiring_ground + (1 + $miller) * $drain}] \
-        wiring [expr {$wiring_ground + (1 + $miller) * $drain}] \
-        rg [expr {[dict get $m1 Rg] / $n1}] \
-        ls [dict get $effective L] rbond [dict get $effective R] \
+        cin [expr {$n1 * [dict get $point cin] + $gate}] \
+        wiring $gate \
+        rg [expr {[dict get $m1 Rg] / $n1 + [dict get $pair gate] + [input_series $design]}] \
+        ls [dict get $effective L] rbond [expr {[dict get $effective R] + [dict get $pair source]}] \
         gm2 [expr {$n2 * ([dict get $m2 gm] + [dict get $m2 gmb])}] \
         gds2 [expr {$n2 * [dict get $m2 gds]}] \
         csd1 [expr {$n1 * [dict get $m1 Csd]}] \
         csd2 [expr {$n2 * [dict get $m2 Csd]}] \
         cx [expr {$n1 * [dict get $m1 Cdb] + $n2 * ([dict get $m2 Cgs] + [dict get $m2 Cdb])}] \
         cd [expr {$n2 * ([dict get $m2 Cdb] + [dict get $m2 Cgd])}] \
+        cd_wiring $drain \
+        wiring_matrix $matrix \
         gm3 [expr {$n1 * [dict get $point gm3]}]]
+}
+
+# The series resistance from Cc to the gate line's end, where the design
+# has read it from the input fixture
+proc ::cirfet::lna::input_series {design} {
+    if {[dict exists $design input series]} {
+        return [dict get $design input series]
+    }
+    return 0.0
+}
+
+proc ::cirfet::lna::part {pair kind key} {
+    if {![dict exists $pair $kind $key]} {
+        error "lna: the pair's wiring has no $kind $key"
+    }
+    return [dict get $pair $kind $key]
+}
+
+# The pair's wiring as a capacitance matrix over the nodes g s x d of one
+# side in differential drive, where the other side's nodes stand at minus
+# this side's. A capacitor to the rails loads its node; one to the other
+# side's same net carries twice its voltage; one between two nets of a side
+# couples them as usual, and one from a net to the other side's other net
+# adds to both diagonals and, with the sign turned, to the coupling.
+proc ::cirfet::lna::wiring_matrix {pair} {
+    set order {g s x d}
+    set matrix [lrepeat 4 [lrepeat 4 0.0]]
+    foreach node $order {
+        set i [lsearch $order $node]
+        set value [expr {[part $pair rail $node] + 2 * [part $pair same $node]}]
+        lset matrix $i $i [expr {[lindex $matrix $i $i] + $value}]
+    }
+    foreach {kind sign} {own -1 cross 1} {
+        dict for {key value} [dict get $pair $kind] {
+            lassign $key a b
+            set i [lsearch $order $a]
+            set j [lsearch $order $b]
+            if {$i < 0 || $j < 0 || $i == $j} {
+                error "lna: the pair's wiring has $kind between '$a' and '$b'"
+            }
+            lset matrix $i $i [expr {[lindex $matrix $i $i] + $value}]
+            lset matrix $j $j [expr {[lindex $matrix $j $j] + $value}]
+            lset matrix $i $j [expr {[lindex $matrix $i $j] + $sign * $value}]
+            lset matrix $j $i [expr {[lindex $matrix $j $i] + $sign * $value}]
+        }
+    }
+    return $matrix
 }
 
 proc ::cirfet::lna::shunt_impedance {values w} {
@@ -350,7 +405,16 @@ proc ::cirfet::lna::nodes {side w y_gate y_out} {
     set x [list [sub [c $gm] $ygd] [sub [scale -1 $y1] [c [expr {$gm + $gmb}]]] \
         [add $ygd $yx $y1 $y2 [c [expr {$gm2 + $gds2}]]] [sub [c [expr {-$gds2}]] $y2]]
     set d [list [c 0] [c 0] [sub [c [expr {-$gm2 - $gds2}]] $y2] [add [c $gds2] $y2 $y_out]]
-    return [inverse [list $g $s $x $d]]
+    set rows [list $g $s $x $d]
+    if {[dict exists $side wiring_matrix]} {
+        set wiring [dict get $side wiring_matrix]
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                lset rows $i $j [add [lindex $rows $i $j] [c 0 [expr {$w * [lindex $wiring $i $j]}]]]
+            }
+        }
+    }
+    return [inverse $rows]
 }
 
 # Impedance at the input port of the ladder Lg, Cc and Rb, with the device's

@@ -164,4 +164,102 @@ test lna-5.1 {gamma of the kit device within 10%} -body {
     expr {abs($gamma / $::cirfet::lna::gamma - 1) < 0.10}
 } -result 1
 
+# the pair's wiring as a matrix over g s x d
+
+# rail, same, own and cross each with one value that is not zero, unequal,
+# so that a swapped sign or index shows
+set pair {rail {g 1.0 s 0.0 x 0.0 d 0.0} same {g 0.0 s 0.0 x 0.0 d 2.0}
+    own {{g x} 4.0} cross {{s d} 8.0} gate 0.0 source 0.0}
+
+test lna-6.1 {the wiring matrix by hand: rail + 2 same, own -value, cross +value} -body {
+    cirfet::lna::wiring_matrix $pair
+} -result {{5.0 0.0 -4.0 0.0} {0.0 8.0 0.0 8.0} {-4.0 0.0 4.0 0.0} {0.0 8.0 0.0 12.0}}
+
+test lna-6.2 {a coupling given the other way round lands in the same places} -body {
+    cirfet::lna::wiring_matrix [dict merge $pair {own {{x g} 4.0} cross {{d s} 8.0}}]
+} -result {{5.0 0.0 -4.0 0.0} {0.0 8.0 0.0 8.0} {-4.0 0.0 4.0 0.0} {0.0 8.0 0.0 12.0}}
+
+test lna-6.3 {a pair without a node's rail fails} -body {
+    cirfet::lna::wiring_matrix [dict replace $pair rail {g 1.0 s 0.0 x 0.0}]
+} -returnCodes error -match glob -result {*pair's wiring has no rail d*}
+
+test lna-6.4 {a pair without same fails} -body {
+    cirfet::lna::wiring_matrix [dict remove $pair same]
+} -returnCodes error -match glob -result {*pair's wiring has no same g*}
+
+test lna-6.5 {a pair without own fails} -body {
+    cirfet::lna::wiring_matrix [dict remove $pair own]
+} -returnCodes error -match glob -result {*own*}
+
+test lna-6.6 {own or cross naming an unknown node, or one node twice, fails} -body {
+    list [catch {cirfet::lna::wiring_matrix [dict merge $pair {own {{g q} 1.0}}]} message] $message \
+        [catch {cirfet::lna::wiring_matrix [dict merge $pair {cross {{b d} 1.0}}]} message] $message \
+        [catch {cirfet::lna::wiring_matrix [dict merge $pair {own {{s s} 1.0}}]} message] $message
+} -result {1 {lna: the pair's wiring has own between 'g' and 'q'} 1 {lna: the pair's wiring has cross between 'b' and 'd'} 1 {lna: the pair's wiring has own between 's' and 's'}}
+
+# one side from a hand design and operating point: gate wiring
+# rail 1 + 2 same 0.5 + own{g s} 2 + cross{g s} 16 + (1 + 2) own{g x} 4
+# + (1 - 2) cross{g x} 8 = 24 fF at a Miller gain of 2, drain wiring
+# rail 3 + 2 same 0.25 + own{x d} 6 + cross{x d} 7 = 16.5 fF; the matrix
+# gg 2 + 2 + 4 + 16 + 8, ss 2 + 16, xx 4 + 6 + 8 + 7, dd 16.5, gs -2 + 16,
+# gx -4 + 8, xd -6 + 7
+set side_design [dict create units {m1 4 m2 2} bond_wires 1 bond {L 1e-9 R 0.2 k 0.25} \
+    input {series 3.0} \
+    pair {rail {g 1e-15 s 0.0 x 0.0 d 3e-15} same {g 0.5e-15 s 0.0 x 0.0 d 0.25e-15}
+        own {{g s} 2e-15 {g x} 4e-15 {x d} 6e-15} cross {{g s} 16e-15 {g x} 8e-15 {x d} 7e-15}
+        gate 2.5 source 0.75}]
+set side_point {miller 2.0 cin 1e-15 gm3 0.01
+    m1 {gm 0.01 gmb 0.002 gds 0.001 Cgs 2e-15 Cgd 0.5e-15 Cgg 3e-15 Cdb 0.4e-15 Rg 40 Csd 0.1e-15}
+    m2 {gm 0.01 gmb 0.002 gds 0.001 Cgs 2e-15 Cdb 0.4e-15 Cgd 0.5e-15 Csd 0.1e-15}}
+
+test lna-6.7 {one side: gate and drain wiring, the spreads and Cc's series resistance} -body {
+    set side [cirfet::lna::side $side_design $side_point]
+    list [near [dict get $side wiring] 24e-15] [near [dict get $side cin] 28e-15] \
+        [near [dict get $side cd_wiring] 16.5e-15] [near [dict get $side cgd] 2e-15] \
+        [near [dict get $side rg] 15.5] [near [dict get $side rbond] 0.95] \
+        [lmap row [dict get $side wiring_matrix] {lmap value $row {format %.2f [expr {$value * 1e15}]}}]
+} -result {1 1 1 1 1 1 {{32.00 14.00 4.00 0.00} {14.00 18.00 0.00 0.00} {4.00 0.00 25.00 1.00} {0.00 0.00 1.00 16.50}}}
+
+test lna-6.8 {without the input fixture's series resistance Rg holds the unit's and the spread only} -body {
+    near [dict get [cirfet::lna::side [dict remove $side_design input] $side_point] rg] 12.5
+} -result 1
+
+test lna-6.9 {a side whose pair lacks the gate's spread fails} -body {
+    cirfet::lna::side [dict replace $side_design pair [dict remove [dict get $side_design pair] gate]] $side_point
+} -returnCodes error -match glob -result {*gate*}
+
+test lna-6.10 {a side whose pair lacks a coupling the gate formula needs fails} -body {
+    set pair_short [dict get $side_design pair]
+    dict set pair_short cross [dict remove [dict get $pair_short cross] {g x}]
+    cirfet::lna::side [dict replace $side_design pair $pair_short] $side_point
+} -returnCodes error -match glob -result {*pair's wiring has no cross g x*}
+
+# The matrix enters the node equations as jw C: a rail at g is an admittance
+# at the gate, one at d an admittance of the load, own {g x} a larger Cgd
+# and own {g s} a larger Cgs.
+test lna-6.11 {the node equations with the wiring matrix against the same wiring as elements} -body {
+    set side [cirfet::lna::side $side_design $side_point]
+    dict set side zs [c 5 20]
+    set w [expr {2 * acos(-1) * 5.25e9}]
+    set y_gate [c 0.001 0.002]
+    set y_out [c 0.002 -0.001]
+    dict set side wiring_matrix [cirfet::lna::wiring_matrix {rail {g 30e-15 s 0.0 x 0.0 d 50e-15}
+        same {g 0.0 s 0.0 x 0.0 d 0.0} own {{g x} 20e-15 {g s} 70e-15} cross {}}]
+    set with [cirfet::lna::nodes $side $w $y_gate $y_out]
+    set plain [dict remove $side wiring_matrix]
+    dict set plain cgd [expr {[dict get $side cgd] + 20e-15}]
+    dict set plain cgs [expr {[dict get $side cgs] + 70e-15}]
+    set without [cirfet::lna::nodes $plain $w [add $y_gate [c 0 [expr {$w * 30e-15}]]] \
+        [add $y_out [c 0 [expr {$w * 50e-15}]]]]
+    set ok 1
+    foreach row_a $with row_b $without {
+        foreach a $row_a b $row_b {
+            if {[mag [sub $a $b]] > 1e-9 * [mag $b] + 1e-12} {
+                set ok 0
+            }
+        }
+    }
+    set ok
+} -result 1
+
 cleanupTests

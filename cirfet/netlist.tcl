@@ -46,7 +46,7 @@ proc ::cirfet::netlist::count {sizing key} {
     return $value
 }
 
-proc ::cirfet::netlist::pair {sizing} {
+proc ::cirfet::netlist::pair {sizing {name lna_pair}} {
     variable dummies
     variable pair_ports
     set n1 [count $sizing m1]
@@ -54,13 +54,13 @@ proc ::cirfet::netlist::pair {sizing} {
     if {$n1 % 2} {
         error "netlist: M1 holds $n1 units per side, not an even count for A B B A"
     }
-    set lines [list "* input pair, cascodes and replica mirror" ".subckt lna_pair $pair_ports"]
+    set lines [list "* input pair, cascodes and replica mirror" ".subckt $name $pair_ports"]
     lappend lines "* M1P, M1N" {*}[units M1P $n1 XP GP SP] {*}[units M1N $n1 XN GN SN]
     lappend lines "* M2P, M2N" {*}[units M2P $n2 DP VDD XP] {*}[units M2N $n2 DN VDD XN]
     lappend lines "* Mb under Mbc" {*}[units MB [count $sizing mb] XB IBIAS VSS] \
         {*}[units MBC [count $sizing mbc] IBIAS VDD XB]
     lappend lines "* dummies" {*}[units DUMMY $dummies VSS VSS VSS]
-    lappend lines ".ends lna_pair"
+    lappend lines ".ends $name"
     return [join $lines \n]
 }
 
@@ -106,6 +106,12 @@ proc ::cirfet::netlist::bench {sizing command} {
         "" \
         [::cirfet::passives::stated_bond_wires lna_bond [dict get $sizing bond_wires]] \
         ""] \n]
+}
+
+# The LVS schematic of one pair fixture, its unit subckt included
+proc ::cirfet::netlist::fixture {name n1 n2 command} {
+    set sizing [dict create units [dict create m1 $n1 m2 $n2 mb 1 mbc 1]]
+    return "* made by $command\n* $name: the pair tiled at $n1 input and $n2 cascode units a side\n\n[unit_subckt]\n\n[pair $sizing $name]\n"
 }
 
 proc ::cirfet::netlist::text {sizing command} {

@@ -34,6 +34,14 @@ namespace eval ::cirfet::pair {
     # current density of Metal5 above 0.3 um, A/um, and the share to spare
     variable density 2e-3
     variable spare 1.2
+
+    # The pair fixtures that the sizer reads its wiring from (n1 n2 ...):
+    # three sizes for each cascode ratio that the search may choose, the
+    # largest of which bounds the search, since the spreads are not straight
+    # in n1. Each is tiled at a side's current of n1 units of the current
+    # per unit given here, the chosen density's at ff 85 C.
+    variable fixtures {8 8 16 16 32 32 8 4 16 8 32 16 8 2 16 4 32 8}
+    variable fixture_unit_current 0.14e-3
     variable ring_margin 1.2
     variable strap_room 1.6
 
@@ -171,6 +179,17 @@ proc ::cirfet::pair::plan {n1 n2 current} {
     set buses [dict create SP [list $sp $source] SN [list $sn $source] XP [list $xp $node] \
         XN [list $xn $node] XB [list $xp 0.5] DP [list $dp $side] DN [list $dn $side] IBIAS [list $dp 1.0]]
     return [list $buses $row2]
+}
+
+# The fixtures as {name n1 n2 current}
+proc ::cirfet::pair::fixture_list {} {
+    variable fixtures
+    variable fixture_unit_current
+    set result {}
+    foreach {n1 n2} $fixtures {
+        lappend result [list lna_pair_${n1}_$n2 $n1 $n2 [expr {$n1 * $fixture_unit_current}]]
+    }
+    return $result
 }
 
 # drawing, in Magic
@@ -354,11 +373,12 @@ proc ::cirfet::pair::draw {n1 n2 nb nbc current} {
     }
     ::cirfet::tiler::ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 
-    # ports
+    # ports; each gate's where lna_core feeds it, so that the pair fixtures
+    # read the gate's spread from the same point
     set port 0
     foreach {net layer x0 y0 x1 y1} [list \
-            GP m3 [expr {$main0 + 0.40}] $top_pad [expr {$main0 + 0.80}] [expr {$top_pad + 0.21}] \
-            GN m3 [expr {$main0 + 0.40}] $bottom_pad [expr {$main0 + 0.80}] [expr {$bottom_pad + 0.21}] \
+            GP m3 [expr {$main0 + 0.40}] [expr {$ga_far - $far_extra}] [expr {$main0 + 0.80}] [expr {$ga_far + 0.21}] \
+            GN m3 [expr {$gb_strap - 0.14}] $gb_far [expr {$gb_strap + 0.26}] [expr {$gb_far + 0.21 + $far_extra}] \
             VDD m3 [expr {$pitch + 0.40}] $vdd_top [expr {$pitch + 0.80}] [expr {$vdd_top + 0.21}]] {
         ::cirfet::tiler::label_port $net $layer $x0 $y0 $x1 $y1 [incr port]
     }

@@ -1,6 +1,6 @@
-# Prints the table of doc/sizing.md that sets M1P of the extracted lna_pair
-# against the unit tables plus the sizer's gate wiring, per unit, at the
-# sized bias at mos_tt 27 C.
+# Prints the table of the sizing note that sets M1P of the extracted
+# lna_pair against the unit tables plus the pair's wiring as the sizer reads
+# it, per unit, at the sized bias at mos_tt 27 C.
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
@@ -83,14 +83,20 @@ proc ::cirfet::pair_report::measure {} {
 
     set folder [file join $root build runs pair_report]
     set measured [::cirfet::yparam::measure [file join $folder yparam] [device $folder $vgs] $bias]
-    set wiring [dict get $sizing gate_wiring]
-    set ground [dict get $wiring ground]
-    set drain [dict get $wiring drain]
-    set gate [dict get $wiring gate]
+    # every other port is at AC ground here, so each of the gate's
+    # couplings counts once in Cgg, and the one to M1's drain in Cgd too
+    set wiring [dict get $sizing pair_wiring]
+    set gate [expr {[dict get $wiring rail g] + [dict get $wiring same g]}]
+    foreach kind {own cross} {
+        foreach key {{g s} {g x}} {
+            set gate [expr {$gate + [dict get $wiring $kind $key]}]
+        }
+    }
+    set drain [dict get $wiring own {g x}]
     set expected [dict create \
-        Cgg [expr {[dict get $point m1 Cgg] + ($ground + $gate + $drain) / $n1}] \
+        Cgg [expr {[dict get $point m1 Cgg] + $gate / $n1}] \
         Cgd [expr {[dict get $point m1 Cgd] + $drain / $n1}] \
-        Rg [dict get $point m1 Rg] \
+        Rg [expr {[dict get $point m1 Rg] + $n1 * [dict get $wiring gate]}] \
         gm [dict get $point m1 gm]]
     set unit [dict create Cgg [dict get $point m1 Cgg] Cgd [dict get $point m1 Cgd] \
         Rg [dict get $point m1 Rg] gm [dict get $point m1 gm]]
@@ -104,7 +110,7 @@ proc ::cirfet::pair_report::measure {} {
 
 proc ::cirfet::pair_report::table {results} {
     set lines {
-        "| figure, per unit | unit table | table plus gate wiring | extracted lna_pair | pair against table plus wiring |"
+        "| figure, per unit | unit table | table plus the pair's wiring | extracted lna_pair | pair against table plus wiring |"
         "|---|---|---|---|---|"
     }
     foreach {key label scale format} {

@@ -96,7 +96,7 @@ proc ::cirfet::prediction::sizing {file} {
     if {[catch {dict size $text}]} {
         error "prediction: $file is not a Tcl dict"
     }
-    foreach key {units ibias gate_wiring input_wiring} {
+    foreach key {units ibias pair_wiring input_wiring} {
         if {![dict exists $text $key]} {
             error "prediction: $file has no $key"
         }
@@ -123,8 +123,9 @@ proc ::cirfet::prediction::insert_before {text anchor lines where} {
     return "[string range $text 0 $at-1][join $lines \n]\n[string range $text $at end]"
 }
 
-# The schematic form: units as the extracted strapped unit, and the sizer's
-# gate wiring on each gate net
+# The schematic form: units as the extracted strapped unit, and the pair's
+# wiring as the sizer reads it from the pair fixtures: the gate's and the
+# source's spread in front of M1's units, and the capacitances behind them
 proc ::cirfet::prediction::schematic {paths sizing folder} {
     set netlist [dict get $paths netlist]
     set unit [dict get $paths unit]
@@ -134,17 +135,26 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
     set body [string trim [read_text $copy "exposed unit"]]
     regsub {^\*[^\n]*\n} $body {} body
     set text [replace_subckt $text lna_unit_bulk $body $netlist]
-    set wiring [dict get $sizing gate_wiring]
-    set text [insert_before $text ".ends lna_pair" [list \
-        "* gate wiring per side, as the sizer adds it" \
-        "CWGP GP VSS [dict get $wiring ground]" \
-        "CWGN GN VSS [dict get $wiring ground]" \
-        "CWDP GP XP [dict get $wiring drain]" \
-        "CWDN GN XN [dict get $wiring drain]" \
-        "CWGG GP GN [dict get $wiring gate]"] $netlist]
+    foreach side {P N} {
+        set count [regsub -all -line "^(XM1${side}_\\d+ X$side) G$side S$side " $text "\\1 G${side}W S${side}W " text]
+        if {!$count} {
+            error "prediction: no unit of M1$side in $netlist"
+        }
+    }
+    set text [insert_before $text ".ends lna_pair" [pair_wiring [dict get $sizing pair_wiring]] $netlist]
     set input [dict get $sizing input_wiring]
+    # Cc's gate end moves behind the series wiring, whatever element it is,
+    # and it must be the only element between the gate and the input
+    foreach side {P N} {
+        if {[regexp -all -line "^\\S+ (G$side IN$side|IN$side G$side) " $text] != 1
+                || [regsub -all -line "^(\\w*CC$side) G$side IN$side " $text "\\1 G${side}C IN$side " text] != 1} {
+            error "prediction: no single Cc from G$side to IN$side in $netlist"
+        }
+    }
     set text [insert_before $text ".ends lna_core" [list \
         "* what Cc, Rb and the gate strap add, from the input fixture" \
+        "RWCCP GPC GP [dict get $input series]" \
+        "RWCCN GNC GN [dict get $input series]" \
         "CWINP INP VSS [dict get $input input]" \
         "CWINN INN VSS [dict get $input input]" \
         "CWGPC GP VSS [dict get $input gate]" \
@@ -152,6 +162,42 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
         "CWBRP GP INP [dict get $input bridge]" \
         "CWBRN GN INN [dict get $input bridge]"] $netlist]
     return $text
+}
+
+# The lines of the pair's wiring inside lna_pair, both sides, the gate and
+# source of M1's units renamed behind their spread
+proc ::cirfet::prediction::pair_wiring {pair} {
+    set nets {g {GPW GNW} s {SPW SNW} x {XP XN} d {DP DN}}
+    foreach key {rail same own cross gate source} {
+        if {![dict exists $pair $key]} {
+            error "prediction: the sizing's pair_wiring has no $key"
+        }
+    }
+    set lines [list "* the pair's wiring, as the sizer reads it from the pair fixtures" \
+        "RWGP GP GPW [dict get $pair gate]" "RWGN GN GNW [dict get $pair gate]" \
+        "RWSP SP SPW [dict get $pair source]" "RWSN SN SNW [dict get $pair source]"]
+    set index 0
+    dict for {node value} [dict get $pair rail] {
+        lassign [dict get $nets $node] p n
+        lappend lines "CW[incr index] $p VSS $value" "CW[incr index] $n VSS $value"
+    }
+    dict for {node value} [dict get $pair same] {
+        lassign [dict get $nets $node] p n
+        lappend lines "CW[incr index] $p $n $value"
+    }
+    foreach {kind far} {own 0 cross 1} {
+        dict for {key value} [dict get $pair $kind] {
+            lassign $key a b
+            lassign [dict get $nets $a] ap an
+            lassign [dict get $nets $b] bp bn
+            if {$far} {
+                lappend lines "CW[incr index] $ap $bn $value" "CW[incr index] $an $bp $value"
+            } else {
+                lappend lines "CW[incr index] $ap $bp $value" "CW[incr index] $an $bn $value"
+            }
+        }
+    }
+    return $lines
 }
 
 # The extracted form: lna_core as signoff extracts it from the layout, with

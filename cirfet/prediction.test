@@ -194,4 +194,80 @@ test prediction-7.1 {the extracted core resonates inside 5.15 to 5.35 GHz at eve
     set outside
 } -result {}
 
+# the pair's wiring in the schematic form
+
+set pair {rail {g 1e-15 d 2e-15} same {s 3e-15} own {{g x} 4e-15} cross {{s d} 5e-15} gate 6.5 source 0.75}
+
+test prediction-8.1 {the pair's wiring on both sides: own on its side, cross to the far side} -body {
+    cirfet::prediction::pair_wiring $pair
+} -result {{* the pair's wiring, as the sizer reads it from the pair fixtures} {RWGP GP GPW 6.5} {RWGN GN GNW 6.5} {RWSP SP SPW 0.75} {RWSN SN SNW 0.75} {CW1 GPW VSS 1e-15} {CW2 GNW VSS 1e-15} {CW3 DP VSS 2e-15} {CW4 DN VSS 2e-15} {CW5 SPW SNW 3e-15} {CW6 GPW XP 4e-15} {CW7 GNW XN 4e-15} {CW8 SPW DN 5e-15} {CW9 SNW DP 5e-15}}
+
+test prediction-8.2 {a pair_wiring without a key fails} -body {
+    set result {}
+    foreach key {rail same own cross gate source} {
+        lappend result [catch {cirfet::prediction::pair_wiring [dict remove $pair $key]} message] \
+            [string match "*pair_wiring has no $key" $message]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test prediction-8.3 {a pair_wiring with a node that is not g, s, x or d fails} -body {
+    cirfet::prediction::pair_wiring [dict replace $pair own {{g q} 1e-15}]
+} -returnCodes error -match glob -result {*q*}
+
+set pair_paths [dict create netlist [file join $cases pair_schematic.sp] \
+    unit [file join $root build extracted lna_unit_strap.spice]]
+set pair_sizing [dict create pair_wiring $pair \
+    input_wiring {input 1e-15 gate 2e-15 bridge 0.5e-15 series 3.5}]
+
+proc schematic_lines {paths} {
+    set folder [file join $::runs pair_schematic]
+    file mkdir $folder
+    split [cirfet::prediction::schematic $paths $::pair_sizing $folder] \n
+}
+
+test prediction-8.4 {the schematic form puts M1's gate and source behind the spread, Cc behind RWCC} -body {
+    set lines [schematic_lines $pair_paths]
+    set pair_end [lsearch -exact $lines ".ends lna_pair"]
+    set core_end [lsearch -exact $lines ".ends lna_core"]
+    list [lsearch -all -inline -regexp $lines {^XM[12][PN]_}] \
+        [lsearch -all -inline -regexp $lines {^XCC[PN] }] \
+        [expr {[lsearch -exact $lines "RWGP GP GPW 6.5"] < $pair_end}] \
+        [expr {[lsearch -exact $lines "CW9 SNW DP 5e-15"] == $pair_end - 1}] \
+        [expr {[lsearch -exact $lines "RWCCP GPC GP 3.5"] > $pair_end}] \
+        [expr {[lsearch -exact $lines "RWCCN GNC GN 3.5"] < $core_end}] \
+        [lsearch -all -inline -regexp $lines {^Xpair }]
+} -result {{{XM1P_1 XP GPW SPW VSS lna_unit_bulk} {XM1P_2 XP GPW SPW VSS lna_unit_bulk} {XM1N_1 XN GNW SNW VSS lna_unit_bulk} {XM1N_2 XN GNW SNW VSS lna_unit_bulk} {XM2P_1 DP VDD XP VSS lna_unit_bulk} {XM2N_1 DN VDD XN VSS lna_unit_bulk}} {{XCCP GPC INP cap_cmim w=36.5u l=36.5u} {XCCN GNC INN cap_cmim w=36.5u l=36.5u}} 1 1 1 1 {{Xpair GP GN SP SN DP DN IBIAS VDD VSS lna_pair}}}
+
+proc pair_netlist {name map} {
+    set channel [open [file join $::cases pair_schematic.sp]]
+    set text [read $channel]
+    close $channel
+    set file [file join $::runs $name.sp]
+    set channel [open $file w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+    return [dict replace $::pair_paths netlist $file]
+}
+
+test prediction-8.5 {a netlist without a unit of M1N fails} -body {
+    schematic_lines [pair_netlist pair_no_m1n {"XM1N_1 XN GN SN" "XM1N_1 XN GN SX" "XM1N_2 XN GN SN" "XM1N_2 XN GN SX"}]
+} -returnCodes error -match glob -result {*no unit of M1N in*pair_no_m1n.sp}
+
+test prediction-8.6 {a netlist with two Cc on one side fails} -body {
+    schematic_lines [pair_netlist pair_two_cc {"XCCP GP INP" "XCCP GP INP cap_cmim w=1u l=1u\nXCCQP GP INP"}]
+} -returnCodes error -match glob -result {*no single Cc from GP to INP*}
+
+test prediction-8.7 {a netlist with no Cc on one side fails} -body {
+    schematic_lines [pair_netlist pair_no_cc {"XCCN GN INN" "XCCN GN INX"}]
+} -returnCodes error -match glob -result {*no single Cc from GN to INN*}
+
+test prediction-8.8 {an input_wiring without the series resistance fails} -body {
+    set saved $pair_sizing
+    dict unset pair_sizing input_wiring series
+    schematic_lines $pair_paths
+} -cleanup {
+    set pair_sizing $saved
+} -returnCodes error -match glob -result {*series*}
+
 cleanupTests

@@ -44,6 +44,10 @@ namespace eval ::cirfet::sizer {
     variable rppd_sheet 260.0
     variable rppd_end 35e-6
 
+    # The kit's corner libraries scale cap_cmim's area and edge terms alike,
+    # and rppd's sheet but not its heads, by these factors
+    variable passive_scale {typ 1.0 bcs 0.9 wcs 1.1}
+
     # points across the band
     variable band_points 5
 }
@@ -64,12 +68,32 @@ proc ::cirfet::sizer::mim_side {c} {
 }
 
 # Resistance of a straight rppd of w and l um: the kit model's sheet and
-# head resistances
-proc ::cirfet::sizer::rppd {w l} {
+# head resistances, the sheet at a corner's scale
+proc ::cirfet::sizer::rppd {w l {scale 1.0}} {
     variable rppd_sheet
     variable rppd_end
     set weff [expr {$w + 0.006}]
-    return [expr {$rppd_sheet * $l / $weff + 2 * $rppd_end / ($w * 1e-6)}]
+    return [expr {$scale * $rppd_sheet * $l / $weff + 2 * $rppd_end / ($w * 1e-6)}]
+}
+
+# The scale of a corner's capacitor or resistor library, typ where it names none
+proc ::cirfet::sizer::scale {corner kind} {
+    variable passive_scale
+    set name [expr {[dict exists $corner $kind] ? [dict get $corner $kind] : "typ"}]
+    if {![dict exists $passive_scale $name]} {
+        error "sizer: corner [dict get $corner name] takes $kind '$name', not one of [dict keys $passive_scale]"
+    }
+    return [dict get $passive_scale $name]
+}
+
+# The sized values as a corner sees them: Cc, C1 and Rb at its capacitor
+# and resistor scale. Cc's wiring beside it does not scale.
+proc ::cirfet::sizer::at_corner {sizing capacitors resistors} {
+    dict set sizing cc [expr {$capacitors * [mim [dict get $sizing cc_side]] + [dict get $sizing input bridge]}]
+    dict set sizing c1 [expr {$capacitors * [dict get $sizing c1]}]
+    set rb [dict get $sizing rb_size]
+    dict set sizing rb [rppd [dict get $rb w] [dict get $rb l] $resistors]
+    return $sizing
 }
 
 proc ::cirfet::sizer::band_frequencies {band} {
@@ -91,7 +115,7 @@ proc ::cirfet::sizer::centre {band} {
 
 # Everything the search reads: the design, the specification's binding
 # rows, the tables of each corner and the gate wiring.
-proc ::cirfet::sizer::inputs {root file {tables {}} {wiring {}}} {
+proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
     variable nominal
     set design [::cirfet::design::load $file $root]
     ::cirfet::design::check_passives $design $root
@@ -108,10 +132,20 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {wiring {}}} {
     if {$tables eq ""} {
         set tables [file join $root build tables]
     }
+    set stated [dict create]
+    foreach corner [dict get [::cirfet::limits::load $specification] corners] {
+        dict set stated [dict get $corner name] $corner
+    }
     set corners {}
     foreach {process temp} [dict get $design corners] {
         set name [format %s_%sc $process $temp]
-        lappend corners $name [::cirfet::lna::corner_tables $tables $process $temp]
+        if {![dict exists $stated $name]} {
+            error "sizer: the specification $specification has no corner $name"
+        }
+        set corner_tables [::cirfet::lna::corner_tables $tables $process $temp]
+        dict set corner_tables capacitors [scale [dict get $stated $name] cap]
+        dict set corner_tables resistors [scale [dict get $stated $name] res]
+        lappend corners $name $corner_tables
     }
     set reference [::cirfet::lna::corner_tables $tables {*}$nominal]
     foreach {name corner} [concat $corners [list nominal $reference]] {
@@ -120,12 +154,13 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {wiring {}}} {
                 the design at [dict get $design vdd] V"
         }
     }
-    if {$wiring eq ""} {
-        set wiring [::cirfet::wiring::leaf $root]
+    if {$pair eq ""} {
+        set pair [::cirfet::wiring::pair_fixtures $root [file join $root build runs fixtures]]
     }
-    set input [::cirfet::wiring::input [file join $root build extracted lna_input.spice]]
+    set input [::cirfet::wiring::input [file join $root build extracted lna_input.spice] lna_input \
+        [file join $root build runs input_series]]
     return [dict create design $design rows $rows corners $corners nominal $reference \
-        wiring $wiring input $input file $file]
+        pair $pair input $input file $file]
 }
 
 # one candidate
@@ -225,6 +260,12 @@ proc ::cirfet::sizer::crossing {frequencies reactances} {
     return [expr {$f0 - $a * double($f1 - $f0) / ($b - $a)}]
 }
 
+# The sized values at a corner's passive scale
+proc ::cirfet::sizer::local {inputs sizing name} {
+    set corner [dict get $inputs corners $name]
+    return [at_corner $sizing [dict get $corner capacitors] [dict get $corner resistors]]
+}
+
 # Corners at the higher temperature sort first
 proc ::cirfet::sizer::hotter {inputs a b} {
     set ta [dict get $inputs corners $a temp]
@@ -242,7 +283,7 @@ proc ::cirfet::sizer::mean {values} {
 # A whole candidate: element values from the mean of the corners, then the
 # predicted figures at every corner. A quick candidate stops at the first
 # corner that misses a row, so its figures may be partial.
-proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0}} {
+proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {quick 0}} {
     variable cc_side
     variable rb
     set design [dict get $inputs design]
@@ -253,7 +294,8 @@ proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0
     set sizing [dict create name [dict get $design name] \
         units [dict create m1 $n1 m2 $n2 mb [dict get $bias nb] mbc [dict get $bias nbc]] \
         bond_wires $wires bond $bond source [dict get $design source] \
-        q [dict get $design inductor_q] wiring [dict get $inputs wiring] \
+        q [dict get $design inductor_q] ratio $ratio \
+        pair [::cirfet::wiring::pair_at [dict get $inputs pair] $ratio $n1] \
         input [dict get $inputs input] \
         cc [expr {[mim $cc_side] + [dict get $inputs input bridge]}] cc_side $cc_side \
         rb [rppd [dict get $rb w] [dict get $rb l]] rb_size $rb]
@@ -266,7 +308,7 @@ proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0
         set side [::cirfet::lna::side $sizing $point]
         dict set sides $name $side
         lappend cins [dict get $side cin]
-        lappend cds [dict get $side cd]
+        lappend cds [expr {[dict get $side cd] + [dict get $side cd_wiring]}]
     }
     set typical [dict get $sides [lindex [dict keys $sides] 0]]
     dict set typical cd [mean $cds]
@@ -286,7 +328,7 @@ proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0
     set devices [dict create]
     set cins {}
     dict for {name side} $sides {
-        if {[catch {::cirfet::lna::device_impedance $sizing $side $f0} device]} {
+        if {[catch {::cirfet::lna::device_impedance [local $inputs $sizing $name] $side $f0} device]} {
             return {}
         }
         dict set devices $name [dict get $device zdev]
@@ -315,7 +357,7 @@ proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0
         set reactance 0.0
         dict for {name zdev} $devices {
             set reactance [expr {$reactance + [::cirfet::complex::imag \
-                [::cirfet::lna::port_impedance $sizing $zdev $w0]]}]
+                [::cirfet::lna::port_impedance [local $inputs $sizing $name] $zdev $w0]]}]
         }
         if {$reactance > 0} {
             set high $lg
@@ -344,7 +386,8 @@ proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0
             ft [expr {[dict get $point m1 gm] / (2 * acos(-1) * [dict get $point m1 Cgg])}] \
             cin_device [dict get $side cin] \
             re_zin_intrinsic [expr {[dict get $side gm] * [dict get $side ls] / ($n1 * [dict get $point m1 Cgs])}] \
-            f_res_intrinsic [::cirfet::lna::resonance $sizing [dict replace $side cin [expr {$n1 * [dict get $point m1 Cgs]}]]] \
+            f_res_intrinsic [::cirfet::lna::resonance [local $inputs $sizing $name] \
+                [dict replace $side cin [expr {$n1 * [dict get $point m1 Cgs]}]]] \
             idd_ma [expr {1e3 * $current}] \
             m1_margin [expr {[dict get $point vds1] - [dict get $point m1 VDSsat]}] \
             m2_margin [expr {[dict get $design vdd] - $ld_drop - [dict get $point vds1] - [dict get $point m2 VDSsat]}] \
@@ -361,24 +404,25 @@ proc ::cirfet::sizer::candidate {inputs bias points n1 n2 wires loading {quick 0
     foreach name $order {
         set side [dict get $sides $name]
         set temp [dict get [dict get $inputs corners] $name temp]
+        set local [local $inputs $sizing $name]
         set s11 -1e9
         set s12 -1e9
         set nf 0.0
         set reactances {}
         foreach f $frequencies {
-            set figures [::cirfet::lna::figures $sizing $side $f $temp]
+            set figures [::cirfet::lna::figures $local $side $f $temp]
             lappend reactances [::cirfet::complex::imag [dict get $figures zin]]
             set s11 [expr {max($s11, [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s11]]])}]
             set s12 [expr {max($s12, [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s12]]])}]
             set nf [expr {max($nf, 10 * log10([dict get $figures factor]))}]
         }
-        set centre [::cirfet::lna::figures $sizing $side $f0 $temp]
+        set centre [::cirfet::lna::figures $local $side $f0 $temp]
         dict set sizing corners $name re_zin_model [::cirfet::complex::real [dict get $centre zin]]
         # the resonance is the model's Im(Zin) = 0 point, and the effective
         # Cin the capacitance that resonates there with Lg + Ls and Cc
         set f_res [crossing $frequencies $reactances]
         set w_res [expr {2 * acos(-1) * $f_res}]
-        set cin [expr {1.0 / ($w_res ** 2 * ($lg + $ls) - 1.0 / [dict get $sizing cc])}]
+        set cin [expr {1.0 / ($w_res ** 2 * ($lg + $ls) - 1.0 / [dict get $local cc])}]
         dict set side cin $cin
         dict set sizing corners $name f_res $f_res
         dict set sizing corners $name cin $cin
@@ -542,9 +586,11 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
     variable first_units
     variable last_units
     upvar 1 $nearest_name nearest
-    for {set n1 $first_units} {$n1 <= $last_units} {incr n1 2} {
+    # no further than the pair fixtures reach, whose wiring the model reads
+    set last [expr {[dict exists $inputs pair largest] ? min($last_units, [dict get $inputs pair largest]) : $last_units}]
+    for {set n1 $first_units} {$n1 <= $last} {incr n1 2} {
         set n2 [expr {max(2, 2 * round($ratio * $n1 / 2.0))}]
-        set sizing [candidate $inputs $bias $points $n1 $n2 $wires $loading 1]
+        set sizing [candidate $inputs $bias $points $ratio $n1 $n2 $wires $loading 1]
         if {$sizing eq ""} {
             continue
         }
@@ -598,7 +644,6 @@ proc ::cirfet::sizer::sizing_text {sizing command} {
     set bond [dict get $sizing bond]
     set rb [dict get $sizing rb_size]
     set n1 [dict get $units m1]
-    set wiring [dict get $sizing wiring]
     set lines [list "# made by $command" \
         "name            [dict get $sizing name]" \
         "density         [g [dict get $sizing density]]" \
@@ -615,13 +660,17 @@ proc ::cirfet::sizer::sizing_text {sizing command} {
         "q               [g [dict get $sizing q]]" \
         "loading         [g [dict get $sizing loading]]" \
         "current         [g [worst_id $sizing]]"]
-    set parts {}
-    foreach part {ground drain gate} {
-        lappend parts $part [g [expr {$n1 * [dict get $wiring added $part] + [dict get $wiring fixed $part]}]]
+    set pair {}
+    dict for {part values} [dict get $sizing pair] {
+        if {$part in {gate source}} {
+            lappend pair $part [g $values]
+        } else {
+            lappend pair $part [dict map {key value} $values {g $value}]
+        }
     }
-    lappend lines "gate_wiring     {$parts}"
+    lappend lines "pair_wiring     [list $pair]"
     set input [dict get $sizing input]
-    lappend lines "input_wiring    {input [g [dict get $input input]] gate [g [dict get $input gate]] bridge [g [dict get $input bridge]]}"
+    lappend lines "input_wiring    {input [g [dict get $input input]] gate [g [dict get $input gate]] bridge [g [dict get $input bridge]] series [g [dict get $input series]]}"
     return [join $lines \n]\n
 }
 

@@ -128,6 +128,44 @@ test sizer-3.3 {rppd of 0.5 by 38 um: 260 ohm per square and two heads of 70 ohm
     near [cirfet::sizer::rppd 0.5 38] [expr {260 * 38 / 0.506 + 140}]
 } -result 1
 
+# passives at their corner: the kit scales cap_cmim by 0.9 at cap_bcs and
+# 1.1 at cap_wcs, and the sizer's C1 at a corner must equal what ngspice
+# draws from the kit's model under that library
+
+proc cmim_ngspice {side library} {
+    set w [format %.4g [expr {$side * 1e-6}]]
+    set deck [join [list "cap_cmim at $library" ".lib cornerCAP.lib $library" \
+        "XC1 top 0 cap_cmim w=$w l=$w" "vtop top 0 dc 0 ac 1" \
+        ".control" "ac lin 1 5.25e9 5.25e9" \
+        "let c1 = imag(-i(vtop)) / (2 * pi * 5.25e9)" "print c1" ".endc" ".end"] \n]
+    return [dict get [cirfet::ngspice::run [file join $::runs cmim_$library] $deck c1] c1]
+}
+
+test sizer-3.7 {C1 at cap_bcs and cap_wcs against ngspice's cap_cmim, within 1%} -body {
+    set side 11.15
+    set result {}
+    foreach {library kind} {cap_bcs bcs cap_wcs wcs cap_typ typ} {
+        set corner [dict create name $library cap $kind]
+        set sizing [dict create c1 [cirfet::sizer::mim $side] cc_side 36.5 input {bridge 0.0} \
+            rb_size {w 0.5 l 38.0}]
+        set local [cirfet::sizer::at_corner $sizing [cirfet::sizer::scale $corner cap] 1.0]
+        set ratio [expr {[dict get $local c1] / [cmim_ngspice $side $library]}]
+        lappend result [expr {abs($ratio - 1) <= 0.01}]
+    }
+    set result
+} -result {1 1 1}
+
+test sizer-3.8 {a corner that names no cap library is typical, and an unknown one fails} -body {
+    list [cirfet::sizer::scale {name tt_0c} cap] [cirfet::sizer::scale {name x cap wcs} cap] \
+        [catch {cirfet::sizer::scale {name x cap nokit} cap} message] $message
+} -result {1.0 1.1 1 {sizer: corner x takes cap 'nokit', not one of typ bcs wcs}}
+
+test sizer-3.9 {Rb's sheet scales with the resistor library, its heads do not} -body {
+    set typical [cirfet::sizer::rppd 0.5 38]
+    set high [cirfet::sizer::rppd 0.5 38 1.1]
+    near [expr {$high - $typical}] [expr {0.1 * 260 * 38 / 0.506}]
+} -result 1
+
 test sizer-3.4 {Im(Zin) crossing between two band points, rising and falling} -body {
     list [near [cirfet::sizer::crossing {5e9 5.2e9 5.4e9} {-2 -1 1}] 5.3e9] \
         [near [cirfet::sizer::crossing {5e9 5.2e9 5.4e9} {2 1 -1}] 5.3e9]

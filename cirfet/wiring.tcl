@@ -194,8 +194,10 @@ proc ::cirfet::wiring::table {result} {
 # What the core's input adds, from the extracted input fixture: the
 # capacitance at INP to everything but the gate (Cc's bottom plate), at the
 # gate to everything but INP (Cc's strap and top plate, Rb's head, the gate
-# line), and across Cc outside its device
-proc ::cirfet::wiring::input {file {subckt lna_input}} {
+# line), across Cc outside its device, and, where folder is given, the
+# series resistance from Cc's top plate to the gate line's end (the strap,
+# the via stack and the line), which ngspice solves there
+proc ::cirfet::wiring::input {file {subckt lna_input} {folder {}}} {
     set at_input [capacitance $file $subckt INP]
     set at_gate [capacitance $file $subckt GP]
     set bridge [expr {[dict exists $at_gate INP] ? [dict get $at_gate INP] : 0.0}]
@@ -211,7 +213,32 @@ proc ::cirfet::wiring::input {file {subckt lna_input}} {
             set gate [expr {$gate + $value}]
         }
     }
-    return [dict create input $input gate $gate bridge $bridge]
+    set result [dict create input $input gate $gate bridge $bridge]
+    if {$folder ne ""} {
+        lassign [capacitor_terminals $file $subckt cap_cmim GP] terminal
+        dict set result series [spread $folder $file $subckt GP [list $terminal]]
+    }
+    return $result
+}
+
+# The terminals on net of the devices of a model in the subckt
+proc ::cirfet::wiring::capacitor_terminals {file subckt model net} {
+    lassign [subckt_lines $file $subckt] ports body
+    set result {}
+    foreach line $body {
+        set words [::cirfet::ngspice::words $line]
+        if {[string index [lindex $words 0] 0] in {X x} && [string equal -nocase [lindex $words 3] $model]} {
+            foreach node [lrange $words 1 2] {
+                if {[net_of $node] eq $net} {
+                    lappend result $node
+                }
+            }
+        }
+    }
+    if {![llength $result]} {
+        error "wiring: no $model on $net in $subckt of $file"
+    }
+    return $result
 }
 
 # the signal nets of the core
@@ -292,5 +319,425 @@ proc ::cirfet::wiring::core_table {loads} {
         }
         lappend lines "| [join $cells { | }] |"
     }
+    return [join $lines \n]
+}
+
+# the pair fixtures
+
+namespace eval ::cirfet::wiring {
+    # the node model's nodes of one side, and each one's net on both sides
+    # of a pair fixture
+    variable pair_nodes {g {GP GN} s {SP SN} x {xp xn} d {DP DN}}
+}
+
+proc ::cirfet::wiring::node_pair {a b} {
+    variable pair_nodes
+    set order [dict keys $pair_nodes]
+    return [lsort -command [list apply {{order a b} {
+        expr {[lsearch $order $a] - [lsearch $order $b]}}} $order] [list $a $b]]
+}
+
+# The wiring of one pair fixture between the node model's nodes, in farads,
+# each the mean of the two sides' mirror images: rail (to VDD, VSS and the
+# mirror's nets), same (to the other side's same net), own (between two nets
+# of one side) and cross (from a net of one side to another of the other)
+proc ::cirfet::wiring::pair_couplings {file subckt} {
+    variable pair_nodes
+    lassign [capacitors $file $subckt] ports capacitors
+    set where [dict create]
+    dict for {node nets} $pair_nodes {
+        foreach net $nets side {0 1} {
+            dict set where [string tolower $net] [list $node $side]
+        }
+    }
+    set result [dict create rail {} same {} own {} cross {}]
+    set found [dict create]
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        set a [string tolower $a]
+        set b [string tolower $b]
+        if {$a eq $b} {
+            continue
+        }
+        set on_a [dict exists $where $a]
+        set on_b [dict exists $where $b]
+        if {!$on_a && !$on_b} {
+            continue
+        }
+        if {$on_a && $on_b} {
+            lassign [dict get $where $a] node_a side_a
+            lassign [dict get $where $b] node_b side_b
+            dict set found $a 1
+            dict set found $b 1
+            if {$side_a == $side_b} {
+                add_part result own [node_pair $node_a $node_b] [expr {$value / 2}]
+            } elseif {$node_a eq $node_b} {
+                add_part result same $node_a $value
+            } else {
+                add_part result cross [node_pair $node_a $node_b] [expr {$value / 2}]
+            }
+        } else {
+            set net [expr {$on_a ? $a : $b}]
+            dict set found $net 1
+            add_part result rail [lindex [dict get $where $net] 0] [expr {$value / 2}]
+        }
+    }
+    dict for {net place} $where {
+        if {![dict exists $found $net]} {
+            error "wiring: no capacitor on $net of $subckt in $file"
+        }
+    }
+    return $result
+}
+
+proc ::cirfet::wiring::add_part {name part key value} {
+    upvar 1 $name result
+    set sums [dict get $result $part]
+    add sums $key $value
+    dict set result $part $sums
+}
+
+# The wiring of the strapped unit that the tables already hold: between its
+# drain, gate and source, and from each to the substrate
+proc ::cirfet::wiring::unit_own {file {subckt lna_unit_strap}} {
+    lassign [capacitors $file $subckt] ports capacitors
+    set own [dict create ds 0.0 gd 0.0 gs 0.0 g 0.0 d 0.0 s 0.0]
+    set names {D d G g S s}
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        set a [expr {[dict exists $names $a] ? [dict get $names $a] : "b"}]
+        set b [expr {[dict exists $names $b] ? [dict get $names $b] : "b"}]
+        if {$a eq $b} {
+            continue
+        }
+        set key [join [lsort [list $a $b]] ""]
+        switch -- $key {
+            ds - dg - gs {
+                add own [dict get {ds ds dg gd gs gs} $key] $value
+            }
+            bd - bg - bs {
+                add own [string index $key 1] $value
+            }
+        }
+    }
+    return $own
+}
+
+# The wiring that a pair of n1 input and r n1 cascode units adds to the
+# tables, per input unit (slope) and for the whole (fixed), from a small and
+# a large fixture of one cascode ratio r. Each M1 unit's own drain, gate and
+# source wiring, and each M2 unit's, is in the tables and comes off the slope.
+proc ::cirfet::wiring::pair_per_unit {small large own ratio} {
+    foreach {name cell} [list small $small large $large] {
+        if {![dict exists $cell units] || ![string is integer -strict [dict get $cell units]]
+                || [dict get $cell units] < 1} {
+            error "wiring: the $name fixture has no whole count of input units per side"
+        }
+    }
+    set count_small [dict get $small units]
+    set count_large [dict get $large units]
+    if {$count_large <= $count_small} {
+        error "wiring: the large fixture holds $count_large units per side, not more than\
+            the $count_small of the small one"
+    }
+    set at_small [pair_couplings [dict get $small file] [dict get $small subckt]]
+    set at_large [pair_couplings [dict get $large file] [dict get $large subckt]]
+    dict with own {}
+    set tabled [dict create \
+        rail [dict create g $g s $s x [expr {$d + $ratio * ($s + $gs)}] d [expr {$ratio * ($d + $gd)}]] \
+        own [dict create {g s} $gs {g x} $gd {s x} $ds {x d} [expr {$ratio * $ds}]]]
+    # every coupling that the node model reads, zero where no fixture has it
+    set standard [dict create rail {g s x d} same {g s x d} own {{g s} {g x} {s x} {x d}} \
+        cross {{g s} {g x} {s x} {x d}}]
+    set result [dict create slope {} fixed {}]
+    foreach part {rail same own cross} {
+        set keys [lsort -unique [concat [dict keys [dict get $at_small $part]] \
+            [dict keys [dict get $at_large $part]] [dict get $standard $part]]]
+        foreach key $keys {
+            set low [expr {[dict exists $at_small $part $key] ? [dict get $at_small $part $key] : 0.0}]
+            set high [expr {[dict exists $at_large $part $key] ? [dict get $at_large $part $key] : 0.0}]
+            set slope [expr {($high - $low) / double($count_large - $count_small)}]
+            set fixed [expr {$low - $count_small * $slope}]
+            if {[dict exists $tabled $part $key]} {
+                set slope [expr {$slope - [dict get $tabled $part $key]}]
+            }
+            dict set result slope $part $key $slope
+            dict set result fixed $part $key $fixed
+        }
+    }
+    return $result
+}
+
+# resistance of a net's spread to its devices
+
+# A SPICE number with an optional scale suffix, or "" when it is none
+proc ::cirfet::wiring::si {text} {
+    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set lower [string tolower $text]
+    foreach {suffix factor} $scales {
+        if {[string match *$suffix $lower] && [::cirfet::ngspice::finite [string range $lower 0 end-[string length $suffix]]]} {
+            return [expr {[string range $lower 0 end-[string length $suffix]] * $factor}]
+        }
+    }
+    if {[::cirfet::ngspice::finite $text]} {
+        return [expr {double($text)}]
+    }
+    return ""
+}
+
+# The lines of a subckt that are resistors, as {a b value}, and the device
+# lines as {d g s b}
+proc ::cirfet::wiring::network {file subckt} {
+    lassign [subckt_lines $file $subckt] ports body
+    set resistors {}
+    set devices {}
+    set number 0
+    foreach line $body {
+        incr number
+        set words [::cirfet::ngspice::words $line]
+        set first [string index [lindex $words 0] 0]
+        if {$first in {R r}} {
+            set value [expr {[llength $words] == 4 ? [si [lindex $words 3]] : ""}]
+            if {$value eq "" || $value <= 0} {
+                error "wiring: resistor line $number of $subckt in $file is not 'R a b value': $line"
+            }
+            lappend resistors [list {*}[lrange $words 1 2] $value]
+        } elseif {$first in {X x} && [string match -nocase sg13_lv_nmos [lindex $words 5]]} {
+            lappend devices [lrange $words 1 4]
+        }
+    }
+    return [list $ports $resistors $devices]
+}
+
+# The mean DC resistance from the port of net to the nodes given, with an
+# equal share of 1 A drawn at each, from the subckt's resistors on that net:
+# the series resistance that a net spread over many devices puts in front
+# of them, as one lumped element. ngspice solves it in folder.
+proc ::cirfet::wiring::spread {folder file subckt net nodes} {
+    lassign [network $file $subckt] ports resistors devices
+    if {[lsearch -exact $ports $net] < 0} {
+        error "wiring: $net is not a port of $subckt in $file"
+    }
+    if {![llength $nodes]} {
+        error "wiring: no device of $net in $subckt of $file"
+    }
+    set lines [list "spread of $net in $subckt" "vport $net 0 0"]
+    set index 0
+    set reached [dict create $net 1]
+    foreach resistor $resistors {
+        lassign $resistor a b value
+        if {[net_of $a] eq $net && [net_of $b] eq $net} {
+            lappend lines "r[incr index] $a $b $value"
+            dict set reached $a 1
+            dict set reached $b 1
+        }
+    }
+    # a node that no resistor of the net reaches would float at 0 V
+    foreach node $nodes {
+        if {![dict exists $reached $node]} {
+            error "wiring: $node is not reached by the resistors of $net in $subckt of $file"
+        }
+    }
+    set share [expr {1.0 / [llength $nodes]}]
+    set index 0
+    set sum {}
+    foreach node [lsort -unique $nodes] {
+        set count [llength [lsearch -all -exact $nodes $node]]
+        lappend lines "i[incr index] 0 $node [expr {$share * $count}]"
+        lappend sum "$count * v($node)"
+    }
+    lappend lines ".control" "op" "let spread = ([join $sum { + }]) / [llength $nodes]" "print spread" ".endc" ".end"
+    return [dict get [::cirfet::ngspice::run $folder [join $lines \n] spread] spread]
+}
+
+# The gate's and the source's spread in front of the fingers of M1P (the
+# devices whose gate is on gate and one terminal on source)
+proc ::cirfet::wiring::input_spread {folder file subckt {gate GP} {source SP}} {
+    lassign [network $file $subckt] ports resistors devices
+    set gates {}
+    set sources {}
+    foreach device $devices {
+        lassign $device d g s b
+        if {[net_of $g] ne $gate} {
+            continue
+        }
+        foreach end [list $d $s] {
+            if {[net_of $end] eq $source} {
+                lappend gates $g
+                lappend sources $end
+            }
+        }
+    }
+    return [dict create \
+        gate [spread [file join $folder gate] $file $subckt $gate $gates] \
+        source [spread [file join $folder source] $file $subckt $source $sources]]
+}
+
+# The pair fixtures of the project, as make leaf-pex extracts them: for
+# each cascode ratio the wiring per input unit and the fixed part, from its
+# two largest fixtures and for each span between neighbours (segments), and the gate's and the source's spread in front of
+# M1P as a / n + b + c n, less what the strapped unit of the tables holds,
+# and the largest input count that every ratio's fixtures reach (largest).
+# folder holds the ngspice runs.
+proc ::cirfet::wiring::pair_fixtures {root folder} {
+    source [file join $root cirfet pair.tcl]
+    set extracted [file join $root build extracted]
+    set unit_file [file join $extracted lna_unit_strap.spice]
+    set own [unit_own $unit_file]
+    set unit_spread [input_spread [file join $folder lna_unit_strap] $unit_file lna_unit_strap G S]
+    set shapes [dict create]
+    foreach fixture [::cirfet::pair::fixture_list] {
+        lassign $fixture name n1 n2
+        set ratio [format %g [expr {double($n2) / $n1}]]
+        dict lappend shapes $ratio [dict create file [file join $extracted $name.spice] subckt $name units $n1]
+    }
+    set result [dict create]
+    dict for {ratio cells} $shapes {
+        if {[llength $cells] < 2} {
+            error "wiring: cascode ratio $ratio has [llength $cells] fixture, not two or more"
+        }
+        set cells [lsort -command [list apply {{a b} {
+            expr {[dict get $a units] - [dict get $b units]}}}] $cells]
+        set values [pair_per_unit {*}[lrange $cells end-1 end] $own $ratio]
+        # each span between neighbouring fixtures, which pair_at reads
+        set segments {}
+        foreach low [lrange $cells 0 end-1] high [lrange $cells 1 end] {
+            lappend segments [list [dict get $low units] [dict get $high units] \
+                [pair_per_unit $low $high $own $ratio]]
+        }
+        dict set values segments $segments
+        dict set result ratios $ratio $values
+        if {[llength $cells] >= 3 && ![dict exists $result spread]} {
+            set points {}
+            foreach cell [lrange $cells end-2 end] {
+                set measured [input_spread [file join $folder [dict get $cell subckt]] \
+                    [dict get $cell file] [dict get $cell subckt]]
+                lappend points [dict get $cell units] $measured
+            }
+            foreach part {gate source} {
+                set fit [spread_fit [lmap {n values} $points {list $n [dict get $values $part]}]]
+                # less the strapped unit's own spread, which the tables hold
+                lset fit 0 [expr {[lindex $fit 0] - [dict get $unit_spread $part]}]
+                dict set result spread $part $fit
+            }
+        }
+    }
+    if {![dict exists $result spread]} {
+        error "wiring: no cascode ratio has three pair fixtures for the spreads"
+    }
+    # the search stays inside what every ratio's fixtures span
+    set largest {}
+    dict for {ratio cells} $shapes {
+        set most [tcl::mathfunc::max {*}[lmap cell $cells {dict get $cell units}]]
+        if {$largest eq "" || $most < $largest} {
+            set largest $most
+        }
+    }
+    dict set result largest $largest
+    return $result
+}
+
+# The spread of a net over n units as a / n + b + c n, through three
+# points {n value}: its vias and straps in parallel, and a bus that grows
+# with the row
+proc ::cirfet::wiring::spread_fit {points} {
+    if {[llength $points] != 3} {
+        error "wiring: a spread fit takes three points, not [llength $points]"
+    }
+    set rows {}
+    foreach point $points {
+        lassign $point n value
+        if {[llength $point] != 2 || ![::cirfet::ngspice::finite $n] || $n <= 0
+                || ![::cirfet::ngspice::finite $value]} {
+            error "wiring: spread point '$point' is not a count and a value"
+        }
+        lappend rows [list [expr {1.0 / $n}] 1.0 [expr {double($n)}] [expr {double($value)}]]
+    }
+    # Gauss-Jordan on the 3 x 4 system
+    for {set k 0} {$k < 3} {incr k} {
+        set pivot $k
+        for {set i $k} {$i < 3} {incr i} {
+            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $rows $pivot $k]) < 1e-12} {
+            error "wiring: the spread points do not fix a / n + b + c n"
+        }
+        set swap [lindex $rows $k]
+        lset rows $k [lindex $rows $pivot]
+        lset rows $pivot $swap
+        set scale [lindex $rows $k $k]
+        lset rows $k [lmap value [lindex $rows $k] {expr {$value / $scale}}]
+        for {set i 0} {$i < 3} {incr i} {
+            if {$i != $k} {
+                set factor [lindex $rows $i $k]
+                lset rows $i [lmap value [lindex $rows $i] pivot_value [lindex $rows $k] {
+                    expr {$value - $factor * $pivot_value}}]
+            }
+        }
+    }
+    return [lmap row $rows {lindex $row 3}]
+}
+
+# The wiring of a pair of n1 input units at a cascode ratio, from what
+# pair_fixtures read, on the straight line through the two fixtures that
+# hold n1 between them, or the nearest two: rail, same, own and cross in
+# farads, gate and source in ohm
+proc ::cirfet::wiring::pair_at {fixtures ratio n1} {
+    set key [format %g $ratio]
+    if {![dict exists $fixtures ratios $key]} {
+        error "wiring: no pair fixture has the cascode ratio $ratio"
+    }
+    set values [dict get $fixtures ratios $key]
+    # the span of fixtures that holds n1, or the nearest one
+    if {[dict exists $values segments]} {
+        set segments [dict get $values segments]
+        set values [lindex $segments end 2]
+        foreach segment [lreverse $segments] {
+            lassign $segment low high span
+            if {$n1 <= $high} {
+                set values $span
+            }
+        }
+    }
+    set result [dict create]
+    dict for {part sums} [dict get $values slope] {
+        dict set result $part {}
+        dict for {name slope} $sums {
+            dict set result $part $name [expr {[dict get $values fixed $part $name] + $n1 * $slope}]
+        }
+    }
+    foreach part {gate source} {
+        lassign [dict get $fixtures spread $part] a b c
+        dict set result $part [expr {$a / double($n1) + $b + $c * $n1}]
+    }
+    return $result
+}
+
+# The pair's wiring as pair_fixtures reads it, in fF per input unit of a
+# side and fixed, for each cascode ratio, and the spreads in ohm
+proc ::cirfet::wiring::pair_table {fixtures} {
+    set names {g gate s source x cascode d drain}
+    set lines {
+        "| ratio | kind | between | per unit (fF) | fixed (fF) |"
+        "|---|---|---|---|---|"
+    }
+    foreach ratio [lsort -real -decreasing [dict keys [dict get $fixtures ratios]]] {
+        set values [dict get $fixtures ratios $ratio]
+        foreach part {rail same own cross} {
+            dict for {key slope} [dict get $values slope $part] {
+                set between [join [lmap node $key {dict get $names $node}] " to "]
+                lappend lines [format "| %s | %s | %s | %.3f | %.3f |" $ratio $part $between \
+                    [expr {$slope * 1e15}] [expr {[dict get $values fixed $part $key] * 1e15}]]
+            }
+        }
+    }
+    lappend lines "" "| spread | a (ohm unit) | b (ohm) | c (ohm per unit) |" "|---|---|---|---|"
+    foreach part {gate source} {
+        lassign [dict get $fixtures spread $part] a b c
+        lappend lines [format "| %s | %.3f | %.3f | %.4f |" $part $a $b $c]
+    }
+    lappend lines "" "The search stops at [dict get $fixtures largest] input units a side, the largest that the fixtures of every ratio reach."
     return [join $lines \n]
 }

@@ -1,18 +1,18 @@
 # made by cirfet size designs/wlan5g_lna.tcl
 name            wlan5g_lna
 density         8
-units           {m1 18 m2 10 mb 1 mbc 1}
-bond_wires      2
+units           {m1 30 m2 16 mb 1 mbc 1}
+bond_wires      3
 bond            {L 6e-10 R 0.2 k 0.25}
 ibias           0.000136852
 cc              {c 2.00421e-12 side 36.5}
-c1              {c 1.59234e-13 side 10.25}
+c1              {c 1.88268e-13 side 11.15}
 rb              {r 19665.7 w 0.5 l 38}
-lg              4.31265e-09
-lg_formula      5.42183e-09
-ld              4.53379e-09
+lg              3.04255e-09
+lg_formula      3.42698e-09
+ld              3.5691e-09
 q               10
 loading         2
-current         0.00247604
-gate_wiring     {ground 3.05461e-15 drain -2.6092e-16 gate 9.49636e-15}
-input_wiring    {input 1.42908e-14 gate 6.59099e-15 bridge 3.09314e-15}
+current         0.00412674
+pair_wiring     {rail {d 4.69523e-15 g -3.68156e-15 s 2.2141e-16 x 4.71996e-15} same {d 6.98313e-15 g 1.79134e-14 s 4.15844e-14 x 3.32944e-14} own {{g s} 3.46356e-15 {g x} 2.13541e-15 {s x} 1.53445e-15 {x d} 5.54798e-16} cross {{g s} 3.67521e-15 {g x} 3.10173e-15 {s x} 2.86298e-16 {x d} 3.32701e-16} gate 3.24021 source 1.54792}
+input_wiring    {input 1.42622e-14 gate 6.97014e-15 bridge 3.35526e-15 series 3.85039}
