@@ -261,6 +261,22 @@ on the numbering, and the rows below are those whose part is built.
      - failing case
      - fix
      - test or run
+   * - R17
+     - serious
+     - The sizer took cap_cmim at its typical 1.5 fF/um^2 at every corner,
+       while ss runs with cap_wcs (x1.1) and ff with cap_bcs (x0.9). C1 is
+       about two thirds of the drain tank's capacitance, so the output
+       resonance would move about 3% at ss and ff, and a 2% check on it
+       would fail a correct design at four corners.
+     - The node model evaluates Cc, C1 and Rb at each corner's capacitor and
+       resistor scale (typ 1.0, bcs 0.9, wcs 1.1, on the rppd sheet and not
+       its heads), wherever it works at that corner. (Sizing, section
+       Passives at their corner)
+     - Test sizer-3.7 holds the sizer's C1 at cap_bcs, cap_typ and cap_wcs
+       to an ngspice AC run of cap_cmim under each library within 1%, and
+       sizer-3.8 and 3.9 the scale of a corner that names none, an unknown
+       one, and Rb's heads. The output resonance's check comes with the S21
+       prediction.
    * - R18
      - serious
      - A dc bench that printed the headroom margins would read each
@@ -274,6 +290,21 @@ on the numbering, and the rows below are those whose part is built.
        dc bench. Test bench-5.1 holds the replicas to the schematic
        devices' own margins at tt 0 C (273.06 and 487.03 mV, equal to
        0.01 mV), and bench-5.2 the choice of the lesser side in both orders.
+   * - R19
+     - serious
+     - The pair fixtures that the sizer reads are drawn by the tiler that
+       cascode_gate_drain_short and guard_ring_removed patch. A rebuilt
+       fixture with a short or without its ring breaks its own extraction
+       or the wiring reader first, so the fault would crash instead of
+       being caught.
+     - The two layout faults build with ``make retile``, which tiles
+       lna_pair and lna_core again from the built leaf cells, fixtures and
+       sizing and remakes nothing else.
+     - ``signoff run signoff/lna.toml --only faults`` at commit c5ccff3:
+       cascode_gate_drain_short fails lvs of lna_pair and lna_core ("the
+       ports DP and VDD are shorted"), and guard_ring_removed fails the
+       guard-ring check ("no ptap in the cell"), each after a build that
+       re-tiled only the two cells.
    * - R20
      - serious
      - A grounded shield between the A and B buses of a differential pair

@@ -2,7 +2,7 @@
 
 Cirfet sizes inductively degenerated CMOS LNAs and current-bleeding Gilbert mixers on IHP SG13G2 from the layout that it will draw. A hand-drawn unit finger is extracted with its parasitics and characterised, so the sizing tables already carry the finger's Cgd, gate resistance and wiring. The proof design is a differential 5.25 GHz LNA for a WLAN receiver (5.15 to 5.35 GHz).
 
-This release holds the leaf cells, their test arrays, the sign-off path, the characterisation of the unit finger, the sizer's inputs (the gate wiring per unit, the design input and the passive models), the sizer with its netlister, the core tiler, and the sparam, noise, dc and headroom benches on the extracted core. The two-tone and PSRR benches follow, and each part that is missing or unmet has a row in signoff/pending.
+This release holds the leaf cells, their test arrays, the sign-off path, the characterisation of the unit finger, the sizer's inputs (the wiring of every net of the pair, read from pair fixtures, the design input and the passive models), the sizer with its netlister, the core tiler, and the sparam, noise, dc and headroom benches on the extracted core. The two-tone and PSRR benches follow, and each part that is missing or unmet has a row in signoff/pending.
 
 ## Set-up
 
@@ -26,7 +26,7 @@ The leaves are drawn in Magic with box and paint by the scripts in cells/, with 
 | lna_leaf_array4 | the same with four units per side, extracted only, for the gate wiring per unit | SA, DA, DB, SB, GA, GB, VSS |
 | lna_unit_strap | characterisation fixture: one lna_unit with both gate bars driven from G through a Via2 and Metal3 each | D, G, S |
 
-Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, and `bin/cirfet wiring` reads from them the gate wiring that the core adds per unit (doc/sizing.md).
+Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input fixture lna_input and the pair fixtures lna_pair_N1_N2, which cirfet/pair.tcl tiles at three sizes for each cascode ratio. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
 
 The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
 
@@ -40,7 +40,7 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Layout
 
-`make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths.
+`make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
 
 ## Benches
 

@@ -80,32 +80,34 @@ The headroom margins at tt 0 C (test bench-5.1). On the schematic netlist, where
 
 | corner | S11 max (dB) | S21 (dB) | S12 max (dB) | mu min | f_res (GHz) | Re(Zin) (ohm) | f_peak (GHz) | ID M1 (mA) | NF max (dB) | NF centre (dB) | IDD (mA) | M1 margin (mV) | M2 margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | -23.88 | 15.09 | -34.82 | 1.0012 | 5.267 | 47.65 | 4.880 | 2.349 | 2.518 | 2.512 | 4.836 | 203.7 | 508.3 |
-| tt_85c | -22.24 | 14.19 | -33.62 | 1.0012 | 5.305 | 47.93 | 4.872 | 2.369 | 3.198 | 3.190 | 4.877 | 209.3 | 461.0 |
-| ss_0c | -22.20 | 14.48 | -36.03 | 1.0014 | 5.301 | 47.67 | 4.763 | 2.337 | 2.519 | 2.514 | 4.811 | 163.0 | 562.9 |
-| ss_85c | -20.59 | 13.53 | -34.87 | 1.0014 | 5.337 | 47.60 | 4.758 | 2.344 | 3.215 | 3.208 | 4.826 | 165.5 | 519.9 |
-| ff_0c | -24.08 | 15.72 | -33.95 | 1.0009 | 5.212 | 46.48 | 5.012 | 2.377 | 2.515 | 2.510 | 4.892 | 253.5 | 454.5 |
-| ff_85c | -24.16 | 14.86 | -32.75 | 1.0009 | 5.243 | 47.15 | 5.001 | 2.425 | 3.183 | 3.175 | 4.987 | 256.7 | 406.7 |
+| tt_0c | -14.63 | 15.83 | -33.65 | 1.0017 | 5.231 | 35.26 | 4.951 | 3.816 | 1.916 | 1.909 | 7.771 | 201.6 | 495.8 |
+| tt_85c | -14.62 | 14.94 | -32.48 | 1.0017 | 5.260 | 35.62 | 4.939 | 3.854 | 2.501 | 2.492 | 7.848 | 206.7 | 448.6 |
+| ss_0c | -14.92 | 15.43 | -34.63 | 1.0021 | 5.260 | 35.80 | 4.837 | 3.796 | 1.921 | 1.912 | 7.732 | 160.9 | 550.5 |
+| ss_85c | -14.77 | 14.50 | -33.51 | 1.0021 | 5.291 | 35.88 | 4.829 | 3.814 | 2.523 | 2.513 | 7.767 | 162.9 | 507.8 |
+| ff_0c | -13.95 | 16.20 | -32.99 | 1.0014 | 5.194 | 33.91 | 5.081 | 3.860 | 1.911 | 1.904 | 7.860 | 251.4 | 441.7 |
+| ff_85c | -14.06 | 15.36 | -31.83 | 1.0014 | 5.213 | 34.40 | 5.064 | 3.942 | 2.481 | 2.474 | 8.024 | 254.1 | 393.9 |
 
-Made by `signoff run signoff/lna.toml` at commit f45bd73, from the run logs under build/signoff/lna/spec/.
+Made by `signoff run signoff/lna.toml` at commit c5ccff3, from the run logs under build/signoff/lna/spec/.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| s11_band | -10 dB or less | -20.59 dB | ss_85c | met |
-| s21_center | 14 dB or more | 13.53 dB | ss_85c | missed at ss_85c, open in signoff/pending |
-| s12_band | -30 dB or less | -32.75 dB | ff_85c | met |
-| nf_band | 3.5 dB or less | 3.215 dB | ss_85c | met |
+| s11_band | -10 dB or less | -13.95 dB | ff_0c | met |
+| s21_center | 14 dB or more | 14.50 dB | ss_85c | met |
+| s12_band | -30 dB or less | -31.83 dB | ff_85c | met |
+| nf_band | 3.5 dB or less | 2.523 dB | ss_85c | met |
 | iip3 | -12 dBm or more | | | no two-tone bench yet, open in signoff/pending |
-| supply_current | 10 mA or less | 4.987 mA | ff_85c | met |
-| stability | mu 1 or more | 1.0009 | ff_0c | met |
-| nf_band_stretch | 2.8 dB or less, stretch | 3.215 dB | ss_85c | missed at the three 85 C corners |
+| supply_current | 10 mA or less | 8.024 mA | ff_85c | met |
+| stability | mu 1 or more | 1.0014 | ff_0c | met |
+| nf_band_stretch | 2.8 dB or less, stretch | 2.523 dB | ss_85c | met |
 | s11_yield | every sample of 40 at tt_0c, stretch | 1 | tt_0c | met |
 
-S21 is the row that the extracted core misses. The sizer predicts 16.96 to 17.97 dB, and the core gives 13.53 to 15.72 dB, which misses 14 dB at ss 85 C. The drain tank resonates at 4.76 to 5.01 GHz, where the S21 peak lies, instead of near 5.25 GHz, because the sizer sets Ld and C1 without the wiring of the pair's drain, cascode and source nets and the resistance of the gate buses (the repair of the sizer that follows). The input holds: S11 is -20.6 dB or better, and the resonance lies within 0.7% of the prediction. At commit b7ea39a, with the first pair layout and its sizing of 16 and 16 units, the core gave 12.52 to 14.62 dB and missed 14 dB at five corners, with the drain tank at 4.64 to 4.85 GHz (the layout note, section The differential load of each net).
+The core of 30 input and 16 cascode units, sized with every net of the pair in the node model, meets every row that a bench measures at every corner, S21 by 0.50 dB at ss 85 C. The sizer predicts 15.30 to 17.03 dB, 0.80 to 0.86 dB above the core (the design note "Sizing", section Predicted against extracted). The drain tank, where the S21 peak lies, sits at 4.83 to 5.08 GHz, within 1% of where the node model puts it. Re(Zin) is 33.9 to 35.9 ohm, outside the plan's 45 to 55 ohm, where the node model reads 35.8 to 37.7 ohm and the plan's formula, which the sizer holds, 49.8 to 53.4 ohm, so S11 is -13.9 dB at its worst.
 
-mu is least at 1 GHz, the bottom of its range, at every corner, and at 4 GHz it is already 1.10 to 1.24. At 1 GHz Cc and C1 still reflect most of the power, so the figure sits only 0.1% above 1 there, as the design review's finding R10 expected of lower frequencies. It is met, but it says little about the stability of the core in the band.
+At commit f45bd73 the core of 18 and 10 units gave 13.53 to 15.72 dB of S21 and missed 14 dB at ss 85 C, with the drain tank at 4.76 to 5.01 GHz, Re(Zin) at 46.5 to 47.9 ohm, S11 at -20.6 dB or better and NF at 3.215 dB at its worst. Its Cc reached the gate through a single Via3, Via4 and TopVia1, some 24 ohm in series with the gate, which the three by three stack now cuts to 3.85 ohm (the design note "Sizing", section Wiring of the pair). At commit b7ea39a, with the first pair layout and its sizing of 16 and 16 units, the core gave 12.52 to 14.62 dB and missed 14 dB at five corners.
 
-The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -24.90 to -22.96 dB (mean -23.89 dB, standard deviation 0.44 dB), S21 from 14.74 to 15.43 dB, f_res from 5.253 to 5.280 GHz and Re(Zin) from 47.4 to 47.9 ohm, from the same run.
+mu is least at 1 GHz, the bottom of its range, at every corner. At 1 GHz Cc and C1 still reflect most of the power, so the figure sits only 0.1 to 0.2% above 1 there, as the design review's finding R10 expected of lower frequencies. It is met, but it says little about the stability of the core in the band.
+
+The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -14.79 to -14.50 dB (mean -14.64 dB, standard deviation 0.07 dB), S21 from 15.64 to 16.10 dB, f_res from 5.219 to 5.238 GHz and Re(Zin) from 35.1 to 35.4 ohm, from the same run.
 
 ## The invariants on the extracted core
 
@@ -113,15 +115,15 @@ The plan's invariants hold the input resonance inside the band, Re(Zin) within 1
 
 | corner | f_res (GHz) | Re(Zin) (ohm) | M1 margin (mV) | M2 margin (mV) | result |
 |---|---|---|---|---|---|
-| tt_0c | 5.267 | 47.65 | 203.7 | 508.3 | pass |
-| tt_85c | 5.305 | 47.93 | 209.3 | 461.0 | pass |
-| ss_0c | 5.301 | 47.67 | 163.0 | 562.9 | pass |
-| ss_85c | 5.337 | 47.60 | 165.5 | 519.9 | pass |
-| ff_0c | 5.212 | 46.48 | 253.5 | 454.5 | pass |
-| ff_85c | 5.243 | 47.15 | 256.7 | 406.7 | pass |
+| tt_0c | 5.231 | 35.26 | 201.6 | 495.8 | Re(Zin) missed, listed |
+| tt_85c | 5.260 | 35.62 | 206.7 | 448.6 | Re(Zin) missed, listed |
+| ss_0c | 5.260 | 35.80 | 160.9 | 550.5 | Re(Zin) missed, listed |
+| ss_85c | 5.291 | 35.88 | 162.9 | 507.8 | Re(Zin) missed, listed |
+| ff_0c | 5.194 | 33.91 | 251.4 | 441.7 | Re(Zin) missed, listed |
+| ff_85c | 5.213 | 34.40 | 254.1 | 393.9 | Re(Zin) missed, listed |
 
-Made by `bin/cirfet check invariants` after the same run, and tests/invariant_misses lists no miss. At commit b7ea39a, with the first pair layout, Re(Zin) lay 0.1 to 1.8 ohm below 45 ohm at five corners and the resonance 10 and 28 MHz above the band at tt 85 C and ss 85 C, and those seven misses were listed. The prediction check reads the resonance from its own AC sweep of the balun-driven input, a few MHz from the sparam bench, whose Zin is the pure differential mode with each input on its own 50 ohm port.
+Made by `bin/cirfet check invariants` after the same run. The resonance and both margins pass at every corner. Re(Zin) misses 45 ohm at all six corners, and tests/invariant_misses lists the six with their reason: the sizer holds the plan's formula to the invariant, and the core now follows the node model, which reads 35.8 to 37.7 ohm. At commit f45bd73 every corner passed, with Re(Zin) at 46.5 to 47.9 ohm, because the gate's 24 ohm of via stack and its bus resistance, which the node model did not carry then, added real part. At commit b7ea39a, with the first pair layout, Re(Zin) lay 0.1 to 1.8 ohm below 45 ohm at five corners and the resonance 10 and 28 MHz above the band at tt 85 C and ss 85 C. The prediction check reads the resonance from its own AC sweep of the balun-driven input, a few MHz from the sparam bench, whose Zin is the pure differential mode with each input on its own 50 ohm port.
 
 ## Planted fault
 
-m1_width_halved_s11 halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout (tests/faults/m1_width_halved_s11.patch). signoff's fault check simulates s11_band alone on that core, and it fails: on the same patched core of 8 and 4 units `signoff sim` of the sparam bench reads S11 of -2.9 to -3.0 dB at the six corners. Its S21 entry comes with the repair of S21, since that row already fails without it.
+m1_width_halved_s11 halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout (tests/faults/m1_width_halved_s11.patch). signoff's fault check simulates s11_band alone on that core, and it fails. It was caught again by `signoff run signoff/lna.toml --only faults` at commit c5ccff3, on the core of 14 and 8 units that the patch now gives. At commit f45bd73, on the patched core of 8 and 4 units, `signoff sim` of the sparam bench read S11 of -2.9 to -3.0 dB at the six corners. Its S21 entry comes with the S21 prediction.

@@ -8,14 +8,14 @@ lna_pair holds both sides of the input pair, their cascodes and the replica mirr
 
 | row | cells, left to right |
 |---|---|
-| 1 (bottom) | dummy, Mb (1 unit), M1P and M1N interleaved A B B A by pairs (18 units per side), dummy |
-| 2 (top) | dummy, Mbc (1 unit), M2P and M2N interleaved A B B A by pairs (10 units per side), dummy |
+| 1 (bottom) | dummy, Mb (1 unit), M1P and M1N interleaved A B B A by pairs (30 units per side), dummy |
+| 2 (top) | dummy, Mbc (1 unit), M2P and M2N interleaved A B B A by pairs (16 units per side), dummy |
 
 Mb stands under Mbc at the left end, so the mirror's devices see the same neighbours in both rows. Both sides of each row share one centroid, which `cirfet::tiler::check_order` holds before anything is placed. The dummies have gate, source and drain on VSS, and each ties to the ring on Metal1.
 
 | port | layer | net |
 |---|---|---|
-| GP, GN | Metal3 | gates of M1P, M1N |
+| GP, GN | Metal3 | gates of M1P, M1N, labelled where lna_core feeds them (the left end of the far A bus, the right end of the far B bus) |
 | SP, SN | Metal5 | sources of M1P, M1N |
 | DP, DN | Metal5 | drains of M2P, M2N |
 | IBIAS | Metal5 | Mb's gate and Mbc's drain |
@@ -28,13 +28,13 @@ The input gates keep the bus scheme of the leaf array: each A unit is reached on
 
 Every source and drain strip reaches its net on its own: a Via2 onto a Metal3 pad, a Via3, and a Metal4 strap to a Via4 on a Metal5 bus. Row 1's sources go down to SP and SN below the ring, its drains up to XP and XN between the rows, where row 2's sources come down to meet them, and row 2's drains go up to DP and DN above the ring. Mb's sources share a Metal3 bus tied to the first dummy on Metal1.
 
-The widths follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal2 to Metal5 carry 0.6 mA up to 0.3 um of width and 2 mA per um above it, each Via2 to Via4 carries 0.4 mA, and each contact 0.3 mA. A strap carries one strip's current, at most 0.1 mA, against 0.6 mA for a 0.21 um strap and 0.4 mA for its single vias. `cirfet::pair::plan` sets the Metal5 buses from the worst M1 current of a side, which the sizer writes into sizing.tcl as current (2.48 mA for the design below, at ff 85 C).
+The widths follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal2 to Metal5 carry 0.6 mA up to 0.3 um of width and 2 mA per um above it, each Via2 to Via4 carries 0.4 mA, and each contact 0.3 mA. A strap carries one strip's current, at most 0.1 mA, against 0.6 mA for a 0.21 um strap and 0.4 mA for its single vias. `cirfet::pair::plan` sets the Metal5 buses from the worst M1 current of a side, which the sizer writes into sizing.tcl as current (4.13 mA for the design below, at ff 85 C).
 
 | bus | width | why |
 |---|---|---|
-| DP, DN | the side's current at 2 mA/um with a fifth to spare, 1 um at least (1.5 um) | the whole side's current |
-| SP, SN | 2 um at least (2 um) | the whole side's current, and their resistance degenerates M1 |
-| XP, XN | 0.5 um where both rows hold as many units, else as DP (1.5 um) | with a cascode above every input unit a node bus carries one unit's current sideways at most |
+| DP, DN | the side's current at 2 mA/um with a fifth to spare, 1 um at least (2.5 um) | the whole side's current |
+| SP, SN | as DP, 2 um at least (2.5 um) | the whole side's current, and their resistance degenerates M1 |
+| XP, XN | 0.5 um where both rows hold as many units, else as DP (2.5 um) | with a cascode above every input unit a node bus carries one unit's current sideways at most |
 | XB | 0.5 um | the mirror's 0.14 mA |
 
 The two sides' buses of one kind are 2 um apart (SP from SN, DP from DN) and 1 um (XP from XN), where the first layout had them 0.4 um apart. Row 2 stands at the first height above XN that keeps the ring's sides whole 0.8 um steps, and C1 stands at least 1 um above DN.
@@ -88,21 +88,25 @@ The drain tank and S21 at 5.25 GHz of the extracted lna_core, by the sparam benc
 | ff_0c | 4.848 | 4.992 | 5.012 | 14.62 | 15.47 | 15.72 |
 | ff_85c | 4.834 | 4.978 | 5.001 | 13.74 | 14.59 | 14.86 |
 
-The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at commit f45bd73, as are the wiring tables above (`bin/cirfet wiring core` and `tclsh cirfet/pair_report.tcl` on the cores of 8982a85, of this layout with 8982a85's sizing, and of f45bd73). The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that follows: the sizer reads every net of the pair.
+The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at commit f45bd73, as are the wiring tables above (`bin/cirfet wiring core` and `tclsh cirfet/pair_report.tcl` on the cores of 8982a85, of this layout with 8982a85's sizing, and of f45bd73). The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that followed at commit c5ccff3: the sizer reads every net of the pair, and the re-sized core of 30 and 16 units gives 14.50 to 16.20 dB (the design note "Benches").
 
 ### The sizing that follows
 
-The leaf arrays draw their gate buses as the pair does, so the gate wiring per unit that the sizer reads from them fell with the layout, from 0.983 to 0.527 fF per unit between the sides' gates. `make size` then chose 18 input and 10 cascode units a side at 8 S/A (Lg 4.31 nH, Ld 4.53 nH, C1 159.2 fF), where 8982a85's tables and wiring gave 16 and 16 (the design note "Sizing"). The tiler sizes the buses for this design's 2.48 mA a side, and because the rows now differ, XP and XN carry current sideways and are 1.5 um wide, which puts row 2 at 9.0 um.
+The tables above are the record of this layout against 8982a85's, taken at commit f45bd73 with 18 input and 10 cascode units a side. The sizer now reads every net of the pair from pair fixtures that the same code tiles (the design note "Sizing", section Wiring of the pair), and with that `make size` chose 30 input and 16 cascode units a side at 8 S/A with three bond wires (Lg 3.04 nH, Ld 3.57 nH, C1 188.3 fF). The tiler sizes the buses for 4.13 mA a side, so DP, DN, SP, SN, XP and XN are 2.5 um wide and row 2 stands at 10.6 um.
+
+### Pair fixtures
+
+`cells/build.tcl` tiles the pair fixtures lna_pair_N1_N2 with `cirfet::pair::draw` itself, at 8, 16 and 32 input units a side and cascodes of 1, 1/2 and 1/4 of that, each with the buses that `cirfet::pair::plan` gives for 0.14 mA a unit. `bin/cirfet fixtures` writes their LVS schematics under build/fixtures, and `make leaf-pex` extracts each with its own schematic (the [vars] leaf and leaf_schematic of signoff/lna.toml). Because the fixtures come from the tiler, a patch to the tiler reaches them too, so the two layout faults build with `make retile`, which tiles lna_pair and lna_core again from the built leaf cells, fixtures and sizing and remakes nothing else (design review, finding R19).
 
 ### Sign-off
 
-lna_pair is listed in signoff/lna.toml with the schematic build/lna/lna.sp and parasitics "rc". With the present layout and sizing `signoff run signoff/lna.toml` passed it with no violation in the kit's deck, 124 devices and 9 ports matching, and 207.3 fF and 1001 resistors of wiring (240.6 fF and 140 devices at commit 3185a74, with 16 and 16 units). Its area is 1872 um^2, including the buses outside the ring. Tiling both cells takes about 1.5 s, and the drc, lvs and pex of the three listed cells took 9 s.
+lna_pair is listed in signoff/lna.toml with the schematic build/lna/lna.sp and parasitics "rc". With the present layout and sizing of 30 and 16 units `signoff run signoff/lna.toml` at commit c5ccff3 passed it with no violation in the kit's deck, 196 devices and 9 ports matching, and 347.4 fF and 1643 resistors of wiring (207.3 fF and 124 devices with 18 and 10 units at commit f45bd73, 240.6 fF and 140 devices with 16 and 16 at commit 3185a74). Its area is 3417 um^2, including the buses outside the ring. Tiling both cells takes about 1.5 s, and the drc, lvs and pex of the three listed cells took 9 s.
 
 The planted fault cascode_gate_drain_short adds Metal1 from the top gate bar of the first M2P unit to its drain strip, which joins VDD to DP, and must fail lvs of lna_pair. guard_ring_removed leaves the ring out and must fail the guard-ring check.
 
 ## lna_core
 
-lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um square, 2.004 pF), the bias resistor Rb (rppd, 0.5 um by 38 um) and the output capacitor C1 (cap_cmim, 10.25 um square, 159.2 fF). Cc stands beside the pair, left for the P side and right for the N side, with its top plate on the gate side, as the plan asks, so that its bottom plate's capacitance to the substrate sits at INP. A TopMetal1 strap takes the top plate to a TopVia1 and a stack down to Metal3, and a Metal3 line runs from there to the end of the pair's far gate bus: the GA bus at its left end for GP, the GB bus at its right end for GN. Both lines are as long as the longer of the two that the pair's ends give, so the two sides see the same wiring. Rb stands vertically 0.8 um outside the ring, its lower head tied to that gate line and its upper head to a Metal5 bias line across the top of the core, which also takes IBIAS from the pair's mirror. C1 stands above the drain buses, 1 um clear of DN at least, each top plate strapped down on TopMetal1 to a TopVia1 on DP or DN, and its bottom plate is OUTP or OUTN. The two stand over the middle of DP, the left one clear of the bias line, and a drain bus that a short cascode row leaves short of its C1's strap is drawn on to it.
+lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um square, 2.004 pF), the bias resistor Rb (rppd, 0.5 um by 38 um) and the output capacitor C1 (cap_cmim, 11.15 um square, 188.3 fF). Cc stands beside the pair, left for the P side and right for the N side, with its top plate on the gate side, as the plan asks, so that its bottom plate's capacitance to the substrate sits at INP. A TopMetal1 strap 2.54 um wide takes the top plate to two by two TopVia1 and a stack of three by three vias on each level down to Metal3, and a Metal3 line runs from there to the end of the pair's far gate bus, 0.8 um wider outside the ring than inside it: the GA bus at its left end for GP, the GB bus at its right end for GN. Both lines are as long as the longer of the two that the pair's ends give, so the two sides see the same wiring. Rb stands vertically 0.8 um outside the ring, its lower head tied to that gate line and its upper head to a Metal5 bias line across the top of the core, which also takes IBIAS from the pair's mirror. C1 stands above the drain buses, 1 um clear of DN at least, each top plate strapped down on TopMetal1 to a TopVia1 on DP or DN, and its bottom plate is OUTP or OUTN. The two stand over the middle of DP, the left one clear of the bias line, and a drain bus that a short cascode row leaves short of its C1's strap is drawn on to it.
 
 | port | layer | where |
 |---|---|---|
@@ -115,7 +119,7 @@ lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um s
 
 Magic writes Rb without EXTBlock (111/0), so the kit's rules would not see a resistor there. `make layout` adds it afterwards with cells/extblock.py, a KLayout script that covers each PolyRes shape and its heads' GatPoly with EXTBlock 0.18 um larger (Rppd.d). Rb's contacts lie exactly 0.2 um from the SalBlock that Magic ends at the body (Rppd.c), and the EXTBlock keeps more than 0.31 um from the ring's pSD (EXTB.c).
 
-With the present layout and sizing signoff passed lna_core in drc with no violation, in lvs with 130 devices and 11 ports matching, in pex with 282.4 fF and 940 resistors of wiring, and in lef with 11 pins, no metal outside a pin or obstruction and a size of 155.36 by 65.255 um, 10138 um^2 (316 fF, 148.96 by 64.805 um and 9653 um^2 at commit 3185a74). The committed lef/lna_core.lef equals the built one, which signoff's rebuilt check holds. In the extraction that `make layout-pex` writes (build/extracted/lna_core.spice), GP carries 45.1 fF of wiring and GN 43.1 fF: 11.0 fF between them, 18.2 and 17.1 fF to the rails and the bias nets, 4.6 and 5.4 fF to their own side's M1 drain, and the rest across Cc and to the sources.
+With the present layout and sizing signoff passed lna_core at commit c5ccff3 in drc with no violation, in lvs with 202 devices and 11 ports matching, in pex with 427.4 fF and 1551 resistors of wiring, and in lef with 11 pins, no metal outside a pin or obstruction and a size of 193.76 by 65.255 um, 12644 um^2 (282.4 fF and 155.36 by 65.255 um at commit f45bd73 with 18 and 10 units, 316 fF and 148.96 by 64.805 um at commit 3185a74). The committed lef/lna_core.lef equals the built one, which signoff's rebuilt check holds. In the extraction that `make layout-pex` writes (build/extracted/lna_core.spice), GP carries 68.2 fF of wiring and GN 65.8 fF by `bin/cirfet wiring core`: 17.9 fF between them, 25.8 and 24.3 fF to the rails and the bias nets, 18.5 and 16.1 fF to their own side's other nets, and 6.0 and 7.6 fF to the other side's (45.1 and 43.1 fF with 18 and 10 units at commit f45bd73).
 
 ## Guard-ring check
 

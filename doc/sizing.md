@@ -64,7 +64,7 @@ The tables, the Q at the band edges and the largest L were made by `echo 'lappen
 
 The tables hold one unit with its own gate wiring and the strap of the fixture lna_unit_strap, which drives both gate bars. What the core adds at each gate net is its Metal3 buses, the Via2 and Metal2 straps down to the far pads, and the straps at the row ends. We read it from two extracted leaf arrays that differ only in length, lna_leaf_array with two units per side and lna_leaf_array4 with four. The buses grow by two unit pitches for each unit of one side, because the sides alternate A B B A, so the difference of the two arrays divided by the two extra units is the wiring per unit, and what is left of the short array is the fixed part at its ends.
 
-`cirfet::wiring::leaf` sums the capacitors of the extracted netlists on the gate net GA, with every piece GA__* counted as the net. It splits them by the net at the other end, because each part loads the input in its own way. A capacitor to the other side's gate GB counts twice in differential drive, one to the own drain DA carries the Miller gain, and the rest goes to AC ground. The sizer then adds, for N1 units per side, N1 times the added part plus the fixed part, with the Miller gain of its operating point.
+`cirfet::wiring::leaf` sums the capacitors of the extracted netlists on the gate net GA, with every piece GA__* counted as the net. It splits them by the net at the other end, because each part loads the input in its own way. A capacitor to the other side's gate GB counts twice in differential drive, one to the own drain DA carries the Miller gain, and the rest goes to AC ground. The sizer read these figures until the pair fixtures (next section) took their place. `bin/cirfet wiring` still prints them, and test wiring-4.1 holds the coupling between the gates to the hand figure below.
 
 | part | to the substrate and other nets | to the own drain | to the other side's gate |
 |---|---|---|---|
@@ -79,19 +79,73 @@ The gate-to-gate coupling is the part that matters. In differential drive it add
 
 We check the coupling by hand from the drawing. Each A unit adds 3.2 um to each of the two GA buses, and each GA bus runs beside a GB bus on Metal3 at a spacing of 0.615 um (the top A bus at y = 2.675 um under the far B bus at 3.50 um, and the far A bus at -0.71 um under the bottom B bus at 0.115 um). Magic's sidewall rule for Metal3 in the kit gives 37.679 aF/um / (s - 0.045 um), which is 66.1 aF/um at that spacing, and 0.423 fF per unit for the two bus pairs. Each side's pad bus also crosses one pad of the other side's unit, 0.72 um by 0.21 um of Metal2 under the Metal3, which Magic's overlap rule (67.225 aF/um^2) and the fringe of the pad's two ends under the bus (36.907 aF/um) give 25.7 aF, twice per unit. The hand figure is 0.474 fF per unit, against 0.527 fF from the extraction, which also counts the fringe of the vias and straps of neighbouring units. Test wiring-4.1 holds the two within 15% on every build. With the first layout's 0.315 um the same sum gives 0.944 fF against 0.983 fF extracted.
 
+## Wiring of the pair
+
+The gate is not the only net whose wiring moves a figure. The drain, the cascode node and the source of each side carry the pair's buses and straps, the two sides couple wherever they run side by side, and the gate buses and the source network put resistance in front of the fingers. The sizer reads all of it from pair fixtures, lna_pair_N1_N2, which `cirfet::pair::draw` tiles at three sizes for each cascode ratio that the search may choose (8, 16 and 32 input units a side, with cascodes of 1, 1/2 and 1/4 of that), with the buses that `cirfet::pair::plan` gives them for 0.14 mA a unit. `bin/cirfet fixtures` writes their LVS schematics and `make leaf-pex` extracts them with parasitics "rc", as it extracts the leaf arrays.
+
+`cirfet::wiring::pair_couplings` splits the capacitors of a fixture over the node model's four nodes of a side: the gate g (GP), the source s (SP), the cascode node x (xp) and the drain d (DP). A capacitor to a rail or to the mirror's nets is rail, one to the other side's same net is same, one between two nets of a side is own, and one to another net of the other side is cross. Each figure is the mean of the two sides. Between neighbouring fixtures of a ratio the wiring is a straight line in N1, and what the strapped unit of the tables already holds (its own gate, drain and source wiring, from lna_unit_strap) comes off the slope, so the tables and the fixtures count no capacitance twice. `cirfet::wiring::pair_at` gives the wiring at any N1 from the two fixtures that hold it between them, and the search goes no further than 32 units, the largest that the fixtures of every ratio reach.
+
+`bin/cirfet wiring` prints the table for every ratio. For a cascode of equal size it reads, per input unit of a side and as the fixed part of the 16 and 32 unit fixtures, in fF:
+
+| ratio | kind | between | per unit (fF) | fixed (fF) |
+|---|---|---|---|---|
+| 1 | rail | drain | 0.345 | -1.338 |
+| 1 | rail | gate | -0.150 | 0.687 |
+| 1 | rail | source | 0.002 | -0.251 |
+| 1 | rail | cascode | -0.065 | 0.727 |
+| 1 | same | drain | 0.586 | -3.462 |
+| 1 | same | gate | 0.577 | 0.617 |
+| 1 | same | source | 1.480 | -2.809 |
+| 1 | same | cascode | 1.161 | -0.330 |
+| 1 | own | gate to source | 0.109 | 0.186 |
+| 1 | own | gate to cascode | 0.066 | 0.035 |
+| 1 | own | source to cascode | 0.062 | -0.006 |
+| 1 | own | cascode to drain | 0.041 | -0.002 |
+| 1 | cross | gate to source | 0.123 | -0.022 |
+| 1 | cross | gate to cascode | 0.095 | -0.010 |
+| 1 | cross | source to cascode | 0.008 | -0.001 |
+| 1 | cross | cascode to drain | 0.024 | -0.029 |
+
+A negative figure per unit is wiring that the unit's own fixture puts to the substrate and that the row puts to a neighbour instead. In differential drive the same coupling counts twice, so SP and XP carry most: 3.0 and 2.3 fF per unit against the gate's 1.2 fF.
+
+The resistance is read the same way. `cirfet::wiring::spread` solves in ngspice, on the extracted resistors of one net, the mean voltage at M1P's fingers when each draws an equal share of 1 A from the port. That is the one series resistance which a net spread over many fingers puts in front of them. The gate's and the source's spread through the three fixtures of equal rows are fitted as a / N1 + b + c N1 (vias and straps in parallel, and a bus that grows with the row), less the strapped unit's own spread, which the tables hold:
+
+| spread | a (ohm unit) | b (ohm) | c (ohm per unit) | at 30 units (ohm) |
+|---|---|---|---|---|
+| gate | 4.312 | 0.472 | 0.0875 | 3.24 |
+| source | 10.243 | 0.749 | 0.0152 | 1.55 |
+
+Each pair port is labelled where lna_core feeds it, GP at the left end of the far A bus and GN at the right end of the far B bus, so the fixtures read the spread from the point that the core drives. With the label on the top pad bus, where the first fixtures had it, the gate's spread read 5.5 ohm at 24 units, because the 0.21 um pad bus then carried the whole current. The input fixture adds the series resistance from Cc's top plate to the gate line's end, 3.85 ohm through the TopMetal1 strap, the via stack and the line. Its first drawing had a single Via3, Via4 and TopVia1 (9, 9 and 2.2 ohm in the kit's extraction rules) and read 24 ohm, so the stack now has three by three vias on each level and two by two TopVia1, and the line is 0.8 um wider outside the pair.
+
+The node model takes the wiring as a capacitance matrix over g, s, x and d (`cirfet::lna::wiring_matrix`). The other side's nodes stand at minus this side's, so a rail capacitor loads its node, a same one loads it twice, an own one couples two nodes as usual, and a cross one adds to both nodes and couples them with the sign turned. The gate's spread and the input's series resistance join Rg, and the source's spread joins the bond wires' resistance. The prediction check's schematic form draws the same wiring (below), so it differs from the extracted core only by what the fixtures miss.
+
+Made by `bin/cirfet wiring` and `make leaf-pex` on the fixtures of commit c5ccff3.
+
+### Hand checks of the couplings
+
+We check the pair's couplings between the two sides' same net by hand as well, per input unit of a side, against the slope of "same" at cascode ratio 1 that the sizer reads from lna_pair_16_16 and lna_pair_32_32. Magic spreads the fringe of an edge over its 8 um side halo. A shape d0 to d1 um from the edge takes (2/pi)(atan(k d1) - atan(k d0)) of the rule's aF/um, with k = 0.02 /um per aF/um^2 of the two layers' overlap rule (1.34 /um for Metal4 under Metal5), and the fringe stops at the nearest shape on the edge's own layer. A probe cell of a Metal5 edge over Metal4 gives that share within 0.1%. The drain buses DP and DN are Metal5 2.0 um apart. Each unit of a side adds 3.2 um of facing edges, and Magic's sidewall rule for Metal5, 53.129 aF/um / (s + 0.021 um), gives 84 aF for that length. Each B unit's drain strap, Metal4 0.21 um wide, runs up under DP to DN. That is 67.225 aF/um^2 over 0.21 um by the bus width, the fringe of DP's two edges onto the strap (49.517 aF/um, 0.77 and 0.87 of it across the gap and along the strap below), and the fringe of the strap's sides up onto DP (41.956 aF/um, 0.69 to 0.90 of it by the distance to the next strap), 124 aF at 1.4 um of bus and 229 aF at 2.7 um. The buses widen from 1.4 to 2.7 um between the two fixtures, so the slope takes the crossings as 2 x 229 - 124 = 334 aF per unit, more than either fixture holds per unit. Where an A unit meets a B unit in row 2, once per unit of a side, the two drain straps run 1.39 um apart for 4.12 um (146 aF), and their Metal3 pads for 0.70 um (20 aF). The hand figure is 0.584 fF per unit, against 0.586 fF from the extraction. We left out the bus ends, which fall into the fixed part, and the fringe of DP onto the Metal3 pads under the straps. Test pair_wiring-1.1 holds the two within 15%, and pair_wiring-2.1 holds the bus widths and gaps that the hand figures take.
+
+The cascode nodes' buses XP and XN are Metal5 0.5 um wide and 1.0 um apart in both fixtures, 167 aF per unit by the same sidewall rule. Most of the coupling sits at the A|B boundaries of row 2, where the two sides' source strips face each other 0.37 um apart. By the kit's sidewall rules that is 0.180 fF on Metal1 (1.96 um), 0.190 fF on Metal2 (1.56 um) and 0.081 fF on the Metal3 pads (0.70 um), and 0.208 fF on the Metal4 straps for the 1.57 um over which both run down to their buses, 0.659 fF in all. At the same boundary in row 1, the two drain straps run 1.39 um apart from 1.93 to 4.60 um, where the A unit's row 2 strap comes down between them, and so do their pads (0.115 fF). From 4.60 to 6.10 um the A unit's row 2 source strap runs 0.88 um from the B unit's row 1 drain strap (0.084 fF). Three straps per unit of a side cross the other side's bus, 0.124 fF with their fringe. These are the B unit's row 1 drain strap under XP and the A unit's two row 2 source straps under XN. The hand figure is 1.147 fF per unit, against 1.161 fF extracted, and test pair_wiring-1.2 holds them within 15%. We left out the bus ends and the fringe between the straps and the Metal3 gate buses.
+
+The source buses SP and SN are Metal5 2.0 um apart, 84 aF per unit. At each A|B boundary of row 1 the source strips face each other 0.37 um apart on Metal1, Metal2 and the Metal3 pads (0.451 fF, as for the cascode nodes). The Metal4 straps run side by side for 3.82 um, from their pads down to the end of the A strap 0.65 um inside SP (0.506 fF), 0.957 fF a boundary as the layout note estimates. Each B unit's two source straps cross SP to SN. That is the overlap of 0.21 um by the bus width, SP's edges fringing onto them across the 2.0 um gap and along 3.17 um of strap above, and the straps' sides fringing up onto SP, 261 aF at 2.0 um of bus and 346 aF at 2.7 um. SP widens from 2.0 to 2.7 um between the fixtures, so the slope takes the crossings at 2 x 346 - 261 = 430 aF. The hand figure is 1.471 fF per unit, against 1.480 fF extracted, and test pair_wiring-1.3 holds them within 15%. We left out the bus ends and the fringe of SP onto the Metal3 pads under the straps.
+
+### Passives at their corner
+
+The kit's corner libraries scale cap_cmim by 0.9 at cap_bcs and 1.1 at cap_wcs, and the rppd sheet (not its heads) by the same factors at res_bcs and res_wcs. The specification runs ss with cap_wcs and res_wcs and ff with cap_bcs and res_bcs, and C1 holds about two thirds of the drain tank's capacitance (design review, finding R17). The sizer evaluates Cc, C1 and Rb at each corner's scale wherever it works at that corner, while Lg and Ld stay as sized from the mean of the corners. Test sizer-3.7 holds C1 at cap_bcs, cap_typ and cap_wcs to an ngspice AC run of cap_cmim under each library within 1%, and sizer-3.8 and 3.9 hold the scale of a corner that names no library, an unknown one, and Rb's heads.
+
 ## The sizer
 
-`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, and the gate wiring, and writes build/lna/sizing.tcl, build/lna/lna.sp and build/lna/prediction.tsv. It writes all three or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine.
+`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/lna/sizing.tcl, build/lna/lna.sp and build/lna/prediction.tsv. It writes all three or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine.
 
 ### Operating point
 
-A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA, and the reference current is what Mb under Mbc carries at that gate voltage. At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables.
+A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8 to 32, the largest pair fixture. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA, and the reference current is what Mb under Mbc carries at that gate voltage. At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables.
 
 Mbc runs in triode at 0.06 to 0.2 V, which is below the 0.2 V that the plan's grid started at, and M2's source sits at the VDS of M1, up to 0.55 V. The tables therefore reach VDS 0.05 V and VSB 0.75 V. A mirror or a cascode whose solution would fall outside the grid stops the candidate rather than being clamped, and that removes every density above 9 S/A, where Mbc would need less than 50 mV.
 
 ### Small-signal model
 
-Each side is a node model of four nodes (M1's gate behind Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output. The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
+Each side is a node model of four nodes (M1's gate behind Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output. The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
 
 Csd, the source current for a drain drive, is a column that the tables gained for this model. In the extracted unit it is mostly the wiring between the drain and source strips, 0.95 fF per unit, and in the cascode it carries the output's swing to M1's drain and, through Cgd, to the gate. With that path and M2's gds, the model's S12 of the first candidates was -28 to -29 dB, which misses the specification's -30 dB. The search answers with a smaller cascode and by loading the drain node harder.
 
@@ -120,44 +174,59 @@ Made by `make leaf-pex` and `cirfet::wiring::input` at commit 3185a74. The predi
 | value | chosen |
 |---|---|
 | gm/ID of M1 at tt 27 C | 8 S/A |
-| N1, N2 (units per side) | 18, 10 |
+| N1, N2 (units per side) | 30, 16 |
 | Nb, Nbc | 1, 1 |
 | IBIAS | 136.9 uA |
-| bond wires per side | 2 (Ls = 0.375 nH) |
-| Lg | 4.31 nH, Q 10 |
-| Ld | 4.53 nH, Q 10 |
+| bond wires per side | 3 (Ls = 0.300 nH) |
+| Lg | 3.04 nH, Q 10 |
+| Ld | 3.57 nH, Q 10 |
 | Cc | 2.004 pF (cap_cmim 36.5 um square) |
-| C1 | 159.2 fF (cap_cmim 10.25 um square) |
+| C1 | 188.3 fF (cap_cmim 11.15 um square) |
 | Rb | 19.7 kohm (rppd 0.5 um by 38 um) |
 | output loading | 2 |
-| gate wiring per side | 3.1 fF to ground, -0.26 fF to the drain, 9.5 fF to the other gate |
-| worst M1 current per side | 2.48 mA (ff 85 C), for the tiler's buses |
+| gate spread, source spread, input series | 3.24, 1.55 and 3.85 ohm |
+| worst M1 current per side | 4.13 mA (ff 85 C), for the tiler's buses |
 
-Each M1 is 18 units of two 2 um fingers, 72 um of gate on each side, under a cascode of 10 units. The whole LNA is predicted to draw 4.91 to 5.09 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. The plan expected more current, but the least current that meets every row with the margins is what the search is asked for. At commit 3185a74, with the first layout's gate wiring between the sides (15.7 fF per side), the search chose 16 and 16 units and 4.57 to 4.74 mA. With less capacitance between the gates the sides' input resonates higher for a given M1, and the search found its least current with two more input units and a cascode of half their number.
+Each M1 is 30 units of two 2 um fingers, 120 um of gate on each side, under a cascode of 16 units. The whole LNA is predicted to draw 8.10 to 8.39 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. With the pair's wiring in the node model the noise figure became the binding row: at 18 and 10 units, the design of commit f45bd73, the model now reads 3.27 dB at 85 C against 3.0 dB with the margin, and only more current through a larger M1 brings it under. Before the pair's gate port was labelled where the core feeds it, the gate's spread read 2.8 ohm more and no candidate within the budget met NF.
 
 Predicted operating point and input, one side (Cgs, Cgd, Cin in fF; Re(Zin) in ohm; f_res in GHz):
 
 | corner | VGS | ID (mA) | gm (mS) | Cgs | Cgd | Cin | Cin_low | Cin_device | fT (GHz) | Re(Zin) | model Re(Zin) | intrinsic Re(Zin) | f_res | intrinsic f_res |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 0.673 | 2.406 | 21.09 | 56.0 | 39.7 | 218.1 | 174.4 | 172.9 | 30.5 | 52.4 | 36.0 | 141 | 5.241 | 9.96 |
-| tt_85c | 0.635 | 2.420 | 19.12 | 54.2 | 39.1 | 215.9 | 170.9 | 170.9 | 28.2 | 49.3 | 35.7 | 132 | 5.265 | 10.11 |
-| ss_0c | 0.729 | 2.388 | 20.85 | 55.7 | 39.3 | 215.8 | 173.6 | 170.8 | 30.4 | 52.3 | 35.7 | 140 | 5.266 | 9.99 |
-| ss_85c | 0.696 | 2.389 | 18.80 | 54.0 | 38.8 | 213.7 | 170.6 | 169.0 | 27.9 | 49.1 | 35.4 | 130 | 5.290 | 10.13 |
-| ff_0c | 0.613 | 2.439 | 21.54 | 56.8 | 40.1 | 221.3 | 176.1 | 175.7 | 30.7 | 52.6 | 36.3 | 142 | 5.206 | 9.89 |
-| ff_85c | 0.575 | 2.476 | 19.71 | 55.0 | 39.5 | 219.4 | 172.7 | 173.9 | 28.7 | 49.8 | 36.1 | 134 | 5.227 | 10.04 |
+| tt_0c | 0.673 | 4.010 | 35.15 | 93.3 | 66.1 | 319.7 | 298.2 | 281.7 | 30.5 | 52.8 | 37.1 | 113 | 5.242 | 9.22 |
+| tt_85c | 0.635 | 4.034 | 31.86 | 90.4 | 65.2 | 316.8 | 292.5 | 279.4 | 28.2 | 50.0 | 37.1 | 106 | 5.262 | 9.36 |
+| ss_0c | 0.729 | 3.979 | 34.76 | 92.8 | 65.5 | 310.9 | 297.0 | 274.8 | 30.4 | 53.4 | 37.7 | 112 | 5.273 | 9.23 |
+| ss_85c | 0.696 | 3.982 | 31.33 | 90.0 | 64.6 | 307.8 | 292.0 | 272.3 | 27.9 | 50.3 | 37.6 | 104 | 5.297 | 9.36 |
+| ff_0c | 0.613 | 4.065 | 35.90 | 94.6 | 66.9 | 330.1 | 301.1 | 290.2 | 30.7 | 52.4 | 35.8 | 114 | 5.210 | 9.18 |
+| ff_85c | 0.575 | 4.127 | 32.85 | 91.7 | 65.9 | 328.7 | 295.4 | 288.9 | 28.7 | 49.8 | 35.9 | 107 | 5.220 | 9.32 |
 
 Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA in mA; margins above VDSsat in mV):
 
 | corner | S11 max | S21 | S12 max | NF max | IIP3 | IDD | M1 margin | M2 margin |
 |---|---|---|---|---|---|---|---|---|
-| tt_0c | -14.3 | 17.91 | -33.0 | 2.29 | 4.3 | 4.95 | 198 | 514 |
-| tt_85c | -14.0 | 17.03 | -31.7 | 2.88 | 10.2 | 4.98 | 203 | 467 |
-| ss_0c | -14.0 | 17.89 | -33.6 | 2.30 | 6.8 | 4.91 | 157 | 569 |
-| ss_85c | -13.6 | 16.96 | -32.4 | 2.90 | 3.5 | 4.92 | 158 | 527 |
-| ff_0c | -14.7 | 17.97 | -32.6 | 2.27 | 2.1 | 5.01 | 248 | 459 |
-| ff_85c | -14.5 | 17.17 | -31.3 | 2.85 | 4.9 | 5.09 | 250 | 413 |
+| tt_0c | -15.6 | 16.69 | -33.5 | 2.34 | 8.4 | 8.16 | 198 | 499 |
+| tt_85c | -15.5 | 15.79 | -32.3 | 2.96 | 14.3 | 8.20 | 203 | 453 |
+| ss_0c | -16.1 | 16.23 | -34.5 | 2.35 | 10.8 | 8.10 | 157 | 554 |
+| ss_85c | -15.9 | 15.30 | -33.4 | 2.97 | 7.4 | 8.10 | 158 | 513 |
+| ff_0c | -14.5 | 17.03 | -32.9 | 2.34 | 6.3 | 8.27 | 248 | 445 |
+| ff_85c | -14.6 | 16.19 | -31.7 | 2.94 | 9.0 | 8.39 | 250 | 398 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit f45bd73, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. NF at 85 C (2.90 dB against 3.0 dB with the margin) and S12 at ff 85 C are the rows nearest their limits. The sizer predicts no stability figure, so mu is left to the sparam bench. The predicted S21 of 16.96 to 17.97 dB is well above what the extracted core gives (13.53 to 15.72 dB, the design note "Benches"), because the sizer's node model leaves out the wiring of the pair's drain, cascode and source nets (the layout note, section The differential load of each net).
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit c5ccff3, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. NF at 85 C (2.97 dB against 3.0 dB with the margin) is the row nearest its limit. The sizer predicts no stability figure, so mu is left to the sparam bench.
+
+### Predicted against extracted
+
+The extracted core's figures come from the benches of `signoff run signoff/lna.toml` (the design note "Benches"). S21 lands 0.80 to 0.86 dB under the prediction at every corner, where the node model of commit f45bd73, which read only the gate's wiring, was 2.4 to 3.4 dB over it (16.96 to 17.97 dB predicted, 13.53 to 15.72 dB extracted).
+
+| corner | S21 pred. | S21 ext. | S11 max pred. | S11 max ext. | S12 max pred. | S12 max ext. | NF max pred. | NF max ext. | IDD pred. | IDD ext. |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | 16.69 | 15.83 | -15.6 | -14.6 | -33.5 | -33.6 | 2.34 | 1.92 | 8.16 | 7.77 |
+| tt_85c | 15.79 | 14.94 | -15.5 | -14.6 | -32.3 | -32.5 | 2.96 | 2.50 | 8.20 | 7.85 |
+| ss_0c | 16.23 | 15.43 | -16.1 | -14.9 | -34.5 | -34.6 | 2.35 | 1.92 | 8.10 | 7.73 |
+| ss_85c | 15.30 | 14.50 | -15.9 | -14.8 | -33.4 | -33.5 | 2.97 | 2.52 | 8.10 | 7.77 |
+| ff_0c | 17.03 | 16.20 | -14.5 | -13.9 | -32.9 | -33.0 | 2.34 | 1.91 | 8.27 | 7.86 |
+| ff_85c | 16.19 | 15.36 | -14.6 | -14.1 | -31.7 | -31.8 | 2.94 | 2.48 | 8.39 | 8.02 |
+
+Made by `bin/cirfet size` and `signoff run signoff/lna.toml` at commit c5ccff3 (dB; IDD in mA). Every binding row that the benches measure passes on the extracted core at every corner: S21 is 14.50 dB at its least (ss_85c) against the specification's 14 dB, S11 -13.9 dB, S12 -31.8 dB, NF 2.52 dB and IDD 8.02 mA at their worst, and mu is at least 1.0014. The sizer's node model still reads S21 0.80 to 0.86 dB high. A run of the sparam bench on the prediction check's schematic form puts 0.41 to 0.46 dB of that between the node model and the schematic (at tt_0c, ss_85c and ff_0c: 16.23, 14.89 and 16.57 dB), which matches M1's 5% lower current through the source's spread, and the rest between the schematic form and the extracted core. Both resonances hold: the input's within 0.45% (section Prediction check), and the S21 peak, the output resonance, at 4.83 to 5.08 GHz extracted against 4.88 to 5.14 GHz in the node model at the same three corners. NF is pessimistic by 0.42 to 0.47 dB, which costs current, since NF is the row that binds the search.
 
 ### Invariants
 
@@ -165,20 +234,20 @@ The first three invariants of the plan are held by `cirfet::sizer::invariant_mis
 
 | invariant | limit | chosen design, worst corner |
 |---|---|---|
-| Re(Zin) = gm Ls / Cin + Rg + w Lg / Q + R_bond / n | 45 to 55 ohm | 49.1 ohm, ss_85c |
-| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.206 GHz, ff_0c |
+| Re(Zin) = gm Ls / Cin + Rg + w Lg / Q + R_bond / n | 45 to 55 ohm | 49.8 ohm, ff_85c |
+| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.297 GHz, ss_85c |
 | M1 above VDSsat at ss | 50 mV or more | 157 mV, ss_0c |
-| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 527 mV, ss_85c |
+| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 513 mV, ss_85c |
 
-The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 130 to 142 ohm and 9.9 to 10.1 GHz, which is what finding R6 warned of.
+The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 104 to 114 ohm and 9.2 to 9.4 GHz, which is what finding R6 warned of.
 
-The plan's formula and the sizer's own node model disagree on Re(Zin). The formula gives 49.1 to 52.6 ohm, while the node model of the same design gives 35 to 36 ohm, because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. A trial run of the sizer that held the node model's reading to 45 to 55 ohm as well found no candidate (its best node-model reading was 43.5 ohm), so the sizer holds the plan's reading and the prediction prints both. S11 comes from the node model and holds either way. The extracted core reads 46 to 48 ohm (section Prediction check), because its gate and source networks add real part.
+The plan's formula and the sizer's own node model disagree on Re(Zin). The formula gives 49.8 to 53.4 ohm, while the node model of the same design gives 35.8 to 37.7 ohm, because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. The sizer holds the plan's reading and the prediction prints both. S11 comes from the node model and holds either way. Now that the node model carries the gate's and the source's spread, the extracted core agrees with it rather than with the formula: 33.9 to 35.9 ohm at the six corners (section Prediction check), so the invariant check after sign-off misses Re(Zin) at every corner, and tests/invariant_misses lists the six. With the gate's wiring alone (commit f45bd73) the node model read 35 to 36 ohm and the extracted core 46 to 48 ohm, because the layout's gate and source networks added series resistance that the model did not carry.
 
 Tests sizer-1.1 to 1.8 hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
 
 ## Prediction check
 
-`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit and each side carries the sizer's gate wiring and input fixture figures. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
+`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input fixture's figures as the sizer reads them, Cc behind its series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
 
 For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero in an AC sweep from 4 to 7 GHz at 10 MHz steps, and reads Re(Zin) of one side there and the effective Cin that resonates there. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
 
@@ -194,47 +263,45 @@ Predicted, schematic and extracted, one side (VGS in V, gm in mS, Cgd and Cin in
 
 | corner | VGS pred. | VGS sch. | VGS ext. | gm pred. | gm sch. | gm ext. | Cgd pred. | Cgd sch. | Cgd ext. | Cin pred. | Cin sch. | Cin ext. | f_res pred. | f_res sch. | f_res ext. | Re(Zin) formula | Re(Zin) model | Re(Zin) sch. | Re(Zin) ext. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 0.6733 | 0.6730 | 0.6748 | 21.09 | 21.17 | 21.33 | 39.68 | 39.62 | 39.66 | 218.1 | 221.7 | 216.8 | 5.241 | 5.202 | 5.255 | 52.4 | 36.0 | 36.0 | 47.4 |
-| tt_85c | 0.6350 | 0.6349 | 0.6367 | 19.12 | 19.22 | 19.35 | 39.13 | 39.06 | 39.10 | 215.9 | 219.5 | 213.4 | 5.265 | 5.227 | 5.293 | 49.3 | 35.7 | 36.2 | 47.7 |
-| ss_0c | 0.7295 | 0.7295 | 0.7312 | 20.85 | 21.01 | 21.14 | 39.31 | 39.20 | 39.24 | 215.8 | 218.5 | 213.7 | 5.266 | 5.237 | 5.290 | 52.3 | 35.7 | 37.8 | 47.5 |
-| ss_85c | 0.6962 | 0.6960 | 0.6978 | 18.80 | 18.92 | 19.03 | 38.78 | 38.70 | 38.73 | 213.7 | 215.8 | 210.4 | 5.290 | 5.266 | 5.327 | 49.1 | 35.4 | 37.8 | 47.4 |
-| ff_0c | 0.6128 | 0.6127 | 0.6145 | 21.54 | 21.63 | 21.80 | 40.11 | 40.05 | 40.08 | 221.3 | 224.0 | 221.9 | 5.206 | 5.178 | 5.201 | 52.6 | 36.3 | 33.1 | 46.1 |
-| ff_85c | 0.5750 | 0.5747 | 0.5766 | 19.71 | 19.78 | 19.93 | 39.52 | 39.46 | 39.49 | 219.4 | 222.7 | 219.1 | 5.227 | 5.193 | 5.231 | 49.8 | 36.1 | 33.1 | 46.8 |
+| tt_0c | 0.6733 | 0.6730 | 0.6747 | 35.15 | 35.31 | 35.51 | 66.14 | 66.02 | 66.11 | 319.7 | 321.5 | 322.7 | 5.242 | 5.230 | 5.222 | 52.8 | 37.1 | 37.4 | 35.1 |
+| tt_85c | 0.6350 | 0.6348 | 0.6366 | 31.86 | 32.06 | 32.22 | 65.22 | 65.09 | 65.18 | 316.8 | 318.1 | 318.7 | 5.263 | 5.254 | 5.250 | 50.0 | 37.1 | 37.9 | 35.4 |
+| ss_0c | 0.7295 | 0.7294 | 0.7311 | 34.76 | 35.04 | 35.20 | 65.51 | 65.31 | 65.41 | 310.9 | 316.9 | 318.6 | 5.273 | 5.263 | 5.251 | 53.4 | 37.7 | 38.3 | 35.6 |
+| ss_85c | 0.6962 | 0.6960 | 0.6977 | 31.33 | 31.55 | 31.67 | 64.64 | 64.48 | 64.57 | 307.8 | 313.0 | 314.3 | 5.297 | 5.291 | 5.282 | 50.3 | 37.6 | 38.4 | 35.7 |
+| ff_0c | 0.6128 | 0.6127 | 0.6144 | 35.90 | 36.08 | 36.30 | 66.85 | 66.73 | 66.81 | 330.1 | 326.4 | 327.7 | 5.210 | 5.196 | 5.187 | 52.4 | 35.8 | 35.6 | 33.7 |
+| ff_85c | 0.5750 | 0.5747 | 0.5766 | 32.85 | 32.99 | 33.18 | 65.87 | 65.76 | 65.84 | 328.7 | 324.5 | 325.1 | 5.220 | 5.209 | 5.205 | 49.8 | 35.9 | 36.1 | 34.1 |
 
-Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit f45bd73. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 0.4 mV on VGS (ff_85c), 0.7% on gm (ss_0c), 0.3% on Cgd and -0.74% on the resonance (tt_85c), and on the extracted core 2.0 mV on VGS of Mb (ss_0c), 1.4% on gm and 1.5% on fT (ss_0c), 0.2% on Cgd, and +0.70% on the resonance (ss_85c), 0.35 of its limit. The extracted core's M1 current is 1.9 to 2.5% below the prediction, through the source network. At commit 3185a74, with the first pair layout and 16 and 16 units, the extracted core resonated 1.3 to 1.8% above the prediction. Each form takes 4 to 12 s.
+Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit c5ccff3. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 0.3 mV on VGS (ff_85c), 0.8% on gm (ss_0c), 0.3% on Cgd and -0.27% on the resonance (ff_0c), and on the extracted core 1.9 mV on VGS of Mb, 1.3% on gm and fT (ss_0c), 0.15% on Cgd, and -0.45% on the resonance (ff_0c), 0.22 of its limit. M1's current is 5.2 to 5.8% below the prediction on the schematic and 4.2 to 5.0% on the extracted core, because the source's spread (1.55 ohm) raises M1's source by some 6 mV at DC, which the sizer's bias does not carry. The node model's Re(Zin) lies within 2.1% of the schematic form's at every corner and 5 to 6% above the extracted core's.
 
 Note what this agreement does and does not show. gm, Cgs and Cgd are measured on one extracted unit with the same definitions as the tables, so they hold the sizer's bias (the mirror and the cascode solved on the tables) and its interpolation, not the tables themselves, which `bin/cirfet check tables` holds to a second simulation. The resonance, Cin and Re(Zin) come from the whole circuit and are the independent part.
 
 ### Where the extracted core resonates
 
-The extracted core resonates within 0.7% of the prediction, at 5.20 to 5.33 GHz, inside the band at every corner, and its effective Cin lies within 1.5% of the prediction's. At commit 3185a74 it resonated 1.3 to 1.8% above the prediction, at 5.28 to 5.37 GHz, above the band at tt 85 C and ss 85 C, because the gate wiring that the sizer took from the leaf arrays was about 3% more than the core's. The pair's far gate buses now lie as far from the other side's pad buses as the leaf arrays draw them, and test prediction-7.1, which holds the extracted resonance inside the band at every corner, passes.
+The extracted core resonates within 0.45% of the prediction, at 5.19 to 5.28 GHz, inside the band at every corner, and its effective Cin lies within 2.5% of the prediction's. Test prediction-7.1, which holds the extracted resonance inside the band at every corner, passes.
 
-The history of this figure is the project's premise in numbers. The first core, sized without Cc's and Rb's parasitics, resonated 4.3 to 4.6% below its prediction and below the band, as the premise expects of a match set without the layout: Cc's bottom plate at INP (14.2 fF) and the strap, top plate and Rb at the gate (6.6 fF) were the pieces of the layout that moved it. With those read from the input fixture, the sizer's prediction landed within 1.8% of the extracted core, and with the leaf arrays' gate buses drawn as the pair's, within 0.7%.
-
-Re(Zin) of the extracted core is 46 to 48 ohm, against 33 to 38 ohm on the schematic form, inside the invariant's 45 to 55 ohm at every corner. The difference is the gate and source networks of the layout (section The extracted pair against the tables), which add series resistance at the gate. At commit 3185a74 it was 43 to 45 ohm, below 45 ohm at five corners.
+The history of this figure is the project's premise in numbers. The first core, sized without Cc's and Rb's parasitics, resonated 4.3 to 4.6% below its prediction and below the band, as the premise expects of a match set without the layout: Cc's bottom plate at INP (14.2 fF) and the strap, top plate and Rb at the gate (6.6 fF) were the pieces of the layout that moved it. With those read from the input fixture, the sizer's prediction landed within 1.8% of the extracted core (commit 3185a74), with the leaf arrays' gate buses drawn as the pair's within 0.7% (commit f45bd73), and with every net of the pair read from the pair fixtures within 0.45%.
 
 ### Planted faults
 
-Two [[fault]] entries of signoff/lna.toml plant a patch in a copy of the project, rebuild the sizing with `make size`, and run the schematic check there.
+Two [[fault]] entries of signoff/lna.toml plant a patch into the sizer's inputs in a copy of the project.
 
 | fault | patch | caught by |
 |---|---|---|
-| cgs_doubled | the table reader returns twice Cgs | FAIL Cgs at every corner: the prediction is twice the simulation, -50% |
-| tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | FAIL VGS_M1 and VGS_Mb at ss_0c (56.2 mV off) and ss_85c (61.0 mV, 3.0 times the limit) |
+| cgs_doubled | the table reader returns twice Cgs | the sizer itself: with twice the Cgs no candidate meets NF within the budget (best 3.001 dB against 3.0 dB with the margin, ss_85c), so `bin/cirfet size` refuses and names the rows |
+| tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | `make size`, then FAIL VGS_M1 and VGS_Mb at the ss corners in `bin/cirfet check prediction schematic` |
 
-Both were caught by `signoff run signoff/lna.toml --only faults,drc,lvs,pex,lef,rebuilt,lock` at commit 3185a74. The S21 entry of the tt-tables patch (tt_tables_in_ss_sizing_s21) comes with the repair of S21, because s21_center still fails on the clean design, and stays in signoff/pending.
+Both were caught by `signoff run signoff/lna.toml --only faults` at commit c5ccff3. Until this commit cgs_doubled was caught by the prediction check (FAIL Cgs at every corner, -50%); with the pair's wiring in the node model the design has no room left for twice the Cgs, so the sizer refuses before a prediction is written, and the entry now runs the sizer as its command. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted). The S21 entry of the tt-tables patch (tt_tables_in_ss_sizing_s21) comes with the S21 prediction, and stays in signoff/pending until then.
 
 ## The extracted pair against the tables
 
-The sizer works from the strapped unit's tables and adds the gate wiring that the leaf arrays show per unit. The first check of how far the tiled device moves from that is M1P of the extracted lna_pair (`make layout-pex`, which runs `signoff extract signoff/lna.toml lna_pair`), measured by `tclsh cirfet/pair_report.tcl` with the characterisation's Y-parameter definitions at the sized bias at mos_tt 27 C. The cascodes are held off for the measurement, because M2P's source would otherwise take part of M1P's drain current, and the drain net is joined into one node, because the extraction hangs its reference node off the bus through some 40 ohm at a place that no circuit drives. The gate and source networks are as extracted.
+The sizer works from the strapped unit's tables and adds the pair's wiring that the fixtures show. The check of how far the tiled device moves from that is M1P of the extracted lna_pair (`make layout-pex`, which runs `signoff extract signoff/lna.toml lna_pair`), measured by `tclsh cirfet/pair_report.tcl` with the characterisation's Y-parameter definitions at the sized bias at mos_tt 27 C. The cascodes are held off for the measurement, because M2P's source would otherwise take part of M1P's drain current, and the drain net is joined into one node, because the extraction hangs its reference node off the bus through some 40 ohm at a place that no circuit drives. The gate and source networks are as extracted. Every other port is at AC ground, so each of the gate's couplings counts once in Cgg, and the expected Rg per unit is the table's plus N1 times the gate's spread.
 
-| figure, per unit | unit table | table plus gate wiring | extracted lna_pair | pair against table plus wiring |
+| figure, per unit | unit table | table plus the pair's wiring | extracted lna_pair | pair against table plus wiring |
 |---|---|---|---|---|
-| gm (mS) | 1.145 | 1.145 | 1.077 | -5.9% |
-| Cgg (fF) | 6.07 | 6.75 | 6.92 | +2.4% |
-| Cgd (fF) | 2.19 | 2.18 | 2.25 | +3.2% |
-| Rg (ohm) | 32.1 | 32.1 | 111.1 | +246.1% |
+| gm (mS) | 1.143 | 1.143 | 1.036 | -9.3% |
+| Cgg (fF) | 6.07 | 6.96 | 6.82 | -2.1% |
+| Cgd (fF) | 2.19 | 2.26 | 2.25 | -0.5% |
+| Rg (ohm) | 32.1 | 129.3 | 134.9 | +4.3% |
 
-Bias: VGS 0.6605 V, VDS 0.4327 V, VSB 0. Made by `tclsh cirfet/pair_report.tcl` at commit f45bd73, on the pair of 18 and 10 units.
+Bias: VGS 0.6605 V, VDS 0.4276 V, VSB 0. Made by `tclsh cirfet/pair_report.tcl` at commit c5ccff3, on the pair of 30 and 16 units.
 
-The capacitances land where the sizer put them. Cgg is 2.4% and Cgd 3.2% above the tables plus the wiring read from the leaf arrays, so the leaf arrays' buses are a fair stand-in for the pair's at the gate. gm is 5.9% low: the source network (through each strap's single vias and the 2 um source bus) degenerates M1 and lowers its current. Rg is the figure that moves. Per side it is 6.2 ohm against the tables' 1.8 ohm, because the Metal3 gate buses along the 40-unit row add their resistance, mostly the 0.21 um pad buses, and the source network adds its part to Re(1/Y11). The sizer does not carry the bus resistance, and it is most of why the extracted core's Re(Zin) sits 10 ohm above the schematic's. At commit 3185a74, with the first layout and 16 and 16 units, the pair read gm -4.7%, Cgg +0.8%, Cgd +2.9% and Rg 126.4 ohm per unit, 7.9 ohm per side.
+The capacitances and the gate's resistance land where the sizer now puts them: Cgg 2.1% under, Cgd 0.5% under and Rg 4.3% over the tables plus the pair's wiring. At commit f45bd73, with the gate's wiring from the leaf arrays and no bus resistance, Rg per unit was 111.1 ohm extracted against the tables' 32.1 ohm, +246%. gm is 9.3% low because the source's spread degenerates M1 at a fixed gate voltage and lowers its current. The node model carries the spread as AC degeneration, but the bias that it reads from the tables does not (section Prediction check).
