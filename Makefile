@@ -8,16 +8,16 @@ LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl 
 # the pair fixtures whose wiring the sizer reads, as cirfet/pair.tcl lists them
 FIXTURES := $(shell echo 'source cirfet/pair.tcl; puts [lmap f [::cirfet::pair::fixture_list] {lindex $$f 0}]' | tclsh)
 
-.PHONY: all leaf leaf-pex tables charts size layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check clean
+.PHONY: all leaf leaf-pex tables charts size mixer layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check-mixer check clean
 
 NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
 TEMPS := 0 27 85
 POINTS := $(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(c)_$(t)))
-TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv)
+TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv) $(POINTS:%=build/tables/pmos/%.tsv)
 CHARACTERISE := bin/cirfet cirfet/characterise.tcl cirfet/ngspice.tcl
 
-all: leaf leaf-pex tables charts size layout
+all: leaf leaf-pex tables charts size mixer layout
 
 # leaf cells and their test array
 leaf: build/gds/lna_leaf_array.gds
@@ -30,6 +30,7 @@ build/gds/lna_leaf_array.gds: $(LEAF_SOURCES)
 # The unit has no tie of its own, so it is extracted alone, in the fixture
 # that drives both gate bars, and signed off inside the array.
 leaf-pex: build/extracted/lna_unit_strap.spice build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
+    build/extracted/lna_output.spice \
     $(FIXTURES:%=build/extracted/%.spice)
 
 build/extracted/lna_unit_strap.spice: build/gds/lna_leaf_array.gds cells/lna_unit.spice cells/lna_unit_strap.spice
@@ -43,6 +44,9 @@ build/extracted/lna_leaf_array4.spice: build/gds/lna_leaf_array.gds cells/lna_le
 # what Cc, Rb and the gate strap add at the input, for the sizer
 build/extracted/lna_input.spice: build/gds/lna_leaf_array.gds cells/lna_input.spice
 	signoff extract -D leaf=lna_input signoff/lna.toml lna_input
+
+build/extracted/lna_output.spice: build/gds/lna_leaf_array.gds cells/lna_output.spice
+	signoff extract -D leaf=lna_output signoff/lna.toml lna_output
 
 # the pair fixtures: their schematics from the netlister, then each extracted
 build/fixtures/made: bin/cirfet cirfet/netlist.tcl cirfet/pair.tcl
@@ -65,6 +69,10 @@ build/tables/%.tsv: build/extracted/lna_unit_strap.spice $(CHARACTERISE)
 build/tables/bare/%.tsv: $(CHARACTERISE)
 	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) bare
 
+# the bare pMOS of the mixer's bleed sources, in its own sense and without a cascode table
+build/tables/pmos/%.tsv: $(CHARACTERISE)
+	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) pmos
+
 # the sized LNA: values, netlist, bench models and prediction, from the
 # tables and the gate wiring of both leaf arrays
 SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex,cirfet/$(module).tcl) \
@@ -72,8 +80,17 @@ SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives de
 size: build/lna/sizing.tcl
 
 build/lna/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
+    build/extracted/lna_output.spice \
     $(FIXTURES:%=build/extracted/%.spice) build/tables/made
 	bin/cirfet size designs/wlan5g_lna.tcl
+
+# the sized mixer, at schematic level in this release
+MIXER := bin/cirfet $(foreach module,mixer lna tables design limits sizer netlist,cirfet/$(module).tcl) \
+    designs/wlan5g_mixer.tcl signoff/mixer.limits.toml
+mixer: build/mixer/sizing.tcl
+
+build/mixer/sizing.tcl: $(MIXER) build/tables/made
+	bin/cirfet size designs/wlan5g_mixer.tcl
 
 # the core's layout, tiled in Magic from the leaf cells and the sizing
 TILER := cells/tile.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl
@@ -141,9 +158,15 @@ check-guard-ring: $(GUARDED:%=build/gds/%.gds)
 check-invariants:
 	bin/cirfet check invariants
 
+# the mixer's bleed ratio and margins at every corner, read likewise
+check-mixer:
+	bin/cirfet check mixer
+
 check: all test check-tables check-prediction check-guard-ring
 	signoff run signoff/lna.toml
 	$(MAKE) check-invariants
+	signoff run signoff/mixer.toml
+	$(MAKE) check-mixer
 
 clean:
 	rm -rf build

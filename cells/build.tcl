@@ -33,9 +33,14 @@ source [file join $root cirfet core.tcl]
 ::cirfet::core::fixture $::cirfet::sizer::cc_side [dict get $::cirfet::sizer::rb l]
 ::cirfet::draw::finish lna_input $magdir
 
-# the pair fixtures, tiled by the pair's own code at the sizes whose
-# wiring the sizer reads
+# the output fixture: both sides' C1 and straps over pieces of the drain
+# buses, and the pair fixtures, tiled by the pair's own code at the sizes
+# whose wiring the sizer reads
 source [file join $root cirfet pair.tcl]
+::cirfet::draw::start lna_output
+::cirfet::core::output_fixture $::cirfet::core::c1_fixture
+::cirfet::draw::finish lna_output $magdir
+
 set fixtures {}
 foreach fixture [::cirfet::pair::fixture_list] {
     lassign $fixture cell n1 n2 current
@@ -47,7 +52,7 @@ foreach fixture [::cirfet::pair::fixture_list] {
 
 # Magic's rules are a quick look only: the kit's KLayout deck in signoff
 # judges, and a planted DRC fault must still build.
-foreach cell [concat $leaves lna_leaf_array lna_leaf_array4 lna_unit_strap lna_input $fixtures] {
+foreach cell [concat $leaves lna_leaf_array lna_leaf_array4 lna_unit_strap lna_input lna_output $fixtures] {
     ::cirfet::draw::write_gds $cell $gdsdir
 }
 quit -noprompt

@@ -373,4 +373,70 @@ test bench-7.8 {a bench figure that ngspice prints as nan, or not at all, fails}
     set ::cirfet::ngspice::program $saved
 } -result {1 1 1 1}
 
+# twotone: the known answer, the floor, and the 3:1 region on the core
+
+# the twotone deck with its tones at another level
+proc twotone_at {level} {
+    set channel [open [file join $::benches twotone.sp]]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line {^\.param tone_dbm = \S+$} $text ".param tone_dbm = $level" text] != 1} {
+        error "twotone.sp sets no tone_dbm"
+    }
+    set file [file join $::runs twotone_$level.sp]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+test bench-8.1 {a cubic VCCS of IIP3 -5.00 dBm reads it within 0.5 dB} -body {
+    lassign [known twotone cubic tt_0c] folder figures
+    set iip3 [dict get $figures iip3_dbm]
+    list [expr {abs($iip3 + 5.00) <= 0.5}] [format %.2f $iip3]
+} -match glob -result {1 *}
+
+# The deck's own floor: the cubic's circuit without its cubic term
+test bench-8.2 {the linear stand-in reads IM3 at least 90 dB under the tones} -body {
+    lassign [known twotone linear tt_0c] folder figures
+    set ::twotone_floor [dict get $figures im3_dbc]
+    list [expr {$::twotone_floor <= -90}] [format %.1f $::twotone_floor]
+} -match glob -result {1 *}
+
+# On the extracted core at tt 0 C: 6 dB lower tones move IM3 by 18 +- 1 dB
+# and give the same IIP3 within 0.5 dB, and the floor lies 20 dB or more
+# under the IM3 that the deck's own level reads
+test bench-8.3 {the deck's level is in the 3:1 region of the extracted core} -body {
+    set high [cirfet::bench::run $root [twotone_at -32] tt_0c [file join $runs twotone_core_32] \
+        $extracted {iip3_dbm im3_db im3_dbc} {form extracted}]
+    set low [cirfet::bench::run $root [twotone_at -38] tt_0c [file join $runs twotone_core_38] \
+        $extracted {iip3_dbm im3_db im3_dbc} {form extracted}]
+    set moved [expr {[dict get $high im3_db] - [dict get $low im3_db]}]
+    set shift [expr {[dict get $high iip3_dbm] - [dict get $low iip3_dbm]}]
+    set floor [expr {[info exists ::twotone_floor] ? $::twotone_floor : 0}]
+    list [expr {abs($moved - 18) <= 1}] [expr {abs($shift) <= 0.5}] \
+        [expr {$floor <= [dict get $high im3_dbc] - 20}] \
+        [format "%.2f dB %.2f dB %.2f dBm" $moved $shift [dict get $high iip3_dbm]]
+} -match glob -result {1 1 1 *}
+
+test bench-8.4 {a deck without its tone level fails} -body {
+    set file [file join $runs twotone_bare.sp]
+    set channel [open [file join $benches twotone.sp]]
+    set text [read $channel]
+    close $channel
+    regsub -line {^\.csparam tone_dbm = .*$} $text {} text
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    cirfet::bench::run $root $file tt_0c [file join $runs twotone_bare] {} iip3_dbm \
+        [dict create dut [case cubic]]
+} -returnCodes error -match glob -result {*}
+
+# psrr: a circuit that passes the ripple on VDD to one output alone
+
+test bench-8.5 {the ripple that reaches one output alone reads in both modes} -body {
+    lassign [known psrr ripple tt_0c] folder figures
+    list [format %.2f [dict get $figures psrr_db]] [format %.2f [dict get $figures psrr_cm_db]]
+} -result {20.00 26.02}
+
 cleanupTests

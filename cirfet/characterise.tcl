@@ -2,6 +2,8 @@
 # writes its gm/ID, fT and capacitance table, plus the table of a cascode of
 # two units. Every quantity comes from Y-parameters of four copies of the
 # device, each driven at one terminal with the other three on AC ground.
+# The device 'pmos' is the bare sg13_lv_pmos unit of the mixer's bleed
+# sources, swept in its own sense and written without a cascode table.
 
 package provide cirfet::characterise 0.1
 package require cirfet::ngspice
@@ -22,17 +24,41 @@ namespace eval ::cirfet::characterise {
     variable rf_frequency 5.25e9
     variable columns {VGS VDS VSB ID gm gmb gds Cgs Cgd Cgg Cdb Csd Rg VDSsat fT}
     variable cascode_columns {VGS VDS VSB VDS1 ID gm Cin}
+
+    # The pMOS unit: VGS on the same steps up to 1.3 V, because at ss and
+    # 85 C with VBS 0.75 V it needs |VGS| 1.275 V for 500 uA at |VDS| 0.6 V
+    # (1.12 V at VBS 0 and |VDS| 0.9 V), and VDS up to 1.2 V, because the
+    # bleed source sits at 0.9 V or more. VSB is on the nMOS grid.
+    variable pmos_vgs_count 43
+    variable pmos_vds_grid {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
+    variable devices {extracted bare pmos}
 }
 
-proc ::cirfet::characterise::vgs_grid {} {
+proc ::cirfet::characterise::vgs_grid {{device extracted}} {
     variable vgs_start
     variable vgs_step
     variable vgs_count
+    variable pmos_vgs_count
+    set count [expr {$device eq "pmos" ? $pmos_vgs_count : $vgs_count}]
     set values {}
-    for {set i 0} {$i < $vgs_count} {incr i} {
+    for {set i 0} {$i < $count} {incr i} {
         lappend values [format %.3f [expr {$vgs_start + $i * $vgs_step}]]
     }
     return $values
+}
+
+proc ::cirfet::characterise::vds_values {{device extracted}} {
+    variable vds_grid
+    variable pmos_vds_grid
+    return [expr {$device eq "pmos" ? $pmos_vds_grid : $vds_grid}]
+}
+
+proc ::cirfet::characterise::check_device {device} {
+    variable devices
+    if {$device ni $devices} {
+        error "characterise: device '$device' is not one of [join [lrange $devices 0 end-1] {, }]\
+            and [lindex $devices end]"
+    }
 }
 
 proc ::cirfet::characterise::check_point {corner temp} {
@@ -58,6 +84,16 @@ proc ::cirfet::characterise::bare_subckt {} {
     } \n]\n
 }
 
+# The bare kit pMOS of the same size, bulk a terminal of its own
+proc ::cirfet::characterise::pmos_subckt {} {
+    return [join {
+        ".subckt pmos_unit D G S B"
+        "XM1 D G S B sg13_lv_pmos w=2u l=0.13u ng=1"
+        "XM2 D G S B sg13_lv_pmos w=2u l=0.13u ng=1"
+        ".ends"
+    } \n]\n
+}
+
 # The first transistor of the subckt, probed for VDSsat
 proc ::cirfet::characterise::first_device {text} {
     set inside 0
@@ -76,19 +112,22 @@ proc ::cirfet::characterise::first_device {text} {
 
 # the sweep deck
 
-proc ::cirfet::characterise::copy {drive} {
+proc ::cirfet::characterise::copy {drive {unit lna_unit}} {
     set lines [list "* copy driven at [dict get {g gate d drain s source b bulk} $drive]"]
     foreach terminal {g d s b} {
         set ac [expr {$terminal eq $drive ? "dc 0 ac 1" : "0"}]
         lappend lines "v$drive$terminal bias_$terminal $drive$terminal $ac"
     }
-    lappend lines "x$drive ${drive}d ${drive}g ${drive}s ${drive}b lna_unit"
+    lappend lines "x$drive ${drive}d ${drive}g ${drive}s ${drive}b $unit"
     return [join $lines \n]
 }
 
 # Each series source runs from the bias node to the terminal, so the driven
 # terminal sits at -1 V AC and Y(j, k) = -i(v k j).
-proc ::cirfet::characterise::deck {corner temp device_file probe} {
+proc ::cirfet::characterise::deck {corner temp device_file probe {device extracted}} {
+    if {$device eq "pmos"} {
+        return [pmos_deck $corner $temp $device_file $probe]
+    }
     variable vds_grid
     variable vsb_grid
     variable cascode_vdd
@@ -161,6 +200,64 @@ proc ::cirfet::characterise::deck {corner temp device_file probe} {
     return [join $lines \n]\n
 }
 
+# The pMOS deck: the source on ground, the gate and drain at -VGS and -VDS
+# and the bulk at +VSB, the grid values being magnitudes in the pMOS's own
+# sense, and ID the current out of the drain. The Y-parameters of a pMOS
+# have the signs of an nMOS's (gm, gmb, gds and the capacitances positive),
+# so they are read as in the nMOS deck. No cascode.
+proc ::cirfet::characterise::pmos_deck {corner temp device_file probe} {
+    variable vsb_grid
+    variable low_frequency
+    variable rf_frequency
+
+    set w "(2*pi*$low_frequency)"
+    set lines [list "pMOS unit characterisation, mos_$corner, $temp C" \
+        ".lib cornerMOSlv.lib mos_$corner" \
+        ".include $device_file" \
+        ".temp $temp" \
+        "" \
+        "* bias, source on ground, gate at -VSG, drain at -VSD and bulk at +VBS" \
+        "vbias_g bias_g 0 -0.7" \
+        "vbias_d bias_d 0 -0.6" \
+        "vbias_s bias_s 0 0" \
+        "vbias_b bias_b 0 0"]
+    foreach drive {g d s b} {
+        lappend lines "" [copy $drive pmos_unit]
+    }
+
+    set vgs [vgs_grid pmos]
+    lappend lines "" ".control" \
+        "foreach vsb $vsb_grid" \
+        " alter vbias_b dc = \$vsb" \
+        " foreach vds [vds_values pmos]" \
+        "  alter vbias_d dc = -\$vds" \
+        "  foreach vgs $vgs" \
+        "   alter vbias_g dc = -\$vgs" \
+        "   op" \
+        "   let id = -i(vgd)" \
+        "   let vdsat = abs(@n.xg.$probe.nsg13_lv_pmos\[vdss\])" \
+        "   ac lin 1 $low_frequency $low_frequency" \
+        "   let gm = real(-i(vgd))" \
+        "   let gds = real(-i(vdd))" \
+        "   let gmb = real(-i(vbd))" \
+        "   let cgg = imag(-i(vgg))/$w" \
+        "   let cgd = -imag(-i(vdg))/$w" \
+        "   let cgs = -imag(-i(vsg))/$w" \
+        "   let cdb = -imag(-i(vdb))/$w" \
+        "   let csd = -imag(-i(vds))/$w" \
+        "   ac lin 1 $rf_frequency $rf_frequency" \
+        "   let rg = real(1/(-i(vgg)))" \
+        "   echo row \$vgs \$vds \$vsb \$&op1.id \$&ac1.gm \$&ac1.gmb \$&ac1.gds\
+                \$&ac1.cgs \$&ac1.cgd \$&ac1.cgg \$&ac1.cdb \$&ac1.csd \$&rg \$&op1.vdsat" \
+        "   destroy all" \
+        "  end" \
+        " end" \
+        "end" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
 # results
 
 proc ::cirfet::characterise::number {text where} {
@@ -171,9 +268,9 @@ proc ::cirfet::characterise::number {text where} {
 }
 
 # Reads the row and cascode lines of the log into table rows, and fails on
-# a count or a field that is not what the deck prints.
-proc ::cirfet::characterise::parse {log} {
-    variable vds_grid
+# a count or a field that is not what the deck prints. The pMOS log holds
+# no cascode rows.
+proc ::cirfet::characterise::parse {log {device extracted}} {
     variable vsb_grid
     variable columns
     variable cascode_columns
@@ -205,12 +302,13 @@ proc ::cirfet::characterise::parse {log} {
         }
         lappend $into $values
     }
-    set expected [expr {[llength [vgs_grid]] * [llength $vds_grid] * [llength $vsb_grid]}]
+    set expected [expr {[llength [vgs_grid $device]] * [llength [vds_values $device]] * [llength $vsb_grid]}]
     if {[llength $rows] != $expected} {
         error "characterise: the log holds [llength $rows] sweep rows, not $expected"
     }
-    if {[llength $cascode] != [llength [vgs_grid]]} {
-        error "characterise: the log holds [llength $cascode] cascode rows, not [llength [vgs_grid]]"
+    set expected [expr {$device eq "pmos" ? 0 : [llength [vgs_grid]]}]
+    if {[llength $cascode] != $expected} {
+        error "characterise: the log holds [llength $cascode] cascode rows, not $expected"
     }
     return [list $rows $cascode]
 }
@@ -244,14 +342,20 @@ proc ::cirfet::characterise::revision {root paths} {
 
 # One table: device is 'extracted' (the strapped unit's netlist, with its
 # substrate brought out as the body) or 'bare' (the kit device of the same
-# size). Either one is named lna_unit in the deck.
+# size), either one named lna_unit in the deck, or 'pmos' (the bare kit
+# pMOS of the same size, named pmos_unit, whose table has no cascode table
+# beside it and ignores netlist).
 proc ::cirfet::characterise::run {root corner temp device netlist tables runs {subckt lna_unit_strap}} {
     variable columns
     variable cascode_columns
 
     check_point $corner $temp
+    check_device $device
     set folder [file join $runs ${device}_${corner}_$temp]
     file mkdir $folder
+    if {$device eq "pmos"} {
+        return [run_pmos $root $corner $temp $folder $tables]
+    }
     set device_file [file join $folder lna_unit4.spice]
     switch -- $device {
         extracted {
@@ -284,5 +388,32 @@ proc ::cirfet::characterise::run {root corner temp device netlist tables runs {s
     set command "cirfet characterise $corner $temp $device"
     write_table $file $command $header $columns $rows
     write_table [file join $tables ${corner}_$temp.cascode.tsv] $command $header $cascode_columns $cascode
+    return $file
+}
+
+proc ::cirfet::characterise::run_pmos {root corner temp folder tables} {
+    variable columns
+
+    set device_file [file join $folder pmos_unit.spice]
+    set channel [open $device_file w]
+    puts -nonewline $channel [pmos_subckt]
+    close $channel
+    set probe [first_device [pmos_subckt]]
+
+    ::cirfet::ngspice::run $folder [deck $corner $temp pmos_unit.spice $probe pmos] {}
+    set channel [open [file join $folder ngspice.log]]
+    set rows [lindex [parse [read $channel] pmos] 0]
+    close $channel
+
+    set header [list corner mos_$corner temperature $temp leaf none device pmos \
+        fixture "pmos_unit, two sg13_lv_pmos w=2u l=0.13u ng=1, bulk a terminal of its own" \
+        sense "magnitudes in the pMOS's own sense: VGS is VSG, VDS is VSD, VSB is VBS,\
+            ID is the current out of the drain, and gm gmb gds and the capacitances\
+            are positive Y-parameter figures as for the nMOS" \
+        revision [revision $root cirfet/characterise.tcl] \
+        units "V A S F ohm Hz, per pmos_unit (two sg13_lv_pmos fingers, W = 2 um each)"]
+    file mkdir $tables
+    set file [file join $tables ${corner}_$temp.tsv]
+    write_table $file "cirfet characterise $corner $temp pmos" $header $columns $rows
     return $file
 }

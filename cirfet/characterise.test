@@ -265,10 +265,22 @@ test characterise-5.1 {missing extracted netlist} -body {
         [file join $runs missing tables] [file join $runs missing runs]
 } -returnCodes error -match glob -result {*not found*characterise_none.spice*}
 
-test characterise-5.2 {device neither extracted nor bare} -body {
+test characterise-5.2 {device neither extracted, bare nor pmos} -body {
     cirfet::characterise::run $root tt 27 schematic $network \
         [file join $runs kind tables] [file join $runs kind runs]
-} -returnCodes error -match glob -result {*device 'schematic' is neither extracted nor bare*}
+} -returnCodes error -match glob -result {*device 'schematic' is not one of extracted, bare and pmos*}
+
+test characterise-5.3 {device refused before its run folder is made} -body {
+    file delete -force [file join $runs kind runs]
+    catch {cirfet::characterise::run $root tt 27 nmos "" [file join $runs kind tables] [file join $runs kind runs]}
+    file exists [file join $runs kind runs nmos_tt_27]
+} -result 0
+
+# The polarity on the command line, as make tables gives it
+test characterise-5.4 {bin/cirfet characterise with no such polarity fails with a message} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root bin cirfet] characterise tt 27 nopolarity} message options]
+    list $status [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] $message
+} -result {1 CHILDSTATUS 1 {characterise: device 'nopolarity' is not one of extracted, bare and pmos}}
 
 # bare device, end to end
 
@@ -311,5 +323,129 @@ test characterise-6.6 {cascode table beside it with 39 rows} -body {
     set cascode [cirfet::tables::load [file join $tables tt_27.cascode.tsv]]
     list [dict get $cascode columns] [llength [dict get $cascode groups {1.2 0}]]
 } -result {{VGS VDS VSB VDS1 ID gm Cin} 39}
+
+# pMOS: grid, deck and log
+
+test characterise-7.1 {pMOS grid reaches 1.3 V in VGS and 1.2 V in VDS, the nMOS grid as before} -body {
+    list [llength [cirfet::characterise::vgs_grid pmos]] [lindex [cirfet::characterise::vgs_grid pmos] end] \
+        [cirfet::characterise::vds_values pmos] \
+        [llength [cirfet::characterise::vgs_grid]] [lindex [cirfet::characterise::vgs_grid] end] \
+        [cirfet::characterise::vds_values]
+} -result {43 1.300 {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2} 39 1.200 {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}}
+
+test characterise-7.2 {pMOS deck: gate and drain below the source, bulk above it, ID out of the drain, no cascode} -body {
+    set text [cirfet::characterise::deck tt 27 pmos_unit.spice xm1 pmos]
+    list [regexp -line {^ alter vbias_b dc = \$vsb$} $text] [regexp -line {^  alter vbias_d dc = -\$vds$} $text] \
+        [regexp -line {^   alter vbias_g dc = -\$vgs$} $text] [regexp -line {^   let id = -i\(vgd\)$} $text] \
+        [regexp -line {nsg13_lv_pmos\[vdss\]} $text] [llength [regexp -all -inline -line {pmos_unit$} $text]] \
+        [regexp -nocase {cascode|lna_unit|nmos} $text]
+} -result {1 1 1 1 1 4 0}
+
+# A pMOS log of the right shape
+proc pmos_log_lines {} {
+    set lines {{Circuit: pmos unit characterisation, mos_tt, 27 c} {}}
+    foreach vsb $::cirfet::characterise::vsb_grid {
+        foreach vds [cirfet::characterise::vds_values pmos] {
+            foreach vgs [cirfet::characterise::vgs_grid pmos] {
+                lappend lines "row $vgs $vds $vsb 1e-04 1e-03 2e-04 5e-05 2e-15 1e-15 4e-15 1e-15 6e-16 1.2 0.1"
+            }
+        }
+    }
+    return $lines
+}
+
+test characterise-7.3 {pMOS log gives 2236 rows of 15 and no cascode rows} -body {
+    lassign [cirfet::characterise::parse [join [pmos_log_lines] \n] pmos] rows cascode
+    list [llength $rows] [lsort -unique [lmap row $rows {llength $row}]] [llength $cascode]
+} -result {2236 15 0}
+
+test characterise-7.4 {pMOS log with a cascode row} -body {
+    cirfet::characterise::parse [join [linsert [pmos_log_lines] end "cascode 0.7 1.2 0 0.4 1e-04 1e-03 5e-15"] \n] pmos
+} -returnCodes error -match glob -result {*holds 1 cascode rows, not 0*}
+
+test characterise-7.5 {nMOS log read as a pMOS log} -body {
+    cirfet::characterise::parse [join [log_lines] \n] pmos
+} -returnCodes error -match glob -result {*holds 1560 sweep rows, not 2236*}
+
+# pMOS, end to end, against a second simulation
+
+set pmos_tables [file join $runs pmos tables]
+set pmos_table {}
+
+test characterise-8.1 {pMOS run at tt 27 writes its table and no cascode table} -body {
+    file delete -force $pmos_tables
+    set file [cirfet::characterise::run $root tt 27 pmos "" $pmos_tables [file join $runs pmos runs]]
+    set ::pmos_table [cirfet::tables::load_pmos $file]
+    list [file tail $file] [lsort [glob -tails -directory $pmos_tables *]]
+} -result {tt_27.tsv tt_27.tsv}
+
+test characterise-8.2 {pMOS header names corner, temperature, device and the sense} -body {
+    list {*}[lmap field {corner temperature device} {cirfet::tables::header $pmos_table $field}] \
+        [string match {*VGS is VSG, VDS is VSD, VSB is VBS, ID is the current out of the drain*} \
+            [cirfet::tables::header $pmos_table sense]]
+} -result {mos_tt 27 pmos 1}
+
+test characterise-8.3 {pMOS columns as the nMOS table's, and 2236 rows} -body {
+    set count 0
+    dict for {group rows} [dict get $pmos_table groups] {
+        incr count [llength $rows]
+    }
+    list [dict get $pmos_table columns] $count [dict get $pmos_table grid]
+} -result {{VGS VDS VSB ID gm gmb gds Cgs Cgd Cgg Cdb Csd Rg VDSsat fT} 2236 {VDS {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2} VSB {0 0.25 0.5 0.75}}}
+
+# The second simulation: the kit pMOS as the bleed source has it, source
+# and bulk on VDD = 1.2 V, gate at 0.4 V and drain at 0.6 V, so |VGS| 0.8 V,
+# |VDS| 0.6 V and VBS 0. ID is the current out of the drain into vd, gm
+# the kit model's own gm of the two fingers at one operating point.
+set second {}
+
+test characterise-8.4 {second simulation: one operating point of the bare kit pMOS} -body {
+    set deck [join {
+        {pmos second simulation, mos_tt, 27 C}
+        {.lib cornerMOSlv.lib mos_tt}
+        {.temp 27}
+        {vdd vdd 0 1.2}
+        {vg g 0 0.4}
+        {vd d 0 0.6}
+        {xm1 d g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1}
+        {xm2 d g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1}
+        .control
+        op
+        {let id = i(vd)}
+        {let gm = @n.xm1.nsg13_lv_pmos[gm] + @n.xm2.nsg13_lv_pmos[gm]}
+        {print id gm}
+        .endc
+        .end
+    } \n]\n
+    set ::second [cirfet::ngspice::run [file join $runs pmos second] $deck {id gm}]
+    list [expr {100e-6 < [dict get $::second id] && [dict get $::second id] < 400e-6}] \
+        [expr {0.5e-3 < [dict get $::second gm] && [dict get $::second gm] < 2e-3}]
+} -result {1 1}
+
+proc against_second {table} {
+    lmap {column figure} {ID id gm gm} {
+        near [cirfet::tables::at_vgs $table $column 0.8 0.6 0] [dict get $::second $figure] 0.02
+    }
+}
+
+test characterise-8.5 {pMOS table at |VGS| 0.8, |VDS| 0.6, VSB 0 within 2% of the second simulation in ID and gm} -body {
+    against_second $pmos_table
+} -result {1 1}
+
+# What the comparison catches: the pMOS table with its signs swapped, and
+# the nMOS table of the same size at the same bias
+test characterise-8.6 {swapped sign or polarity misses the second simulation} -body {
+    set negated [lmap row [dict get $pmos_table groups {0.6 0}] {
+        lreplace $row 3 4 [expr {-[lindex $row 3]}] [expr {-[lindex $row 4]}]
+    }]
+    set swapped [dict replace $pmos_table groups [dict create {0.6 0} $negated] grid {VDS 0.6 VSB 0}]
+    list [against_second $swapped] [against_second $table]
+} -result {{0 0} {0 0}}
+
+testConstraint pmos_built [file isfile [cirfet::tables::pmos_path [file join $root build tables] tt 27]]
+
+test characterise-8.7 {the pMOS table make tables built at tt 27 against the second simulation} -constraints pmos_built -body {
+    against_second [cirfet::tables::load_pmos [cirfet::tables::pmos_path [file join $root build tables] tt 27]]
+} -result {1 1}
 
 cleanupTests

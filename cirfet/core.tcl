@@ -19,6 +19,9 @@ namespace eval ::cirfet::core {
     # clear of them at least
     variable ibias_line 44.5
     variable c1_base 20.0
+
+    # C1 of the output fixture, near the sizes that the search gives
+    variable c1_fixture 11.0
 }
 
 proc ::cirfet::core::rect {layer x0 y0 x1 y1} {
@@ -193,29 +196,11 @@ proc ::cirfet::core::draw {geometry sizing} {
     rect m5 [expr {[dict get $left bias_x] - 0.5}] $ibias_line [expr {[dict get $right bias_x] + 0.5}] [expr {$ibias_line + 1.0}]
     rect m5 [expr {$bias_x - 0.5}] $by0 [expr {$bias_x + 0.5}] [expr {$ibias_line + 1.0}]
 
-    # C1 above the drain buses, each top plate strapped down on TopMetal1
-    lassign [dict get $geometry buses DP] dpx0 dpy0 dpx1 dpy1
-    lassign [dict get $geometry buses DN] dnx0 dny0 dnx1 dny1
-    set c1_y [expr {max($c1_base, $dny1 + 1.0 + $plate)}]
-    # Both stand over the middle of DP, the left one clear of the bias line
-    # from the pair's IBIAS bus; where a short cascode row leaves a drain bus
-    # short of its C1's strap, the bus is drawn on to it.
-    set middle [expr {($dpx0 + $dpx1) / 2}]
-    set c1p_x [expr {max($middle - 1.5 - $c1_side, $bias_x + 1.5 + $plate)}]
-    set c1n_x [expr {$c1p_x + $c1_side + 3.0}]
-    if {$c1n_x + $c1_side + $plate > [dict get $right bias_x] - 1.5} {
-        error "core: C1 of [format %.2f $c1_side] um does not fit between the bias lines"
-    }
-    foreach {x y0 y1 bx0 bx1} [list $c1p_x $dpy0 $dpy1 $dpx0 $dpx1 $c1n_x $dny0 $dny1 $dnx0 $dnx1] {
-        mim $x $c1_y $c1_side
-        set strap_x [expr {$x + $c1_side / 2}]
-        set via_y [expr {($y0 + $y1) / 2}]
-        if {$strap_x - 0.6 < $bx0 || $strap_x + 0.6 > $bx1} {
-            rect m5 [expr {min($bx0, $strap_x - 0.6)}] $y0 [expr {max($bx1, $strap_x + 0.6)}] $y1
-        }
-        rect m6 [expr {$strap_x - $top_width / 2}] [expr {$via_y - 0.75}] [expr {$strap_x + $top_width / 2}] [expr {$c1_y + 1.0}]
-        via5 $strap_x $via_y
-    }
+    # C1 above the drain buses, clear of the bias lines
+    set dp [dict get $geometry buses DP]
+    set dn [dict get $geometry buses DN]
+    set outputs [outputs $dp $dn $c1_side [expr {$bias_x + 1.5 + $plate}] [expr {[dict get $right bias_x] - 1.5}]]
+    dict with outputs {}
 
     # ports, on metal of the top cell
     set port 0
@@ -223,17 +208,83 @@ proc ::cirfet::core::draw {geometry sizing} {
     ::cirfet::tiler::label_port INP m5 [expr {$x - $plate}] $y [expr {$x - $plate + 0.5}] [expr {$y + 0.5}] [incr port]
     lassign [dict get $right cc] x y
     ::cirfet::tiler::label_port INN m5 [expr {$x + $cc_side + $plate - 0.5}] $y [expr {$x + $cc_side + $plate}] [expr {$y + 0.5}] [incr port]
-    foreach net {SP SN DP DN} {
+    foreach net {SP SN} {
         lassign [dict get $geometry buses $net] x0 y0 x1 y1
         ::cirfet::tiler::label_port $net m5 $x0 $y0 [expr {$x0 + 0.5}] $y1 [incr port]
     }
-    foreach {net x} [list OUTP $c1p_x OUTN $c1n_x] {
-        ::cirfet::tiler::label_port $net m5 [expr {$x - $plate}] [expr {$c1_y - $plate}] \
-            [expr {$x - $plate + 0.5}] [expr {$c1_y - $plate + 0.5}] [incr port]
-    }
+    set port [output_ports $outputs $port]
     ::cirfet::tiler::label_port IBIAS m5 [expr {$bias_x - 0.5}] $ibias_line [expr {$bias_x + 0.5}] [expr {$ibias_line + 1.0}] [incr port]
     lassign [dict get $geometry vdd] x y0 y1
     ::cirfet::tiler::label_port VDD m3 $x $y0 [expr {$x + 0.4}] $y1 [incr port]
     ::cirfet::tiler::label_port VSS m1 $rx0 1.6 [expr {$rx0 + 0.4}] 2.0 [incr port]
     return [dict create left $left right $right c1 [list $c1p_x $c1n_x]]
+}
+
+# C1 of each side above the drain buses dp and dn ({x0 y0 x1 y1}), over the
+# middle of DP and between x low and high, each top plate strapped down on
+# TopMetal1 to two by two TopVia1 on its bus. A drain bus that a short
+# cascode row leaves short of its strap is drawn on to it. Returns the
+# places that output_ports labels.
+proc ::cirfet::core::outputs {dp dn c1_side low high} {
+    variable plate
+    variable c1_base
+    lassign $dp dpx0 dpy0 dpx1 dpy1
+    lassign $dn dnx0 dny0 dnx1 dny1
+    set c1_y [expr {max($c1_base, $dny1 + 1.0 + $plate)}]
+    set middle [expr {($dpx0 + $dpx1) / 2}]
+    set c1p_x [expr {max($middle - 1.5 - $c1_side, $low)}]
+    set c1n_x [expr {$c1p_x + $c1_side + 3.0}]
+    if {$c1n_x + $c1_side + $plate > $high} {
+        error "core: C1 of [format %.2f $c1_side] um does not fit between the bias lines"
+    }
+    set landings {}
+    foreach {x y0 y1 bx0 bx1} [list $c1p_x $dpy0 $dpy1 $dpx0 $dpx1 $c1n_x $dny0 $dny1 $dnx0 $dnx1] {
+        mim $x $c1_y $c1_side
+        set strap_x [expr {$x + $c1_side / 2}]
+        set via_y [expr {($y0 + $y1) / 2}]
+        if {$strap_x - 1.1 < $bx0 || $strap_x + 1.1 > $bx1} {
+            rect m5 [expr {min($bx0, $strap_x - 1.1)}] $y0 [expr {max($bx1, $strap_x + 1.1)}] $y1
+        }
+        rect m6 [expr {$strap_x - 1.27}] [expr {$via_y - 1.27}] [expr {$strap_x + 1.27}] [expr {$c1_y + 1.0}]
+        via5 $strap_x $via_y 2
+        lappend landings [list $strap_x $via_y]
+    }
+    return [dict create c1p_x $c1p_x c1n_x $c1n_x c1_y $c1_y landings $landings]
+}
+
+# The ports of the output: DP and DN where C1's strap lands, which is where
+# Ld joins the drain as well, and OUTP and OUTN on C1's bottom plates
+proc ::cirfet::core::output_ports {outputs port} {
+    variable plate
+    foreach net {DP DN} landing [dict get $outputs landings] {
+        lassign $landing x y
+        ::cirfet::tiler::label_port $net m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] [incr port]
+    }
+    set c1_y [dict get $outputs c1_y]
+    foreach {net x} [list OUTP [dict get $outputs c1p_x] OUTN [dict get $outputs c1n_x]] {
+        ::cirfet::tiler::label_port $net m5 [expr {$x - $plate}] [expr {$c1_y - $plate}] \
+            [expr {$x - $plate + 0.5}] [expr {$c1_y - $plate + 0.5}] [incr port]
+    }
+    return $port
+}
+
+# lna_output: both sides' C1 as the core draws them, over pieces of the
+# drain buses as the pair's plan draws them for 32 units a side, just long
+# enough for the straps' landings and DP's crossing of DN, so that the pair
+# fixtures' buses are not counted again
+proc ::cirfet::core::output_fixture {c1_side} {
+    lassign [::cirfet::pair::plan 32 32 [expr {32 * $::cirfet::pair::fixture_unit_current}]] buses
+    lassign [dict get $buses DP] dpy dpw
+    lassign [dict get $buses DN] dny dnw
+    set middle 20.0
+    set strap_p [expr {$middle - 1.5 - $c1_side / 2}]
+    set strap_n [expr {$middle + 1.5 + $c1_side / 2}]
+    rect m5 [expr {$strap_p - 1.5}] $dpy [expr {$strap_p + 1.5}] [expr {$dpy + $dpw}]
+    set dn [list [expr {$strap_p - 2.0}] $dny [expr {$strap_n + 2.0}] [expr {$dny + $dnw}]]
+    rect m5 {*}$dn
+    # a DP as long on each side of the middle, for C1's place only
+    set dp [list [expr {$strap_p - 1.5}] $dpy [expr {2 * $middle - $strap_p + 1.5}] [expr {$dpy + $dpw}]]
+    set outputs [outputs $dp $dn $c1_side 0.0 1e6]
+    output_ports $outputs 0
+    return $outputs
 }

@@ -5,6 +5,7 @@
 
 package provide cirfet::invariants 0.1
 package require json
+package require cirfet::signoff_json
 package require cirfet::design
 package require cirfet::limits
 package require cirfet::ngspice
@@ -15,6 +16,7 @@ namespace eval ::cirfet::invariants {
     variable logs {
         sparam {post.log {f_res_ghz zin_re_ohm}}
         headroom {run.log {m1_margin_mv m2_margin_mv}}
+        psrr {run.log {psrr_db psrr_cm_db}}
     }
 
     variable names {re_zin resonance m1_margin m2_margin}
@@ -30,57 +32,20 @@ proc ::cirfet::invariants::defaults {root} {
 }
 
 proc ::cirfet::invariants::read_text {file what} {
-    if {![file isfile $file]} {
-        error "invariants: $what $file: no such file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::cirfet::signoff_json::read_text "invariants" $file $what]
 }
 
 # report.json
 
 # Whether value is a dict holding each key of path in turn
 proc ::cirfet::invariants::holds {value path} {
-    foreach key $path {
-        if {![string is list $value] || [llength $value] % 2 || ![dict exists $value $key]} {
-            return 0
-        }
-        set value [dict get $value $key]
-    }
-    return 1
+    return [::cirfet::signoff_json::holds $value $path]
 }
 
 # tcllib's parser skips text that is no JSON token and stops after the first
 # value, so the text is also held to the token grammar and to one value.
 proc ::cirfet::invariants::read_report {file} {
-    set text [read_text $file report]
-    if {![::json::validate $text] || [catch {::json::many-json2dict $text} values]} {
-        error "invariants: report $file is not JSON"
-    }
-    if {[llength $values] != 1} {
-        error "invariants: report $file holds [llength $values] JSON values, not one"
-    }
-    set report [lindex $values 0]
-    if {[string index [string trim $text] 0] ne "\{"} {
-        error "invariants: report $file is not a JSON object"
-    }
-    if {![holds $report verdict] || [dict get $report verdict] in {"" null}} {
-        error "invariants: report $file has no verdict"
-    }
-    if {![holds $report {checks spec}]} {
-        error "invariants: report $file has no checks.spec, so the spec check did not run"
-    }
-    if {![holds $report {checks spec items}] || ![llength [dict get $report checks spec items]]} {
-        error "invariants: report $file has no items in checks.spec"
-    }
-    foreach item [dict get $report checks spec items] {
-        if {![holds $item name] || ![holds $item status]} {
-            error "invariants: report $file has an item without name or status in checks.spec"
-        }
-    }
-    return $report
+    return [::cirfet::signoff_json::read_report "invariants" $file]
 }
 
 # logs
@@ -152,13 +117,23 @@ proc ::cirfet::invariants::compare {design corners figures} {
         }
         set values [dict get $figures $corner]
         dict set inputs corners $corner [dict create process $process]
+        # the port's Re(Zin) stands for each reading that the sizer holds
         dict set sizing corners $corner [dict create \
-            re_zin [dict get $values zin_re_ohm] \
+            re_zin [dict get $values zin_re_ohm] re_zin_model [dict get $values zin_re_ohm] \
             f_res [expr {[dict get $values f_res_ghz] * 1e9}] \
             m1_margin [expr {[dict get $values m1_margin_mv] / 1000.0}] \
             m2_margin [expr {[dict get $values m2_margin_mv] / 1000.0}]]
     }
-    set misses [::cirfet::sizer::invariant_misses $inputs $sizing]
+    # on the core both readings are the port's one Re(Zin), named re_zin
+    set misses {}
+    foreach miss [::cirfet::sizer::invariant_misses $inputs $sizing] {
+        if {[lindex $miss 0] eq "re_zin_model"} {
+            lset miss 0 re_zin
+        }
+        if {$miss ni $misses} {
+            lappend misses $miss
+        }
+    }
     set rows {}
     dict for {corner process} $corners {
         set own {}

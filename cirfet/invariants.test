@@ -126,6 +126,15 @@ test invariants-5.2 {a figure printed as nan fails} -body {
     run nan_figure
 } -returnCodes error -match glob -result {invariants: corner ss_0c: */nan_figure/spec/headroom/ss_0c/run.log line 17: m1_margin_mv 'nan' is not a finite number}
 
+# the psrr bench gates no row, but its figures must be there and be numbers
+test invariants-3.8 {a psrr run without psrr_db fails} -body {
+    run no_psrr
+} -returnCodes error -match glob -result {invariants: corner tt_0c: */no_psrr/spec/psrr/tt_0c/run.log: figure psrr_db not printed}
+
+test invariants-3.9 {a psrr_cm_db of nan fails} -body {
+    run nan_psrr
+} -returnCodes error -match glob -result {invariants: corner ss_0c: */nan_psrr/spec/psrr/ss_0c/run.log line 5: psrr_cm_db 'nan' is not a finite number}
+
 test invariants-5.3 {the last value printed under a name counts} -body {
     dict get [cirfet::invariants::gather [file join $cases printed_twice spec] tt_0c] tt_0c zin_re_ohm
 } -result 50.0

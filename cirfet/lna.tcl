@@ -219,8 +219,10 @@ proc ::cirfet::lna::side {design point} {
     set gate [expr {[part $pair rail g] + 2 * [part $pair same g] + [part $pair own {g s}] \
         + [part $pair cross {g s}] + (1 + $miller) * [part $pair own {g x}] \
         + (1 - $miller) * [part $pair cross {g x}]}]
+    set output [expr {[output_part $design drain] + 2 * [output_part $design same]}]
     set drain [expr {[part $pair rail d] + 2 * [part $pair same d] + [part $pair own {x d}] \
-        + [part $pair cross {x d}]}]
+        + [part $pair cross {x d}] + $output}]
+    lset matrix 3 3 [expr {[lindex $matrix 3 3] + $output}]
     return [dict create \
         gm [expr {$n1 * [dict get $m1 gm]}] \
         gmb [expr {$n1 * [dict get $m1 gmb]}] \
@@ -242,6 +244,27 @@ proc ::cirfet::lna::side {design point} {
         cd_wiring $drain \
         wiring_matrix $matrix \
         gm3 [expr {$n1 * [dict get $point gm3]}]]
+}
+
+# A figure of the output fixture (cirfet::wiring::output): zero where the
+# design has read none, and for the series resistance where it was read
+# without its ngspice run
+proc ::cirfet::lna::output_part {design key} {
+    if {![dict exists $design output]} {
+        return 0.0
+    }
+    foreach part {drain same out bridge} {
+        if {![dict exists $design output $part]} {
+            error "lna: the design's output wiring has no $part"
+        }
+    }
+    if {![dict exists $design output $key]} {
+        if {$key eq "series"} {
+            return 0.0
+        }
+        error "lna: the design's output wiring has no $key"
+    }
+    return [dict get $design output $key]
 }
 
 # The series resistance from Cc to the gate line's end, where the design
@@ -332,14 +355,20 @@ proc ::cirfet::lna::thevenin {z} {
     return [dict create source $source shunt_a $shunt_a series $series shunt_b $shunt_b bias $bias]
 }
 
-# Output node: Ld to VDD, the node capacitance, and C1 into the load
+# Output node: Ld to VDD, the node capacitance, and C1 into the load, with
+# what the output fixture adds: C1's strap in series, the wiring across C1
+# beside it, and its bottom plate's capacitance beside the load. to_load is
+# the load's voltage over the drain's.
 proc ::cirfet::lna::output_admittance {design side w} {
     set ld [dict get $design ld_values]
     set y_ld [add [inv [c [dict get $ld R] [expr {$w * [dict get $ld L]}]]] \
         [inv [shunt_impedance $ld $w]]]
-    set y_load [inv [add [c [dict get $design source]] [inv [c 0 [expr {$w * [dict get $design c1]}]]]]]
+    set c1 [expr {[dict get $design c1] + [output_part $design bridge]}]
+    set z_out [inv [c [expr {1.0 / [dict get $design source]}] [expr {$w * [output_part $design out]}]]]
+    set z_branch [add [c [output_part $design series]] [inv [c 0 [expr {$w * $c1}]]] $z_out]
+    set y_load [inv $z_branch]
     set y [add $y_ld [c 0 [expr {$w * [dict get $side cd]}]] $y_load]
-    return [dict create y $y y_ld $y_ld y_load $y_load]
+    return [dict create y $y y_ld $y_ld y_load $y_load to_load [div $z_out $z_branch]]
 }
 
 # Inverse of a square complex matrix, a list of rows, by Gauss-Jordan
@@ -480,7 +509,7 @@ proc ::cirfet::lna::figures {design side frequency temp} {
     set matrix [nodes $side $w $ygate [dict get $out y]]
     set th [thevenin $z]
     set from_gate [lindex $matrix 3 0]
-    set to_load [mul [c $rs] [dict get $out y_load]]
+    set to_load [dict get $out to_load]
     set signal [mul [dict get $th source] $ygate]
     set s21 [scale 2.0 [mul $signal $from_gate $to_load]]
 

@@ -262,4 +262,94 @@ test lna-6.11 {the node equations with the wiring matrix against the same wiring
     set ok
 } -result 1
 
+# the output node with the output fixture's parts
+
+# Ld of 3.8 nH and 12 ohm with Cox 50 fF behind 30 ohm, C1 180 fF into
+# 50 ohm and 40 fF at the drain, at 5.25 GHz. Figures by hand (Python's
+# complex numbers): without the fixture z_branch = RL + 1 / (jw C1) and
+# to_load = RL / z_branch; with series 2 ohm, bridge 5 fF and out 20 fF,
+# z_out = 1 / (1 / RL + jw out), z_branch = 2 + 1 / (jw 185f) + z_out and
+# to_load = z_out / z_branch. y = 1 / (R + jwL) + 1 / (Rsub + 1 / (jw Cox))
+# + jw cd + y_load.
+set output_design [dict create ld_values {L 3.8e-9 R 12.0 Cox 50e-15 Rsub 30.0} source 50.0 c1 180e-15]
+set output_side {cd 40e-15}
+set output_w [expr {2 * acos(-1) * 5.25e9}]
+set output_parts {drain 3e-15 same 1.5e-15 out 20e-15 bridge 5e-15 series 2.0}
+
+proc output_figures {design} {
+    set out [cirfet::lna::output_admittance $design $::output_side $::output_w]
+    lmap key {y_load to_load y} {
+        set z [dict get $out $key]
+        format {%.9e %.9e} [real $z] [imag $z]
+    }
+}
+
+test lna-7.1 {without an output dict C1 goes straight into RL: to_load RL / (RL + 1 / jwC1)} -body {
+    set out [cirfet::lna::output_admittance $output_design $output_side $output_w]
+    list [same [dict get $out y_load] 0.001619978934508963 0.00545666994988028] \
+        [same [dict get $out to_load] 0.08099894672544815 0.27283349749401403] \
+        [same [dict get $out y] 0.0024581759240172646 0.0005162044106768937]
+} -result {1 1 1}
+
+test lna-7.2 {with an output dict: the strap in series, the bridge across C1, out beside the load} -body {
+    set out [cirfet::lna::output_admittance [dict replace $output_design output $output_parts] \
+        $output_side $output_w]
+    list [same [dict get $out y_load] 0.0017261640513909359 0.0055000500230455674] \
+        [same [dict get $out to_load] 0.09527596181186954 0.2718596594045137] \
+        [same [dict get $out y] 0.0025643610408992374 0.0005595844838421809]
+} -result {1 1 1}
+
+test lna-7.3 {an output dict of zeros is the bare output} -body {
+    expr {[output_figures [dict replace $output_design output {drain 0.0 same 0.0 out 0.0 bridge 0.0 series 0.0}]]
+        eq [output_figures $output_design]}
+} -result 1
+
+test lna-7.4 {output_part reads a part, zero without an output dict} -body {
+    list [cirfet::lna::output_part [dict create output $output_parts] bridge] \
+        [cirfet::lna::output_part [dict create output $output_parts] same] \
+        [cirfet::lna::output_part {} bridge]
+} -result {5e-15 1.5e-15 0.0}
+
+test lna-7.5 {side: cd_wiring and the matrix's d,d grow by drain + 2 same, nothing else moves} -body {
+    set bare [cirfet::lna::side $side_design $side_point]
+    set with [cirfet::lna::side [dict replace $side_design output $output_parts] $side_point]
+    set moved {}
+    dict for {key value} $with {
+        if {$key ni {cd_wiring wiring_matrix} && $value ne [dict get $bare $key]} {
+            lappend moved $key
+        }
+    }
+    set matrix_moved {}
+    foreach i {0 1 2 3} {
+        foreach j {0 1 2 3} {
+            if {[lindex [dict get $with wiring_matrix] $i $j] != [lindex [dict get $bare wiring_matrix] $i $j]} {
+                lappend matrix_moved $i,$j
+            }
+        }
+    }
+    list [near [dict get $bare cd_wiring] 16.5e-15] [near [dict get $with cd_wiring] 22.5e-15] \
+        [near [lindex [dict get $with wiring_matrix] 3 3] 22.5e-15] $moved $matrix_moved
+} -result {1 1 1 {} 3,3}
+
+# a key that the output fixture always gives, drain, same, out or bridge,
+# missing from the dict, and a value that is no number; series alone may be
+# absent (cirfet::wiring::output without a folder gives none)
+test lna-7.6 {an output dict without a part it must have fails rather than reading zero} -body {
+    set result {}
+    foreach key {drain same out bridge} {
+        set design [dict replace $output_design output [dict remove $output_parts $key]]
+        lappend result [catch {cirfet::lna::output_admittance $design $output_side $output_w}]
+        lappend result [catch {cirfet::lna::side [dict replace $side_design output [dict remove $output_parts $key]] \
+            $side_point}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test lna-7.7 {an output part that is no number fails} -body {
+    list [catch {cirfet::lna::output_admittance [dict replace $output_design output \
+            [dict replace $output_parts out 20f]] $output_side $output_w}] \
+        [catch {cirfet::lna::side [dict replace $side_design output [dict replace $output_parts same x]] \
+            $side_point}]
+} -result {1 1}
+
 cleanupTests

@@ -49,6 +49,10 @@ proc ::cirfet::ngspice::run {folder deck figures {environment {}}} {
     set folder [file normalize $folder]
     file mkdir $folder
     file copy -force $init [file join $folder .spiceinit]
+    # ngspice 45 runs two threads whatever OMP_NUM_THREADS says, unless told
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel

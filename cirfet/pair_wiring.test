@@ -162,4 +162,18 @@ test pair_wiring-1.3 {source-to-source coupling per unit against the hand figure
     verdict [expr {$buses + $boundary + $crossings}] s
 } -result {1.471 1}
 
+# The output fixture's C1 strap: the drain's port sits on the Metal5 landing
+# of two by two TopVia1, 2.2 ohm each in the kit's extraction rules, and the
+# TopMetal1 strap, 2.54 um wide at 18 mohm per square, runs from the
+# landing's centre up to C1's plate at y = 21.0 um: from DP's centre at
+# 13.35 um and from DN's at 18.05 um, the buses of the 32 unit plan.
+test pair_wiring-3.1 {C1's series resistance in the output fixture against the hand figure} -body {
+    set output [cirfet::wiring::output [file join $root build extracted lna_output.spice] lna_output \
+        [file join $folder output]]
+    set vias [expr {2.2 / 4}]
+    set hand [expr {$vias + 0.018 * ((21.0 - 13.35) + (21.0 - 18.05)) / 2 / 2.54}]
+    set ratio [expr {[dict get $output series] / $hand}]
+    list [format %.3f $hand] [expr {$ratio > 0.85 && $ratio < 1.15}]
+} -result {0.588 1}
+
 cleanupTests

@@ -9,6 +9,8 @@ package require cirfet::ngspice
 package require cirfet::yparam
 package require cirfet::limits
 package require cirfet::bench
+package require cirfet::design
+package require cirfet::sparam
 
 namespace eval ::cirfet::prediction {
     # quantity, prediction column, kind of limit and limit
@@ -20,6 +22,8 @@ namespace eval ::cirfet::prediction {
         Cgd Cgd relative 0.10
         fT fT relative 0.15
         f_res f_res relative 0.02
+        f_peak f_peak relative 0.02
+        S21 S21 absolute_db 0.5
     }
 
     # printed beside the checks, with no limit of the plan's
@@ -96,7 +100,7 @@ proc ::cirfet::prediction::sizing {file} {
     if {[catch {dict size $text}]} {
         error "prediction: $file is not a Tcl dict"
     }
-    foreach key {units ibias pair_wiring input_wiring} {
+    foreach key {units ibias pair_wiring input_wiring output_wiring} {
         if {![dict exists $text $key]} {
             error "prediction: $file has no $key"
         }
@@ -161,6 +165,31 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
         "CWGNC GN VSS [dict get $input gate]" \
         "CWBRP GP INP [dict get $input bridge]" \
         "CWBRN GN INN [dict get $input bridge]"] $netlist]
+
+    # C1's drain end moves behind its strap, as Cc's gate end does
+    set output [dict get $sizing output_wiring]
+    foreach key {drain same out bridge series} {
+        if {![dict exists $output $key]} {
+            error "prediction: the sizing's output_wiring has no $key"
+        }
+    }
+    foreach side {P N} {
+        if {[regexp -all -line "^\\S+ (D$side OUT$side|OUT$side D$side) " $text] != 1
+                || [regsub -all -line "^(\\w*C1$side) D$side OUT$side " $text "\\1 D${side}C OUT$side " text] != 1} {
+            error "prediction: no single C1 from D$side to OUT$side in $netlist"
+        }
+    }
+    set text [insert_before $text ".ends lna_core" [list \
+        "* what C1's strap and plates add, from the output fixture" \
+        "RWC1P DP DPC [dict get $output series]" \
+        "RWC1N DN DNC [dict get $output series]" \
+        "CWDP DP VSS [dict get $output drain]" \
+        "CWDN DN VSS [dict get $output drain]" \
+        "CWDD DP DN [dict get $output same]" \
+        "CWOUTP OUTP VSS [dict get $output out]" \
+        "CWOUTN OUTN VSS [dict get $output out]" \
+        "CWBOP DPC OUTP [dict get $output bridge]" \
+        "CWBON DNC OUTN [dict get $output bridge]"] $netlist]
     return $text
 }
 
@@ -244,13 +273,17 @@ proc ::cirfet::prediction::deck {root corner {drain xcore.xpair.xp}} {
         "let zim = imag(zin)" \
         "set wr_singlescale" \
         "wrdata zin.txt zre zim" \
+        "* Sdd21 between the 100 ohm differential ports" \
+        "let s21 = 2 * (v(outp) - v(outn))" \
+        "let s21re = real(s21)" \
+        "let s21im = imag(s21)" \
+        "wrdata s21.txt s21re s21im" \
         ".endc" \
         ".end"]] \n]\n
 }
 
-# Where Im(Zin) rises through zero nearest the middle of the sweep, by linear
-# interpolation, with the Re(Zin) of one side there
-proc ::cirfet::prediction::resonance {file} {
+# The rows {f real imaginary} of an AC sweep written by wrdata
+proc ::cirfet::prediction::sweep_rows {file} {
     set rows {}
     set number 0
     foreach line [split [read_text $file "AC output"] \n] {
@@ -272,6 +305,42 @@ proc ::cirfet::prediction::resonance {file} {
     if {[llength $rows] < 2} {
         error "prediction: $file holds [llength $rows] points of the AC sweep"
     }
+    return $rows
+}
+
+# S21 in dB at the frequency centre, by linear interpolation, and the
+# frequency of its peak over the sweep, as the sparam bench reads it
+proc ::cirfet::prediction::gain {file centre} {
+    set levels {}
+    foreach row [sweep_rows $file] {
+        lassign $row f re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} {
+            error "prediction: S21 is zero at $f Hz in $file"
+        }
+        lappend levels [list $f [expr {20 * log10($magnitude)}]]
+    }
+    set first [lindex $levels 0 0]
+    set last [lindex $levels end 0]
+    if {$centre < $first || $centre > $last} {
+        error "prediction: $centre Hz lies outside the sweep of $file"
+    }
+    set at {}
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+        lassign $low f0 y0
+        lassign $high f1 y1
+        if {$centre >= $f0 && $centre <= $f1} {
+            set at [expr {$y0 + ($centre - $f0) / ($f1 - $f0) * ($y1 - $y0)}]
+            break
+        }
+    }
+    return [list $at [::cirfet::sparam::peak $levels [list $first $last]]]
+}
+
+# Where Im(Zin) rises through zero nearest the middle of the sweep, by linear
+# interpolation, with the Re(Zin) of one side there
+proc ::cirfet::prediction::resonance {file} {
+    set rows [sweep_rows $file]
     set middle [expr {([lindex $rows 0 0] + [lindex $rows end 0]) / 2.0}]
     set best {}
     for {set i 1} {$i < [llength $rows]} {incr i} {
@@ -294,10 +363,11 @@ proc ::cirfet::prediction::resonance {file} {
 
 # Measured values of one corner: the operating point and resonance of the
 # LNA, then Y-parameters of one unit at M1's bias, scaled to the side
-proc ::cirfet::prediction::measure {root folder corner sizing unit {drain xcore.xpair.xp}} {
+proc ::cirfet::prediction::measure {root folder corner sizing unit {drain xcore.xpair.xp} {centre 5.25e9}} {
     set figures [::cirfet::ngspice::run $folder [deck $root $corner $drain] \
         {vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1} [list ROOT [file normalize $root]]]
     lassign [resonance [file join $folder zin.txt]] f_res re_zin
+    lassign [gain [file join $folder s21.txt] $centre] s21 f_peak
     set bias [dict create vgs [dict get $figures vgs_m1] vds [dict get $figures vds_m1] \
         vsb [dict get $figures vsb_m1] corner mos_[dict get $corner process] temp [dict get $corner temp]]
     set device [::cirfet::yparam::measure [file join $folder unit] \
@@ -313,7 +383,7 @@ proc ::cirfet::prediction::measure {root folder corner sizing unit {drain xcore.
     return [dict create VGS_M1 [dict get $figures vgs_m1] VGS_Mb [dict get $figures vgs_mb] \
         ID [dict get $figures id_m1] gm $gm Cgs [expr {$n1 * [dict get $device Cgs]}] \
         Cgd [expr {$n1 * [dict get $device Cgd]}] fT [expr {$gm / (2 * acos(-1) * $cgg)}] \
-        f_res $f_res ReZin $re_zin ReZin_model $re_zin Cin $cin]
+        f_res $f_res ReZin $re_zin ReZin_model $re_zin Cin $cin S21 $s21 f_peak $f_peak]
 }
 
 # comparison
@@ -333,7 +403,7 @@ proc ::cirfet::prediction::compare {predicted measured} {
         }
         set p [dict get $predicted $column]
         set m [dict get $measured $quantity]
-        if {$kind eq "absolute"} {
+        if {$kind in {absolute absolute_db}} {
             set difference [expr {$m - $p}]
             set pass [expr {abs($difference) <= $limit}]
         } else {
@@ -360,6 +430,9 @@ proc ::cirfet::prediction::line {corner row} {
     if {$kind eq "absolute"} {
         set text [format "%+.1f mV" [expr {1e3 * $difference}]]
         set bound [format "%.0f mV" [expr {1e3 * $limit}]]
+    } elseif {$kind eq "absolute_db"} {
+        set text [format "%+.2f dB" $difference]
+        set bound [format "%.1f dB" $limit]
     } else {
         set text [format "%+.2f%%" [expr {100 * $difference}]]
         set bound [expr {$limit eq "" ? "none" : [format "%.0f%%" [expr {100 * $limit}]]}]
@@ -402,6 +475,7 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         unit [file join $root build extracted lna_unit_strap.spice] \
         core [file join $root build extracted lna_core.spice] \
         limits [file join $root signoff lna.limits.toml] \
+        design [file join $root designs wlan5g_lna.tcl] \
         runs [file join $root build runs prediction $form]]
     set paths [dict merge $defaults $paths]
     set predicted [load [dict get $paths prediction]]
@@ -413,6 +487,8 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         }
     }
 
+    lassign [dict get [::cirfet::design::load [dict get $paths design] $root] band] low high
+    set centre [expr {($low + $high) / 2.0}]
     set folder [dict get $paths runs]
     file mkdir $folder
     set netlist [$form $paths $sized $folder]
@@ -424,7 +500,7 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         set channel [open [file join $run lna.sp] w]
         puts -nonewline $channel $netlist
         close $channel
-        set measured [measure $root $run $corner $sized [dict get $paths unit] [dict get $drains $form]]
+        set measured [measure $root $run $corner $sized [dict get $paths unit] [dict get $drains $form] $centre]
         dict set results $name [compare [dict get $predicted $name] $measured]
     }
     return $results

@@ -10,7 +10,7 @@ set runs [file join $root build tests prediction]
 file mkdir $runs
 
 set predicted {VGS_M1 0.6 VGS_Mb 0.6 gm 0.015 Cgs 50e-15 Cgd 35e-15 fT 25e9 f_res 5.25e9 ID 1.5e-3
-    ReZin 47 ReZin_model 38}
+    ReZin 47 ReZin_model 38 f_peak 5.0e9 S21 15.0}
 
 proc verdicts {measured} {
     set result {}
@@ -218,7 +218,8 @@ test prediction-8.3 {a pair_wiring with a node that is not g, s, x or d fails} -
 set pair_paths [dict create netlist [file join $cases pair_schematic.sp] \
     unit [file join $root build extracted lna_unit_strap.spice]]
 set pair_sizing [dict create pair_wiring $pair \
-    input_wiring {input 1e-15 gate 2e-15 bridge 0.5e-15 series 3.5}]
+    input_wiring {input 1e-15 gate 2e-15 bridge 0.5e-15 series 3.5} \
+    output_wiring {drain 2e-15 same 1e-15 out 3e-15 bridge 1e-15 series 0.6}]
 
 proc schematic_lines {paths} {
     set folder [file join $::runs pair_schematic]
@@ -269,5 +270,208 @@ test prediction-8.8 {an input_wiring without the series resistance fails} -body 
 } -cleanup {
     set pair_sizing $saved
 } -returnCodes error -match glob -result {*series*}
+
+# S21 at the band centre and the frequency of its peak
+
+# (prediction-7.1 leaves predicted at a number, so the whole prediction anew)
+set predicted_s21 {VGS_M1 0.6 VGS_Mb 0.6 gm 0.015 Cgs 50e-15 Cgd 35e-15 fT 25e9 f_res 5.25e9 ID 1.5e-3
+    ReZin 47 ReZin_model 38 f_peak 5.4e9 S21 15.0}
+
+proc s21_verdict {quantity value {base {}}} {
+    if {$base eq ""} {
+        set base $::predicted_s21
+    }
+    foreach row [cirfet::prediction::compare $base [dict merge $base [dict create $quantity $value]]] {
+        if {[lindex $row 0] eq $quantity} {
+            return [lindex $row end]
+        }
+    }
+    error "no row $quantity"
+}
+
+test prediction-9.1 {S21 at 0.49 dB holds and at 0.51 dB fails, above and below} -body {
+    lmap value {15.49 14.51 15.51 14.49} {s21_verdict S21 $value}
+} -result {1 1 0 0}
+
+test prediction-9.2 {the same about a prediction below 0 dB} -body {
+    set base [dict replace $predicted_s21 S21 -3.0]
+    lmap value {-2.51 -3.49 -2.49 -3.51} {s21_verdict S21 $value $base}
+} -result {1 1 0 0}
+
+test prediction-9.3 {f_peak at 1.9% holds and at 2.1% fails, both ways} -body {
+    lmap factor {1.019 0.981 1.021 0.979} {s21_verdict f_peak [expr {$factor * 5.4e9}]}
+} -result {1 1 0 0}
+
+test prediction-9.4 {an S21 row prints its difference in dB against 0.5 dB} -body {
+    set rows [cirfet::prediction::compare $predicted_s21 [dict merge $predicted_s21 {S21 15.12}]]
+    set high [lsearch -inline -index 0 $rows S21]
+    set rows [cirfet::prediction::compare $predicted_s21 [dict merge $predicted_s21 {S21 14.49}]]
+    set low [lsearch -inline -index 0 $rows S21]
+    list [lrange $high 4 5] [cirfet::prediction::line tt_0c $high] [cirfet::prediction::line ss_85c $low]
+} -result [list {absolute_db 0.5} "tt_0c\tS21\t15\t15.12\t+0.12 dB\t0.5 dB\tpass" \
+    "ss_85c\tS21\t15\t14.49\t-0.51 dB\t0.5 dB\tFAIL"]
+
+test prediction-9.5 {the worst S21 and f_peak corners, in either order} -body {
+    set a [cirfet::prediction::compare $predicted_s21 [dict merge $predicted_s21 {S21 15.2 f_peak 5.5e9}]]
+    set b [cirfet::prediction::compare $predicted_s21 [dict merge $predicted_s21 {S21 14.7 f_peak 5.35e9}]]
+    set result {}
+    foreach order [list [dict create tt_0c $a ss_85c $b] [dict create ss_85c $b tt_0c $a]] {
+        set worst [cirfet::prediction::worst $order]
+        lappend result [lindex [dict get $worst S21] 1] [format %.2f [lindex [dict get $worst S21] 0]] \
+            [lindex [dict get $worst f_peak] 1]
+    }
+    set result
+} -result {ss_85c 0.60 tt_0c ss_85c 0.60 tt_0c}
+
+test prediction-9.6 {a prediction without S21 or a measurement without f_peak fails} -body {
+    list [catch {cirfet::prediction::compare [dict remove $predicted_s21 S21] $predicted_s21} message] $message \
+        [catch {cirfet::prediction::compare $predicted_s21 [dict remove $predicted_s21 f_peak]} message] $message
+} -result {1 {prediction: the prediction has no S21} 1 {prediction: the measurement has no f_peak}}
+
+# tests/cases/prediction_s21_peak.txt: |S21| of 1, 5, 10, 8 and 1 from 5.0
+# to 5.4 GHz in steps of 0.1 GHz, as 3-4-5 triangles in all four quadrants,
+# so 0, 20 lg 5, 20, 20 lg 8 and 0 dB. At 5.25 GHz, halfway from 20 to
+# 20 lg 8 = 18.0618 dB: 19.0309 dB. The peak through the three points about
+# 5.2 GHz: 5.2 GHz + 0.05 GHz (y0 - y2) / (y0 - 2 y1 + y2) with y0 = 13.9794,
+# y1 = 20 and y2 = 18.0618: 5.2 GHz + 0.05 GHz * 4.0824 / 7.9588 = 5.22565 GHz.
+
+proc s21_case {name} {
+    file join $::cases prediction_s21_$name.txt
+}
+
+test prediction-9.7 {S21 at the centre and the peak of a written sweep, by hand} -body {
+    lassign [cirfet::prediction::gain [s21_case peak] 5.25e9] s21 f_peak
+    list [expr {abs($s21 - 19.030899869919438) < 1e-9}] [expr {abs($f_peak - 5225647079.736603) < 1}]
+} -result {1 1}
+
+test prediction-9.8 {S21 at a point of the sweep and at either end of it} -body {
+    lmap centre {5.2e9 5.0e9 5.4e9 5.1e9} {
+        format %.6f [lindex [cirfet::prediction::gain [s21_case peak] $centre] 0]
+    }
+} -result {20.000000 0.000000 0.000000 13.979400}
+
+test prediction-9.9 {a centre outside the sweep fails, below and above} -body {
+    list [catch {cirfet::prediction::gain [s21_case peak] 4.99e9} message] \
+        [string match {*4.99e9 Hz lies outside the sweep of*prediction_s21_peak.txt} $message] \
+        [catch {cirfet::prediction::gain [s21_case peak] 5.41e9} message] \
+        [string match {*5.41e9 Hz lies outside the sweep of*prediction_s21_peak.txt} $message]
+} -result {1 1 1 1}
+
+test prediction-9.10 {a garbled number in the S21 sweep fails} -body {
+    cirfet::prediction::gain [s21_case garbled] 5.25e9
+} -returnCodes error -match glob -result {*prediction_s21_garbled.txt line 3: '8.00000x+00' is not a number}
+
+test prediction-9.11 {a line of the S21 sweep without three fields fails} -body {
+    cirfet::prediction::gain [s21_case short_line] 5.25e9
+} -returnCodes error -match glob -result {*prediction_s21_short_line.txt line 3 has 2 fields, not 3}
+
+test prediction-9.12 {an S21 sweep of one point fails} -body {
+    cirfet::prediction::gain [s21_case one_point] 5.2e9
+} -returnCodes error -match glob -result {*prediction_s21_one_point.txt holds 1 points*}
+
+test prediction-9.13 {S21 greatest at either end of the sweep has no peak and fails} -body {
+    list [catch {cirfet::prediction::gain [s21_case rising] 5.15e9} message] \
+        [string match {*greatest at 5.300000e+09 Hz, the end of*} $message] \
+        [catch {cirfet::prediction::gain [s21_case falling] 5.15e9} message] \
+        [string match {*greatest at 5.000000e+09 Hz, the end of*} $message]
+} -result {1 1 1 1}
+
+test prediction-9.14 {S21 of zero magnitude in the sweep fails} -body {
+    cirfet::prediction::gain [s21_case zero] 5.25e9
+} -returnCodes error -match glob -result {*S21 is zero at 5.300000e+09 Hz in*prediction_s21_zero.txt}
+
+test prediction-9.15 {a missing S21 sweep fails} -body {
+    cirfet::prediction::gain [s21_case none] 5.25e9
+} -returnCodes error -match glob -result {*AC output not found*prediction_s21_none.txt}
+
+test prediction-9.16 {the deck writes Sdd21 of the 100 ohm ports beside Zin} -body {
+    set deck [split [cirfet::prediction::deck $root {name tt_0c process tt temp 0 vdd 1.2}] \n]
+    list [expr {[lsearch -exact $deck {let s21 = 2 * (v(outp) - v(outn))}] >= 0}] \
+        [expr {[lsearch -exact $deck {wrdata s21.txt s21re s21im}] > [lsearch -exact $deck {ac lin 301 4e9 7e9}]}]
+} -result {1 1}
+
+# C1 and the output fixture's wiring in the schematic form
+# (tests/cases/prediction_output_schematic.sp: the pair case with Ld and C1)
+
+set output_wiring {drain 1.1e-15 same 2.2e-15 out 3.3e-15 bridge 0.4e-15 series 0.6}
+set output_paths [dict create netlist [file join $cases prediction_output_schematic.sp] \
+    unit [file join $root build extracted lna_unit_strap.spice]]
+
+proc output_lines {paths {wiring {}}} {
+    if {$wiring eq ""} {
+        set wiring $::output_wiring
+    }
+    set folder [file join $::runs output_schematic]
+    file mkdir $folder
+    split [cirfet::prediction::schematic $paths [dict replace $::pair_sizing output_wiring $wiring] $folder] \n
+}
+
+proc output_netlist {name map} {
+    set channel [open [file join $::cases prediction_output_schematic.sp]]
+    set text [read $channel]
+    close $channel
+    set file [file join $::runs $name.sp]
+    set channel [open $file w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+    return [dict replace $::output_paths netlist $file]
+}
+
+test prediction-9.17 {C1's drain end moves behind RWC1, the output lines close lna_core} -body {
+    set lines [output_lines $output_paths]
+    set core_end [lsearch -exact $lines ".ends lna_core"]
+    list [lsearch -all -inline -regexp $lines {^XC1[PN] }] [lsearch -all -inline -regexp $lines {^LD[PN] }] \
+        [lrange $lines [expr {$core_end - 11}] $core_end]
+} -result {{{XC1P DPC OUTP cap_cmim w=10.95u l=10.95u} {XC1N DNC OUTN cap_cmim w=10.95u l=10.95u}} {{LDP DP VDD 3.8n} {LDN DN VDD 3.8n}} {{CWBRN GN INN 0.5e-15} {* what C1's strap and plates add, from the output fixture} {RWC1P DP DPC 0.6} {RWC1N DN DNC 0.6} {CWDP DP VSS 1.1e-15} {CWDN DN VSS 1.1e-15} {CWDD DP DN 2.2e-15} {CWOUTP OUTP VSS 3.3e-15} {CWOUTN OUTN VSS 3.3e-15} {CWBOP DPC OUTP 0.4e-15} {CWBON DNC OUTN 0.4e-15} {.ends lna_core}}}
+
+test prediction-9.18 {the input side stays as the pair case has it} -body {
+    set lines [output_lines $output_paths]
+    list [lsearch -all -inline -regexp $lines {^XCC[PN] }] [lsearch -all -inline -regexp $lines {^Xpair }]
+} -result {{{XCCP GPC INP cap_cmim w=36.5u l=36.5u} {XCCN GNC INN cap_cmim w=36.5u l=36.5u}} {{Xpair GP GN SP SN DP DN IBIAS VDD VSS lna_pair}}}
+
+test prediction-9.19 {two C1 on one side fail, on P and on N} -body {
+    list [catch {output_lines [output_netlist output_two_c1p \
+            {"XC1P DP OUTP" "XC1P DP OUTP cap_cmim w=1u l=1u\nXC1QP DP OUTP"}]} message] \
+        [string match {*no single C1 from DP to OUTP in*output_two_c1p.sp} $message] \
+        [catch {output_lines [output_netlist output_two_c1n \
+            {"XC1N DN OUTN" "XC1N DN OUTN cap_cmim w=1u l=1u\nXXC1N DN OUTN"}]} message] \
+        [string match {*no single C1 from DN to OUTN in*output_two_c1n.sp} $message]
+} -result {1 1 1 1}
+
+test prediction-9.20 {another element across C1, no C1, or C1 the other way round fails} -body {
+    set result {}
+    foreach {name map} {
+        output_shunt {"LDN DN VDD" "RXN OUTN DN 1k\nLDN DN VDD"}
+        output_no_c1 {"XC1N DN OUTN" "XC1N DN OUTX"}
+        output_reversed {"XC1P DP OUTP" "XC1P OUTP DP"}
+    } {
+        lappend result [catch {output_lines [output_netlist $name $map]} message] \
+            [string match "*no single C1 from D* to OUT* in*$name.sp" $message]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test prediction-9.21 {an output_wiring without a key fails, each key} -body {
+    set result {}
+    foreach key {drain same out bridge series} {
+        lappend result [catch {output_lines $output_paths [dict remove $output_wiring $key]} message] \
+            [string match "*output_wiring has no $key" $message]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test prediction-9.22 {a sizing without output_wiring fails, and with it reads} -setup {
+    set channel [open [file join $cases prediction_output_sizing.tcl]]
+    set text [read $channel]
+    close $channel
+    set whole [file join $runs output_sizing.tcl]
+    set channel [open $whole w]
+    puts $channel "${text}output_wiring   {$output_wiring}"
+    close $channel
+} -body {
+    list [catch {cirfet::prediction::sizing [file join $cases prediction_output_sizing.tcl]} message] \
+        [string match {*prediction_output_sizing.tcl has no output_wiring} $message] \
+        [dict get [cirfet::prediction::sizing $whole] output_wiring series]
+} -result {1 1 0.6}
 
 cleanupTests

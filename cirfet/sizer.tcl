@@ -10,6 +10,7 @@ package require cirfet::lna
 package require cirfet::wiring
 package require cirfet::passives
 package require cirfet::netlist
+package require cirfet::sparam
 
 namespace eval ::cirfet::sizer {
     variable densities {}
@@ -33,6 +34,7 @@ namespace eval ::cirfet::sizer {
 
     # invariant limits
     variable zin_tolerance 0.10
+    variable zin_readings {re_zin_model}
     variable headroom 0.050
 
     # kit devices around the pair, in um; a MIM square of side s holds
@@ -48,8 +50,9 @@ namespace eval ::cirfet::sizer {
     # and rppd's sheet but not its heads, by these factors
     variable passive_scale {typ 1.0 bcs 0.9 wcs 1.1}
 
-    # points across the band
+    # points across the band, and the sweep for the S21 peak
     variable band_points 5
+    variable peak_sweep {3e9 8e9 501}
 }
 
 # Capacitance of a square cap_cmim of side s um
@@ -87,10 +90,10 @@ proc ::cirfet::sizer::scale {corner kind} {
 }
 
 # The sized values as a corner sees them: Cc, C1 and Rb at its capacitor
-# and resistor scale. Cc's wiring beside it does not scale.
+# and resistor scale. The wiring beside Cc and C1 does not scale.
 proc ::cirfet::sizer::at_corner {sizing capacitors resistors} {
     dict set sizing cc [expr {$capacitors * [mim [dict get $sizing cc_side]] + [dict get $sizing input bridge]}]
-    dict set sizing c1 [expr {$capacitors * [dict get $sizing c1]}]
+    dict set sizing c1 [expr {$capacitors * [mim [dict get $sizing c1_side]]}]
     set rb [dict get $sizing rb_size]
     dict set sizing rb [rppd [dict get $rb w] [dict get $rb l] $resistors]
     return $sizing
@@ -159,8 +162,10 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
     }
     set input [::cirfet::wiring::input [file join $root build extracted lna_input.spice] lna_input \
         [file join $root build runs input_series]]
+    set output [::cirfet::wiring::output [file join $root build extracted lna_output.spice] lna_output \
+        [file join $root build runs output_series]]
     return [dict create design $design rows $rows corners $corners nominal $reference \
-        pair $pair input $input file $file]
+        pair $pair input $input output $output file $file]
 }
 
 # one candidate
@@ -196,13 +201,32 @@ proc ::cirfet::sizer::points {inputs bias ratio} {
     return $result
 }
 
+# The operating points of n1 units of M1 whose sources sit behind
+# resistance at DC: one Newton step from the mirror's gate voltage, which
+# leaves an error of the order of (n1 gm R)^2 of the drop, some 0.1 mV here.
+# vgs_gate keeps the gate-to-port voltage that the prediction check reads.
+proc ::cirfet::sizer::degenerate {inputs bias points n1 resistance} {
+    set result [dict create]
+    dict for {name point} $points {
+        set gate [dict get $bias corners $name vgs]
+        set drop [expr {$n1 * [dict get $point id] * $resistance}]
+        set vgs [expr {$gate - $drop / (1 + $n1 * [dict get $point m1 gm] * $resistance)}]
+        set shifted [::cirfet::lna::point [dict get $inputs corners $name] $vgs [dict get $point ratio]]
+        dict set shifted vx [dict get $point vx]
+        dict set shifted vgs_gate $gate
+        dict set result $name $shifted
+    }
+    return $result
+}
+
 # Ld and C1 for the L-match of the load to the drain node at w: C1 sets the
 # load's parallel conductance to loading times the losses at the node, and
 # Ld tunes out what is left. A loading of 1 is the conjugate match; more
 # lowers the node's resistance, trading gain for reverse isolation.
 proc ::cirfet::sizer::output_match {design side w {loading 1}} {
     set q [dict get $design q]
-    set rl [dict get $design source]
+    # the load as C1 sees it, behind its strap
+    set rl [expr {[dict get $design source] + [::cirfet::lna::output_part $design series]}]
     set frequency [expr {$w / (2 * acos(-1))}]
     set low 0.2e-9
     set limit [expr {0.999 * [::cirfet::passives::largest_inductance $q $frequency]}]
@@ -296,9 +320,14 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         bond_wires $wires bond $bond source [dict get $design source] \
         q [dict get $design inductor_q] ratio $ratio \
         pair [::cirfet::wiring::pair_at [dict get $inputs pair] $ratio $n1] \
-        input [dict get $inputs input] \
+        input [dict get $inputs input] output [dict get $inputs output] \
         cc [expr {[mim $cc_side] + [dict get $inputs input bridge]}] cc_side $cc_side \
         rb [rppd [dict get $rb w] [dict get $rb l]] rb_size $rb]
+
+    # M1's current through the source's spread and the bond wires raises its
+    # source at DC, which the mirror's gate voltage does not see
+    set points [degenerate $inputs $bias $points $n1 \
+        [expr {[dict get $sizing pair source] + [dict get $bond R] / double($wires)}]]
 
     # sides at each corner, and the element values from their mean
     set cins {}
@@ -316,7 +345,8 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         return {}
     }
     lassign $match ld c1
-    set c1_side [mim_side $c1]
+    # the wiring across C1 stands beside the device
+    set c1_side [mim_side [expr {$c1 - [dict get $sizing output bridge]}]]
     dict set sizing ld $ld
     dict set sizing ld_values [::cirfet::passives::inductor_values $ld [dict get $sizing q] $f0]
     dict set sizing c1 [mim $c1_side]
@@ -376,7 +406,8 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         set current [expr {2 * $n1 * [dict get $point id] + [dict get $bias ibias]}]
         set ld_drop [expr {$n1 * [dict get $point id] * [dict get $sizing ld_values R]}]
         dict set sizing corners $name [dict create \
-            vgs [dict get $point vgs] vgs_mb [dict get $point vgs] vx [dict get $point vx] \
+            vgs [dict get $point vgs_gate] vgs_device [dict get $point vgs] \
+            vgs_mb [dict get $point vgs_gate] vx [dict get $point vx] \
             id [expr {$n1 * [dict get $point id]}] gm [dict get $side gm] \
             cgs [expr {$n1 * [dict get $point m1 Cgs]}] cgd [expr {$n1 * [dict get $point m1 Cgd]}] \
             cgg [expr {$n1 * [dict get $point m1 Cgg]}] cin [dict get $side cin] \
@@ -431,12 +462,29 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         dict set sizing corners $name s12_max_db $s12
         dict set sizing corners $name nf_max_db $nf
         dict set sizing corners $name s21_db [::cirfet::lna::db [::cirfet::complex::mag [dict get $centre s21]]]
+        if {!$quick} {
+            dict set sizing corners $name f_peak [output_peak $local $side $temp]
+        }
         dict set sizing corners $name iip3_dbm [dict get $centre iip3]
         if {$quick && [llength [misses $inputs $sizing]]} {
             return $sizing
         }
     }
     return $sizing
+}
+
+# The frequency of the S21 peak, the output resonance, on the grid of the
+# sparam bench's fine sweep, read as the bench reads it
+proc ::cirfet::sizer::output_peak {sizing side temp} {
+    variable peak_sweep
+    lassign $peak_sweep low high count
+    set levels {}
+    for {set i 0} {$i < $count} {incr i} {
+        set f [expr {$low + $i * ($high - $low) / ($count - 1)}]
+        set figures [::cirfet::lna::figures $sizing $side $f $temp]
+        lappend levels [list $f [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s21]]]]
+    }
+    return [::cirfet::sparam::peak $levels [list $low $high]]
 }
 
 # rows and invariants
@@ -480,16 +528,22 @@ proc ::cirfet::sizer::misses {inputs sizing} {
 # The first three invariants of the plan, on the effective-Cin reading
 proc ::cirfet::sizer::invariant_misses {inputs sizing} {
     variable zin_tolerance
+    variable zin_readings
     variable headroom
     set design [dict get $inputs design]
     set source [dict get $design source]
     lassign [dict get $design band] low high
     set misses {}
     dict for {name values} [dict get $sizing corners] {
-        if {[dict exists $values re_zin]} {
-            set re [dict get $values re_zin]
-            if {$re < $source * (1 - $zin_tolerance) || $re > $source * (1 + $zin_tolerance)} {
-                lappend misses [list re_zin $re "$source +- [expr {100 * $zin_tolerance}]%" $name]
+        foreach reading $zin_readings {
+            if {[dict exists $values $reading]} {
+                set re [dict get $values $reading]
+                if {![::cirfet::ngspice::finite $re]} {
+                    error "sizer: $reading at $name is '$re', not a number"
+                }
+                if {$re < $source * (1 - $zin_tolerance) || $re > $source * (1 + $zin_tolerance)} {
+                    lappend misses [list $reading $re "$source +- [expr {100 * $zin_tolerance}]%" $name]
+                }
             }
         }
         if {[dict exists $values f_res]} {
@@ -625,7 +679,7 @@ proc ::cirfet::sizer::closer {row a b} {
     if {$row in {s11_band s12_band nf_band supply_current}} {
         return [expr {$a < $b}]
     }
-    if {$row in {re_zin resonance}} {
+    if {$row in {re_zin re_zin_model resonance}} {
         return 0
     }
     return [expr {$a > $b}]
@@ -671,6 +725,7 @@ proc ::cirfet::sizer::sizing_text {sizing command} {
     lappend lines "pair_wiring     [list $pair]"
     set input [dict get $sizing input]
     lappend lines "input_wiring    {input [g [dict get $input input]] gate [g [dict get $input gate]] bridge [g [dict get $input bridge]] series [g [dict get $input series]]}"
+    lappend lines "output_wiring   [list [dict map {key value} [dict get $sizing output] {g $value}]]"
     return [join $lines \n]\n
 }
 
@@ -678,7 +733,7 @@ variable ::cirfet::sizer::prediction_columns {
     VGS_M1 vgs 1 VGS_Mb vgs_mb 1 VX vx 1 ID id 1 gm gm 1 Cgs cgs 1 Cgd cgd 1 Cgg cgg 1
     Cin cin 1 Cin_device cin_device 1 Cin_low cin_low 1 Cin_cascode cin_cascode 1 fT ft 1
     ReZin re_zin 1 ReZin_model re_zin_model 1 ReZin_intrinsic re_zin_intrinsic 1
-    f_res f_res 1 f_res_intrinsic f_res_intrinsic 1 S11_max s11_max_db 1 S21 s21_db 1
+    f_res f_res 1 f_res_intrinsic f_res_intrinsic 1 f_peak f_peak 1 S11_max s11_max_db 1 S21 s21_db 1
     S12_max s12_max_db 1 NF_max nf_max_db 1 IIP3 iip3_dbm 1 IDD idd_ma 1e-3 VDS1 vds1 1
     M1_margin m1_margin 1 M2_margin m2_margin 1
 }
@@ -710,11 +765,25 @@ proc ::cirfet::sizer::run {root file folder {inputs {}}} {
         set inputs [inputs $root [file join $root $file]]
     }
     set sizing [search $inputs]
+
+    # the chosen candidate again in full, with its output resonance
+    set bias [bias $inputs [dict get $sizing density]]
+    set ratio [dict get $sizing ratio]
+    set sizing [candidate $inputs $bias [points $inputs $bias $ratio] $ratio \
+        [dict get $sizing units m1] [dict get $sizing units m2] [dict get $sizing bond_wires] \
+        [dict get $sizing loading] 0]
     set texts [dict create \
         sizing.tcl [sizing_text $sizing $command] \
         lna.sp [::cirfet::netlist::text $sizing $command] \
         bench.sp [::cirfet::netlist::bench $sizing $command] \
         prediction.tsv [prediction_text $sizing $command]]
+    write_all $folder $texts
+    return $sizing
+}
+
+# Writes each text of the dict under its name in folder, all or none: every
+# file goes to a .new beside it first
+proc ::cirfet::sizer::write_all {folder texts} {
     file mkdir $folder
     dict for {name text} $texts {
         set channel [open [file join $folder $name.new] w]
@@ -724,5 +793,4 @@ proc ::cirfet::sizer::run {root file folder {inputs {}}} {
     dict for {name text} $texts {
         file rename -force [file join $folder $name.new] [file join $folder $name]
     }
-    return $sizing
 }

@@ -21,7 +21,7 @@ proc inputs {} {
 }
 
 proc corner {args} {
-    return [dict merge {re_zin 50.0 f_res 5.25e9 m1_margin 0.2 m2_margin 0.4} $args]
+    return [dict merge {re_zin 50.0 re_zin_model 50.0 f_res 5.25e9 m1_margin 0.2 m2_margin 0.4} $args]
 }
 
 proc flagged {ss {tt {}}} {
@@ -31,13 +31,13 @@ proc flagged {ss {tt {}}} {
 
 # invariants on the effective-Cin reading
 
-test sizer-1.1 {Re(Zin) at 45 and 55 ohm holds} -body {
-    list [flagged {re_zin 45.0}] [flagged {re_zin 55.0}]
+test sizer-1.1 {the node model's Re(Zin) at 45 and 55 ohm holds} -body {
+    list [flagged {re_zin_model 45.0}] [flagged {re_zin_model 55.0}]
 } -result {{} {}}
 
-test sizer-1.2 {Re(Zin) just outside 45 and 55 ohm fails} -body {
-    list [flagged {re_zin 44.99}] [flagged {re_zin 55.01}]
-} -result {re_zin re_zin}
+test sizer-1.2 {the node model's Re(Zin) just outside 45 and 55 ohm fails} -body {
+    list [flagged {re_zin_model 44.99}] [flagged {re_zin_model 55.01}]
+} -result {re_zin_model re_zin_model}
 
 test sizer-1.3 {resonance just inside each band edge holds} -body {
     list [flagged {f_res 5.1501e9}] [flagged {f_res 5.3499e9}]
@@ -146,7 +146,7 @@ test sizer-3.7 {C1 at cap_bcs and cap_wcs against ngspice's cap_cmim, within 1%}
     set result {}
     foreach {library kind} {cap_bcs bcs cap_wcs wcs cap_typ typ} {
         set corner [dict create name $library cap $kind]
-        set sizing [dict create c1 [cirfet::sizer::mim $side] cc_side 36.5 input {bridge 0.0} \
+        set sizing [dict create c1 [cirfet::sizer::mim $side] c1_side $side cc_side 36.5 input {bridge 0.0} \
             rb_size {w 0.5 l 38.0}]
         set local [cirfet::sizer::at_corner $sizing [cirfet::sizer::scale $corner cap] 1.0]
         set ratio [expr {[dict get $local c1] / [cmim_ngspice $side $library]}]
@@ -237,7 +237,7 @@ proc prediction {} {
 test sizer-5.1 {the built prediction meets the invariants at every corner} -body {
     set found {}
     dict for {name row} [prediction] {
-        set re [dict get $row ReZin]
+        set re [dict get $row ReZin_model]
         set f [dict get $row f_res]
         if {$re < 45 || $re > 55} {
             lappend found "$name Re(Zin) $re"
@@ -281,5 +281,166 @@ test sizer-5.3 {a cascode of N1/4 units fails M1's margin at ss} -body {
     }
     set failing
 } -result {ss_0c ss_85c}
+
+# the output fixture, the node model's Re(Zin) and M1's source degeneration
+
+test sizer-6.1 {the node model's Re(Zin): 45.1 and 54.9 ohm hold, 44.9 and 55.1 fail} -body {
+    list [flagged {re_zin_model 45.1}] [flagged {re_zin_model 54.9}] \
+        [flagged {re_zin_model 44.9}] [flagged {re_zin_model 55.1}]
+} -result {{} {} re_zin_model re_zin_model}
+
+test sizer-6.2 {the formula's re_zin alone no longer flags, low or high, the model's reading does} -body {
+    list [flagged {re_zin 30.0}] [flagged {re_zin 80.0}] [flagged {re_zin 30.0 re_zin_model 44.9}]
+} -result {{} {} re_zin_model}
+
+test sizer-6.3 {a model reading out at each corner names both, whichever corner is low} -body {
+    set one [dict create corners [dict create tt_0c [corner re_zin_model 44.9] ss_85c [corner re_zin_model 55.1]]]
+    set two [dict create corners [dict create tt_0c [corner re_zin_model 55.1] ss_85c [corner re_zin_model 44.9]]]
+    list [lmap miss [cirfet::sizer::invariant_misses [inputs] $one] {lrange $miss 0 1}] \
+        [lmap miss [cirfet::sizer::invariant_misses [inputs] $two] {lrange $miss 0 1}] \
+        [lindex [cirfet::sizer::invariant_misses [inputs] $one] 0]
+} -result {{{re_zin_model 44.9} {re_zin_model 55.1}} {{re_zin_model 55.1} {re_zin_model 44.9}} {re_zin_model 44.9 {50 +- 10.0%} tt_0c}}
+
+test sizer-6.4 {a model reading that is no number fails (50x, which expr compares as a string, passes now)} -body {
+    flagged {re_zin_model 50x}
+} -returnCodes error -match glob -result {*}
+
+test sizer-6.5 {the nearest miss of the model's Re(Zin) is the first seen, as the formula's, both orders} -body {
+    list [cirfet::sizer::closer re_zin_model 40 60] [cirfet::sizer::closer re_zin_model 60 40] \
+        [cirfet::sizer::closer re_zin 40 60] [cirfet::sizer::closer re_zin 60 40]
+} -result {0 0 0 0}
+
+# C1 at a corner: only the cap_cmim device of c1_side scales, whatever the
+# sizing's c1 holds, and the wiring beside it stays as read
+test sizer-6.6 {at a corner C1 is the scaled device of its side, the output fixture's bridge unscaled} -body {
+    set sizing [dict create c1 999e-15 c1_side 10.95 cc_side 36.5 input {bridge 1e-15} \
+        output {drain 2e-15 same 1e-15 out 3e-15 bridge 0.9e-15 series 0.6} rb_size {w 0.5 l 38.0}]
+    set result {}
+    foreach scale {0.9 1.1} {
+        set local [cirfet::sizer::at_corner $sizing $scale 1.0]
+        lappend result [near [dict get $local c1] [expr {$scale * [cirfet::sizer::mim 10.95]}]] \
+            [near [dict get $local cc] [expr {$scale * [cirfet::sizer::mim 36.5] + 1e-15}]] \
+            [expr {[dict get $local output] eq [dict get $sizing output]}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test sizer-6.7 {a sizing without c1_side fails at a corner} -body {
+    cirfet::sizer::at_corner [dict create c1 180e-15 cc_side 36.5 input {bridge 0.0} rb_size {w 0.5 l 38.0}] 1.1 1.0
+} -returnCodes error -match glob -result {*c1_side*}
+
+# The load that C1 matches sits behind C1's strap: 50 ohm and a strap of
+# 10 ohm match as a bare 60 ohm load, and not as 50.
+set match_side {gds1 1e-3 gds2 1e-3 gm2 0.05 cd 40e-15}
+set match_w [expr {2 * acos(-1) * 5.25e9}]
+
+test sizer-6.8 {output_match takes the load as RL + the output's series resistance} -body {
+    set strapped [cirfet::sizer::output_match {q 10 source 50.0 output {drain 0 same 0 out 0 bridge 0 series 10.0}} $match_side $match_w]
+    set plain [cirfet::sizer::output_match {q 10 source 60.0} $match_side $match_w]
+    set bare [cirfet::sizer::output_match {q 10 source 50.0} $match_side $match_w]
+    list [near [lindex $strapped 0] [lindex $plain 0] 1e-12] [near [lindex $strapped 1] [lindex $plain 1] 1e-12] \
+        [near [lindex $strapped 1] [lindex $bare 1] 1e-3]
+} -result {1 1 0}
+
+test sizer-6.9 {an output without series resistance matches the bare load} -body {
+    set partial [cirfet::sizer::output_match {q 10 source 50.0 output {drain 1e-15 same 0 out 0 bridge 0}} $match_side $match_w]
+    set bare [cirfet::sizer::output_match {q 10 source 50.0} $match_side $match_w]
+    expr {$partial eq $bare}
+} -result 1
+
+# The S21 peak on the 3 to 8 GHz grid, with the model's figures stood in
+# for by a resonance of Q 5 at f0: |S21| = 10 / |1 + j 5 (f / f0 - f0 / f)|
+
+proc resonant_figures {f0} {
+    rename ::cirfet::lna::figures ::cirfet::lna::figures_saved
+    proc ::cirfet::lna::figures {design side frequency temp} [string map [list F0 $f0] {
+        set x [expr {5 * ($frequency / F0 - F0 / $frequency)}]
+        dict create s21 [::cirfet::complex::div [::cirfet::complex::c 10] [::cirfet::complex::c 1 $x]]
+    }]
+}
+
+proc real_figures {} {
+    rename ::cirfet::lna::figures {}
+    rename ::cirfet::lna::figures_saved ::cirfet::lna::figures
+}
+
+test sizer-6.10 {the S21 peak between grid points, within 1 MHz} -setup {
+    resonant_figures 5.305e9
+} -body {
+    set peak [cirfet::sizer::output_peak {} {} 27]
+    expr {abs($peak - 5.305e9) < 1e6}
+} -cleanup {
+    real_figures
+} -result 1
+
+test sizer-6.11 {a peak above the grid, greatest at 8 GHz, fails} -setup {
+    resonant_figures 9e9
+} -body {
+    cirfet::sizer::output_peak {} {} 27
+} -cleanup {
+    real_figures
+} -returnCodes error -match glob -result {*greatest at 8000000000.0 Hz, the end of*}
+
+test sizer-6.12 {a peak below the grid, greatest at 3 GHz, fails} -setup {
+    resonant_figures 2e9
+} -body {
+    cirfet::sizer::output_peak {} {} 27
+} -cleanup {
+    real_figures
+} -returnCodes error -match glob -result {*greatest at 3000000000.0 Hz, the end of*}
+
+# M1 degenerated by the source's spread and the bond wire, on the built
+# tables at the built sizing's density, cascode ratio and M1 count
+
+proc built_values {} {
+    set values [dict create]
+    foreach line [cirfet::tables::read_lines [file join $::built sizing.tcl]] {
+        if {[string index $line 0] ne "#" && [string trim $line] ne ""} {
+            dict set values [lindex $line 0] [lindex $line 1]
+        }
+    }
+    return $values
+}
+
+proc built_points {} {
+    if {![info exists ::built_points]} {
+        set values [built_values]
+        set inputs [cirfet::sizer::inputs $::root [file join $::root designs wlan5g_lna.tcl]]
+        set bias [cirfet::sizer::bias $inputs [dict get $values density]]
+        set ratio [expr {double([dict get $values units m2]) / [dict get $values units m1]}]
+        set ::built_points [list $inputs $bias [cirfet::sizer::points $inputs $bias $ratio] \
+            [dict get $values units m1] \
+            [expr {[dict get $values pair_wiring source] + [dict get $values bond R] / double([dict get $values bond_wires])}]]
+    }
+    return $::built_points
+}
+
+test sizer-6.13 {degenerate: vgs = vgs_gate - n1 id R within 0.2 mV at every corner, vgs_gate and vx kept} -body {
+    lassign [built_points] inputs bias points n1 resistance
+    set shifted [cirfet::sizer::degenerate $inputs $bias $points $n1 $resistance]
+    set off {}
+    dict for {name point} $shifted {
+        set gate [dict get $bias corners $name vgs]
+        set error [expr {$gate - $n1 * [dict get $point id] * $resistance - [dict get $point vgs]}]
+        if {abs($error) > 0.2e-3 || [dict get $point vgs_gate] != $gate
+                || [dict get $point vx] != [dict get $points $name vx] || [dict get $point vgs] >= $gate} {
+            lappend off [list $name [format %.3g $error]]
+        }
+    }
+    list [lsort [dict keys $shifted]] $off
+} -result {{ff_0c ff_85c ss_0c ss_85c tt_0c tt_85c} {}}
+
+test sizer-6.14 {degenerate with no resistance leaves vgs at vgs_gate and the point as it was} -body {
+    lassign [built_points] inputs bias points n1 resistance
+    set shifted [cirfet::sizer::degenerate $inputs $bias $points $n1 0.0]
+    set off {}
+    dict for {name point} $shifted {
+        if {[dict get $point vgs] != [dict get $point vgs_gate] || [dict get $point vgs] != [dict get $bias corners $name vgs]
+                || [dict get $point id] != [dict get $points $name id]} {
+            lappend off $name
+        }
+    }
+    set off
+} -result {}
 
 cleanupTests

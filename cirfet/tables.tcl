@@ -1,7 +1,9 @@
 # Reader and lookup for the characterisation tables, one per corner and
 # temperature. Rows are grouped by (VDS, VSB) and run in VGS, and lookup
 # interpolates one figure against another in the manner of the gm/ID
-# starter kit, linearly between rows and between grid values.
+# starter kit, linearly between rows and between grid values. The pMOS
+# tables (device pmos) hold magnitudes in the pMOS's own sense, so they
+# are read and looked up as the nMOS tables are.
 
 namespace eval ::cirfet::tables {
     variable corners {tt ss ff sf fs}
@@ -12,6 +14,11 @@ namespace eval ::cirfet::tables {
 
     # Rounding slack at the ends of a figure's range, relative to its size
     variable range_tolerance 1e-9
+
+    # Columns of a pMOS table that hold magnitudes: biases at or above zero,
+    # figures above zero
+    variable pmos_biases {VGS VDS VSB}
+    variable pmos_positive {ID gm Cgg}
 }
 
 proc ::cirfet::tables::corners {} {
@@ -28,6 +35,12 @@ proc ::cirfet::tables::path {folder corner temp} {
         error "tables: temperature '$temp' is not a whole number of degrees"
     }
     return [file join $folder ${corner}_$temp.tsv]
+}
+
+# The pMOS table of a corner and temperature, in the folder pmos beside the
+# nMOS tables
+proc ::cirfet::tables::pmos_path {folder corner temp} {
+    return [path [file join $folder pmos] $corner $temp]
 }
 
 # reading
@@ -160,6 +173,48 @@ proc ::cirfet::tables::load {file} {
     }
     set table [dict create file $file header $header columns $columns groups $groups]
     dict set table grid [grid $file $groups]
+    if {[dict exists $header device] && [dict get $header device] eq "pmos"} {
+        check_pmos $table
+    }
+    return $table
+}
+
+# A pMOS table with a bias below zero or an ID, gm or Cgg at or below zero
+# was written in the nMOS's sense, or is not a pMOS table
+proc ::cirfet::tables::check_pmos {table} {
+    variable pmos_biases
+    variable pmos_positive
+    set file [dict get $table file]
+    set columns [dict get $table columns]
+    foreach name [concat $pmos_biases $pmos_positive] {
+        if {$name ni $columns} {
+            error "tables: $file: the pMOS table has no $name column"
+        }
+    }
+    dict for {group rows} [dict get $table groups] {
+        foreach row $rows {
+            foreach name [concat $pmos_biases $pmos_positive] {
+                set value [lindex $row [lsearch -exact $columns $name]]
+                if {$name in $pmos_biases ? $value < 0 : $value <= 0} {
+                    set at [lmap bias $pmos_biases {
+                        format "%s %.6g" $bias [lindex $row [lsearch -exact $columns $bias]]
+                    }]
+                    error "tables: $file: $name [format %.6g $value] at [join $at {, }] is\
+                        [expr {$name in $pmos_biases ? "below zero" : "not above zero"}],\
+                        but a pMOS table holds magnitudes in the pMOS's own sense"
+                }
+            }
+        }
+    }
+}
+
+# A table that must be of the bare pMOS
+proc ::cirfet::tables::load_pmos {file} {
+    set table [load $file]
+    if {![dict exists $table header device] || [dict get $table header device] ne "pmos"} {
+        set device [expr {[dict exists $table header device] ? [dict get $table header device] : "none"}]
+        error "tables: $file is not a pMOS table, its device is '$device'"
+    }
     return $table
 }
 

@@ -423,4 +423,92 @@ test tables-9.6 {whole-number biases between grid values interpolate as real num
     list [cirfet::tables::at_vgs $table ID 1 1 0] [cirfet::tables::lookup $table ID VGS 1 1 0]
 } -result {25.0 25.0}
 
+# pMOS tables, written here from the linear table with the device pmos
+
+set pmos_folder [file join $root build tests tables pmos]
+file delete -force $pmos_folder
+file mkdir $pmos_folder
+set handle [open [case linear]]
+set linear_text [read $handle]
+close $handle
+
+proc pmos_case {name text} {
+    set file [file join $::pmos_folder $name.tsv]
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+    return $file
+}
+
+proc as_pmos {text} {
+    string map [list "# device\textracted\n" "# device\tpmos\n"] $text
+}
+
+# The text with one field of every row changed by script, the value in v
+proc rows_map {text index script} {
+    set lines {}
+    foreach line [split $text \n] {
+        set fields [split $line \t]
+        if {[string is double -strict [lindex $fields 0]]} {
+            set v [lindex $fields $index]
+            lset fields $index [eval $script]
+        }
+        lappend lines [join $fields \t]
+    }
+    join $lines \n
+}
+
+test tables-10.1 {pMOS path beside the nMOS tables} -body {
+    cirfet::tables::pmos_path build/tables ss 85
+} -result build/tables/pmos/ss_85.tsv
+
+test tables-10.2 {pMOS path of a corner not in the kit} -body {
+    cirfet::tables::pmos_path build/tables nokit 27
+} -returnCodes error -match glob -result {*unknown corner 'nokit'*}
+
+test tables-10.3 {pMOS table read and looked up as the nMOS table is} -body {
+    set table [cirfet::tables::load_pmos [pmos_case tt_27 [as_pmos $linear_text]]]
+    list [cirfet::tables::header $table device] \
+        [expr {[cirfet::tables::lookup $table ID VGS 0.55 0.55 0.25]
+            == [cirfet::tables::lookup $linear ID VGS 0.55 0.55 0.25]}]
+} -result {pmos 1}
+
+test tables-10.4 {pMOS table missing} -body {
+    cirfet::tables::load_pmos [cirfet::tables::pmos_path [file join $root build tests tables] ff 85]
+} -returnCodes error -match glob -result {*tables/pmos/ff_85.tsv: no such file}
+
+test tables-10.5 {pMOS table with a garbled number} -body {
+    cirfet::tables::load_pmos [pmos_case garbled [string map {0.00045 0.00045x} [as_pmos $linear_text]]]
+} -returnCodes error -match glob -result {*garbled.tsv line 10: '0.00045x' is not a finite number}
+
+test tables-10.6 {pMOS table with ID in the nMOS sense} -body {
+    cirfet::tables::load [pmos_case id_signed [rows_map [as_pmos $linear_text] 3 {expr {-$v}}]]
+} -returnCodes error -match glob \
+    -result {*id_signed.tsv: ID -0.00015 at VGS 0.4, VDS 0.5, VSB 0 is not above zero, but a pMOS table holds magnitudes*}
+
+test tables-10.7 {pMOS table with VDS in the nMOS sense} -body {
+    cirfet::tables::load [pmos_case vds_signed [rows_map [as_pmos $linear_text] 1 {expr {-$v}}]]
+} -returnCodes error -match glob -result {*vds_signed.tsv: VDS -0.5 at * is below zero*}
+
+test tables-10.8 {pMOS table with a gm of zero} -body {
+    cirfet::tables::load [pmos_case gm_zero [rows_map [as_pmos $linear_text] 4 {expr {0}}]]
+} -returnCodes error -match glob -result {*gm_zero.tsv: gm 0 at * is not above zero*}
+
+test tables-10.9 {pMOS table with no Cgg column} -body {
+    cirfet::tables::load [pmos_case no_cgg [string map {\tCgg\t \tCgX\t} [as_pmos $linear_text]]]
+} -returnCodes error -match glob -result {*no_cgg.tsv: the pMOS table has no Cgg column}
+
+test tables-10.10 {nMOS table where a pMOS table is wanted} -body {
+    cirfet::tables::load_pmos [case linear]
+} -returnCodes error -match glob -result {*tables_linear.tsv is not a pMOS table, its device is 'extracted'}
+
+test tables-10.11 {table with no device where a pMOS table is wanted} -body {
+    cirfet::tables::load_pmos [pmos_case no_device [string map [list "# device\textracted\n" ""] $linear_text]]
+} -returnCodes error -match glob -result {*no_device.tsv is not a pMOS table, its device is 'none'}
+
+test tables-10.12 {an nMOS table keeps its signs unchecked} -body {
+    set table [cirfet::tables::load [pmos_case nmos_signed [rows_map $linear_text 3 {expr {-$v}}]]]
+    cirfet::tables::header $table device
+} -result extracted
+
 cleanupTests

@@ -741,3 +741,51 @@ proc ::cirfet::wiring::pair_table {fixtures} {
     lappend lines "" "The search stops at [dict get $fixtures largest] input units a side, the largest that the fixtures of every ratio reach."
     return [join $lines \n]
 }
+
+# What the core's output adds, from the extracted output fixture, each the
+# mean of the two sides in farads: at the drain to the rails (drain), between
+# the two drains (same), at C1's bottom plate to the rails and, counted
+# twice, to the other side's (out), across C1 outside its device (bridge),
+# less the coupling from a drain to the other side's bottom plate, which in
+# differential drive loads both nodes twice and couples them the other way
+# once (cross), and, where folder is given, the series resistance from the
+# drain's port to C1's top plate, which ngspice solves there
+proc ::cirfet::wiring::output {file {subckt lna_output} {folder {}}} {
+    set loads [dict create]
+    foreach net {DP DN OUTP OUTN} {
+        dict set loads $net [capacitance $file $subckt $net]
+    }
+    set part [dict create drain 0.0 same 0.0 out 0.0 bridge 0.0 cross 0.0]
+    foreach {drain out other_drain other_out} {DP OUTP DN OUTN DN OUTN DP OUTP} {
+        dict for {net value} [dict get $loads $drain] {
+            if {$net eq $other_drain} {
+                dict set part same [expr {[dict get $part same] + $value / 2}]
+            } elseif {$net eq $out} {
+                dict set part bridge [expr {[dict get $part bridge] + $value / 2}]
+            } elseif {$net eq $other_out} {
+                dict set part cross [expr {[dict get $part cross] + $value / 2}]
+            } else {
+                dict set part drain [expr {[dict get $part drain] + $value / 2}]
+            }
+        }
+        dict for {net value} [dict get $loads $out] {
+            if {$net eq $other_out} {
+                dict set part out [expr {[dict get $part out] + $value}]
+            } elseif {$net ni [list $drain $other_drain]} {
+                dict set part out [expr {[dict get $part out] + $value / 2}]
+            }
+        }
+    }
+    set cross [dict get $part cross]
+    set result [dict create drain [expr {[dict get $part drain] + 2 * $cross}] same [dict get $part same] \
+        out [expr {[dict get $part out] + 2 * $cross}] bridge [expr {[dict get $part bridge] - $cross}]]
+    if {$folder ne ""} {
+        set series {}
+        foreach net {DP DN} {
+            lassign [capacitor_terminals $file $subckt cap_cmim $net] terminal
+            lappend series [spread [file join $folder $net] $file $subckt $net [list $terminal]]
+        }
+        dict set result series [expr {([lindex $series 0] + [lindex $series 1]) / 2}]
+    }
+    return $result
+}

@@ -567,4 +567,69 @@ test wiring-11.5 {the wiring between, at, below and above the fixtures, in eithe
     set result
 } -result {{-16.0 32.0 80.0 128.0 208.0 288.0 368.0} {-16.0 32.0 80.0 128.0 208.0 288.0 368.0}}
 
+# the output fixture: C1's strap and the wiring around it
+# (tests/cases/wiring_output.spice has each part by hand)
+
+# (wiring-11.x leaves root at a hand-made tree, so the checkout is found anew)
+set output_root [file normalize [file join [file dirname [info script]] ..]]
+set output_file [file join $cases wiring_output.spice]
+set output_runs [file join $output_root build tests wiring_output]
+file mkdir $output_runs
+
+test wiring-12.1 {each part of the output fixture by hand, a capacitor inside a net left out} -body {
+    fF [cirfet::wiring::output $output_file wiring_output]
+} -result {bridge 2.600 drain 7.050 out 7.800 same 1.000}
+
+test wiring-12.2 {without a folder the output has no series resistance} -body {
+    dict exists [cirfet::wiring::output $output_file wiring_output] series
+} -result 0
+
+test wiring-12.3 {the series resistance through ngspice: 0.75 ohm on P, 1.25 on N, the mean} -body {
+    set result [cirfet::wiring::output $output_file wiring_output [file join $output_runs series]]
+    list [fF [dict remove $result series]] [near [dict get $result series] 1.0 1e-6] \
+        [near [cirfet::wiring::spread [file join $output_runs p] $output_file wiring_output DP DP__b] 0.75 1e-6] \
+        [near [cirfet::wiring::spread [file join $output_runs n] $output_file wiring_output DN DN__b] 1.25 1e-6]
+} -result {{bridge 2.600 drain 7.050 out 7.800 same 1.000} 1 1 1}
+
+test wiring-12.4 {an output fixture without a port OUTN fails} -body {
+    cirfet::wiring::output $output_file wiring_output_noport
+} -returnCodes error -match glob -result {*OUTN is not a port of wiring_output_noport*}
+
+test wiring-12.5 {a garbled capacitor of the output fixture fails} -body {
+    cirfet::wiring::output $output_file wiring_output_garbled
+} -returnCodes error -match glob -result {*capacitor line 3 of wiring_output_garbled*not 'C a b value'*}
+
+test wiring-12.6 {a missing output fixture fails} -body {
+    cirfet::wiring::output [file join $cases wiring_output_none.spice]
+} -returnCodes error -match glob -result {*extracted netlist not found*wiring_output_none.spice}
+
+test wiring-12.7 {a side whose C1 is no cap_cmim fails for the series resistance} -body {
+    cirfet::wiring::output $output_file wiring_output_nocap [file join $output_runs nocap]
+} -returnCodes error -match glob -result {*no cap_cmim on DN in wiring_output_nocap*}
+
+# In differential drive V(OUTN) = -V(OUTP), so 1 fF from DP to OUTN draws
+# jw 1f (V(DP) + V(OUTP)) from DP, and 1 fF from DN to OUTP the same from
+# OUTP. The half circuit that lna.tcl and the schematic form build, drain at
+# DP, bridge across C1 and out at OUTP, must draw the same currents for any
+# V(OUTP); here V(DP) = 1 and V(OUTP) = 0.3, so 1.3 fF times jw at each,
+# which takes drain and out of 2 cross and bridge of minus cross.
+test wiring-12.8 {the cross coupling alone: the half circuit draws the fixture's currents at DP and OUTP} -body {
+    set parts [cirfet::wiring::output $output_file wiring_output_cross]
+    set vd 1.0
+    set vo 0.3
+    set model_d [expr {1e15 * ([dict get $parts drain] * $vd + [dict get $parts bridge] * ($vd - $vo))}]
+    set model_o [expr {1e15 * ([dict get $parts out] * $vo + [dict get $parts bridge] * ($vo - $vd))}]
+    list [format %.3f $model_d] [format %.3f $model_o]
+} -result {1.300 1.300}
+
+# build/extracted/lna_output.spice in fF: drain (2.14435 + 2.47945) / 2 +
+# cross (0.03846 + 0.46036) / 2 = 2.3119 + 0.24941, same 1.30928, out
+# 1.92052 + 2 x 0.35614 + 0.24941, bridge (0.99696 + 1.41886) / 2 - 0.24941,
+# series (0.622524 + 0.589217) / 2 ohm, each strap a single resistor
+test wiring-12.9 {the project's extracted output fixture by hand} -body {
+    set result [cirfet::wiring::output [file join $output_root build extracted lna_output.spice] lna_output \
+        [file join $output_runs extracted]]
+    list [fF [dict remove $result series]] [near [dict get $result series] 0.6058705 1e-6]
+} -result {{bridge 0.958 drain 2.811 out 3.132 same 1.309} 1}
+
 cleanupTests

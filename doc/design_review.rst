@@ -338,3 +338,103 @@ on the numbering, and the rows below are those whose part is built.
        invariants-1.1 onward on committed fixtures (each limit just past
        and just inside, a missing figure, a garbled file, a missing
        corner). Its misses are listed in tests/invariant_misses.
+   * - R22
+     - moderate
+     - A fault that must fail S21 says nothing while S21 already fails
+       without it, and the tt-tables patch moves S21 by less than the
+       sizer's margin.
+     - m1_width_halved_s21 and tt_tables_in_ss_sizing_s21 come once
+       s21_center passes on the clean design and the sizer predicts S21. The
+       tt-tables entry is expected to stay uncaught and stands in
+       signoff/pending with the S21 that it gives; the margin is not cut to
+       catch it.
+     - ``signoff run signoff/lna.toml`` at commit COMMIT17: the clean core
+       meets s21_center at every corner (14.42 dB at ss 85 C),
+       m1_width_halved_s21 fails it (12.11 to 13.41 dB), and
+       tt_tables_in_ss_sizing_s21 does not (15.56 and 14.79 dB at ss),
+       listed as lna:faults:tt_tables_in_ss_sizing_s21.
+   * - R23
+     - moderate
+     - At -30 dBm per tone the IM3 of a design with an IIP3 near 0 dBm sits
+       60 to 90 dB under the tones, near the simulator's numerical floor.
+     - The level is set where IM3 moves 3 dB for each dB of the tones, and
+       the floor is shown on a linear stand-in. On this core IM3 reaches
+       the 3:1 region only some 55 dB down, not at the 40 to 50 dB that the
+       finding proposed, so the deck runs at -32 dBm, 58 dB down, with the
+       floor 90 dB further. (Benches, section Two-tone level)
+     - Tests bench-8.1 (a cubic VCCS reads its analytic IIP3 within
+       0.5 dB), bench-8.2 (the linear stand-in's floor, 150 dB under the
+       tones) and bench-8.3 (on the extracted core at tt 0 C, 6 dB lower
+       tones move IM3 by 18 +- 1 dB, the IIP3 by 0.5 dB or less, and the
+       floor lies 20 dB or more under the IM3 that is read).
+
+The third round's reading of the mixer, R24 to R28, is answered by the mixer's first release at schematic level (the design note "Mixer").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 32 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R24
+     - serious
+     - A specification of stretch rows only leaves signoff's spec check
+       with no binding row to measure, so the run fails.
+     - signoff/mixer.limits.toml, copied again from the lock, holds the
+       bleed ratio as a binding row (0.7 to 0.8). The bench that prints it
+       is named dc, and the row stands in signoff/pending as
+       mixer:spec:bleed_ratio until the mixer has a layout.
+     - ``signoff run signoff/mixer.toml`` in ``make check`` at commit
+       COMMIT18 ends SIGNOFF OPEN, with that row its only open item, met
+       on the schematic at every corner (0.740 to 0.774).
+   * - R25
+     - serious
+     - Tests in ``make test`` that hold the dc bench's ratio and margins
+       would run before ``signoff run`` writes them.
+     - ``bin/cirfet check mixer``, a make step after ``signoff run
+       signoff/mixer.toml``, reads report.json and the dc logs, fails on a
+       missing figure, file or corner, and keeps tests/mixer_misses.
+     - cirfet/mixer_check.test on written trees: ratios of 0.69, 0.70,
+       0.80 and 0.81 in both states, margins of 49 and 51 mV, unequal
+       corners in both orders, a missing corner, a garbled log.
+   * - R26
+     - serious
+     - A dc bench with the LO parked reads the crossing state, which hides
+       the quad's margin at the LO peak and the ratio's fall under the LO.
+     - The dc bench reads every margin with the LO parked and at plus and
+       minus its peak, and the ratio parked and as the mean over 263 whole
+       LO periods of the LO alone. The sizer solves the same states and
+       holds both ratios and every margin at every corner.
+     - The dc bench at every corner of ``signoff run signoff/mixer.toml``
+       and ``bin/cirfet check mixer``: the ratio falls by 0.031 to 0.039
+       under the LO, to 0.709 at its least (ff 85 C), and the quad's least
+       margin is 85.5 mV at the LO peak at ff 85 C. Tests mixer_bench-3.x
+       hold the bench's picks of the lesser side in both orders.
+   * - R27
+     - serious
+     - One LO common-mode level for all corners moves the M1 drain by some
+       100 mV, so the level that gives M1 its margin at ss drives the quad
+       into triode at ff 85 C.
+     - mixer_core carries a replica of one quad unit on a divider at the
+       M1 drain's voltage, which sets LOCM at every corner; the bench's LO
+       and the next release's buffer ride on it.
+     - The sizer's prediction: the M1 drain within 0.251 to 0.289 V while
+       LOCM moves from 0.706 to 0.815 V; the bench's margins above.
+   * - R28
+     - serious
+     - At a quarter of the current the quad's source conductance competes
+       with M1's and the bleed source's output conductance, so the plain
+       (2 / pi) gm RL reads several dB high.
+     - The sizer and the hand check use (2 / pi) gm1 RL Gq / abs(Gq + gds1
+       + gds_bleed + j w C_X), with Cc's divider, and the sizer then the
+       LO's fundamental of the quad's split over the period; the plain form
+       is printed beside it.
+     - Test mixer-4.1 holds the printed prediction to the formula by hand.
+       Against the bench at tt 27 C the formula still reads 4.9 dB high
+       and the sizer 4.0 dB high (18.33 and 17.48 against 13.44 dB), where
+       the finding expected 0.6 dB; at 0.5 GHz the sizer is within 1.0 dB.
+       This stays a miss (the design note "Mixer", section Conversion
+       gain).

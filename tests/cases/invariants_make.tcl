@@ -1,13 +1,13 @@
 # tclsh tests/cases/invariants_make.tcl writes the invariants/ cases beside
 # this script: trees in the form that signoff leaves, with report.json and
-# the sparam and headroom logs at tt_0c and ss_0c, and the misses files.
+# the sparam, headroom and psrr logs at tt_0c and ss_0c, and the misses files.
 
 set folder [file join [file dirname [file normalize [info script]]] invariants]
 set stamp "# made by tclsh tests/cases/invariants_make.tcl"
 
 set good {
-    tt_0c {f_res_ghz 5.25 zin_re_ohm 50.0 m1_margin_mv 250 m2_margin_mv 450}
-    ss_0c {f_res_ghz 5.28 zin_re_ohm 48.0 m1_margin_mv 220 m2_margin_mv 500}
+    tt_0c {f_res_ghz 5.25 zin_re_ohm 50.0 m1_margin_mv 250 m2_margin_mv 450 psrr_db 27.0 psrr_cm_db -3.5}
+    ss_0c {f_res_ghz 5.28 zin_re_ohm 48.0 m1_margin_mv 220 m2_margin_mv 500 psrr_db 26.0 psrr_cm_db -3.0}
 }
 
 proc write {file text} {
@@ -93,6 +93,16 @@ proc run_log {corner figures before} {
     return [join $lines \n]\n
 }
 
+proc psrr_log {figures} {
+    set lines [list $::stamp "" "No. of Data Rows : 21"]
+    foreach name {psrr_db psrr_cm_db} {
+        if {[dict exists $figures $name]} {
+            lappend lines "$name = [number [dict get $figures $name]]"
+        }
+    }
+    return [join $lines \n]\n
+}
+
 # One tree: the good figures with changes {corner name value ...}, and lines
 # printed before the figures, as {corner bench line ...}
 proc tree {name changes {before {}}} {
@@ -116,6 +126,7 @@ proc tree {name changes {before {}}} {
         write [file join $base spec sparam $corner post.log] [post_log $values [dict get $lines sparam]]
         write [file join $base spec headroom $corner run.log] \
             [run_log $corner $values [dict get $lines headroom]]
+        write [file join $base spec psrr $corner run.log] [psrr_log $values]
     }
     return $base
 }
@@ -144,6 +155,8 @@ foreach {name changes} {
     unequal_ss_worse {tt_0c zin_re_ohm 44.0 tt_0c f_res_ghz 5.36 ss_0c zin_re_ohm 43.0 ss_0c f_res_ghz 5.38}
     no_figure       {ss_0c zin_re_ohm -}
     nan_figure      {ss_0c m1_margin_mv nan}
+    no_psrr         {tt_0c psrr_db -}
+    nan_psrr        {ss_0c psrr_cm_db nan}
 } {
     tree $name $changes
 }

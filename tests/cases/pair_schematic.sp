@@ -16,5 +16,7 @@ XM2N_1 DN VDD XN VSS lna_unit_bulk
 Xpair GP GN SP SN DP DN IBIAS VDD VSS lna_pair
 XCCP GP INP cap_cmim w=36.5u l=36.5u
 XCCN GN INN cap_cmim w=36.5u l=36.5u
+XC1P DP OUTP cap_cmim w=11u l=11u
+XC1N DN OUTN cap_cmim w=11u l=11u
 RBP GP IBIAS 20k
 .ends lna_core

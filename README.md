@@ -1,14 +1,14 @@
 # Cirfet
 
-Cirfet sizes inductively degenerated CMOS LNAs and current-bleeding Gilbert mixers on IHP SG13G2 from the layout that it will draw. A hand-drawn unit finger is extracted with its parasitics and characterised, so the sizing tables already carry the finger's Cgd, gate resistance and wiring. The proof design is a differential 5.25 GHz LNA for a WLAN receiver (5.15 to 5.35 GHz).
+Cirfet sizes inductively degenerated CMOS LNAs and current-bleeding Gilbert mixers on IHP SG13G2 from the layout that it will draw. A hand-drawn unit finger is extracted with its parasitics and characterised, so the sizing tables already carry the finger's Cgd, gate resistance and wiring. The proof design is a differential 5.25 GHz LNA for a WLAN receiver (5.15 to 5.35 GHz), and the second proof a current-bleeding Gilbert mixer, sized by the same tool and simulated at schematic level.
 
-This release holds the leaf cells, their test arrays, the sign-off path, the characterisation of the unit finger, the sizer's inputs (the wiring of every net of the pair, read from pair fixtures, the design input and the passive models), the sizer with its netlister, the core tiler, and the sparam, noise, dc and headroom benches on the extracted core. The two-tone and PSRR benches follow, and each part that is missing or unmet has a row in signoff/pending.
+This release holds the leaf cells, their test arrays, the sign-off path, the characterisation of the unit finger, the sizer's inputs (the wiring of every net of the pair, read from pair fixtures, the design input and the passive models), the sizer with its netlister, the core tiler, the sparam, noise, dc, headroom, two-tone and PSRR benches on the extracted core, and the mixer's sizer, netlist and benches at schematic level. Each part that is missing or unmet has a row in signoff/pending.
 
 ## Set-up
 
 ```
 make          # draws the leaves and their test arrays, extracts the unit, builds its tables and charts, sizes the LNA, tiles lna_pair and lna_core
-make check    # runs the unit tests, the second simulation of the tables, the prediction check, the guard-ring check, signoff run signoff/lna.toml, then the invariant check on its bench figures
+make check    # runs the unit tests, the second simulation of the tables, the prediction check, the guard-ring check, signoff run signoff/lna.toml and the invariant check on its bench figures, then signoff run signoff/mixer.toml and the mixer's check
 ```
 
 The project needs `signoff`, the sign-off command of this machine, besides Magic, ngspice and KLayout with the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Until every row of signoff/pending is met, the run ends SIGNOFF OPEN. `.ci/run` installs the Debian packages that a fresh machine lacks and runs `make check` with an empty HOME.
@@ -26,7 +26,7 @@ The leaves are drawn in Magic with box and paint by the scripts in cells/, with 
 | lna_leaf_array4 | the same with four units per side, extracted only, for the gate wiring per unit | SA, DA, DB, SB, GA, GB, VSS |
 | lna_unit_strap | characterisation fixture: one lna_unit with both gate bars driven from G through a Via2 and Metal3 each | D, G, S |
 
-Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input fixture lna_input and the pair fixtures lna_pair_N1_N2, which cirfet/pair.tcl tiles at three sizes for each cascode ratio. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
+Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input and output fixtures lna_input and lna_output (Cc, Rb and C1 with their straps, drawn by the core's own code) and the pair fixtures lna_pair_N1_N2, which cirfet/pair.tcl tiles at three sizes for each cascode ratio. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
 
 The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
 
@@ -36,7 +36,7 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Sizing
 
-`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives, and the reference current) and build/lna/prediction.tsv. The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
+`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives, and the reference current) and build/lna/prediction.tsv. The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification: the bias, gm and the capacitances, both resonances and S21. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
 
 ## Layout
 
@@ -44,7 +44,11 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Benches
 
-The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current) and headroom (VDS over VDSsat of M1 and M2 on named replicas). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants. doc/benches.md gives the definitions, the known answers and the figures of every row.
+The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current), headroom (VDS over VDSsat of M1 and M2 on named replicas), twotone (IIP3 from tones at 5.24 and 5.26 GHz) and psrr (the supply's ripple against the outputs). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants. doc/benches.md gives the definitions, the known answers and the figures of every row.
+
+## Mixer
+
+`bin/cirfet size designs/wlan5g_mixer.tcl` (`make mixer`) sizes the mixer from the nMOS unit tables and bare sg13_lv_pmos tables and writes build/mixer/sizing.tcl, build/mixer/mixer.sp (mixer_core, kit devices only), build/mixer/bench.sp and build/mixer/prediction.tsv, of which designs/wlan5g_mixer.sized.tcl is the committed copy. signoff/mixer.toml runs the conversion and dc benches (benches/mixer_*.sp) on the schematic at the six corners, and `bin/cirfet check mixer` then holds the bleed ratio and the margins at every corner. doc/mixer.md gives the circuit, the sizing, the hand check and the figures.
 
 ## Layout of the repository
 

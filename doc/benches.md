@@ -28,6 +28,8 @@ The fixture leaves the ports RFP, RFN, OUTP and OUTN to the bench. A known circu
 | noise | .noise over the band in 10 MHz steps, with a 100 ohm differential source at 290 K through an ideal balun | nf_max_db, nf_center_db |
 | dc | .op with the ports terminated in 50 ohm | idd_ma |
 | headroom | .op, with a replica of M1 and M2 on each side | m1_margin_mv, m2_margin_mv, and each side's margin |
+| twotone | .tran of two tones at 5.24 and 5.26 GHz of -32 dBm each, from the 100 ohm differential port through an ideal balun, 50 ohm loads | iip3_dbm, im3_dbc, tone_db, im3_db, pin_dbm |
+| psrr | .ac with 1 V of ripple on VDD, the inputs in 50 ohm, 50 ohm loads | psrr_db, psrr_cm_db, psrr_min_db |
 
 The sparam bench writes both sweeps with wrdata, because `meas` on an .sp plot crashes ngspice 45, and its post step `bin/cirfet post sparam designs/wlan5g_lna.tcl` reads them (cirfet/sparam.tcl). The differential two-port is formed from the 4-port matrix with ports 1 and 2 the inputs P and N and ports 3 and 4 the outputs, Sdd11 = (S11 - S12 - S21 + S22) / 2 and likewise for the others, at a reference of 100 ohm.
 
@@ -44,8 +46,16 @@ The sparam bench writes both sweeps with wrdata, because `meas` on an .sp plot c
 | nf_max_db, nf_center_db | 10 log10 of the input-referred noise over 4 k T0 100 ohm with T0 = 290 K, the greatest over the band and the value at 5.25 GHz |
 | idd_ma | the current drawn from the supply, the reference included |
 | m1_margin_mv, m2_margin_mv | VDS minus VDSsat of the replica, the lesser of the two sides |
+| tone_db, im3_db | the mean in dB of the differential output's amplitude at 5.24 and 5.26 GHz, and at 5.22 and 5.28 GHz |
+| im3_dbc, iip3_dbm | im3_db minus tone_db, and pin_dbm - im3_dbc / 2, with pin_dbm the available power of each tone |
+| psrr_db, psrr_cm_db | 20 log10 of the ripple over the differential output, v(outp) - v(outn), and over the common-mode output, the mean of the two, at 5.25 GHz |
+| psrr_min_db | the least psrr_db over the band |
 
 The noise source is the 100 ohm resistor of the balun's primary. In ngspice 45 a resistor's temp sets a noise temperature of 300.15 K plus the value, and dtemp, which is relative to the circuit, works. The circuit's temperature is not a param, so a B source carries it as a voltage, the control block reads it after an operating point, and `alter` sets the source's dtemp to 16.85 C minus it. The balun is made of noiseless controlled sources, two voltage sources that put plus and minus half the primary's voltage on RFP and RFN and two current sources that draw the matching current from the primary, and the 50 ohm loads carry noisy=0, so NF follows the IEEE definition.
+
+The twotone bench takes its bias from the operating point and runs a transient to 80 ns at a fixed 5 ps step. The first 30 ns let the input and output resonances settle. The next 50 ns are one period of the 20 MHz beat, so they hold whole periods of both tones and both products, which lie 20 MHz apart, and each is a single bin of a discrete Fourier transform with no window. After `linearize` the deck forms each amplitude as 2 abs(mean(x exp(-j w t))) over the 10000 points of the window in its own control block, so no post step is needed. The tones' level is the one place where the design review's guidance and the measurement part (section Two-tone level below).
+
+The psrr bench sets the supply's AC magnitude with `alter @vdd[acmag] = 1`, so it needs no line of its own in the fixture. The specification has no row for PSRR, so it gates nothing. The invariant check after `signoff run` reads both figures at every corner and fails on a missing or garbled one (tests invariants-3.8 and 3.9).
 
 The extracted core renumbers its devices, so no device parameter of M1 or M2 can be read by name. The headroom bench copies the gate, drain and source voltages of each device's nets (xcore.gp, xcore.xpair.xp and SP for M1P, VDD, DP and xcore.xpair.xp for M2P, and the same on the N side) onto a replica finger through voltage-controlled voltage sources, which load nothing in the core, and reads the replica's vdss. It is a bench of its own, so that a failed measurement there can't void idd_ma. The specification has no row for the margins, so signoff/lna.toml gives them two stretch rows of its own, which only make signoff run the bench and print them.
 
@@ -63,10 +73,27 @@ The extracted core renumbers its devices, so no device parameter of M1 or M2 can
 | bench-3.1 | the source alone, its balun into the loads | NF 0.00 dB at 0, 27 and 85 C | -0.000002 dB at each |
 | bench-3.2 | the matched 3 dB pad at the circuit's temperature | 2.88, 3.09 and 3.49 dB at 0, 27 and 85 C | 2.882, 3.086, 3.493 dB |
 | bench-5.2 | fixed voltages on the nets the replicas read, each side lower in turn | the lesser side's margin, in both orders | taken from the lower side each time |
+| bench-8.1 | a current of g1 v + g3 v^3 into the loads, g1 = 20 mS and g3 = 0.422 S/V^2, the inputs in 50 ohm | IIP3 -5.00 dBm | -4.87 dBm, within 0.5 dB |
+| bench-8.2 | the same with g3 = 0, the deck's floor | IM3 90 dB or more under the tones | -149.8 dBc |
+| bench-8.5 | a tenth of the ripple on OUTP alone | psrr_db 20.00, psrr_cm_db 26.02 | 20.00, 26.02 |
 
 The hand figures of the circuits are in their own files. The pad of bench-2.1 shows differentially 100 ohm beside 200 ohm at the input (66.7 ohm, so Sdd11 = -0.2) and delivers 0.2 of the source's voltage to the load (Sdd21 = 0.4). The mu of the lines in bench-2.4 comes from their ABCD matrices, worked at every point of both sweeps.
 
 The post step itself is held by cases on written sweeps: the differential matrix of sixteen distinct terms (bench-6.1, which a transposed index fails), the greatest and least in both orders (6.3), a band edge on the grid and one point past it (6.4), the resonance nearest the centre in both orders (6.5), a crossing that only falls (6.6), the peak between points and at an end of the range (6.7), the value between two points (6.8) and S21 and its peak on a written line (6.10). A missing sweep, one without its column names, a value that is not a number, a short row, one frequency and a falling frequency all fail (7.1 to 7.5), and so do the post command without a folder or with an empty one (7.6, 7.7) and a bench figure that ngspice prints as nan or not at all (7.8).
+
+## Two-tone level
+
+The design review (finding R23) asked for a level that puts IM3 40 to 50 dB under the tones, with the floor shown on a linear stand-in at least 20 dB under the IM3 that is read, and for the figure to be taken where IM3 moves 3 dB for each dB of the tones. On this core the two do not meet. At tt 0 C on the extracted core, with the deck's level changed and nothing else:
+
+| tones (dBm) | IM3 under the tones (dBc) | IM3 (dB) | IIP3 (dBm) |
+|---|---|---|---|
+| -26 | 44.15 | -61.52 | -3.92 |
+| -30 | 53.99 | -75.27 | -3.00 |
+| -32 | 58.41 | -81.67 | -2.80 |
+| -36 | 66.93 | -94.18 | -2.53 |
+| -38 | 71.29 | -100.53 | -2.36 |
+
+Made by `cirfet::bench::run` of benches/twotone.sp at commit COMMIT18, one run per level. From -26 to -32 dBm IM3 moves 20.15 dB and the IIP3 1.12 dB, so at -26 dBm, where IM3 lies 44 dB down, the core is not yet in the 3:1 region: a fifth-order term still bends it. From -32 to -38 dBm IM3 moves 18.86 dB and the IIP3 0.44 dB, both inside the review's bounds, so the deck runs at -32 dBm, where IM3 sits 58 dB under the tones. The floor is no concern there: the linear stand-in reads IM3 150 dB under the tones (bench-8.2), 90 dB under the IM3 that is read. Test bench-8.3 runs the core at -32 and -38 dBm on every build and holds the move to 18 +- 1 dB, the IIP3 to 0.5 dB and the floor to 20 dB under the IM3. The IIP3 still creeps up by some 0.1 dB per dB at lower levels, so the figure at -32 dBm is about 0.4 dB on the low side of the small-signal intercept.
 
 ## Second simulations
 
@@ -80,34 +107,49 @@ The headroom margins at tt 0 C (test bench-5.1). On the schematic netlist, where
 
 | corner | S11 max (dB) | S21 (dB) | S12 max (dB) | mu min | f_res (GHz) | Re(Zin) (ohm) | f_peak (GHz) | ID M1 (mA) | NF max (dB) | NF centre (dB) | IDD (mA) | M1 margin (mV) | M2 margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | -14.63 | 15.83 | -33.65 | 1.0017 | 5.231 | 35.26 | 4.951 | 3.816 | 1.916 | 1.909 | 7.771 | 201.6 | 495.8 |
-| tt_85c | -14.62 | 14.94 | -32.48 | 1.0017 | 5.260 | 35.62 | 4.939 | 3.854 | 2.501 | 2.492 | 7.848 | 206.7 | 448.6 |
-| ss_0c | -14.92 | 15.43 | -34.63 | 1.0021 | 5.260 | 35.80 | 4.837 | 3.796 | 1.921 | 1.912 | 7.732 | 160.9 | 550.5 |
-| ss_85c | -14.77 | 14.50 | -33.51 | 1.0021 | 5.291 | 35.88 | 4.829 | 3.814 | 2.523 | 2.513 | 7.767 | 162.9 | 507.8 |
-| ff_0c | -13.95 | 16.20 | -32.99 | 1.0014 | 5.194 | 33.91 | 5.081 | 3.860 | 1.911 | 1.904 | 7.860 | 251.4 | 441.7 |
-| ff_85c | -14.06 | 15.36 | -31.83 | 1.0014 | 5.213 | 34.40 | 5.064 | 3.942 | 2.481 | 2.474 | 8.024 | 254.1 | 393.9 |
+| tt_0c | -27.08 | 15.81 | -34.08 | 1.0013 | 5.232 | 50.47 | 5.004 | 4.165 | 1.873 | 1.858 | 8.520 | 121.9 | 510.6 |
+| tt_85c | -26.89 | 15.04 | -32.96 | 1.0013 | 5.222 | 49.63 | 4.992 | 4.185 | 2.431 | 2.414 | 8.560 | 122.0 | 467.4 |
+| ss_0c | -27.67 | 15.26 | -35.03 | 1.0015 | 5.264 | 50.98 | 4.878 | 4.140 | 1.903 | 1.887 | 8.470 | 80.2 | 568.3 |
+| ss_85c | -27.91 | 14.42 | -33.97 | 1.0015 | 5.256 | 49.90 | 4.870 | 4.145 | 2.489 | 2.470 | 8.480 | 76.2 | 530.2 |
+| ff_0c | -24.36 | 16.16 | -33.34 | 1.0010 | 5.194 | 48.63 | 5.147 | 4.202 | 1.858 | 1.843 | 8.594 | 173.2 | 454.6 |
+| ff_85c | -23.75 | 15.41 | -32.21 | 1.0010 | 5.179 | 47.78 | 5.131 | 4.252 | 2.404 | 2.387 | 8.694 | 171.9 | 410.3 |
 
-Made by `signoff run signoff/lna.toml` at commit c5ccff3, from the run logs under build/signoff/lna/spec/.
+Made by `signoff run signoff/lna.toml` at commit COMMIT17, from the run logs under build/signoff/lna/spec/.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| s11_band | -10 dB or less | -13.95 dB | ff_0c | met |
-| s21_center | 14 dB or more | 14.50 dB | ss_85c | met |
-| s12_band | -30 dB or less | -31.83 dB | ff_85c | met |
-| nf_band | 3.5 dB or less | 2.523 dB | ss_85c | met |
+| s11_band | -10 dB or less | -23.75 dB | ff_85c | met |
+| s21_center | 14 dB or more | 14.42 dB | ss_85c | met |
+| s12_band | -30 dB or less | -32.21 dB | ff_85c | met |
+| nf_band | 3.5 dB or less | 2.489 dB | ss_85c | met |
 | iip3 | -12 dBm or more | | | no two-tone bench yet, open in signoff/pending |
-| supply_current | 10 mA or less | 8.024 mA | ff_85c | met |
-| stability | mu 1 or more | 1.0014 | ff_0c | met |
-| nf_band_stretch | 2.8 dB or less, stretch | 2.523 dB | ss_85c | met |
+| supply_current | 10 mA or less | 8.694 mA | ff_85c | met |
+| stability | mu 1 or more | 1.0010 | ff_0c | met |
+| nf_band_stretch | 2.8 dB or less, stretch | 2.489 dB | ss_85c | met |
 | s11_yield | every sample of 40 at tt_0c, stretch | 1 | tt_0c | met |
 
-The core of 30 input and 16 cascode units, sized with every net of the pair in the node model, meets every row that a bench measures at every corner, S21 by 0.50 dB at ss 85 C. The sizer predicts 15.30 to 17.03 dB, 0.80 to 0.86 dB above the core (the design note "Sizing", section Predicted against extracted). The drain tank, where the S21 peak lies, sits at 4.83 to 5.08 GHz, within 1% of where the node model puts it. Re(Zin) is 33.9 to 35.9 ohm, outside the plan's 45 to 55 ohm, where the node model reads 35.8 to 37.7 ohm and the plan's formula, which the sizer holds, 49.8 to 53.4 ohm, so S11 is -13.9 dB at its worst.
+The core of 24 input and 12 cascode units with one bond wire a side meets every row that a bench measures at every corner, S21 by 0.42 dB at ss 85 C. The sizer predicts S21 0.18 to 0.22 dB above the core, the input resonance 0.4 to 0.6% above it and the output resonance, where the S21 peak lies, 0.22 to 0.37% above it (the design note "Sizing", section Predicted against extracted). Re(Zin) is 47.8 to 51.0 ohm, within 10% of 50 ohm at every corner, so S11 is -23.8 dB at its worst.
 
-At commit f45bd73 the core of 18 and 10 units gave 13.53 to 15.72 dB of S21 and missed 14 dB at ss 85 C, with the drain tank at 4.76 to 5.01 GHz, Re(Zin) at 46.5 to 47.9 ohm, S11 at -20.6 dB or better and NF at 3.215 dB at its worst. Its Cc reached the gate through a single Via3, Via4 and TopVia1, some 24 ohm in series with the gate, which the three by three stack now cuts to 3.85 ohm (the design note "Sizing", section Wiring of the pair). At commit b7ea39a, with the first pair layout and its sizing of 16 and 16 units, the core gave 12.52 to 14.62 dB and missed 14 dB at five corners.
+At commit c5ccff3 the core of 30 and 16 units with three bond wires gave 14.50 to 16.20 dB of S21, but its Re(Zin) was 33.9 to 35.9 ohm and its S11 -13.9 dB at its worst, because the sizer held the plan's formula for Re(Zin), which read 49.8 to 53.4 ohm for it. At commit f45bd73 the core of 18 and 10 units gave 13.53 to 15.72 dB and missed 14 dB at ss 85 C, with the drain tank at 4.76 to 5.01 GHz and NF at 3.215 dB at its worst. Its Cc reached the gate through a single Via3, Via4 and TopVia1, some 24 ohm in series with the gate, which the three by three stack now cuts to 3.85 ohm. At commit b7ea39a, with the first pair layout and its sizing of 16 and 16 units, the core gave 12.52 to 14.62 dB and missed 14 dB at five corners.
 
 mu is least at 1 GHz, the bottom of its range, at every corner. At 1 GHz Cc and C1 still reflect most of the power, so the figure sits only 0.1 to 0.2% above 1 there, as the design review's finding R10 expected of lower frequencies. It is met, but it says little about the stability of the core in the band.
 
-The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -14.79 to -14.50 dB (mean -14.64 dB, standard deviation 0.07 dB), S21 from 15.64 to 16.10 dB, f_res from 5.219 to 5.238 GHz and Re(Zin) from 35.1 to 35.4 ohm, from the same run.
+The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -27.32 to -26.88 dB (mean -27.06 dB, standard deviation 0.10 dB), S21 from 15.64 to 15.95 dB, f_res from 5.227 to 5.235 GHz and Re(Zin) from 50.0 to 50.8 ohm, from the same run.
+
+## Two-tone and supply rejection at the six corners
+
+| corner | tones (dB) | IM3 under the tones (dBc) | IIP3 (dBm) | IIP3 predicted (dBm) | PSRR differential (dB) | PSRR common mode (dB) | PSRR, least in the band (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_0c | -23.26 | 58.41 | -2.80 | 10.9 | 26.88 | -3.50 | 26.55 |
+| tt_85c | -24.04 | 57.64 | -3.18 | 7.9 | 27.88 | -3.01 | 27.52 |
+| ss_0c | -23.82 | 60.95 | -1.53 | 5.3 | 28.19 | -3.20 | 27.74 |
+| ss_85c | -24.65 | 60.90 | -1.55 | 4.3 | 29.25 | -2.70 | 28.78 |
+| ff_0c | -22.91 | 53.35 | -5.32 | 16.5 | 25.75 | -3.50 | 25.70 |
+| ff_85c | -23.67 | 52.19 | -5.91 | 11.6 | 26.71 | -3.03 | 26.62 |
+
+Made by `signoff run signoff/lna.toml` at commit COMMIT18, tones of -32 dBm. The iip3 row of the specification (-12 dBm or more) is met at every corner, by 6.1 dB at ff 85 C. The sizer's IIP3, which takes only M1's third-order term at its gate, reads 6 to 22 dB above the core, so the cascode, the output's swing and the input network's own nonlinearity set the figure, and the sizer's prediction of IIP3 is not to be trusted for margin. At the ff corners IM3 lies 52 to 53 dB under the tones, some 5 dB nearer than at tt, and the 3:1 check runs at tt 0 C only.
+
+The differential output rejects the supply's ripple by 25.7 to 29.2 dB, which only the two sides' unequal layouts leave to it, since the bench's Ld, Lg and bond wires are alike on both sides. The common mode passes the ripple with 2.7 to 3.5 dB of gain, because both drains hang from VDD through Ld, whose tank resonates near the band.
 
 ## The invariants on the extracted core
 
@@ -115,15 +157,17 @@ The plan's invariants hold the input resonance inside the band, Re(Zin) within 1
 
 | corner | f_res (GHz) | Re(Zin) (ohm) | M1 margin (mV) | M2 margin (mV) | result |
 |---|---|---|---|---|---|
-| tt_0c | 5.231 | 35.26 | 201.6 | 495.8 | Re(Zin) missed, listed |
-| tt_85c | 5.260 | 35.62 | 206.7 | 448.6 | Re(Zin) missed, listed |
-| ss_0c | 5.260 | 35.80 | 160.9 | 550.5 | Re(Zin) missed, listed |
-| ss_85c | 5.291 | 35.88 | 162.9 | 507.8 | Re(Zin) missed, listed |
-| ff_0c | 5.194 | 33.91 | 251.4 | 441.7 | Re(Zin) missed, listed |
-| ff_85c | 5.213 | 34.40 | 254.1 | 393.9 | Re(Zin) missed, listed |
+| tt_0c | 5.232 | 50.47 | 121.9 | 510.6 | pass |
+| tt_85c | 5.222 | 49.63 | 122.0 | 467.4 | pass |
+| ss_0c | 5.264 | 50.98 | 80.2 | 568.3 | pass |
+| ss_85c | 5.256 | 49.90 | 76.2 | 530.2 | pass |
+| ff_0c | 5.194 | 48.63 | 173.2 | 454.6 | pass |
+| ff_85c | 5.179 | 47.78 | 171.9 | 410.3 | pass |
 
-Made by `bin/cirfet check invariants` after the same run. The resonance and both margins pass at every corner. Re(Zin) misses 45 ohm at all six corners, and tests/invariant_misses lists the six with their reason: the sizer holds the plan's formula to the invariant, and the core now follows the node model, which reads 35.8 to 37.7 ohm. At commit f45bd73 every corner passed, with Re(Zin) at 46.5 to 47.9 ohm, because the gate's 24 ohm of via stack and its bus resistance, which the node model did not carry then, added real part. At commit b7ea39a, with the first pair layout, Re(Zin) lay 0.1 to 1.8 ohm below 45 ohm at five corners and the resonance 10 and 28 MHz above the band at tt 85 C and ss 85 C. The prediction check reads the resonance from its own AC sweep of the balun-driven input, a few MHz from the sparam bench, whose Zin is the pure differential mode with each input on its own 50 ohm port.
+Made by `bin/cirfet check invariants` after the same run, and tests/invariant_misses lists no miss. M1's margin at ss is 76 to 80 mV, some 20 mV under the sizer's prediction (97 to 100 mV), because the source's spread and the bond wire raise M1's source at DC. At commit c5ccff3 Re(Zin) missed at all six corners (33.9 to 35.9 ohm), which the re-sizing of this commit answers. At commit b7ea39a, with the first pair layout, Re(Zin) lay 0.1 to 1.8 ohm below 45 ohm at five corners and the resonance 10 and 28 MHz above the band at tt 85 C and ss 85 C. The prediction check reads the resonance from its own AC sweep of the balun-driven input, a few MHz from the sparam bench, whose Zin is the pure differential mode with each input on its own 50 ohm port.
 
-## Planted fault
+## Planted faults
 
-m1_width_halved_s11 halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout (tests/faults/m1_width_halved_s11.patch). signoff's fault check simulates s11_band alone on that core, and it fails. It was caught again by `signoff run signoff/lna.toml --only faults` at commit c5ccff3, on the core of 14 and 8 units that the patch now gives. At commit f45bd73, on the patched core of 8 and 4 units, `signoff sim` of the sparam bench read S11 of -2.9 to -3.0 dB at the six corners. Its S21 entry comes with the S21 prediction.
+m1_width_halved_s11 and m1_width_halved_s21 share one patch (tests/faults/m1_width_halved.patch). It halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout. signoff's fault check simulates the row of each entry alone on that core, and both fail. On the patched core of 12 and 6 units S11 is -4.4 to -4.6 dB and S21 12.11 to 13.41 dB at the six corners (`signoff run signoff/lna.toml` at commit COMMIT17). The S21 entry was added once s21_center passed on the clean design, because a row that already fails shows nothing when a patch fails it too (design review, R22).
+
+tt_tables_in_ss_sizing_s21 sizes the ss corners from the tt tables and rebuilds the layout. It stays uncaught, as the design review expected, and stands in signoff/pending with the S21 that it gives at ss (15.56 and 14.79 dB).

@@ -81,3 +81,34 @@ The fT ratio spans 1.074 to 1.094 over the fifteen points, and the Cgg, Cgd and 
 `make charts` runs `bin/cirfet charts` after the tables. For each corner at 27 C it writes into build/charts/ the data (CORNER_27.tsv), a gnuplot script (CORNER_27.gp) and two charts against gm/ID from 5 to 20 S/A at VDS = 0.5 V and VSB = 0, with the bare and extracted curves on each. CORNER_27_fT.png shows fT and CORNER_27_cgd_cgg.png shows Cgd/Cgg. The step needs gnuplot (Debian package gnuplot-nox) and fails if gnuplot is missing, exits non-zero or leaves a chart unwritten. The charts are build output and are not committed.
 
 In the data that `bin/cirfet charts` wrote at commit 91e4de8, the fT ratio at mos_tt falls from 1.103 at 5 S/A to 1.045 at 20 S/A. The extracted unit's Cgd/Cgg lies below the bare device's at every corner, by 3% at 5 S/A and 8% at 20 S/A, because the strap adds to Cgg and hardly to Cgd.
+
+## pMOS tables for the mixer's bleed sources
+
+The mixer's bleed current sources are sg13_lv_pmos from VDD, so `make tables` also runs `bin/cirfet characterise CORNER TEMP pmos` for the same five corners at 0, 27 and 85 C, 15 more decks, and writes build/tables/pmos/CORNER_TEMP.tsv. `::cirfet::tables::pmos_path` gives the path and `::cirfet::tables::load_pmos` reads a table that must be of the pMOS. The device is pmos_unit, two instances of sg13_lv_pmos with w=2u l=0.13u ng=1 and the bulk as a terminal of its own, the nMOS unit's size. There is no cascode table.
+
+The deck is the nMOS deck with the source on ground, the gate at -VGS, the drain at -VDS and the bulk at +VSB. Every column holds a magnitude in the pMOS's own sense: VGS is VSG, VDS is VSD, VSB is VBS, and ID is the current out of the drain. A pMOS's Y-parameters have the signs of an nMOS's, so gm, gmb, gds, the capacitances and Rg are read as in the nMOS table and come out positive. VDSsat is the magnitude of the kit model's vdss. The header line `sense` says this in each table. `load` checks a table whose device is pmos: a bias below zero, or an ID, gm or Cgg at or below zero, means a table in the nMOS's sense and fails.
+
+The grid has VGS from 0.25 to 1.3 V in 25 mV steps (43 values), VDS at 0.05 V and from 0.1 to 1.2 V in 0.1 V steps (13 values), and VSB at 0, 0.25, 0.5 and 0.75 V, 2236 rows. VDS goes to 1.2 V because the bleed source sits at 0.9 V or more. VGS goes past the nMOS's 1.2 V, because the kit pMOS is weak. Its threshold (the model's vth) is 0.416 V at mos_tt, 27 C, |VDS| 0.6 V and VBS 0. The |VGS| that carries 50 and 500 uA, read from the tables with `lookup VGS ID`:
+
+| bias | 50 uA | 500 uA |
+|---|---|---|
+| \|VDS\| 0.9 V, VBS 0 | 0.476 V (ff, 85 C) to 0.661 V (ss, 0 C) | 0.917 V (ff, 85 C) to 1.119 V (ss, 85 C); 1.020 V at tt, 27 C |
+| \|VDS\| 0.6 V, VBS 0.75 V | 0.597 V (ff, 85 C) to 0.770 V (ss, 0 C) | 1.074 V (ff, 0 C) to 1.275 V (ss, 85 C) |
+| \|VDS\| 0.3 V, VBS 0 | 0.513 V (ff, 85 C) to 0.701 V (ss, 0 C) | not reached at ss (430 to 470 uA at 1.3 V) nor at fs, 27 and 85 C |
+
+So the grid holds 50 to 500 uA at every corner and temperature for |VDS| of 0.6 V or more at any VBS of the grid, and for the bleed source (VBS 0, |VDS| 0.9 V or more) with 0.18 V to spare. At |VDS| of 0.3 V and below it runs out before 500 uA. With VDD at 1.2 V and the gate no lower than ground, |VGS| above 1.2 V can't be reached anyway.
+
+The kit gives the pMOS an interface resistance rint of 1e-12 ohm m2 against the nMOS's 1.3025e-11, so Rg is 1.24 ohm per unit against the nMOS's 25 ohm. There is no gate wiring in it.
+
+### Check against the kit device
+
+Test characterise-8.5 builds the table at mos_tt, 27 C, and compares its row at |VGS| 0.8 V, |VDS| 0.6 V and VBS 0 with a second simulation: one operating point of two sg13_lv_pmos w=2u l=0.13u ng=1, source and bulk on a 1.2 V VDD, gate at 0.4 V and drain at 0.6 V, with ID the current from the drain into the drain source and gm the sum of the model's own gm of the two instances. Test characterise-8.7 does the same with the table that `make tables` built. The limit is 2% in ID and gm.
+
+| figure | table | second simulation | difference |
+|---|---|---|---|
+| ID (uA) | 197.79 | 197.79 | 0.000% |
+| gm (mS) | 0.9605 | 0.9605 | 0.000% |
+
+The same deck with the corner, temperature and bias changed (a one-off run, not in the repository) agreed to the table's six digits at ss 85 C (144.54 uA, 0.7476 mS), ff 0 C (278.78 uA, 1.2397 mS), sf 27 C, fs 27 C, and at tt 27 C at |VGS| 1.0 V, |VDS| 0.9 V (470.55 uA, 1.4261 mS) and at |VGS| 0.65 V, |VDS| 1.2 V (101.82 uA, 0.7147 mS). At the tt 27 C point, gmb (0.1566 mS), gds (84.1 uS) and VDSsat (0.3375 V) also match the model's operating-point figures of the two instances. The check catches a table in the wrong sense: with ID and gm negated it misses by 200%, and the bare nMOS table at the same bias (379.0 uA, 2.088 mS) misses by 92% and 117% (test characterise-8.6). Both simulations use the same kit model, so the check is of the deck's signs and polarity, not of the model.
+
+Made by `tclsh cirfet/characterise.test` and `make tables` on the working tree after commit 8f999af. The nMOS decks and tables did not change: the deck text of `::cirfet::characterise::deck` at three corners and both probes and `bare_subckt` are byte-identical before and after, and all 30 nMOS tables and 30 cascode tables that `make tables` wrote afterwards are byte-identical to those made before the change.

@@ -8,8 +8,8 @@ lna_pair holds both sides of the input pair, their cascodes and the replica mirr
 
 | row | cells, left to right |
 |---|---|
-| 1 (bottom) | dummy, Mb (1 unit), M1P and M1N interleaved A B B A by pairs (30 units per side), dummy |
-| 2 (top) | dummy, Mbc (1 unit), M2P and M2N interleaved A B B A by pairs (16 units per side), dummy |
+| 1 (bottom) | dummy, Mb (1 unit), M1P and M1N interleaved A B B A by pairs (24 units per side), dummy |
+| 2 (top) | dummy, Mbc (1 unit), M2P and M2N interleaved A B B A by pairs (12 units per side), dummy |
 
 Mb stands under Mbc at the left end, so the mirror's devices see the same neighbours in both rows. Both sides of each row share one centroid, which `cirfet::tiler::check_order` holds before anything is placed. The dummies have gate, source and drain on VSS, and each ties to the ring on Metal1.
 
@@ -28,13 +28,13 @@ The input gates keep the bus scheme of the leaf array: each A unit is reached on
 
 Every source and drain strip reaches its net on its own: a Via2 onto a Metal3 pad, a Via3, and a Metal4 strap to a Via4 on a Metal5 bus. Row 1's sources go down to SP and SN below the ring, its drains up to XP and XN between the rows, where row 2's sources come down to meet them, and row 2's drains go up to DP and DN above the ring. Mb's sources share a Metal3 bus tied to the first dummy on Metal1.
 
-The widths follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal2 to Metal5 carry 0.6 mA up to 0.3 um of width and 2 mA per um above it, each Via2 to Via4 carries 0.4 mA, and each contact 0.3 mA. A strap carries one strip's current, at most 0.1 mA, against 0.6 mA for a 0.21 um strap and 0.4 mA for its single vias. `cirfet::pair::plan` sets the Metal5 buses from the worst M1 current of a side, which the sizer writes into sizing.tcl as current (4.13 mA for the design below, at ff 85 C).
+The widths follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal2 to Metal5 carry 0.6 mA up to 0.3 um of width and 2 mA per um above it, each Via2 to Via4 carries 0.4 mA, and each contact 0.3 mA. A strap carries one strip's current, at most 0.1 mA, against 0.6 mA for a 0.21 um strap and 0.4 mA for its single vias. `cirfet::pair::plan` sets the Metal5 buses from the worst M1 current of a side, which the sizer writes into sizing.tcl as current (4.25 mA for the design below, at ff 85 C).
 
 | bus | width | why |
 |---|---|---|
-| DP, DN | the side's current at 2 mA/um with a fifth to spare, 1 um at least (2.5 um) | the whole side's current |
-| SP, SN | as DP, 2 um at least (2.5 um) | the whole side's current, and their resistance degenerates M1 |
-| XP, XN | 0.5 um where both rows hold as many units, else as DP (2.5 um) | with a cascode above every input unit a node bus carries one unit's current sideways at most |
+| DP, DN | the side's current at 2 mA/um with a fifth to spare, 1 um at least (2.6 um) | the whole side's current |
+| SP, SN | as DP, 2 um at least (2.6 um) | the whole side's current, and their resistance degenerates M1 |
+| XP, XN | 0.5 um where both rows hold as many units, else as DP (2.6 um) | with a cascode above every input unit a node bus carries one unit's current sideways at most |
 | XB | 0.5 um | the mirror's 0.14 mA |
 
 The two sides' buses of one kind are 2 um apart (SP from SN, DP from DN) and 1 um (XP from XN), where the first layout had them 0.4 um apart. Row 2 stands at the first height above XN that keeps the ring's sides whole 0.8 um steps, and C1 stands at least 1 um above DN.
@@ -92,11 +92,11 @@ The drain tank is the frequency of the S21 peak. The figures of 8982a85 are thos
 
 ### The sizing that follows
 
-The tables above are the record of this layout against 8982a85's, taken at commit f45bd73 with 18 input and 10 cascode units a side. The sizer now reads every net of the pair from pair fixtures that the same code tiles (the design note "Sizing", section Wiring of the pair), and with that `make size` chose 30 input and 16 cascode units a side at 8 S/A with three bond wires (Lg 3.04 nH, Ld 3.57 nH, C1 188.3 fF). The tiler sizes the buses for 4.13 mA a side, so DP, DN, SP, SN, XP and XN are 2.5 um wide and row 2 stands at 10.6 um.
+The tables above are the record of this layout against 8982a85's, taken at commit f45bd73 with 18 input and 10 cascode units a side. The sizer now reads every net of the pair from pair fixtures that the same code tiles, and C1's surroundings from an output fixture (the design note "Sizing", sections Wiring of the pair and Output fixture). At commit c5ccff3 `make size` chose 30 input and 16 cascode units with three bond wires, and with Re(Zin) held on the node model it now chooses 24 input and 12 cascode units a side at 7 S/A with one bond wire (Lg 3.69 nH, Ld 3.79 nH, C1 181.6 fF). The tiler sizes the buses for 4.25 mA a side, so DP, DN, SP, SN, XP and XN are 2.6 um wide.
 
 ### Pair fixtures
 
-`cells/build.tcl` tiles the pair fixtures lna_pair_N1_N2 with `cirfet::pair::draw` itself, at 8, 16 and 32 input units a side and cascodes of 1, 1/2 and 1/4 of that, each with the buses that `cirfet::pair::plan` gives for 0.14 mA a unit. `bin/cirfet fixtures` writes their LVS schematics under build/fixtures, and `make leaf-pex` extracts each with its own schematic (the [vars] leaf and leaf_schematic of signoff/lna.toml). Because the fixtures come from the tiler, a patch to the tiler reaches them too, so the two layout faults build with `make retile`, which tiles lna_pair and lna_core again from the built leaf cells, fixtures and sizing and remakes nothing else (design review, finding R19).
+`cells/build.tcl` tiles the pair fixtures lna_pair_N1_N2 with `cirfet::pair::draw` itself, at 8, 16 and 32 input units a side and cascodes of 1, 1/2 and 1/4 of that, each with the buses that `cirfet::pair::plan` gives for 0.14 mA a unit. `bin/cirfet fixtures` writes their LVS schematics under build/fixtures, and `make leaf-pex` extracts each with its own schematic (the [vars] leaf and leaf_schematic of signoff/lna.toml). The output fixture lna_output is drawn by `cirfet::core::outputs`, the same code that draws C1 in the core. Because the fixtures come from the tiler, a patch to the tiler reaches them too, so the two layout faults build with `make retile`, which tiles lna_pair and lna_core again from the built leaf cells, fixtures and sizing and remakes nothing else (design review, finding R19).
 
 ### Sign-off
 
@@ -106,12 +106,13 @@ The planted fault cascode_gate_drain_short adds Metal1 from the top gate bar of 
 
 ## lna_core
 
-lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um square, 2.004 pF), the bias resistor Rb (rppd, 0.5 um by 38 um) and the output capacitor C1 (cap_cmim, 11.15 um square, 188.3 fF). Cc stands beside the pair, left for the P side and right for the N side, with its top plate on the gate side, as the plan asks, so that its bottom plate's capacitance to the substrate sits at INP. A TopMetal1 strap 2.54 um wide takes the top plate to two by two TopVia1 and a stack of three by three vias on each level down to Metal3, and a Metal3 line runs from there to the end of the pair's far gate bus, 0.8 um wider outside the ring than inside it: the GA bus at its left end for GP, the GB bus at its right end for GN. Both lines are as long as the longer of the two that the pair's ends give, so the two sides see the same wiring. Rb stands vertically 0.8 um outside the ring, its lower head tied to that gate line and its upper head to a Metal5 bias line across the top of the core, which also takes IBIAS from the pair's mirror. C1 stands above the drain buses, 1 um clear of DN at least, each top plate strapped down on TopMetal1 to a TopVia1 on DP or DN, and its bottom plate is OUTP or OUTN. The two stand over the middle of DP, the left one clear of the bias line, and a drain bus that a short cascode row leaves short of its C1's strap is drawn on to it.
+lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um square, 2.004 pF), the bias resistor Rb (rppd, 0.5 um by 38 um) and the output capacitor C1 (cap_cmim, 10.95 um square, 181.6 fF). Cc stands beside the pair, left for the P side and right for the N side, with its top plate on the gate side, as the plan asks, so that its bottom plate's capacitance to the substrate sits at INP. A TopMetal1 strap 2.54 um wide takes the top plate to two by two TopVia1 and a stack of three by three vias on each level down to Metal3, and a Metal3 line runs from there to the end of the pair's far gate bus, 0.8 um wider outside the ring than inside it: the GA bus at its left end for GP, the GB bus at its right end for GN. Both lines are as long as the longer of the two that the pair's ends give, so the two sides see the same wiring. Rb stands vertically 0.8 um outside the ring, its lower head tied to that gate line and its upper head to a Metal5 bias line across the top of the core, which also takes IBIAS from the pair's mirror. C1 stands above the drain buses, 1 um clear of DN at least, each top plate strapped down on TopMetal1, 2.54 um wide, to two by two TopVia1 on DP or DN, and its bottom plate is OUTP or OUTN. The DP and DN ports are labelled where the strap lands, which is where Ld joins the drain too, so that no stretch of the 2.5 um Metal5 bus (88 mohm per square in the kit's extraction rules) lies between Ld and C1. With the port at the bus's left end and a single TopVia1, the extracted core of commit c5ccff3 peaked 0.29 dB under its schematic form at tt 0 C (16.39 against 16.68 dB, by `cirfet::bench::run` of the sparam bench on both). The two stand over the middle of DP, the left one clear of the bias line, and a drain bus that a short cascode row leaves short of its C1's strap is drawn on to it.
 
 | port | layer | where |
 |---|---|---|
 | INP, INN | Metal5 | Cc's bottom plates |
-| SP, SN, DP, DN | Metal5 | the pair's buses |
+| SP, SN | Metal5 | the pair's buses |
+| DP, DN | Metal5 | the pair's buses, where C1's strap lands |
 | OUTP, OUTN | Metal5 | C1's bottom plates |
 | IBIAS | Metal5 | the bias line |
 | VDD | Metal3 | the cascode gate bus |

@@ -141,11 +141,13 @@ The kit's corner libraries scale cap_cmim by 0.9 at cap_bcs and 1.1 at cap_wcs, 
 
 A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8 to 32, the largest pair fixture. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA, and the reference current is what Mb under Mbc carries at that gate voltage. At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables.
 
+M1's current runs through the source's spread and the bond wires on its way to ground, so its source sits some 6 mV above VSS at DC while its gate sits at the mirror's voltage. `cirfet::sizer::degenerate` takes one Newton step from the mirror's gate voltage to the VGS at which N1 units carry their current through that resistance, and reads every figure of M1 and the cascode there. Without it the sized current was 5 to 6% above the extracted core's and S21 0.15 to 0.19 dB high.
+
 Mbc runs in triode at 0.06 to 0.2 V, which is below the 0.2 V that the plan's grid started at, and M2's source sits at the VDS of M1, up to 0.55 V. The tables therefore reach VDS 0.05 V and VSB 0.75 V. A mirror or a cascode whose solution would fall outside the grid stops the candidate rather than being clamped, and that removes every density above 9 S/A, where Mbc would need less than 50 mV.
 
 ### Small-signal model
 
-Each side is a node model of four nodes (M1's gate behind Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output. The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
+Each side is a node model of four nodes (M1's gate behind Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output, with what the output fixture adds (section Output fixture below). The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
 
 Csd, the source current for a drain drive, is a column that the tables gained for this model. In the extracted unit it is mostly the wiring between the drain and source strips, 0.95 fF per unit, and in the cascode it carries the output's swing to M1's drain and, through Cgd, to the gate. With that path and M2's gds, the model's S12 of the first candidates was -28 to -29 dB, which misses the specification's -30 dB. The search answers with a smaller cascode and by loading the drain node harder.
 
@@ -169,127 +171,165 @@ The first extraction of the core (section Prediction check) resonated 4.3 to 4.6
 
 Made by `make leaf-pex` and `cirfet::wiring::input` at commit 3185a74. The prediction check's schematic form carries the same three figures on each side.
 
+### Output fixture
+
+lna_output holds both sides' C1 with their straps as `cirfet::core::outputs` draws them in the core, over pieces of DP and DN as the pair's plan draws them for 32 units a side, just long enough for the straps' landings and for DP's strap where it crosses DN. The buses themselves are left out, because the pair fixtures hold them. C1 is 11.0 um square there, near what the search gives. `make leaf-pex` extracts it and `cirfet::wiring::output` reads, as the mean of the two sides: the drain's capacitance to the rails, the coupling between the two drains, C1's bottom plate to the rails and (twice) to the other side's, the wiring across C1 beside its device, and the resistance from the drain's port to C1's top plate. A coupling from a drain to the other side's bottom plate loads both nodes and couples them the other way in differential drive, so it is added to the first and the third figures and taken off the fourth.
+
+| figure | extracted |
+|---|---|
+| drain to the rails | 2.56 fF |
+| between the two drains | 1.31 fF |
+| bottom plate to the rails and the other side's | 2.88 fF |
+| across C1 beside its device | 0.96 fF |
+| C1's strap, port to top plate | 0.606 ohm |
+
+Made by `make leaf-pex` and `cirfet::wiring::output` at commit COMMIT17. The node model adds the first two to the drain node, puts the strap in series with C1 and the wiring beside it, and the bottom plate's figure beside the load, and the output match takes the load as 50 ohm plus the strap. The drain port of the core is labelled where C1's strap lands on its bus, where Ld joins too, so no stretch of the drain bus lies between them. The strap lands on two by two TopVia1 (a single one was 2.2 ohm, which cost 0.2 dB of S21 in a trial on the schematic form), and test pair_wiring-3.1 holds the strap's resistance to the hand figure of its vias and TopMetal1 (0.588 ohm) within 15%.
+
 ### The chosen design
 
 | value | chosen |
 |---|---|
-| gm/ID of M1 at tt 27 C | 8 S/A |
-| N1, N2 (units per side) | 30, 16 |
+| gm/ID of M1 at tt 27 C | 7 S/A |
+| N1, N2 (units per side) | 24, 12 |
 | Nb, Nbc | 1, 1 |
-| IBIAS | 136.9 uA |
-| bond wires per side | 3 (Ls = 0.300 nH) |
-| Lg | 3.04 nH, Q 10 |
-| Ld | 3.57 nH, Q 10 |
+| IBIAS | 188.4 uA |
+| bond wires per side | 1 (Ls = 0.600 nH) |
+| Lg | 3.69 nH, Q 10 |
+| Ld | 3.79 nH, Q 10 |
 | Cc | 2.004 pF (cap_cmim 36.5 um square) |
-| C1 | 188.3 fF (cap_cmim 11.15 um square) |
+| C1 | 181.6 fF (cap_cmim 10.95 um square) |
 | Rb | 19.7 kohm (rppd 0.5 um by 38 um) |
 | output loading | 2 |
-| gate spread, source spread, input series | 3.24, 1.55 and 3.85 ohm |
-| worst M1 current per side | 4.13 mA (ff 85 C), for the tiler's buses |
+| gate spread, source spread, input series, C1's strap | 2.75, 1.54, 3.85 and 0.61 ohm |
+| worst M1 current per side | 4.25 mA (ff 85 C), for the tiler's buses |
 
-Each M1 is 30 units of two 2 um fingers, 120 um of gate on each side, under a cascode of 16 units. The whole LNA is predicted to draw 8.10 to 8.39 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. With the pair's wiring in the node model the noise figure became the binding row: at 18 and 10 units, the design of commit f45bd73, the model now reads 3.27 dB at 85 C against 3.0 dB with the margin, and only more current through a larger M1 brings it under. Before the pair's gate port was labelled where the core feeds it, the gate's spread read 2.8 ohm more and no candidate within the budget met NF.
+Each M1 is 24 units of two 2 um fingers, 96 um of gate on each side, under a cascode of 12 units. The whole LNA is predicted to draw 8.46 to 8.70 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. Two rows bind the search: NF (2.99 dB at ss 85 C against 3.0 dB with the margin) and Re(Zin), which the sizer now holds on the node model (section Invariants). A real part of 50 ohm at the port needs a single bond wire, whose 0.6 nH degenerates M1 harder, so the design spends more current for its S21 than the three-wire designs of commit c5ccff3 (30 and 16 units, 8.10 to 8.39 mA), whose port read 34 to 36 ohm.
 
-Predicted operating point and input, one side (Cgs, Cgd, Cin in fF; Re(Zin) in ohm; f_res in GHz):
+Predicted operating point and input, one side (Cgs, Cgd, Cin in fF; Re(Zin) in ohm; f_res and f_peak in GHz; VGS is the mirror's gate voltage, and ID and the small-signal figures are those of M1 behind its source's drop):
 
-| corner | VGS | ID (mA) | gm (mS) | Cgs | Cgd | Cin | Cin_low | Cin_device | fT (GHz) | Re(Zin) | model Re(Zin) | intrinsic Re(Zin) | f_res | intrinsic f_res |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 0.673 | 4.010 | 35.15 | 93.3 | 66.1 | 319.7 | 298.2 | 281.7 | 30.5 | 52.8 | 37.1 | 113 | 5.242 | 9.22 |
-| tt_85c | 0.635 | 4.034 | 31.86 | 90.4 | 65.2 | 316.8 | 292.5 | 279.4 | 28.2 | 50.0 | 37.1 | 106 | 5.262 | 9.36 |
-| ss_0c | 0.729 | 3.979 | 34.76 | 92.8 | 65.5 | 310.9 | 297.0 | 274.8 | 30.4 | 53.4 | 37.7 | 112 | 5.273 | 9.23 |
-| ss_85c | 0.696 | 3.982 | 31.33 | 90.0 | 64.6 | 307.8 | 292.0 | 272.3 | 27.9 | 50.3 | 37.6 | 104 | 5.297 | 9.36 |
-| ff_0c | 0.613 | 4.065 | 35.90 | 94.6 | 66.9 | 330.1 | 301.1 | 290.2 | 30.7 | 52.4 | 35.8 | 114 | 5.210 | 9.18 |
-| ff_85c | 0.575 | 4.127 | 32.85 | 91.7 | 65.9 | 328.7 | 295.4 | 288.9 | 28.7 | 49.8 | 35.9 | 107 | 5.220 | 9.32 |
+| corner | VGS | ID (mA) | gm (mS) | Cgs | Cgd | Cin | Cin_low | Cin_device | fT (GHz) | Re(Zin) model | Re(Zin) formula | intrinsic Re(Zin) | f_res | f_peak | intrinsic f_res |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | 0.714 | 4.153 | 32.63 | 76.1 | 53.6 | 238.9 | 241.1 | 205.9 | 34.9 | 52.2 | 103.8 | 257 | 5.261 | 5.018 | 8.97 |
+| tt_85c | 0.680 | 4.184 | 29.63 | 74.1 | 52.8 | 240.4 | 237.1 | 206.8 | 32.3 | 51.5 | 95.8 | 240 | 5.246 | 5.007 | 9.09 |
+| ss_0c | 0.771 | 4.135 | 31.94 | 75.7 | 53.2 | 233.3 | 240.2 | 201.9 | 34.4 | 52.6 | 104.0 | 253 | 5.291 | 4.889 | 8.98 |
+| ss_85c | 0.742 | 4.140 | 28.62 | 73.8 | 52.6 | 234.8 | 236.3 | 202.7 | 31.3 | 51.5 | 95.0 | 233 | 5.276 | 4.882 | 9.10 |
+| ff_0c | 0.653 | 4.194 | 33.54 | 77.2 | 54.1 | 245.9 | 243.6 | 211.0 | 35.5 | 50.9 | 103.7 | 261 | 5.225 | 5.165 | 8.93 |
+| ff_85c | 0.619 | 4.254 | 30.52 | 75.0 | 53.3 | 247.9 | 239.2 | 212.5 | 32.9 | 50.2 | 95.7 | 244 | 5.206 | 5.150 | 9.06 |
 
 Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA in mA; margins above VDSsat in mV):
 
 | corner | S11 max | S21 | S12 max | NF max | IIP3 | IDD | M1 margin | M2 margin |
 |---|---|---|---|---|---|---|---|---|
-| tt_0c | -15.6 | 16.69 | -33.5 | 2.34 | 8.4 | 8.16 | 198 | 499 |
-| tt_85c | -15.5 | 15.79 | -32.3 | 2.96 | 14.3 | 8.20 | 203 | 453 |
-| ss_0c | -16.1 | 16.23 | -34.5 | 2.35 | 10.8 | 8.10 | 157 | 554 |
-| ss_85c | -15.9 | 15.30 | -33.4 | 2.97 | 7.4 | 8.10 | 158 | 513 |
-| ff_0c | -14.5 | 17.03 | -32.9 | 2.34 | 6.3 | 8.27 | 248 | 445 |
-| ff_85c | -14.6 | 16.19 | -31.7 | 2.94 | 9.0 | 8.39 | 250 | 398 |
+| tt_0c | -27.0 | 15.99 | -34.3 | 2.36 | 10.9 | 8.49 | 143 | 510 |
+| tt_85c | -27.0 | 15.26 | -33.3 | 2.96 | 7.9 | 8.56 | 143 | 467 |
+| ss_0c | -25.4 | 15.44 | -35.3 | 2.38 | 5.3 | 8.46 | 100 | 568 |
+| ss_85c | -26.6 | 14.61 | -34.2 | 2.99 | 4.3 | 8.47 | 97 | 530 |
+| ff_0c | -25.3 | 16.34 | -33.6 | 2.35 | 16.5 | 8.58 | 194 | 455 |
+| ff_85c | -24.6 | 15.61 | -32.5 | 2.95 | 11.6 | 8.70 | 193 | 410 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit c5ccff3, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. NF at 85 C (2.97 dB against 3.0 dB with the margin) is the row nearest its limit. The sizer predicts no stability figure, so mu is left to the sparam bench.
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit COMMIT17, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. The sizer predicts no stability figure, so mu is left to the sparam bench. f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
 
 ### Predicted against extracted
 
-The extracted core's figures come from the benches of `signoff run signoff/lna.toml` (the design note "Benches"). S21 lands 0.80 to 0.86 dB under the prediction at every corner, where the node model of commit f45bd73, which read only the gate's wiring, was 2.4 to 3.4 dB over it (16.96 to 17.97 dB predicted, 13.53 to 15.72 dB extracted).
+The project's premise is that a match set without the layout lands off the band once the layout is extracted, and that a sizer which reads the layout's parasitics from extracted fixtures lands on it. The core of commit 8982a85 (16 and 16 units) was sized with only the gate's wiring of the leaf arrays and Cc's and Rb's parasitics:
 
-| corner | S21 pred. | S21 ext. | S11 max pred. | S11 max ext. | S12 max pred. | S12 max ext. | NF max pred. | NF max ext. | IDD pred. | IDD ext. |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 16.69 | 15.83 | -15.6 | -14.6 | -33.5 | -33.6 | 2.34 | 1.92 | 8.16 | 7.77 |
-| tt_85c | 15.79 | 14.94 | -15.5 | -14.6 | -32.3 | -32.5 | 2.96 | 2.50 | 8.20 | 7.85 |
-| ss_0c | 16.23 | 15.43 | -16.1 | -14.9 | -34.5 | -34.6 | 2.35 | 1.92 | 8.10 | 7.73 |
-| ss_85c | 15.30 | 14.50 | -15.9 | -14.8 | -33.4 | -33.5 | 2.97 | 2.52 | 8.10 | 7.77 |
-| ff_0c | 17.03 | 16.20 | -14.5 | -13.9 | -32.9 | -33.0 | 2.34 | 1.91 | 8.27 | 7.86 |
-| ff_85c | 16.19 | 15.36 | -14.6 | -14.1 | -31.7 | -31.8 | 2.94 | 2.48 | 8.39 | 8.02 |
+| corner | S21 pred. (dB) | S21 ext. (dB) | f_res pred. (GHz) | f_res ext. (GHz) | output resonance pred. (GHz) | output resonance ext. (GHz) |
+|---|---|---|---|---|---|---|
+| tt_0c | 17.56 | 13.94 | 5.240 | 5.316 | not predicted | 4.739 |
+| tt_85c | 16.68 | 13.03 | 5.260 | 5.354 | not predicted | 4.728 |
+| ss_0c | 17.64 | 13.47 | 5.269 | 5.338 | not predicted | 4.645 |
+| ss_85c | 16.72 | 12.52 | 5.290 | 5.373 | not predicted | 4.636 |
+| ff_0c | 17.60 | 14.62 | 5.209 | 5.277 | not predicted | 4.848 |
+| ff_85c | 16.79 | 13.74 | 5.227 | 5.316 | not predicted | 4.834 |
 
-Made by `bin/cirfet size` and `signoff run signoff/lna.toml` at commit c5ccff3 (dB; IDD in mA). Every binding row that the benches measure passes on the extracted core at every corner: S21 is 14.50 dB at its least (ss_85c) against the specification's 14 dB, S11 -13.9 dB, S12 -31.8 dB, NF 2.52 dB and IDD 8.02 mA at their worst, and mu is at least 1.0014. The sizer's node model still reads S21 0.80 to 0.86 dB high. A run of the sparam bench on the prediction check's schematic form puts 0.41 to 0.46 dB of that between the node model and the schematic (at tt_0c, ss_85c and ff_0c: 16.23, 14.89 and 16.57 dB), which matches M1's 5% lower current through the source's spread, and the rest between the schematic form and the extracted core. Both resonances hold: the input's within 0.45% (section Prediction check), and the S21 peak, the output resonance, at 4.83 to 5.08 GHz extracted against 4.88 to 5.14 GHz in the node model at the same three corners. NF is pessimistic by 0.42 to 0.47 dB, which costs current, since NF is the row that binds the search.
+Its S21 came out 3.0 to 4.2 dB under the prediction and missed 14 dB at five corners, its input resonated 1.3 to 1.8% above the prediction and above the band at tt 85 C and ss 85 C, and its drain tank sat 0.30 to 0.51 GHz below the band, where the sizer had set no output resonance of its own. The figures are those of `bin/cirfet size` and `bin/cirfet check prediction extracted` at commit 3185a74 and of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. The core of this commit, sized from every net of the pair, the input and output fixtures, the source's DC drop and the passives at their corner:
+
+| corner | S21 pred. (dB) | S21 ext. (dB) | difference (dB) | f_res pred. (GHz) | f_res ext. (GHz) | difference | output resonance pred. (GHz) | output resonance ext. (GHz) | difference |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | 15.99 | 15.81 | -0.18 | 5.261 | 5.232 | -0.55% | 5.018 | 5.004 | -0.28% |
+| tt_85c | 15.26 | 15.04 | -0.22 | 5.246 | 5.222 | -0.45% | 5.007 | 4.992 | -0.29% |
+| ss_0c | 15.44 | 15.26 | -0.19 | 5.291 | 5.264 | -0.52% | 4.889 | 4.878 | -0.22% |
+| ss_85c | 14.61 | 14.42 | -0.19 | 5.276 | 5.256 | -0.39% | 4.882 | 4.870 | -0.23% |
+| ff_0c | 16.34 | 16.16 | -0.18 | 5.225 | 5.194 | -0.59% | 5.165 | 5.147 | -0.33% |
+| ff_85c | 15.61 | 15.41 | -0.20 | 5.206 | 5.179 | -0.52% | 5.150 | 5.131 | -0.37% |
+
+Made by `bin/cirfet size` and `signoff run signoff/lna.toml` (the sparam bench) at commit COMMIT17. S21 lands 0.18 to 0.22 dB under the prediction, the input resonance 0.39 to 0.59% under it and the output resonance 0.22 to 0.37% under it. Every binding row that the benches measure passes on the extracted core at every corner, S21 by 0.42 dB at ss 85 C, and the invariant check passes at every corner with Re(Zin) at 47.8 to 51.0 ohm (the design note "Benches"). The prediction check's own runs give the same agreement (section Prediction check). Along the way, at commit c5ccff3, the sizer read every net of the pair but not yet the source's DC drop or the output fixture, and its S21 lay 0.80 to 0.86 dB above the extracted core's.
+
+NF is where the node model is still pessimistic: 2.35 to 2.99 dB predicted against 1.86 to 2.49 dB on the extracted core, 0.47 to 0.54 dB more, and NF is a row that binds the search, so the sizer spends some current that the core would not need.
 
 ### Invariants
 
-The first three invariants of the plan are held by `cirfet::sizer::invariant_misses` on every candidate and on the chosen design, with the limits applied to the effective-Cin reading of finding R6.
+The first three invariants of the plan are held by `cirfet::sizer::invariant_misses` on every candidate and on the chosen design, with the limits applied to the effective-Cin reading of finding R6. Re(Zin) is held on the node model's reading, the real part of the impedance that the port sees at the band centre, which the extracted core follows (section Predicted against extracted).
 
 | invariant | limit | chosen design, worst corner |
 |---|---|---|
-| Re(Zin) = gm Ls / Cin + Rg + w Lg / Q + R_bond / n | 45 to 55 ohm | 49.8 ohm, ff_85c |
-| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.297 GHz, ss_85c |
-| M1 above VDSsat at ss | 50 mV or more | 157 mV, ss_0c |
-| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 513 mV, ss_85c |
+| Re(Zin) of the node model at the band centre | 45 to 55 ohm | 50.2 ohm, ff_85c, and 52.6 ohm, ss_0c |
+| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.206 GHz, ff_85c |
+| M1 above VDSsat at ss | 50 mV or more | 97 mV, ss_85c |
+| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 530 mV, ss_85c |
 
-The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 104 to 114 ohm and 9.2 to 9.4 GHz, which is what finding R6 warned of.
+The plan's formula, gm Ls / Cin + Rg + w Lg / Q + R_bond / n, and the node model disagree on Re(Zin), because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. The prediction prints both. No candidate of the search meets the 45 to 55 ohm on both readings. Of the candidates that meet every row and the other invariants, those whose formula lies inside (three, all with three bond wires) read 37.6 ohm at best on the node model, and those whose node model lies inside (four, all with one bond wire) read 95.0 ohm at best on the formula (a sweep of every density, ratio, wire count, loading and N1 of the search with `cirfet::sizer::candidate` at commit COMMIT17). The extracted core follows the node model: at commit c5ccff3, whose sizer held the formula, the core read 33.9 to 35.9 ohm against the node model's 35.8 to 37.7 ohm and the formula's 49.8 to 53.4 ohm, and the invariant check listed a miss at every corner. The sizer therefore holds the node model's reading, and the chosen design's formula reads 95.0 to 104.0 ohm, a disagreement with the plan that the closing note records. The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 233 to 261 ohm and 8.9 to 9.1 GHz, which is what finding R6 warned of.
 
-The plan's formula and the sizer's own node model disagree on Re(Zin). The formula gives 49.8 to 53.4 ohm, while the node model of the same design gives 35.8 to 37.7 ohm, because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. The sizer holds the plan's reading and the prediction prints both. S11 comes from the node model and holds either way. Now that the node model carries the gate's and the source's spread, the extracted core agrees with it rather than with the formula: 33.9 to 35.9 ohm at the six corners (section Prediction check), so the invariant check after sign-off misses Re(Zin) at every corner, and tests/invariant_misses lists the six. With the gate's wiring alone (commit f45bd73) the node model read 35 to 36 ohm and the extracted core 46 to 48 ohm, because the layout's gate and source networks added series resistance that the model did not carry.
-
-Tests sizer-1.1 to 1.8 hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
+Tests sizer-1.1 to 1.8 and 6.x hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
 
 ## Prediction check
 
-`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input fixture's figures as the sizer reads them, Cc behind its series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
+`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input and output fixtures' figures as the sizer reads them, Cc and C1 behind their series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
 
-For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero in an AC sweep from 4 to 7 GHz at 10 MHz steps, and reads Re(Zin) of one side there and the effective Cin that resonates there. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
+For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero in an AC sweep from 4 to 7 GHz at 10 MHz steps, and reads Re(Zin) of one side there and the effective Cin that resonates there. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
 
 | quantity | limit |
 |---|---|
 | VGS of M1, VGS of Mb | 20 mV |
 | gm, Cgs, Cgd | 10% |
 | fT | 15% |
-| input resonance | 2% |
-| M1's current, Cin, Re(Zin) | printed, no limit |
+| input resonance, output resonance | 2% |
+| S21 at the band centre | 0.5 dB |
+| M1's current, Cin, Re(Zin) of the formula and of the node model | printed, no limit |
 
-Predicted, schematic and extracted, one side (VGS in V, gm in mS, Cgd and Cin in fF, resonance in GHz, Re(Zin) in ohm):
+Predicted, schematic and extracted, one side (VGS in V, gm in mS, Cgd and Cin in fF, ID in mA):
 
-| corner | VGS pred. | VGS sch. | VGS ext. | gm pred. | gm sch. | gm ext. | Cgd pred. | Cgd sch. | Cgd ext. | Cin pred. | Cin sch. | Cin ext. | f_res pred. | f_res sch. | f_res ext. | Re(Zin) formula | Re(Zin) model | Re(Zin) sch. | Re(Zin) ext. |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0c | 0.6733 | 0.6730 | 0.6747 | 35.15 | 35.31 | 35.51 | 66.14 | 66.02 | 66.11 | 319.7 | 321.5 | 322.7 | 5.242 | 5.230 | 5.222 | 52.8 | 37.1 | 37.4 | 35.1 |
-| tt_85c | 0.6350 | 0.6348 | 0.6366 | 31.86 | 32.06 | 32.22 | 65.22 | 65.09 | 65.18 | 316.8 | 318.1 | 318.7 | 5.263 | 5.254 | 5.250 | 50.0 | 37.1 | 37.9 | 35.4 |
-| ss_0c | 0.7295 | 0.7294 | 0.7311 | 34.76 | 35.04 | 35.20 | 65.51 | 65.31 | 65.41 | 310.9 | 316.9 | 318.6 | 5.273 | 5.263 | 5.251 | 53.4 | 37.7 | 38.3 | 35.6 |
-| ss_85c | 0.6962 | 0.6960 | 0.6977 | 31.33 | 31.55 | 31.67 | 64.64 | 64.48 | 64.57 | 307.8 | 313.0 | 314.3 | 5.297 | 5.291 | 5.282 | 50.3 | 37.6 | 38.4 | 35.7 |
-| ff_0c | 0.6128 | 0.6127 | 0.6144 | 35.90 | 36.08 | 36.30 | 66.85 | 66.73 | 66.81 | 330.1 | 326.4 | 327.7 | 5.210 | 5.196 | 5.187 | 52.4 | 35.8 | 35.6 | 33.7 |
-| ff_85c | 0.5750 | 0.5747 | 0.5766 | 32.85 | 32.99 | 33.18 | 65.87 | 65.76 | 65.84 | 328.7 | 324.5 | 325.1 | 5.220 | 5.209 | 5.205 | 49.8 | 35.9 | 36.1 | 34.1 |
+| corner | VGS pred. | VGS sch. | VGS ext. | gm pred. | gm sch. | gm ext. | Cgd pred. | Cgd sch. | Cgd ext. | Cin pred. | Cin sch. | Cin ext. | ID pred. | ID sch. | ID ext. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | 0.7140 | 0.7135 | 0.7158 | 32.63 | 33.66 | 33.77 | 53.62 | 53.65 | 53.83 | 238.9 | 239.0 | 243.1 | 4.153 | 4.110 | 4.165 |
+| tt_85c | 0.6804 | 0.6796 | 0.6821 | 29.64 | 30.38 | 30.45 | 52.84 | 52.91 | 53.08 | 240.4 | 240.4 | 244.2 | 4.184 | 4.137 | 4.185 |
+| ss_0c | 0.7712 | 0.7704 | 0.7728 | 31.94 | 32.87 | 32.89 | 53.24 | 53.27 | 53.50 | 233.3 | 235.7 | 239.8 | 4.135 | 4.089 | 4.140 |
+| ss_85c | 0.7425 | 0.7419 | 0.7444 | 28.62 | 29.39 | 29.38 | 52.61 | 52.61 | 52.83 | 234.8 | 237.0 | 240.7 | 4.140 | 4.101 | 4.145 |
+| ff_0c | 0.6527 | 0.6519 | 0.6543 | 33.54 | 34.57 | 34.73 | 54.06 | 54.12 | 54.26 | 245.9 | 243.3 | 246.9 | 4.194 | 4.143 | 4.202 |
+| ff_85c | 0.6185 | 0.6175 | 0.6200 | 30.52 | 31.36 | 31.48 | 53.31 | 53.35 | 53.49 | 247.9 | 245.1 | 248.5 | 4.254 | 4.198 | 4.252 |
 
-Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit c5ccff3. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 0.3 mV on VGS (ff_85c), 0.8% on gm (ss_0c), 0.3% on Cgd and -0.27% on the resonance (ff_0c), and on the extracted core 1.9 mV on VGS of Mb, 1.3% on gm and fT (ss_0c), 0.15% on Cgd, and -0.45% on the resonance (ff_0c), 0.22 of its limit. M1's current is 5.2 to 5.8% below the prediction on the schematic and 4.2 to 5.0% on the extracted core, because the source's spread (1.55 ohm) raises M1's source by some 6 mV at DC, which the sizer's bias does not carry. The node model's Re(Zin) lies within 2.1% of the schematic form's at every corner and 5 to 6% above the extracted core's.
+S21 in dB, the resonances in GHz and Re(Zin) in ohm:
+
+| corner | S21 pred. | S21 sch. | S21 ext. | f_res pred. | f_res sch. | f_res ext. | f_peak pred. | f_peak sch. | f_peak ext. | Re(Zin) model | Re(Zin) sch. | Re(Zin) ext. | Re(Zin) formula |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | 15.99 | 15.81 | 15.81 | 5.261 | 5.260 | 5.220 | 5.018 | 5.010 | 5.004 | 52.2 | 52.6 | 50.2 | 103.8 |
+| tt_85c | 15.26 | 15.04 | 15.04 | 5.246 | 5.246 | 5.210 | 5.007 | 4.997 | 4.992 | 51.5 | 51.8 | 49.4 | 95.8 |
+| ss_0c | 15.44 | 15.27 | 15.26 | 5.291 | 5.293 | 5.252 | 4.889 | 4.882 | 4.878 | 52.6 | 53.2 | 50.8 | 104.0 |
+| ss_85c | 14.61 | 14.44 | 14.42 | 5.276 | 5.280 | 5.243 | 4.882 | 4.874 | 4.870 | 51.5 | 52.1 | 49.7 | 95.0 |
+| ff_0c | 16.34 | 16.15 | 16.16 | 5.225 | 5.219 | 5.184 | 5.165 | 5.154 | 5.147 | 50.9 | 50.6 | 48.3 | 103.7 |
+| ff_85c | 15.61 | 15.41 | 15.41 | 5.206 | 5.201 | 5.170 | 5.150 | 5.138 | 5.131 | 50.2 | 49.8 | 47.5 | 95.7 |
+
+Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit COMMIT17. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 1.0 mV on VGS (ff_85c), 3.2% on gm (tt_0c), 0.1% on Cgd, -0.11% on the input resonance (ff_0c), -0.24% on the output resonance (ff_85c) and -0.22 dB on S21 (tt_85c, 0.44 of its limit), and on the extracted core 2.8 mV on VGS of Mb (ss_85c), 3.6% on gm (ff_0c), 0.4% on Cgd, -0.77% on the input resonance (ff_0c), -0.41% on the output resonance (ff_85c) and -0.22 dB on S21 (tt_85c). gm reads 3% high because the check measures one unit at the gate-to-port voltage, without the 6 mV that the source's spread takes (section Operating point), while M1's current, which flows through it, lies within 1.3% of the prediction on both forms. The node model's Re(Zin) lies within 1.4% of the schematic form's and 3.5 to 5.7% above the extracted core's.
 
 Note what this agreement does and does not show. gm, Cgs and Cgd are measured on one extracted unit with the same definitions as the tables, so they hold the sizer's bias (the mirror and the cascode solved on the tables) and its interpolation, not the tables themselves, which `bin/cirfet check tables` holds to a second simulation. The resonance, Cin and Re(Zin) come from the whole circuit and are the independent part.
 
 ### Where the extracted core resonates
 
-The extracted core resonates within 0.45% of the prediction, at 5.19 to 5.28 GHz, inside the band at every corner, and its effective Cin lies within 2.5% of the prediction's. Test prediction-7.1, which holds the extracted resonance inside the band at every corner, passes.
+The extracted core resonates within 0.77% of the prediction at its input in the check's own sweep, at 5.17 to 5.25 GHz inside the band at every corner, and within 0.38% at its output. Test prediction-7.1, which holds the extracted input resonance inside the band at every corner, passes.
 
-The history of this figure is the project's premise in numbers. The first core, sized without Cc's and Rb's parasitics, resonated 4.3 to 4.6% below its prediction and below the band, as the premise expects of a match set without the layout: Cc's bottom plate at INP (14.2 fF) and the strap, top plate and Rb at the gate (6.6 fF) were the pieces of the layout that moved it. With those read from the input fixture, the sizer's prediction landed within 1.8% of the extracted core (commit 3185a74), with the leaf arrays' gate buses drawn as the pair's within 0.7% (commit f45bd73), and with every net of the pair read from the pair fixtures within 0.45%.
+The history of the input resonance is the project's premise in numbers. The first core, sized without Cc's and Rb's parasitics, resonated 4.3 to 4.6% below its prediction and below the band, as the premise expects of a match set without the layout: Cc's bottom plate at INP (14.2 fF) and the strap, top plate and Rb at the gate (6.6 fF) were the pieces of the layout that moved it. With those read from the input fixture, the sizer's prediction landed within 1.8% of the extracted core (commit 3185a74), with the leaf arrays' gate buses drawn as the pair's within 0.7% (commit f45bd73), and with every net of the pair read from the pair fixtures within 0.45% (commit c5ccff3). The output resonance and S21 followed once the sizer read the output fixture and the source's DC drop (section Predicted against extracted).
 
 ### Planted faults
 
-Two [[fault]] entries of signoff/lna.toml plant a patch into the sizer's inputs in a copy of the project.
+Two [[fault]] entries of signoff/lna.toml plant a patch into the sizer's inputs in a copy of the project, rebuild the sizing with `make size`, and run the schematic check there. A third plants the tt-tables patch and rebuilds the layout, and signoff's spec check must then fail S21.
 
 | fault | patch | caught by |
 |---|---|---|
-| cgs_doubled | the table reader returns twice Cgs | the sizer itself: with twice the Cgs no candidate meets NF within the budget (best 3.001 dB against 3.0 dB with the margin, ss_85c), so `bin/cirfet size` refuses and names the rows |
-| tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | `make size`, then FAIL VGS_M1 and VGS_Mb at the ss corners in `bin/cirfet check prediction schematic` |
+| cgs_doubled | the table reader returns twice Cgs | FAIL Cgs at every corner in `bin/cirfet check prediction schematic` |
+| tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | FAIL VGS_M1 and VGS_Mb at the ss corners in the same check |
+| tt_tables_in_ss_sizing_s21 | the same | not caught: the design sized so (22 and 22 units) gives 15.56 dB at ss_0c and 14.79 dB at ss_85c on its extracted core, inside the sizer's 0.5 dB margin, as design review R3 expects; it stands in signoff/pending |
 
-Both were caught by `signoff run signoff/lna.toml --only faults` at commit c5ccff3. Until this commit cgs_doubled was caught by the prediction check (FAIL Cgs at every corner, -50%); with the pair's wiring in the node model the design has no room left for twice the Cgs, so the sizer refuses before a prediction is written, and the entry now runs the sizer as its command. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted). The S21 entry of the tt-tables patch (tt_tables_in_ss_sizing_s21) comes with the S21 prediction, and stays in signoff/pending until then.
+Made by `signoff run signoff/lna.toml` at commit COMMIT17. At commit c5ccff3 the sizer refused twice the Cgs outright, because no candidate then met NF within the budget, and cgs_doubled ran the sizer as its command for that commit. With the source's DC drop and the output fixture in the node model a candidate meets every row again, and the entry is back on the prediction check. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted).
 
 ## The extracted pair against the tables
 
