@@ -348,7 +348,7 @@ on the numbering, and the rows below are those whose part is built.
        tt-tables entry is expected to stay uncaught and stands in
        signoff/pending with the S21 that it gives; the margin is not cut to
        catch it.
-     - ``signoff run signoff/lna.toml`` at commit COMMIT17: the clean core
+     - ``signoff run signoff/lna.toml`` at commit 86c6719: the clean core
        meets s21_center at every corner (14.42 dB at ss 85 C),
        m1_width_halved_s21 fails it (12.11 to 13.41 dB), and
        tt_tables_in_ss_sizing_s21 does not (15.56 and 14.79 dB at ss),
@@ -388,7 +388,7 @@ The third round's reading of the mixer, R24 to R28, is answered by the mixer's f
        is named dc, and the row stands in signoff/pending as
        mixer:spec:bleed_ratio until the mixer has a layout.
      - ``signoff run signoff/mixer.toml`` in ``make check`` at commit
-       COMMIT18 ends SIGNOFF OPEN, with that row its only open item, met
+       86c6719 ends SIGNOFF OPEN, with that row its only open item, met
        on the schematic at every corner (0.740 to 0.774).
    * - R25
      - serious

@@ -93,7 +93,7 @@ The design review (finding R23) asked for a level that puts IM3 40 to 50 dB unde
 | -36 | 66.93 | -94.18 | -2.53 |
 | -38 | 71.29 | -100.53 | -2.36 |
 
-Made by `cirfet::bench::run` of benches/twotone.sp at commit COMMIT18, one run per level. From -26 to -32 dBm IM3 moves 20.15 dB and the IIP3 1.12 dB, so at -26 dBm, where IM3 lies 44 dB down, the core is not yet in the 3:1 region: a fifth-order term still bends it. From -32 to -38 dBm IM3 moves 18.86 dB and the IIP3 0.44 dB, both inside the review's bounds, so the deck runs at -32 dBm, where IM3 sits 58 dB under the tones. The floor is no concern there: the linear stand-in reads IM3 150 dB under the tones (bench-8.2), 90 dB under the IM3 that is read. Test bench-8.3 runs the core at -32 and -38 dBm on every build and holds the move to 18 +- 1 dB, the IIP3 to 0.5 dB and the floor to 20 dB under the IM3. The IIP3 still creeps up by some 0.1 dB per dB at lower levels, so the figure at -32 dBm is about 0.4 dB on the low side of the small-signal intercept.
+Made by `cirfet::bench::run` of benches/twotone.sp at commit 86c6719, one run per level. From -26 to -32 dBm IM3 moves 20.15 dB and the IIP3 1.12 dB, so at -26 dBm, where IM3 lies 44 dB down, the core is not yet in the 3:1 region: a fifth-order term still bends it. From -32 to -38 dBm IM3 moves 18.86 dB and the IIP3 0.44 dB, both inside the review's bounds, so the deck runs at -32 dBm, where IM3 sits 58 dB under the tones. The floor is no concern there: the linear stand-in reads IM3 150 dB under the tones (bench-8.2), 90 dB under the IM3 that is read. Test bench-8.3 runs the core at -32 and -38 dBm on every build and holds the move to 18 +- 1 dB, the IIP3 to 0.5 dB and the floor to 20 dB under the IM3. The IIP3 still creeps up by some 0.1 dB per dB at lower levels, so the figure at -32 dBm is about 0.4 dB on the low side of the small-signal intercept.
 
 ## Second simulations
 
@@ -114,7 +114,7 @@ The headroom margins at tt 0 C (test bench-5.1). On the schematic netlist, where
 | ff_0c | -24.36 | 16.16 | -33.34 | 1.0010 | 5.194 | 48.63 | 5.147 | 4.202 | 1.858 | 1.843 | 8.594 | 173.2 | 454.6 |
 | ff_85c | -23.75 | 15.41 | -32.21 | 1.0010 | 5.179 | 47.78 | 5.131 | 4.252 | 2.404 | 2.387 | 8.694 | 171.9 | 410.3 |
 
-Made by `signoff run signoff/lna.toml` at commit COMMIT17, from the run logs under build/signoff/lna/spec/.
+Made by `signoff run signoff/lna.toml` at commit 86c6719, from the run logs under build/signoff/lna/spec/.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_
 | ff_0c | -22.91 | 53.35 | -5.32 | 16.5 | 25.75 | -3.50 | 25.70 |
 | ff_85c | -23.67 | 52.19 | -5.91 | 11.6 | 26.71 | -3.03 | 26.62 |
 
-Made by `signoff run signoff/lna.toml` at commit COMMIT18, tones of -32 dBm. The iip3 row of the specification (-12 dBm or more) is met at every corner, by 6.1 dB at ff 85 C. The sizer's IIP3, which takes only M1's third-order term at its gate, reads 6 to 22 dB above the core, so the cascode, the output's swing and the input network's own nonlinearity set the figure, and the sizer's prediction of IIP3 is not to be trusted for margin. At the ff corners IM3 lies 52 to 53 dB under the tones, some 5 dB nearer than at tt, and the 3:1 check runs at tt 0 C only.
+Made by `signoff run signoff/lna.toml` at commit 86c6719, tones of -32 dBm. The iip3 row of the specification (-12 dBm or more) is met at every corner, by 6.1 dB at ff 85 C. The sizer's IIP3, which takes only M1's third-order term at its gate, reads 6 to 22 dB above the core, so the cascode, the output's swing and the input network's own nonlinearity set the figure, and the sizer's prediction of IIP3 is not to be trusted for margin. At the ff corners IM3 lies 52 to 53 dB under the tones, some 5 dB nearer than at tt, and the 3:1 check runs at tt 0 C only.
 
 The differential output rejects the supply's ripple by 25.7 to 29.2 dB, which only the two sides' unequal layouts leave to it, since the bench's Ld, Lg and bond wires are alike on both sides. The common mode passes the ripple with 2.7 to 3.5 dB of gain, because both drains hang from VDD through Ld, whose tank resonates near the band.
 
@@ -168,6 +168,6 @@ Made by `bin/cirfet check invariants` after the same run, and tests/invariant_mi
 
 ## Planted faults
 
-m1_width_halved_s11 and m1_width_halved_s21 share one patch (tests/faults/m1_width_halved.patch). It halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout. signoff's fault check simulates the row of each entry alone on that core, and both fail. On the patched core of 12 and 6 units S11 is -4.4 to -4.6 dB and S21 12.11 to 13.41 dB at the six corners (`signoff run signoff/lna.toml` at commit COMMIT17). The S21 entry was added once s21_center passed on the clean design, because a row that already fails shows nothing when a patch fails it too (design review, R22).
+m1_width_halved_s11 and m1_width_halved_s21 share one patch (tests/faults/m1_width_halved.patch). It halves the M1 units in the sizer's output, rounded down to the even count that the A B B A row needs, and the cascode's with them, because the tiler draws no cascode row longer than the input row, and rebuilds the netlist and the layout. signoff's fault check simulates the row of each entry alone on that core, and both fail. On the patched core of 12 and 6 units S11 is -4.4 to -4.6 dB and S21 12.11 to 13.41 dB at the six corners (`signoff run signoff/lna.toml` at commit 86c6719). The S21 entry was added once s21_center passed on the clean design, because a row that already fails shows nothing when a patch fails it too (design review, R22).
 
 tt_tables_in_ss_sizing_s21 sizes the ss corners from the tt tables and rebuilds the layout. It stays uncaught, as the design review expected, and stands in signoff/pending with the S21 that it gives at ss (15.56 and 14.79 dB).

@@ -58,7 +58,7 @@ Each corner is solved at five DC states of the LO over a quarter of its period: 
 | replica | Rf, the divider's upper and lower rppd of 0.5 um by 56.7, 66.3 and 12.05 um |
 | supply current | 0.42 to 0.46 mA, references and replica included |
 
-Made by `bin/cirfet size designs/wlan5g_mixer.tcl` at commit COMMIT18, which also wrote build/mixer/mixer.sp, build/mixer/bench.sp and build/mixer/prediction.tsv; designs/wlan5g_mixer.sized.tcl is the committed copy that signoff's rebuilt check holds. The search takes about two minutes.
+Made by `bin/cirfet size designs/wlan5g_mixer.tcl` at commit 86c6719, which also wrote build/mixer/mixer.sp, build/mixer/bench.sp and build/mixer/prediction.tsv; designs/wlan5g_mixer.sized.tcl is the committed copy that signoff's rebuilt check holds. The search takes about two minutes.
 
 The specification has no row for noise or linearity, so nothing asks for more current than the gain needs, and the least current is a mixer of 0.12 mA a side with 15.4 kohm loads. The reference mixer gives 13.7 dB of voltage gain at 12 mA from 3 V. This one gives 11.8 to 14.9 dB on the bench at 0.4 to 0.5 mA from 1.2 V, with an IF bandwidth, noise and IIP3 that no row measures.
 
@@ -94,7 +94,7 @@ These were runs of our own benches through `cirfet::bench::run` on the sized net
 | ff_0c | 13.50 | 17.33 | 0.755 | 0.719 | 102.8 | 145.2 | 617.0 |
 | ff_85c | 11.83 | 16.19 | 0.740 | 0.709 | 87.0 | 85.5 | 583.9 |
 
-Made by `signoff run signoff/mixer.toml` and `bin/cirfet check mixer` at commit COMMIT18, on the schematic. The run ends SIGNOFF OPEN with mixer:spec:bleed_ratio as its only open item, since the row can be met on the schematic only until the mixer has a layout. The margins are the least of the three DC states. The sizer's ratios lie within 0.004 of the bench's parked ratio and 0.001 to 0.004 above its ratio under the LO, and its margins within 4 mV of the bench's (tt 0 C: M1 92.3 and quad 148.6 mV predicted). The spec run took 46 s on this machine.
+Made by `signoff run signoff/mixer.toml` and `bin/cirfet check mixer` at commit 86c6719, on the schematic. The run ends SIGNOFF OPEN with mixer:spec:bleed_ratio as its only open item, since the row can be met on the schematic only until the mixer has a layout. The margins are the least of the three DC states. The sizer's ratios lie within 0.004 of the bench's parked ratio and 0.001 to 0.004 above its ratio under the LO, and its margins within 4 mV of the bench's (tt 0 C: M1 92.3 and quad 148.6 mV predicted). The spec run took 46 s on this machine.
 
 ## Benches
 

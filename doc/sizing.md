@@ -183,7 +183,7 @@ lna_output holds both sides' C1 with their straps as `cirfet::core::outputs` dra
 | across C1 beside its device | 0.96 fF |
 | C1's strap, port to top plate | 0.606 ohm |
 
-Made by `make leaf-pex` and `cirfet::wiring::output` at commit COMMIT17. The node model adds the first two to the drain node, puts the strap in series with C1 and the wiring beside it, and the bottom plate's figure beside the load, and the output match takes the load as 50 ohm plus the strap. The drain port of the core is labelled where C1's strap lands on its bus, where Ld joins too, so no stretch of the drain bus lies between them. The strap lands on two by two TopVia1 (a single one was 2.2 ohm, which cost 0.2 dB of S21 in a trial on the schematic form), and test pair_wiring-3.1 holds the strap's resistance to the hand figure of its vias and TopMetal1 (0.588 ohm) within 15%.
+Made by `make leaf-pex` and `cirfet::wiring::output` at commit 86c6719. The node model adds the first two to the drain node, puts the strap in series with C1 and the wiring beside it, and the bottom plate's figure beside the load, and the output match takes the load as 50 ohm plus the strap. The drain port of the core is labelled where C1's strap lands on its bus, where Ld joins too, so no stretch of the drain bus lies between them. The strap lands on two by two TopVia1 (a single one was 2.2 ohm, which cost 0.2 dB of S21 in a trial on the schematic form), and test pair_wiring-3.1 holds the strap's resistance to the hand figure of its vias and TopMetal1 (0.588 ohm) within 15%.
 
 ### The chosen design
 
@@ -227,7 +227,7 @@ Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA
 | ff_0c | -25.3 | 16.34 | -33.6 | 2.35 | 16.5 | 8.58 | 194 | 455 |
 | ff_85c | -24.6 | 15.61 | -32.5 | 2.95 | 11.6 | 8.70 | 193 | 410 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit COMMIT17, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. The sizer predicts no stability figure, so mu is left to the sparam bench. f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit 86c6719, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. The sizer predicts no stability figure, so mu is left to the sparam bench. f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
 
 ### Predicted against extracted
 
@@ -253,7 +253,7 @@ Its S21 came out 3.0 to 4.2 dB under the prediction and missed 14 dB at five cor
 | ff_0c | 16.34 | 16.16 | -0.18 | 5.225 | 5.194 | -0.59% | 5.165 | 5.147 | -0.33% |
 | ff_85c | 15.61 | 15.41 | -0.20 | 5.206 | 5.179 | -0.52% | 5.150 | 5.131 | -0.37% |
 
-Made by `bin/cirfet size` and `signoff run signoff/lna.toml` (the sparam bench) at commit COMMIT17. S21 lands 0.18 to 0.22 dB under the prediction, the input resonance 0.39 to 0.59% under it and the output resonance 0.22 to 0.37% under it. Every binding row that the benches measure passes on the extracted core at every corner, S21 by 0.42 dB at ss 85 C, and the invariant check passes at every corner with Re(Zin) at 47.8 to 51.0 ohm (the design note "Benches"). The prediction check's own runs give the same agreement (section Prediction check). Along the way, at commit c5ccff3, the sizer read every net of the pair but not yet the source's DC drop or the output fixture, and its S21 lay 0.80 to 0.86 dB above the extracted core's.
+Made by `bin/cirfet size` and `signoff run signoff/lna.toml` (the sparam bench) at commit 86c6719. S21 lands 0.18 to 0.22 dB under the prediction, the input resonance 0.39 to 0.59% under it and the output resonance 0.22 to 0.37% under it. Every binding row that the benches measure passes on the extracted core at every corner, S21 by 0.42 dB at ss 85 C, and the invariant check passes at every corner with Re(Zin) at 47.8 to 51.0 ohm (the design note "Benches"). The prediction check's own runs give the same agreement (section Prediction check). Along the way, at commit c5ccff3, the sizer read every net of the pair but not yet the source's DC drop or the output fixture, and its S21 lay 0.80 to 0.86 dB above the extracted core's.
 
 NF is where the node model is still pessimistic: 2.35 to 2.99 dB predicted against 1.86 to 2.49 dB on the extracted core, 0.47 to 0.54 dB more, and NF is a row that binds the search, so the sizer spends some current that the core would not need.
 
@@ -268,7 +268,7 @@ The first three invariants of the plan are held by `cirfet::sizer::invariant_mis
 | M1 above VDSsat at ss | 50 mV or more | 97 mV, ss_85c |
 | M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 530 mV, ss_85c |
 
-The plan's formula, gm Ls / Cin + Rg + w Lg / Q + R_bond / n, and the node model disagree on Re(Zin), because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. The prediction prints both. No candidate of the search meets the 45 to 55 ohm on both readings. Of the candidates that meet every row and the other invariants, those whose formula lies inside (three, all with three bond wires) read 37.6 ohm at best on the node model, and those whose node model lies inside (four, all with one bond wire) read 95.0 ohm at best on the formula (a sweep of every density, ratio, wire count, loading and N1 of the search with `cirfet::sizer::candidate` at commit COMMIT17). The extracted core follows the node model: at commit c5ccff3, whose sizer held the formula, the core read 33.9 to 35.9 ohm against the node model's 35.8 to 37.7 ohm and the formula's 49.8 to 53.4 ohm, and the invariant check listed a miss at every corner. The sizer therefore holds the node model's reading, and the chosen design's formula reads 95.0 to 104.0 ohm, a disagreement with the plan that the closing note records. The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 233 to 261 ohm and 8.9 to 9.1 GHz, which is what finding R6 warned of.
+The plan's formula, gm Ls / Cin + Rg + w Lg / Q + R_bond / n, and the node model disagree on Re(Zin), because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. The prediction prints both. No candidate of the search meets the 45 to 55 ohm on both readings. Of the candidates that meet every row and the other invariants, those whose formula lies inside (three, all with three bond wires) read 37.6 ohm at best on the node model, and those whose node model lies inside (four, all with one bond wire) read 95.0 ohm at best on the formula (a sweep of every density, ratio, wire count, loading and N1 of the search with `cirfet::sizer::candidate` at commit 86c6719). The extracted core follows the node model: at commit c5ccff3, whose sizer held the formula, the core read 33.9 to 35.9 ohm against the node model's 35.8 to 37.7 ohm and the formula's 49.8 to 53.4 ohm, and the invariant check listed a miss at every corner. The sizer therefore holds the node model's reading, and the chosen design's formula reads 95.0 to 104.0 ohm, a disagreement with the plan that the closing note records. The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 233 to 261 ohm and 8.9 to 9.1 GHz, which is what finding R6 warned of.
 
 Tests sizer-1.1 to 1.8 and 6.x hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
 
@@ -309,7 +309,7 @@ S21 in dB, the resonances in GHz and Re(Zin) in ohm:
 | ff_0c | 16.34 | 16.15 | 16.16 | 5.225 | 5.219 | 5.184 | 5.165 | 5.154 | 5.147 | 50.9 | 50.6 | 48.3 | 103.7 |
 | ff_85c | 15.61 | 15.41 | 15.41 | 5.206 | 5.201 | 5.170 | 5.150 | 5.138 | 5.131 | 50.2 | 49.8 | 47.5 | 95.7 |
 
-Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit COMMIT17. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 1.0 mV on VGS (ff_85c), 3.2% on gm (tt_0c), 0.1% on Cgd, -0.11% on the input resonance (ff_0c), -0.24% on the output resonance (ff_85c) and -0.22 dB on S21 (tt_85c, 0.44 of its limit), and on the extracted core 2.8 mV on VGS of Mb (ss_85c), 3.6% on gm (ff_0c), 0.4% on Cgd, -0.77% on the input resonance (ff_0c), -0.41% on the output resonance (ff_85c) and -0.22 dB on S21 (tt_85c). gm reads 3% high because the check measures one unit at the gate-to-port voltage, without the 6 mV that the source's spread takes (section Operating point), while M1's current, which flows through it, lies within 1.3% of the prediction on both forms. The node model's Re(Zin) lies within 1.4% of the schematic form's and 3.5 to 5.7% above the extracted core's.
+Made by `bin/cirfet check prediction schematic` and `bin/cirfet check prediction extracted` at commit 86c6719. Every quantity with a limit passes at every corner in both forms. The worst differences are, on the schematic, 1.0 mV on VGS (ff_85c), 3.2% on gm (tt_0c), 0.1% on Cgd, -0.11% on the input resonance (ff_0c), -0.24% on the output resonance (ff_85c) and -0.22 dB on S21 (tt_85c, 0.44 of its limit), and on the extracted core 2.8 mV on VGS of Mb (ss_85c), 3.6% on gm (ff_0c), 0.4% on Cgd, -0.77% on the input resonance (ff_0c), -0.41% on the output resonance (ff_85c) and -0.22 dB on S21 (tt_85c). gm reads 3% high because the check measures one unit at the gate-to-port voltage, without the 6 mV that the source's spread takes (section Operating point), while M1's current, which flows through it, lies within 1.3% of the prediction on both forms. The node model's Re(Zin) lies within 1.4% of the schematic form's and 3.5 to 5.7% above the extracted core's.
 
 Note what this agreement does and does not show. gm, Cgs and Cgd are measured on one extracted unit with the same definitions as the tables, so they hold the sizer's bias (the mirror and the cascode solved on the tables) and its interpolation, not the tables themselves, which `bin/cirfet check tables` holds to a second simulation. The resonance, Cin and Re(Zin) come from the whole circuit and are the independent part.
 
@@ -329,7 +329,7 @@ Two [[fault]] entries of signoff/lna.toml plant a patch into the sizer's inputs 
 | tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | FAIL VGS_M1 and VGS_Mb at the ss corners in the same check |
 | tt_tables_in_ss_sizing_s21 | the same | not caught: the design sized so (22 and 22 units) gives 15.56 dB at ss_0c and 14.79 dB at ss_85c on its extracted core, inside the sizer's 0.5 dB margin, as design review R3 expects; it stands in signoff/pending |
 
-Made by `signoff run signoff/lna.toml` at commit COMMIT17. At commit c5ccff3 the sizer refused twice the Cgs outright, because no candidate then met NF within the budget, and cgs_doubled ran the sizer as its command for that commit. With the source's DC drop and the output fixture in the node model a candidate meets every row again, and the entry is back on the prediction check. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted).
+Made by `signoff run signoff/lna.toml` at commit 86c6719. At commit c5ccff3 the sizer refused twice the Cgs outright, because no candidate then met NF within the budget, and cgs_doubled ran the sizer as its command for that commit. With the source's DC drop and the output fixture in the node model a candidate meets every row again, and the entry is back on the prediction check. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted).
 
 ## The extracted pair against the tables
 
