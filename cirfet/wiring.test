@@ -110,8 +110,6 @@ test wiring-3.7 {cell description without a drain} -body {
 
 set extracted [file join $root build extracted]
 
-# The GA buses of the leaf array each run beside a GB bus 0.315 um away on
-# Metal3, and each A unit adds two unit pitches (3.2 um) to each of the two.
 # Magic's sidewall rule for Metal3 is 37.679 aF/um over (s - 0.045 um).
 # Per unit of a side the array grows by 3.2 um of each of the two gate bus
 # pairs, beside each other on Metal3 at 0.615 um, and each side's pad bus

@@ -173,13 +173,13 @@ Made by `make leaf-pex` and `cirfet::wiring::input` at commit 3185a74. The predi
 
 ### Output fixture
 
-lna_output holds both sides' C1 with their straps as `cirfet::core::outputs` draws them in the core, over pieces of DP and DN as the pair's plan draws them for 32 units a side, just long enough for the straps' landings and for DP's strap where it crosses DN. The buses themselves are left out, because the pair fixtures hold them. C1 is 11.0 um square there, near what the search gives. `make leaf-pex` extracts it and `cirfet::wiring::output` reads, as the mean of the two sides: the drain's capacitance to the rails, the coupling between the two drains, C1's bottom plate to the rails and (twice) to the other side's, the wiring across C1 beside its device, and the resistance from the drain's port to C1's top plate. A coupling from a drain to the other side's bottom plate loads both nodes and couples them the other way in differential drive, so it is added to the first and the third figures and taken off the fourth.
+lna_output holds both sides' C1 with their straps as `cirfet::core::outputs` draws them in the core, over pieces of DP and DN as the pair's plan draws them for 32 units a side, just long enough for the straps' landings and for DP's strap where it crosses DN. The buses themselves are left out, because the pair fixtures hold them. C1 is 11.0 um square there, near what the search gives. `make leaf-pex` extracts it and `cirfet::wiring::output` reads, as the mean of the two sides: the drain's capacitance to the rails, the coupling between the two drains, C1's bottom plate to the rails and (twice) to the other side's, the wiring across C1 beside its device, and the resistance from the drain's port to C1's top plate. A coupling from a drain to the other side's bottom plate loads both nodes and couples them the other way in differential drive, so it is added twice to the first and the third figures and taken once off the fourth.
 
 | figure | extracted |
 |---|---|
-| drain to the rails | 2.56 fF |
+| drain to the rails | 2.81 fF |
 | between the two drains | 1.31 fF |
-| bottom plate to the rails and the other side's | 2.88 fF |
+| bottom plate to the rails and the other side's | 3.13 fF |
 | across C1 beside its device | 0.96 fF |
 | C1's strap, port to top plate | 0.606 ohm |
 
