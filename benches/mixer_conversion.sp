@@ -12,9 +12,6 @@ erfn rfn 0 rf 0 -0.5
 vlo lo 0 sin(0 {lo_amplitude} 5.26e9)
 
 .control
-* ngspice runs two threads, whatever OMP_NUM_THREADS says, unless told
-set num_threads = 1
-
 * The bias comes from the operating point. Rb behind Cc feeds the gate
 * bias of M1 and M4 with a time constant of tens of ns, and the LO's first
 * periods kick it through Cgd, so the first 100 ns are left to settle. The

@@ -9,9 +9,6 @@ vlo lo 0 dc 0 sin(0 {lo_amplitude} 5.26e9)
 .csparam lo_amplitude = {lo_amplitude}
 
 .control
-* ngspice runs two threads, whatever OMP_NUM_THREADS says, unless told
-set num_threads = 1
-
 * Each margin is read on the first finger of the first unit of its device.
 * PSP gives vds and vdss of a pMOS as magnitudes, so one form serves both.
 save i(vprobeb) i(vprobe1)

@@ -67,11 +67,15 @@ proc ::cirfet::bench::flatten {text instance} {
 
 # The text of a bench deck at a corner with cells, a list of files to
 # include ahead of it (the circuit under test), and the fixture's line
-# replaced by dut, a file, where one is given. ngspice reads $ROOT in a
-# path from the environment, which run sets.
-proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic}} {
+# replaced by dut, a file, where one is given. line is the fixture's line,
+# the LNA's where it is empty. ngspice reads $ROOT in a path from the
+# environment, which run sets.
+proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic} {line {}}} {
     variable fixture
     variable core
+    if {$line eq ""} {
+        set line $fixture
+    }
     set text [read_text $file "bench deck"]
     set lines [split $text \n]
     set title [lindex $lines 0]
@@ -80,11 +84,11 @@ proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic}} {
     }
     set body [join [lrange $lines 1 end] \n]
     if {$dut ne ""} {
-        set count [regexp -all -line "^[string map {. \\. $ \\$} $fixture]\\s*\$" $body]
+        set count [regexp -all -line "^[string map {. \\. $ \\$} $line]\\s*\$" $body]
         if {$count != 1} {
             error "bench: $file includes the fixture $count times, not once"
         }
-        regsub -line "^[string map {. \\. $ \\$} $fixture]\\s*\$" $body ".include [file normalize $dut]" body
+        regsub -line "^[string map {. \\. $ \\$} $line]\\s*\$" $body ".include [file normalize $dut]" body
     }
     if {$form eq "extracted"} {
         set body [flatten $body $core]
@@ -102,13 +106,14 @@ proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic}} {
 # Runs a bench deck at the named corner of the specification in folder and
 # returns every figure that it prints, with those of wanted required. cells
 # holds the netlists of the core. options may give dut (see deck), form
-# (schematic or extracted, as cells hold the core), limits (another
+# (schematic or extracted, as cells hold the core), fixture (the line that
+# dut replaces, the mixer's for its benches), limits (another
 # specification), and temp and params that replace the corner's own.
 proc ::cirfet::bench::run {root file corner_name folder cells wanted {options {}}} {
-    set options [dict merge [dict create dut {} form schematic \
+    set options [dict merge [dict create dut {} form schematic fixture {} \
         limits [file join $root signoff lna.limits.toml]] $options]
     dict for {key value} $options {
-        if {$key ni {dut form limits temp params}} {
+        if {$key ni {dut form fixture limits temp params}} {
             error "bench: no option $key"
         }
     }
@@ -124,7 +129,8 @@ proc ::cirfet::bench::run {root file corner_name folder cells wanted {options {}
             dict set corner params $name $value
         }
     }
-    set text [deck $root $file $corner $cells [dict get $options dut] [dict get $options form]]
+    set text [deck $root $file $corner $cells [dict get $options dut] [dict get $options form] \
+        [dict get $options fixture]]
     return [::cirfet::ngspice::run $folder $text $wanted [list ROOT [file normalize $root]]]
 }
 

@@ -92,6 +92,15 @@ test bench-1.5 {an option, a corner or a param that is not known fails} -body {
         [string match "*no param q*" $three]
 } -result {1 1 1 1 1 1}
 
+test bench-1.6 {the LNA's line is the fixture unless another is given} -body {
+    set deck [write other.sp [list "other" {.include $ROOT/benches/mixer_fixture.inc} .end]]
+    set corner [cirfet::bench::corner [file join $root signoff lna.limits.toml] tt_0c]
+    list [catch {cirfet::bench::deck $root $deck $corner {} [case pad]} message] \
+        [string match "*includes the fixture 0 times*" $message] \
+        [regexp -all -line "^\\.include [case pad]$" [cirfet::bench::deck $root $deck $corner {} [case pad] \
+            schematic {.include $ROOT/benches/mixer_fixture.inc}]]
+} -result {1 1 1}
+
 # sparam: known answers
 
 test bench-2.1 {sparam on the differential pad: Sdd by hand, mu 3 and the probe's 1 mA} -body {

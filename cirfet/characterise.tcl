@@ -122,6 +122,33 @@ proc ::cirfet::characterise::copy {drive {unit lna_unit}} {
     return [join $lines \n]
 }
 
+# The lines that read one grid point: the operating point, then Y at the
+# low frequency for gm, gds, gmb and the capacitances, and at the RF for
+# Rg. current and vdsat are the expressions of the drain current and of
+# VDSsat for the device's polarity.
+proc ::cirfet::characterise::point_lines {current vdsat w} {
+    variable low_frequency
+    variable rf_frequency
+    return [list \
+        "   op" \
+        "   let id = $current" \
+        "   let vdsat = $vdsat" \
+        "   ac lin 1 $low_frequency $low_frequency" \
+        "   let gm = real(-i(vgd))" \
+        "   let gds = real(-i(vdd))" \
+        "   let gmb = real(-i(vbd))" \
+        "   let cgg = imag(-i(vgg))/$w" \
+        "   let cgd = -imag(-i(vdg))/$w" \
+        "   let cgs = -imag(-i(vsg))/$w" \
+        "   let cdb = -imag(-i(vdb))/$w" \
+        "   let csd = -imag(-i(vds))/$w" \
+        "   ac lin 1 $rf_frequency $rf_frequency" \
+        "   let rg = real(1/(-i(vgg)))" \
+        "   echo row \$vgs \$vds \$vsb \$&op1.id \$&ac1.gm \$&ac1.gmb \$&ac1.gds\
+                \$&ac1.cgs \$&ac1.cgd \$&ac1.cgg \$&ac1.cdb \$&ac1.csd \$&rg \$&op1.vdsat" \
+        "   destroy all"]
+}
+
 # Each series source runs from the bias node to the terminal, so the driven
 # terminal sits at -1 V AC and Y(j, k) = -i(v k j).
 proc ::cirfet::characterise::deck {corner temp device_file probe {device extracted}} {
@@ -132,7 +159,6 @@ proc ::cirfet::characterise::deck {corner temp device_file probe {device extract
     variable vsb_grid
     variable cascode_vdd
     variable low_frequency
-    variable rf_frequency
 
     set w "(2*pi*$low_frequency)"
     set lines [list "unit finger characterisation, mos_$corner, $temp C" \
@@ -164,23 +190,7 @@ proc ::cirfet::characterise::deck {corner temp device_file probe {device extract
         "  alter vbias_d dc = \$vds" \
         "  foreach vgs $vgs" \
         "   alter vbias_g dc = \$vgs" \
-        "   op" \
-        "   let id = i(vgd)" \
-        "   let vdsat = @n.xg.$probe.nsg13_lv_nmos\[vdss\]" \
-        "   ac lin 1 $low_frequency $low_frequency" \
-        "   let gm = real(-i(vgd))" \
-        "   let gds = real(-i(vdd))" \
-        "   let gmb = real(-i(vbd))" \
-        "   let cgg = imag(-i(vgg))/$w" \
-        "   let cgd = -imag(-i(vdg))/$w" \
-        "   let cgs = -imag(-i(vsg))/$w" \
-        "   let cdb = -imag(-i(vdb))/$w" \
-        "   let csd = -imag(-i(vds))/$w" \
-        "   ac lin 1 $rf_frequency $rf_frequency" \
-        "   let rg = real(1/(-i(vgg)))" \
-        "   echo row \$vgs \$vds \$vsb \$&op1.id \$&ac1.gm \$&ac1.gmb \$&ac1.gds\
-                \$&ac1.cgs \$&ac1.cgd \$&ac1.cgg \$&ac1.cdb \$&ac1.csd \$&rg \$&op1.vdsat" \
-        "   destroy all" \
+        {*}[point_lines "i(vgd)" "@n.xg.$probe.nsg13_lv_nmos\[vdss\]" $w] \
         "  end" \
         " end" \
         "end" \
@@ -208,7 +218,6 @@ proc ::cirfet::characterise::deck {corner temp device_file probe {device extract
 proc ::cirfet::characterise::pmos_deck {corner temp device_file probe} {
     variable vsb_grid
     variable low_frequency
-    variable rf_frequency
 
     set w "(2*pi*$low_frequency)"
     set lines [list "pMOS unit characterisation, mos_$corner, $temp C" \
@@ -233,23 +242,7 @@ proc ::cirfet::characterise::pmos_deck {corner temp device_file probe} {
         "  alter vbias_d dc = -\$vds" \
         "  foreach vgs $vgs" \
         "   alter vbias_g dc = -\$vgs" \
-        "   op" \
-        "   let id = -i(vgd)" \
-        "   let vdsat = abs(@n.xg.$probe.nsg13_lv_pmos\[vdss\])" \
-        "   ac lin 1 $low_frequency $low_frequency" \
-        "   let gm = real(-i(vgd))" \
-        "   let gds = real(-i(vdd))" \
-        "   let gmb = real(-i(vbd))" \
-        "   let cgg = imag(-i(vgg))/$w" \
-        "   let cgd = -imag(-i(vdg))/$w" \
-        "   let cgs = -imag(-i(vsg))/$w" \
-        "   let cdb = -imag(-i(vdb))/$w" \
-        "   let csd = -imag(-i(vds))/$w" \
-        "   ac lin 1 $rf_frequency $rf_frequency" \
-        "   let rg = real(1/(-i(vgg)))" \
-        "   echo row \$vgs \$vds \$vsb \$&op1.id \$&ac1.gm \$&ac1.gmb \$&ac1.gds\
-                \$&ac1.cgs \$&ac1.cgd \$&ac1.cgg \$&ac1.cdb \$&ac1.csd \$&rg \$&op1.vdsat" \
-        "   destroy all" \
+        {*}[point_lines "-i(vgd)" "abs(@n.xg.$probe.nsg13_lv_pmos\[vdss\])" $w] \
         "  end" \
         " end" \
         "end" \

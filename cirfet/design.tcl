@@ -145,12 +145,9 @@ proc ::cirfet::design::read_text {file} {
     return [join $lines \n]
 }
 
-proc ::cirfet::design::load {file {root ""}} {
-    variable keys
-    variable ranges
-    if {$root eq ""} {
-        set root $::cirfet::design::root
-    }
+# The design input's dict with exactly the keys given, its name a plain
+# identifier and its specification a file under root
+proc ::cirfet::design::read_dict {file keys root} {
     set text [read_text $file]
 
     # dict shape
@@ -176,7 +173,6 @@ proc ::cirfet::design::load {file {root ""}} {
         }
     }
 
-    # values
     set name [dict get $design name]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         fail $file "name '$name' is not a plain identifier"
@@ -188,6 +184,16 @@ proc ::cirfet::design::load {file {root ""}} {
     if {![file isfile [file join $root $specification]]} {
         fail $file "specification $specification: no such file under $root"
     }
+    return $design
+}
+
+proc ::cirfet::design::load {file {root ""}} {
+    variable keys
+    variable ranges
+    if {$root eq ""} {
+        set root $::cirfet::design::root
+    }
+    set design [read_dict $file $keys $root]
     check_band $file [dict get $design band]
     foreach key {source vdd current_budget inductor_q} {
         number $file $key [dict get $design $key] [dict get $ranges $key]

@@ -5,7 +5,7 @@
 
 package provide cirfet::invariants 0.1
 package require json
-package require cirfet::signoff_json
+package require cirfet::after_signoff
 package require cirfet::design
 package require cirfet::limits
 package require cirfet::ngspice
@@ -31,21 +31,10 @@ proc ::cirfet::invariants::defaults {root} {
         design [file join $root designs wlan5g_lna.tcl]]
 }
 
-proc ::cirfet::invariants::read_text {file what} {
-    return [::cirfet::signoff_json::read_text "invariants" $file $what]
-}
-
 # report.json
 
-# Whether value is a dict holding each key of path in turn
-proc ::cirfet::invariants::holds {value path} {
-    return [::cirfet::signoff_json::holds $value $path]
-}
-
-# tcllib's parser skips text that is no JSON token and stops after the first
-# value, so the text is also held to the token grammar and to one value.
 proc ::cirfet::invariants::read_report {file} {
-    return [::cirfet::signoff_json::read_report "invariants" $file]
+    return [::cirfet::after_signoff::read_report "invariants" $file]
 }
 
 # logs
@@ -53,32 +42,7 @@ proc ::cirfet::invariants::read_report {file} {
 # The last value printed under each wanted name; every value printed under
 # a wanted name must be a plain finite number.
 proc ::cirfet::invariants::figures {file wanted {where ""}} {
-    set text [read_text $file "${where}log"]
-    set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[::cirfet::ngspice::error_line $line]} {
-            error "invariants: ${where}$file line $number: [string trim $line]"
-        }
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line - name value]} {
-            continue
-        }
-        set name [string tolower $name]
-        if {$name ni $wanted} {
-            continue
-        }
-        if {![::cirfet::ngspice::finite $value]} {
-            error "invariants: ${where}$file line $number: $name '$value' is not a finite number"
-        }
-        dict set result $name [expr {double($value)}]
-    }
-    foreach name $wanted {
-        if {![dict exists $result $name]} {
-            error "invariants: ${where}$file: figure $name not printed"
-        }
-    }
-    return $result
+    return [::cirfet::after_signoff::figures invariants $file $wanted $where last]
 }
 
 # Every corner's figures, as corner -> name -> value
@@ -152,26 +116,7 @@ proc ::cirfet::invariants::compare {design corners figures} {
 # The misses file as {corner invariant} -> reason
 proc ::cirfet::invariants::read_misses {file} {
     variable names
-    set listed [dict create]
-    set number 0
-    foreach line [split [read_text $file misses] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_]+)\s+(\S+)\s+(\S.*)$} $line - corner name reason]} {
-            error "invariants: misses $file line $number: expected CORNER INVARIANT reason"
-        }
-        if {$name ni $names} {
-            error "invariants: misses $file line $number: no invariant '$name', expected one of $names"
-        }
-        if {[dict exists $listed [list $corner $name]]} {
-            error "invariants: misses $file line $number: $corner $name listed twice"
-        }
-        dict set listed [list $corner $name] $reason
-    }
-    return $listed
+    return [::cirfet::after_signoff::read_misses invariants $file INVARIANT $names]
 }
 
 # every corner
@@ -196,8 +141,8 @@ proc ::cirfet::invariants::check {root {paths {}}} {
 
 # report
 
-proc ::cirfet::invariants::miss_text {miss} {
-    lassign $miss name value limit corner
+proc ::cirfet::invariants::miss_text {corner miss} {
+    lassign $miss name value limit
     switch -- $name {
         re_zin {
             set text [format "Re(Zin) %.6g ohm, outside %s" $value $limit]
@@ -215,50 +160,16 @@ proc ::cirfet::invariants::miss_text {miss} {
 
 # Lines to print and the number of failures
 proc ::cirfet::invariants::report {result} {
-    set listed [dict get $result listed]
     set lines [list "signoff verdict [dict get $result verdict], spec check items\
         [dict get $result items]"]
     lappend lines "corner\tf_res GHz\tRe(Zin) ohm\tM1 margin mV\tM2 margin mV\tresult"
-    set notes {}
-    set failed 0
-    set seen {}
+    lassign [::cirfet::after_signoff::judge [dict get $result rows] [dict get $result listed] \
+        [dict get $result misses] ::cirfet::invariants::miss_text] verdicts notes failed
     foreach row [dict get $result rows] {
-        lassign $row corner figures misses
-        set verdict pass
-        foreach miss $misses {
-            set key [list $corner [lindex $miss 0]]
-            lappend seen $key
-            if {[dict exists $listed $key]} {
-                lappend notes "listed miss: [miss_text $miss] ([dict get $listed $key])"
-                if {$verdict eq "pass"} {
-                    set verdict "listed miss"
-                }
-            } else {
-                lappend notes "FAIL: [miss_text $miss]"
-                set verdict FAIL
-                incr failed
-            }
-        }
-        foreach key [dict keys $listed] {
-            if {[lindex $key 0] eq $corner && $key ni $seen} {
-                set verdict FAIL
-            }
-        }
+        lassign $row corner figures
         lappend lines [format "%s\t%.6g\t%.6g\t%.6g\t%.6g\t%s" $corner \
             [dict get $figures f_res_ghz] [dict get $figures zin_re_ohm] \
-            [dict get $figures m1_margin_mv] [dict get $figures m2_margin_mv] $verdict]
-    }
-    set corners [lmap row [dict get $result rows] {lindex $row 0}]
-    dict for {key reason} $listed {
-        if {$key in $seen} {
-            continue
-        }
-        incr failed
-        if {[lindex $key 0] in $corners} {
-            lappend notes "listed miss that no longer misses (take it off [dict get $result misses]): [join $key]"
-        } else {
-            lappend notes "listed miss at [lindex $key 0], which is no corner of the specification: [join $key]"
-        }
+            [dict get $figures m1_margin_mv] [dict get $figures m2_margin_mv] [dict get $verdicts $corner]]
     }
     return [list [concat $lines $notes] $failed]
 }

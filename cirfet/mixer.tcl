@@ -75,35 +75,9 @@ proc ::cirfet::mixer::load {file {root ""}} {
     if {$root eq ""} {
         set root $::cirfet::design::root
     }
-    set text [::cirfet::design::read_text $file]
-    if {[catch {llength $text} count] || $count % 2} {
-        ::cirfet::design::fail $file "garbled dict"
-    }
-    set design [dict create]
-    foreach {key value} $text {
-        if {$key ni $keys} {
-            ::cirfet::design::fail $file "unknown key '$key'"
-        }
-        if {[dict exists $design $key]} {
-            ::cirfet::design::fail $file "key $key given twice"
-        }
-        dict set design $key $value
-    }
-    foreach key $keys {
-        if {![dict exists $design $key]} {
-            ::cirfet::design::fail $file "missing key $key"
-        }
-    }
+    set design [::cirfet::design::read_dict $file $keys $root]
     if {[dict get $design kind] ne "mixer"} {
         ::cirfet::design::fail $file "kind '[dict get $design kind]' is not mixer"
-    }
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $design name]]} {
-        ::cirfet::design::fail $file "name '[dict get $design name]' is not a plain identifier"
-    }
-    set specification [dict get $design specification]
-    if {![string is list $specification] || [llength $specification] != 1
-            || ![file isfile [file join $root $specification]]} {
-        ::cirfet::design::fail $file "specification $specification: no such file under $root"
     }
     dict for {key range} $ranges {
         ::cirfet::design::number $file $key [dict get $design $key] $range
@@ -312,7 +286,6 @@ proc ::cirfet::mixer::lo_state {corner sizing vgs1 vsg locm v rl} {
 # One corner's operating point and figures for the sized values, RL's
 # length and the replica's resistors
 proc ::cirfet::mixer::corner_figures {inputs sizing corner} {
-    variable headroom
     set design [dict get $inputs design]
     set vdd [dict get $design vdd]
     set amplitude [dict get $design lo_amplitude]
@@ -365,8 +338,6 @@ proc ::cirfet::mixer::corner_figures {inputs sizing corner} {
     set peak [lindex $states end]
     set x_peak [dict get $peak x]
     set iq_peak [dict get $peak iq]
-    set i1_peak [dict get $peak i1]
-    set i0_peak [dict get $peak i0]
     set if_on [expr {$vdd - $rl * $iq_peak}]
     set vgs_on [expr {$locm + $amplitude / 2 - $x_peak}]
     set vds_on [expr {$if_on - $x_peak}]
@@ -419,21 +390,17 @@ proc ::cirfet::mixer::corner_figures {inputs sizing corner} {
 }
 
 # A whole candidate at density and n1: values at tt 27 C with the M1 drain
-# at its target, RL from the headroom at the worst corner, then every
+# at its target, RL from the quad's margin at the LO peak at tt 27 C, then every
 # corner's figures. Returns {} where the tables or the headroom can't hold it.
 proc ::cirfet::mixer::candidate {inputs density n1} {
     variable headroom
     variable reserve
-    variable load_width
-    variable bias_width
-    variable rb_length
     set design [dict get $inputs design]
     set vdd [dict get $design vdd]
     set amplitude [dict get $design lo_amplitude]
 
     # the M1 drain: its VDSsat at the worst corner with the margin and reserve
     set nominal [dict get $inputs nominal]
-    set vgs1 [::cirfet::lna::vgs_at_density [dict get $nominal nmos] $density]
     set x 0.0
     dict for {name corner} [dict get $inputs corners] {
         set vgs [::cirfet::lna::vgs_at_density [dict get $corner nmos] $density]
@@ -544,14 +511,6 @@ proc ::cirfet::mixer::misses {inputs sizing} {
     return $misses
 }
 
-proc ::cirfet::mixer::worst_current {sizing} {
-    set worst 0.0
-    dict for {name values} [dict get $sizing corners] {
-        set worst [expr {max($worst, [dict get $values idd])}]
-    }
-    return $worst
-}
-
 # The candidate of least current that misses nothing
 proc ::cirfet::mixer::search {inputs} {
     variable densities
@@ -566,7 +525,7 @@ proc ::cirfet::mixer::search {inputs} {
             }
             set misses [misses $inputs $sizing]
             if {![llength $misses]} {
-                if {$best eq "" || [worst_current $sizing] < [worst_current $best]} {
+                if {$best eq "" || [::cirfet::sizer::greatest $sizing idd] < [::cirfet::sizer::greatest $best idd]} {
                     set best $sizing
                 }
                 break

@@ -35,25 +35,11 @@ proc read_file {file} {
     return $text
 }
 
-# The bench runner puts a known circuit in place of the LNA's fixture line,
-# so the mixer's line is set in its place for the length of each run.
-proc with_fixture {script} {
-    set saved $::cirfet::bench::fixture
-    set ::cirfet::bench::fixture $::fixture
-    try {
-        uplevel 1 $script
-    } finally {
-        set ::cirfet::bench::fixture $saved
-    }
-}
-
-# a mixer bench deck on a known circuit at tt 0 C
+# a mixer bench deck on a known circuit at tt 0 C, the circuit in place of
+# the mixer's fixture line
 proc known {deck dut folder wanted} {
-    with_fixture {
-        set figures [cirfet::bench::run $::root $deck tt_0c [file join $::runs $folder] {} $wanted \
-            [dict create dut $dut limits $::limits]]
-    }
-    return $figures
+    return [cirfet::bench::run $::root $deck tt_0c [file join $::runs $folder] {} $wanted \
+        [dict create dut $dut limits $::limits fixture $::fixture]]
 }
 
 # the conversion deck with the RF at another peak
@@ -167,9 +153,8 @@ test mixer_bench-1.2 {each bench includes the fixture once, and the known circui
     set corner [cirfet::bench::corner $limits ss_0c]
     set result {}
     foreach bench {mixer_conversion mixer_dc} {
-        with_fixture {
-            set text [cirfet::bench::deck $root [file join $benches $bench.sp] $corner {} [case multiplier]]
-        }
+        set text [cirfet::bench::deck $root [file join $benches $bench.sp] $corner {} [case multiplier] \
+            schematic $fixture]
         lappend result [regexp -all {mixer_fixture} $text] \
             [regexp -all -line "^\\.include [case multiplier]$" $text] \
             [regexp -line {^\.lib cornerRES\.lib res_wcs$} $text]

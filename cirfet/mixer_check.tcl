@@ -7,7 +7,7 @@
 
 package provide cirfet::mixer_check 0.1
 package require json
-package require cirfet::signoff_json
+package require cirfet::after_signoff
 package require cirfet::limits
 package require cirfet::ngspice
 
@@ -43,21 +43,10 @@ proc ::cirfet::mixer_check::held {} {
     return $names
 }
 
-proc ::cirfet::mixer_check::read_text {file what} {
-    return [::cirfet::signoff_json::read_text "mixer check" $file $what]
-}
-
 # report.json
 
-# Whether value is a dict holding each key of path in turn
-proc ::cirfet::mixer_check::holds {value path} {
-    return [::cirfet::signoff_json::holds $value $path]
-}
-
-# tcllib's parser skips text that is no JSON token and stops after the first
-# value, so the text is also held to the token grammar and to one value.
 proc ::cirfet::mixer_check::read_report {file} {
-    return [::cirfet::signoff_json::read_report "mixer check" $file]
+    return [::cirfet::after_signoff::read_report "mixer check" $file]
 }
 
 # specification
@@ -91,35 +80,7 @@ proc ::cirfet::mixer_check::corners {file} {
 # Every wanted figure of a log. Each must be printed once, as a plain finite
 # number, and a line that ngspice marks as an error fails the log.
 proc ::cirfet::mixer_check::figures {file wanted {where ""}} {
-    set text [read_text $file "${where}log"]
-    set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[::cirfet::ngspice::error_line $line]} {
-            error "mixer check: ${where}$file line $number: [string trim $line]"
-        }
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line - name value]} {
-            continue
-        }
-        set name [string tolower $name]
-        if {$name ni $wanted} {
-            continue
-        }
-        if {![::cirfet::ngspice::finite $value]} {
-            error "mixer check: ${where}$file line $number: $name '$value' is not a finite number"
-        }
-        if {[dict exists $result $name]} {
-            error "mixer check: ${where}$file line $number: $name printed twice"
-        }
-        dict set result $name [expr {double($value)}]
-    }
-    foreach name $wanted {
-        if {![dict exists $result $name]} {
-            error "mixer check: ${where}$file: figure $name not printed"
-        }
-    }
-    return $result
+    return [::cirfet::after_signoff::figures "mixer check" $file $wanted $where once]
 }
 
 # The dc log of each corner, as corner -> name -> value. The bench also
@@ -187,27 +148,7 @@ proc ::cirfet::mixer_check::compare {corners figures bounds} {
 
 # The misses file as {corner figure} -> reason
 proc ::cirfet::mixer_check::read_misses {file} {
-    set names [held]
-    set listed [dict create]
-    set number 0
-    foreach line [split [read_text $file misses] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_]+)\s+(\S+)\s+(\S.*)$} $line - corner name reason]} {
-            error "mixer check: misses $file line $number: expected CORNER FIGURE reason"
-        }
-        if {$name ni $names} {
-            error "mixer check: misses $file line $number: no figure '$name', expected one of $names"
-        }
-        if {[dict exists $listed [list $corner $name]]} {
-            error "mixer check: misses $file line $number: $corner $name listed twice"
-        }
-        dict set listed [list $corner $name] $reason
-    }
-    return $listed
+    return [::cirfet::after_signoff::read_misses "mixer check" $file FIGURE [held]]
 }
 
 # every corner
@@ -238,51 +179,17 @@ proc ::cirfet::mixer_check::miss_text {corner miss} {
 
 # Lines to print and the number of failures
 proc ::cirfet::mixer_check::report {result} {
-    set listed [dict get $result listed]
     set lines [list "signoff verdict [dict get $result verdict], spec check items\
         [dict get $result items]"]
     lappend lines "corner\tbleed ratio\tunder LO\tM1 margin mV\tquad margin mV\tbleed margin mV\tresult"
-    set notes {}
-    set failed 0
-    set seen {}
+    lassign [::cirfet::after_signoff::judge [dict get $result rows] [dict get $result listed] \
+        [dict get $result misses] ::cirfet::mixer_check::miss_text] verdicts notes failed
     foreach row [dict get $result rows] {
-        lassign $row corner figures misses
-        set verdict pass
-        foreach miss $misses {
-            set key [list $corner [lindex $miss 0]]
-            lappend seen $key
-            if {[dict exists $listed $key]} {
-                lappend notes "listed miss: [miss_text $corner $miss] ([dict get $listed $key])"
-                if {$verdict eq "pass"} {
-                    set verdict "listed miss"
-                }
-            } else {
-                lappend notes "FAIL: [miss_text $corner $miss]"
-                set verdict FAIL
-                incr failed
-            }
-        }
-        foreach key [dict keys $listed] {
-            if {[lindex $key 0] eq $corner && $key ni $seen} {
-                set verdict FAIL
-            }
-        }
+        lassign $row corner figures
         lappend lines [format "%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%s" $corner \
             [dict get $figures bleed_ratio] [dict get $figures bleed_ratio_lo] \
             [dict get $figures m1_margin_mv] [dict get $figures quad_margin_mv] \
-            [dict get $figures bleed_margin_mv] $verdict]
-    }
-    set corners [lmap row [dict get $result rows] {lindex $row 0}]
-    dict for {key reason} $listed {
-        if {$key in $seen} {
-            continue
-        }
-        incr failed
-        if {[lindex $key 0] in $corners} {
-            lappend notes "listed miss that no longer misses (take it off [dict get $result misses]): [join $key]"
-        } else {
-            lappend notes "listed miss at [lindex $key 0], which is no corner of the specification: [join $key]"
-        }
+            [dict get $figures bleed_margin_mv] [dict get $verdicts $corner]]
     }
     return [list [concat $lines $notes] $failed]
 }

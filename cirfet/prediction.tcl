@@ -146,15 +146,8 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
         }
     }
     set text [insert_before $text ".ends lna_pair" [pair_wiring [dict get $sizing pair_wiring]] $netlist]
-    set input [dict get $sizing input_wiring]
-    # Cc's gate end moves behind the series wiring, whatever element it is,
-    # and it must be the only element between the gate and the input
-    foreach side {P N} {
-        if {[regexp -all -line "^\\S+ (G$side IN$side|IN$side G$side) " $text] != 1
-                || [regsub -all -line "^(\\w*CC$side) G$side IN$side " $text "\\1 G${side}C IN$side " text] != 1} {
-            error "prediction: no single Cc from G$side to IN$side in $netlist"
-        }
-    }
+    set input [wiring_keys $sizing input_wiring {input gate bridge series}]
+    set text [move_behind $text $netlist Cc CC G IN]
     set text [insert_before $text ".ends lna_core" [list \
         "* what Cc, Rb and the gate strap add, from the input fixture" \
         "RWCCP GPC GP [dict get $input series]" \
@@ -166,19 +159,8 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
         "CWBRP GP INP [dict get $input bridge]" \
         "CWBRN GN INN [dict get $input bridge]"] $netlist]
 
-    # C1's drain end moves behind its strap, as Cc's gate end does
-    set output [dict get $sizing output_wiring]
-    foreach key {drain same out bridge series} {
-        if {![dict exists $output $key]} {
-            error "prediction: the sizing's output_wiring has no $key"
-        }
-    }
-    foreach side {P N} {
-        if {[regexp -all -line "^\\S+ (D$side OUT$side|OUT$side D$side) " $text] != 1
-                || [regsub -all -line "^(\\w*C1$side) D$side OUT$side " $text "\\1 D${side}C OUT$side " text] != 1} {
-            error "prediction: no single C1 from D$side to OUT$side in $netlist"
-        }
-    }
+    set output [wiring_keys $sizing output_wiring {drain same out bridge series}]
+    set text [move_behind $text $netlist C1 C1 D OUT]
     set text [insert_before $text ".ends lna_core" [list \
         "* what C1's strap and plates add, from the output fixture" \
         "RWC1P DP DPC [dict get $output series]" \
@@ -190,6 +172,32 @@ proc ::cirfet::prediction::schematic {paths sizing folder} {
         "CWOUTN OUTN VSS [dict get $output out]" \
         "CWBOP DPC OUTP [dict get $output bridge]" \
         "CWBON DNC OUTN [dict get $output bridge]"] $netlist]
+    return $text
+}
+
+# One wiring figure set of the sizing, which must hold every key given
+proc ::cirfet::prediction::wiring_keys {sizing name keys} {
+    set wiring [dict get $sizing $name]
+    foreach key $keys {
+        if {![dict exists $wiring $key]} {
+            error "prediction: the sizing's $name has no $key"
+        }
+    }
+    return $wiring
+}
+
+# A capacitor's near end moves behind its series wiring on each side, to
+# NEAR plus side plus C, whatever element it is (its name ends in tag and
+# the side), and it must be the only element between near and far
+proc ::cirfet::prediction::move_behind {text netlist label tag near far} {
+    foreach side {P N} {
+        set a $near$side
+        set b $far$side
+        if {[regexp -all -line "^\\S+ ($a $b|$b $a) " $text] != 1
+                || [regsub -all -line "^(\\w*$tag$side) $a $b " $text "\\1 ${a}C $b " text] != 1} {
+            error "prediction: no single $label from $a to $b in $netlist"
+        }
+    }
     return $text
 }
 

@@ -578,17 +578,18 @@ proc ::cirfet::sizer::worst_corner {sizing key} {
 # The greatest M1 current of a side over the corners, which the tiler's
 # buses must carry
 proc ::cirfet::sizer::worst_id {sizing} {
-    set worst 0.0
-    dict for {name values} [dict get $sizing corners] {
-        set worst [expr {max($worst, [dict get $values id])}]
-    }
-    return $worst
+    return [greatest $sizing id]
 }
 
 proc ::cirfet::sizer::worst_current {sizing} {
+    return [greatest $sizing idd_ma]
+}
+
+# The greatest value of key over the corners of a sizing, the mixer's too
+proc ::cirfet::sizer::greatest {sizing key} {
     set worst 0.0
     dict for {name values} [dict get $sizing corners] {
-        set worst [expr {max($worst, [dict get $values idd_ma])}]
+        set worst [expr {max($worst, [dict get $values $key])}]
     }
     return $worst
 }

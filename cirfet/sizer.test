@@ -443,4 +443,15 @@ test sizer-6.14 {degenerate with no resistance leaves vgs at vgs_gate and the po
     set off
 } -result {}
 
+# the greatest value over the corners, in either order
+
+test sizer-7.1 {the greatest value of a key is picked in either order} -body {
+    list [cirfet::sizer::greatest [dict create corners [dict create tt_0c {idd 4.0} ss_85c {idd 5.5}]] idd] \
+        [cirfet::sizer::greatest [dict create corners [dict create ss_85c {idd 5.5} tt_0c {idd 4.0}]] idd]
+} -result {5.5 5.5}
+
+test sizer-7.2 {a corner without the key fails} -body {
+    cirfet::sizer::greatest [dict create corners [dict create tt_0c {idd 4.0} ss_85c {id 5.5}]] idd
+} -returnCodes error -match glob -result {*key "idd" not known*}
+
 cleanupTests

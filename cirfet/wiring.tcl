@@ -120,23 +120,31 @@ proc ::cirfet::wiring::gate_load {cell} {
     return $load
 }
 
-# Wiring per unit that the array adds to the tabled unit, and the fixed part
-# at the array's ends. small and large are the two arrays with their units
-# per side (keys units), unit is the strapped unit of the tables.
-proc ::cirfet::wiring::per_unit {small large unit} {
-    variable kinds
+# The units per side of a small and a large cell (key units), whole and
+# rising, for the slope between them; what names the cells in a message and
+# units what is counted
+proc ::cirfet::wiring::unit_counts {small large what units} {
     foreach {name cell} [list small $small large $large] {
         if {![dict exists $cell units] || ![string is integer -strict [dict get $cell units]]
                 || [dict get $cell units] < 1} {
-            error "wiring: the $name array has no whole count of units per side"
+            error "wiring: the $name $what has no whole count of $units per side"
         }
     }
     set count_small [dict get $small units]
     set count_large [dict get $large units]
     if {$count_large <= $count_small} {
-        error "wiring: the large array holds $count_large units per side, not more than\
+        error "wiring: the large $what holds $count_large units per side, not more than\
             the $count_small of the small one"
     }
+    return [list $count_small $count_large]
+}
+
+# Wiring per unit that the array adds to the tabled unit, and the fixed part
+# at the array's ends. small and large are the two arrays with their units
+# per side (keys units), unit is the strapped unit of the tables.
+proc ::cirfet::wiring::per_unit {small large unit} {
+    variable kinds
+    lassign [unit_counts $small $large array units] count_small count_large
     set load_small [gate_load $small]
     set load_large [gate_load $large]
     set own [gate_load $unit]
@@ -428,18 +436,7 @@ proc ::cirfet::wiring::unit_own {file {subckt lna_unit_strap}} {
 # a large fixture of one cascode ratio r. Each M1 unit's own drain, gate and
 # source wiring, and each M2 unit's, is in the tables and comes off the slope.
 proc ::cirfet::wiring::pair_per_unit {small large own ratio} {
-    foreach {name cell} [list small $small large $large] {
-        if {![dict exists $cell units] || ![string is integer -strict [dict get $cell units]]
-                || [dict get $cell units] < 1} {
-            error "wiring: the $name fixture has no whole count of input units per side"
-        }
-    }
-    set count_small [dict get $small units]
-    set count_large [dict get $large units]
-    if {$count_large <= $count_small} {
-        error "wiring: the large fixture holds $count_large units per side, not more than\
-            the $count_small of the small one"
-    }
+    lassign [unit_counts $small $large fixture "input units"] count_small count_large
     set at_small [pair_couplings [dict get $small file] [dict get $small subckt]]
     set at_large [pair_couplings [dict get $large file] [dict get $large subckt]]
     dict with own {}

@@ -4,59 +4,20 @@
 
 set folder [file join [file dirname [file normalize [info script]]] invariants]
 set stamp "# made by tclsh tests/cases/invariants_make.tcl"
+source [file join [file dirname [file normalize [info script]]] signoff_tree.tcl]
 
 set good {
     tt_0c {f_res_ghz 5.25 zin_re_ohm 50.0 m1_margin_mv 250 m2_margin_mv 450 psrr_db 27.0 psrr_cm_db -3.5}
     ss_0c {f_res_ghz 5.28 zin_re_ohm 48.0 m1_margin_mv 220 m2_margin_mv 500 psrr_db 26.0 psrr_cm_db -3.0}
 }
 
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # report.json
 
 proc report {{verdict {"verdict": "OPEN",}} {spec {}}} {
-    if {$spec eq ""} {
-        set spec {"spec": {
-            "status": "pass",
-            "seconds": 1.0,
-            "items": [
-                {"name": "s11_band", "status": "pass", "text": "-16.9 dB (at most -10) at ss_0c"}
-            ],
-            "figures": {},
-            "notes": []
-        }}
-    }
-    set verdict [expr {$verdict eq "" ? "" : "    $verdict\n"}]
-    return [string map [list VERDICT\n $verdict SPEC $spec] {{
-    "version": "1.6c",
-    "name": "lna",
-    "top": null,
-VERDICT
-    "release": false,
-    "not_run": [],
-    "figures": {},
-    "checks": {
-        "lock": {"status": "pass", "seconds": 0.1, "items": [], "figures": {}, "notes": []},
-        SPEC
-    },
-    "inputs": {}
-}
-}]
+    return [report_json lna {{"name": "s11_band", "status": "pass", "text": "-16.9 dB (at most -10) at ss_0c"}} $verdict $spec]
 }
 
 # logs
-
-proc number {value} {
-    if {[regexp {^[0-9.]+$} $value]} {
-        return [format %.10e $value]
-    }
-    return $value
-}
 
 proc post_log {figures before} {
     set lines [list $::stamp "s11_max_db = -19.1865" "s21_db = 13.948" "s12_max_db = -35.2737" \

@@ -4,6 +4,7 @@
 
 set folder [file join [file dirname [file normalize [info script]]] mixer_check]
 set stamp "# made by tclsh tests/cases/mixer_check_make.tcl"
+source [file join [file dirname [file normalize [info script]]] signoff_tree.tcl]
 
 set devices {m1 quad bleed}
 set states {cm plus minus}
@@ -17,13 +18,6 @@ set good {
         m1_margin_cm_mv 180 m1_margin_plus_mv 196 m1_margin_minus_mv 195
         quad_margin_cm_mv 230 quad_margin_plus_mv 70 quad_margin_minus_mv 72
         bleed_margin_cm_mv 280 bleed_margin_plus_mv 262 bleed_margin_minus_mv 263}
-}
-
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # limits
@@ -44,43 +38,10 @@ proc limits {corners row} {
 # report.json
 
 proc report {{verdict {"verdict": "OPEN",}} {spec {}}} {
-    if {$spec eq ""} {
-        set spec {"spec": {
-            "status": "pass",
-            "seconds": 1.0,
-            "items": [
-                {"name": "bleed_ratio", "status": "pass", "text": "0.742 (0.7 to 0.8) at ss_0c"}
-            ],
-            "figures": {},
-            "notes": []
-        }}
-    }
-    set verdict [expr {$verdict eq "" ? "" : "    $verdict\n"}]
-    return [string map [list VERDICT\n $verdict SPEC $spec] {{
-    "version": "1.6c",
-    "name": "mixer",
-    "top": null,
-VERDICT
-    "release": false,
-    "not_run": [],
-    "figures": {},
-    "checks": {
-        "lock": {"status": "pass", "seconds": 0.1, "items": [], "figures": {}, "notes": []},
-        SPEC
-    },
-    "inputs": {}
-}
-}]
+    return [report_json mixer {{"name": "bleed_ratio", "status": "pass", "text": "0.742 (0.7 to 0.8) at ss_0c"}} $verdict $spec]
 }
 
 # logs
-
-proc number {value} {
-    if {[regexp {^[0-9.]+$} $value]} {
-        return [format %.10e $value]
-    }
-    return $value
-}
 
 # The dc log in the order that the bench prints: the parked ratio, the
 # margins of each device at its three states and the least, then the ratio
