@@ -144,7 +144,7 @@ check-tables: tables
 check-prediction: size layout-pex
 	for form in schematic extracted; do \
 	    bin/cirfet check prediction $$form > build/check-prediction-$$form.txt || { cat build/check-prediction-$$form.txt; exit 1; }; \
-	    grep -A8 '^worst difference' build/check-prediction-$$form.txt; \
+	    grep -A10 '^worst difference' build/check-prediction-$$form.txt; \
 	done
 
 # the ptap guard ring of each cell in GUARDED, on its built GDS

@@ -364,11 +364,15 @@ proc ::cirfet::lna::output_admittance {design side w} {
     set y_ld [add [inv [c [dict get $ld R] [expr {$w * [dict get $ld L]}]]] \
         [inv [shunt_impedance $ld $w]]]
     set c1 [expr {[dict get $design c1] + [output_part $design bridge]}]
-    set z_out [inv [c [expr {1.0 / [dict get $design source]}] [expr {$w * [output_part $design out]}]]]
-    set z_branch [add [c [output_part $design series]] [inv [c 0 [expr {$w * $c1}]]] $z_out]
+    set plate [expr {$w * [output_part $design out]}]
+    set z_plate [expr {$plate > 0 ? [inv [c 0 $plate]] : [c 1e30]}]
+    set z_out [inv [c [expr {1.0 / [dict get $design source]}] $plate]]
+    set z_c1 [add [c [output_part $design series]] [inv [c 0 [expr {$w * $c1}]]]]
+    set z_branch [add $z_c1 $z_out]
     set y_load [inv $z_branch]
     set y [add $y_ld [c 0 [expr {$w * [dict get $side cd]}]] $y_load]
-    return [dict create y $y y_ld $y_ld y_load $y_load to_load [div $z_out $z_branch]]
+    return [dict create y $y y_ld $y_ld y_load $y_load to_load [div $z_out $z_branch] \
+        z_out $z_out z_c1 $z_c1 z_plate $z_plate]
 }
 
 # Inverse of a square complex matrix, a list of rows, by Gauss-Jordan
@@ -486,12 +490,10 @@ proc ::cirfet::lna::device_impedance {design side frequency} {
     return [dict create zdev $zdev cin [expr {1.0 / ($w * $reactance)}]]
 }
 
-# Small-signal figures of one side at one frequency: zin, s11, s21, s12, the
-# noise factor (source at 290 K, the rest at temp in C) and the IIP3 in dBm
-proc ::cirfet::lna::figures {design side frequency temp} {
-    variable boltzmann
-    variable reference
-    variable gamma
+# The two-port of one side at one frequency between its 50 ohm ports, with
+# what the noise and the intercept read from it: the ladder, the output,
+# and the node equations with the ladder on the gate
+proc ::cirfet::lna::network {design side frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
     set z [ladder $design $side $w]
     dict set side zs [dict get $z zs]
@@ -508,10 +510,48 @@ proc ::cirfet::lna::figures {design side frequency temp} {
     set ygate [inv [dict get $z zth]]
     set matrix [nodes $side $w $ygate [dict get $out y]]
     set th [thevenin $z]
-    set from_gate [lindex $matrix 3 0]
-    set to_load [dict get $out to_load]
     set signal [mul [dict get $th source] $ygate]
-    set s21 [scale 2.0 [mul $signal $from_gate $to_load]]
+    set s21 [scale 2.0 [mul $signal [lindex $matrix 3 0] [dict get $out to_load]]]
+
+    # reverse: the output port's EMF reaches d through C1 as the current
+    # that its Thevenin voltage at OUT drives into the branch, and the gate
+    # node's voltage returns through Rg, Cc and Lg to the input port
+    set drive [mul [dict get $out y_load] [scale [expr {1.0 / $rs}] [dict get $out z_out]]]
+    set v_gate [mul $drive [lindex $matrix 0 3]]
+    set v_outer [mul $v_gate [div [dict get $z zgext] [dict get $z zth]]]
+    set v_port [mul $v_outer [div [dict get $z zbl] [add [dict get $z zbl] [dict get $z zcc]]] \
+        [div [dict get $z za] [add [dict get $z za] [dict get $z zl]]]]
+    set s12 [scale 2.0 $v_port]
+
+    # output: what d sees without the load's branch, behind C1 and its
+    # strap, beside the bottom plate at OUT
+    set y_rest [sub [inv [lindex $matrix 3 3]] [dict get $out y_load]]
+    set z_look [par [dict get $out z_plate] [add [dict get $out z_c1] [inv $y_rest]]]
+    set s22 [div [sub $z_look [c $rs]] [add $z_look [c $rs]]]
+
+    return [dict create w $w z $z side $side out $out matrix $matrix th $th signal $signal \
+        ygate $ygate zin $zin s11 $s11 s21 $s21 s12 $s12 s22 $s22]
+}
+
+# The S-parameters of one side as a list of rows, {{s11 s12} {s21 s22}},
+# which are those of the differential two-port between 100 ohm ports
+proc ::cirfet::lna::sparams {design side frequency} {
+    set network [network $design $side $frequency]
+    return [list [list [dict get $network s11] [dict get $network s12]] \
+        [list [dict get $network s21] [dict get $network s22]]]
+}
+
+# Small-signal figures of one side at one frequency: zin, s11, s21, s12,
+# s22, the noise factor (source at 290 K, the rest at temp in C) and the
+# IIP3 in dBm
+proc ::cirfet::lna::figures {design side frequency temp} {
+    variable boltzmann
+    variable reference
+    variable gamma
+    set network [network $design $side $frequency]
+    dict with network {}
+    set rs [dict get $design source]
+    set from_gate [lindex $matrix 3 0]
 
     # noise at the drain node, in V^2/Hz
     set kelvin [expr {$temp + 273.15}]
@@ -544,16 +584,7 @@ proc ::cirfet::lna::figures {design side frequency temp} {
         set iip3 [expr {10 * log10(($amplitude / $to_gate) ** 2 / (8 * $rs) / 1e-3)}]
     }
 
-    # reverse: the output port drives d through C1, and the gate node's
-    # voltage returns through Rg, Cc and Lg to the input port
-    set drive [dict get $out y_load]
-    set v_gate [mul $drive [lindex $matrix 0 3]]
-    set v_outer [mul $v_gate [div [dict get $z zgext] [dict get $z zth]]]
-    set v_port [mul $v_outer [div [dict get $z zbl] [add [dict get $z zbl] [dict get $z zcc]]] \
-        [div [dict get $z za] [add [dict get $z za] [dict get $z zl]]]]
-    set s12 [scale 2.0 $v_port]
-
-    return [dict create zin $zin s11 $s11 s21 $s21 s12 $s12 factor $factor iip3 $iip3]
+    return [dict create zin $zin s11 $s11 s21 $s21 s12 $s12 s22 $s22 factor $factor iip3 $iip3]
 }
 
 proc ::cirfet::lna::db {value} {

@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root cirfet]
 package require cirfet::lna
 package require cirfet::ngspice
+package require cirfet::sparam
 namespace import ::cirfet::complex::*
 
 set runs [file join $root build tests lna]
@@ -351,5 +352,62 @@ test lna-7.7 {an output part that is no number fails} -body {
         [catch {cirfet::lna::side [dict replace $side_design output [dict replace $output_parts same x]] \
             $side_point}]
 } -result {1 1}
+
+# the two-port: S22 and the reverse path, which mu reads with S11 and S21
+
+set port_design [dict create lg_values {L 4e-9 R 5.0 Cox 20e-15 Rsub 500.0} cc 2e-12 rb 20e3 \
+    source 50.0 ld_values {L 3.8e-9 R 12.0 Cox 50e-15 Rsub 30.0} c1 180e-15 \
+    output $output_parts input {input 14e-15 gate 7e-15 series 3.0}]
+
+proc port_side {args} {
+    set side [cirfet::lna::side $::side_design $::side_point]
+    return [dict merge $side $args]
+}
+
+# With every transconductance off the side is a passive reciprocal network,
+# so S12 equals S21, phase included, and mu is 1 or more.
+test lna-8.1 {a side with no transconductance is reciprocal, and mu is 1 or more} -body {
+    set side [port_side gm 0.0 gmb 0.0 gm2 0.0]
+    set result {}
+    foreach f {1e9 5.25e9 20e9} {
+        set s [cirfet::lna::sparams $port_design $side $f]
+        lassign [lindex $s 0] s11 s12
+        lassign [lindex $s 1] s21 s22
+        lappend result [expr {[mag [sub $s12 $s21]] <= 1e-9 * [mag $s21]}] \
+            [expr {[cirfet::sparam::mu $s] >= 1}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# With the cascode and the drain's wiring taken off, d holds Ld and cd
+# alone, so the output port sees the bottom plate's 20 fF beside the strap,
+# C1 and its bridge in series with Ld's pi model and cd: by hand
+# (Python's complex numbers) z = 1 / (jw out) || (2 + 1 / (jw 185f)
+# + 1 / (y_ld + jw 40f)) and S22 = (z - 50) / (z + 50) at 5.25 GHz.
+test lna-8.2 {S22 of a drain that holds only Ld and cd, by hand} -body {
+    set side [port_side gm2 0.0 gds2 0.0 csd2 0.0 cd 40e-15]
+    set matrix [dict get $side wiring_matrix]
+    for {set i 0} {$i < 4} {incr i} {
+        lset matrix 3 $i 0.0
+        lset matrix $i 3 0.0
+    }
+    dict set side wiring_matrix $matrix
+    set s22 [lindex [cirfet::lna::sparams $port_design $side 5.25e9] 1 1]
+    set w [expr {2 * acos(-1) * 5.25e9}]
+    set y_ld [add [inv [c 12.0 [expr {$w * 3.8e-9}]]] [inv [c 30.0 [expr {-1.0 / ($w * 50e-15)}]]]]
+    set z [par [c 0 [expr {-1.0 / ($w * 20e-15)}]] \
+        [add [c 2.0 [expr {-1.0 / ($w * 185e-15)}]] [inv [add $y_ld [c 0 [expr {$w * 40e-15}]]]]]]
+    set expected [div [sub $z [c 50]] [add $z [c 50]]]
+    list [same $s22 [real $expected] [imag $expected] 1e-9] [format %.4f [real $expected]] [format %.4f [imag $expected]]
+} -result {1 -0.0074 0.3792}
+
+test lna-8.3 {the figures and the two-port agree on S11, S21 and S12} -body {
+    set side [port_side]
+    set figures [cirfet::lna::figures $port_design $side 5.25e9 27]
+    set s [cirfet::lna::sparams $port_design $side 5.25e9]
+    list [expr {[dict get $figures s11] eq [lindex $s 0 0]}] [expr {[dict get $figures s12] eq [lindex $s 0 1]}] \
+        [expr {[dict get $figures s21] eq [lindex $s 1 0]}] [expr {[dict get $figures s22] eq [lindex $s 1 1]}] \
+        [expr {[mag [lindex $s 1 0]] > 10 * [mag [lindex $s 0 1]]}]
+} -result {1 1 1 1 1}
 
 cleanupTests

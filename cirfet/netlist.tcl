@@ -91,8 +91,21 @@ proc ::cirfet::netlist::core {sizing} {
 
 # The bench models around the core and its reference current, which the
 # benches and the prediction check include. The spirals' loss and the bond
-# wires follow the params that each corner of the specification sets.
+# wires follow the params that each corner of the specification sets, and
+# each spiral's Rseries is solved for its Q at the band's centre, where the
+# sizer took it: solved at another frequency, an Ld beyond the largest that
+# can hold the Q there gets a negative Rseries. A spiral that can't hold
+# the design's Q at the centre fails here rather than in the bench.
 proc ::cirfet::netlist::bench {sizing command} {
+    foreach key {centre q lg ld} {
+        if {![dict exists $sizing $key]} {
+            error "netlist: the sizing has no $key for the bench models"
+        }
+    }
+    set centre [dict get $sizing centre]
+    foreach key {lg ld} {
+        ::cirfet::passives::inductor_values [dict get $sizing $key] [dict get $sizing q] $centre
+    }
     return [join [list "* made by $command" \
         "* [dict get $sizing name]: bench models of Lg, Ld and the bond wires, and the reference current." \
         "* Their Q, bond_l, bond_r and bond_k are the params ind_q, bond_l, bond_r and bond_k" \
@@ -100,9 +113,9 @@ proc ::cirfet::netlist::bench {sizing command} {
         "" \
         ".param lna_ibias = [number [dict get $sizing ibias]]" \
         "" \
-        [::cirfet::passives::stated_inductor lna_lg [dict get $sizing lg]] \
+        [::cirfet::passives::stated_inductor lna_lg [dict get $sizing lg] ind_q $centre] \
         "" \
-        [::cirfet::passives::stated_inductor lna_ld [dict get $sizing ld]] \
+        [::cirfet::passives::stated_inductor lna_ld [dict get $sizing ld] ind_q $centre] \
         "" \
         [::cirfet::passives::stated_bond_wires lna_bond [dict get $sizing bond_wires]] \
         ""] \n]

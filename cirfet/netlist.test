@@ -9,7 +9,7 @@ package require cirfet::ngspice
 set runs [file join $root build tests netlist]
 
 set sizing [dict create name proof density 9.0 units {m1 4 m2 2 mb 1 mbc 1} \
-    cc_side 36.5 c1_side 10 rb_size {w 0.5 l 38} lg 3e-9 ld 4e-9 q 10 \
+    cc_side 36.5 c1_side 10 rb_size {w 0.5 l 38} lg 3e-9 ld 4e-9 q 10 centre 5.25e9 \
     bond_wires 2 bond {L 0.6e-9 R 0.2 k 0.25} ibias 200e-6]
 
 proc count {text pattern} {
@@ -70,5 +70,39 @@ test netlist-3.2 {the LVS netlist holds no bench model} -body {
     set text [cirfet::netlist::text $sizing test]
     count $text {^\.subckt lna_(?:lg|ld|bond)\M}
 } -result 0
+
+# Q of one bench model as ngspice reads it, -Im(Y11)/Re(Y11) at A with B
+# and SUB grounded, at the frequency f
+proc bench_q {sizing name f folder} {
+    set deck [join [list "bench model Q" [cirfet::netlist::bench $sizing test] ".param ind_q=10" \
+        "v1 a 0 dc 0 ac 1" "x1 a 0 0 $name" ".control" "ac lin 1 $f $f" \
+        "let y11 = -i(v1)" "let q = -imag(y11) / real(y11)" "print q" ".endc" ".end"] \n]
+    return [dict get [cirfet::ngspice::run $folder $deck q] q]
+}
+
+# The bench's spirals hold the stated Q at the band centre, where the
+# sizer takes it. Solved at 5.25 GHz for a 3.4 to 3.6 GHz design, Ld of
+# 9.57 nH got an Rseries of -38 ohm and Lg of 6.36 nH one of 0.77 ohm.
+test netlist-3.3 {Lg and Ld hold Q 10 at a 3.5 GHz centre, and at 5.25 GHz for the proof's} -body {
+    set low [dict replace $sizing centre 3.5e9 lg 6.36e-9 ld 9.57e-9]
+    list [format %.4f [bench_q $low lna_lg 3.5e9 [file join $runs q_lg_35]]] \
+        [format %.4f [bench_q $low lna_ld 3.5e9 [file join $runs q_ld_35]]] \
+        [format %.4f [bench_q $sizing lna_ld 5.25e9 [file join $runs q_ld_525]]]
+} -result {10.0000 10.0000 10.0000}
+
+test netlist-3.4 {an Ld just past the largest that holds Q 10 at the centre fails, just inside it passes} -body {
+    set largest [cirfet::passives::largest_inductance 10 5.25e9]
+    list [catch {cirfet::netlist::bench [dict replace $sizing ld [expr {1.001 * $largest}]] test} message] \
+        [string match "*no R gives Q 10*" $message] \
+        [catch {cirfet::netlist::bench [dict replace $sizing ld [expr {0.999 * $largest}]] test}]
+} -result {1 1 0}
+
+test netlist-3.5 {the 9.57 nH Ld of the 3.4 to 3.6 GHz design fails at a 5.25 GHz centre} -body {
+    cirfet::netlist::bench [dict replace $sizing ld 9.57e-9] test
+} -returnCodes error -match glob -result {*no R gives Q 10*}
+
+test netlist-3.6 {a sizing without its band centre fails rather than taking one} -body {
+    cirfet::netlist::bench [dict remove $sizing centre] test
+} -returnCodes error -result {netlist: the sizing has no centre for the bench models}
 
 cleanupTests

@@ -27,9 +27,15 @@ namespace eval ::cirfet::prediction {
     }
 
     # printed beside the checks, with no limit of the plan's
-    variable shown {ID ID Cin Cin ReZin ReZin ReZin_model ReZin_model}
+    variable shown {ID ID VX VDS1 Cin Cin ReZin ReZin ReZin_model ReZin_model}
 
-    variable sweep {4e9 7e9 301}
+    # the AC sweep, as fractions of the band centre, and its points
+    variable sweep {0.75 1.35 301}
+
+    # Edwards-Sinsky mu of the node model and of the sparam bench must agree
+    # within mu_limit wherever either is under mu_watch
+    variable mu_limit 0.1
+    variable mu_watch 1.5
     variable forms {schematic extracted}
 
     # M1P's drain inside the core of each form
@@ -250,9 +256,8 @@ proc ::cirfet::prediction::extracted {paths sizing folder} {
 
 # The core in the benches' fixture, which probes each source lead and
 # takes the corner's models, params and reference current
-proc ::cirfet::prediction::deck {root corner {drain xcore.xpair.xp}} {
-    variable sweep
-    lassign $sweep first last points
+proc ::cirfet::prediction::deck {root corner band {drain xcore.xpair.xp}} {
+    lassign [ac_sweep $band] first last points
     return [join [concat [list "prediction check at [dict get $corner name]"] \
         [::cirfet::bench::header $corner] [list \
         ".include lna.sp" \
@@ -288,6 +293,21 @@ proc ::cirfet::prediction::deck {root corner {drain xcore.xpair.xp}} {
         "wrdata s21.txt s21re s21im" \
         ".endc" \
         ".end"]] \n]\n
+}
+
+# The AC sweep {first last points} around a band, which must hold it
+proc ::cirfet::prediction::ac_sweep {band} {
+    variable sweep
+    lassign $band low high
+    lassign $sweep below above points
+    set centre [expr {($low + $high) / 2.0}]
+    set first [expr {$below * $centre}]
+    set last [expr {$above * $centre}]
+    if {$low < $first || $high > $last} {
+        error "prediction: the band $low to $high Hz is wider than the check's sweep,\
+            $first to $last Hz"
+    }
+    return [list $first $last $points]
 }
 
 # The rows {f real imaginary} of an AC sweep written by wrdata
@@ -345,11 +365,14 @@ proc ::cirfet::prediction::gain {file centre} {
     return [list $at [::cirfet::sparam::peak $levels [list $first $last]]]
 }
 
-# Where Im(Zin) rises through zero nearest the middle of the sweep, by linear
-# interpolation, with the Re(Zin) of one side there
-proc ::cirfet::prediction::resonance {file} {
+# Where Im(Zin) rises through zero nearest the band centre, or the middle of
+# the sweep where none is given, by linear interpolation, with the Re(Zin)
+# of one side there
+proc ::cirfet::prediction::resonance {file {middle {}}} {
     set rows [sweep_rows $file]
-    set middle [expr {([lindex $rows 0 0] + [lindex $rows end 0]) / 2.0}]
+    if {$middle eq ""} {
+        set middle [expr {([lindex $rows 0 0] + [lindex $rows end 0]) / 2.0}]
+    }
     set best {}
     for {set i 1} {$i < [llength $rows]} {incr i} {
         lassign [lindex $rows $i-1] f0 r0 x0
@@ -371,10 +394,12 @@ proc ::cirfet::prediction::resonance {file} {
 
 # Measured values of one corner: the operating point and resonance of the
 # LNA, then Y-parameters of one unit at M1's bias, scaled to the side
-proc ::cirfet::prediction::measure {root folder corner sizing unit {drain xcore.xpair.xp} {centre 5.25e9}} {
-    set figures [::cirfet::ngspice::run $folder [deck $root $corner $drain] \
+proc ::cirfet::prediction::measure {root folder corner sizing unit band {drain xcore.xpair.xp}} {
+    lassign $band low high
+    set centre [expr {($low + $high) / 2.0}]
+    set figures [::cirfet::ngspice::run $folder [deck $root $corner $band $drain] \
         {vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1} [list ROOT [file normalize $root]]]
-    lassign [resonance [file join $folder zin.txt]] f_res re_zin
+    lassign [resonance [file join $folder zin.txt] $centre] f_res re_zin
     lassign [gain [file join $folder s21.txt] $centre] s21 f_peak
     set bias [dict create vgs [dict get $figures vgs_m1] vds [dict get $figures vds_m1] \
         vsb [dict get $figures vsb_m1] corner mos_[dict get $corner process] temp [dict get $corner temp]]
@@ -389,9 +414,112 @@ proc ::cirfet::prediction::measure {root folder corner sizing unit {drain xcore.
     set w [expr {2 * acos(-1) * $f_res}]
     set cin [expr {1.0 / ($w ** 2 * ([dict get $sizing lg] + $ls) - 1.0 / [dict get $sizing cc c])}]
     return [dict create VGS_M1 [dict get $figures vgs_m1] VGS_Mb [dict get $figures vgs_mb] \
-        ID [dict get $figures id_m1] gm $gm Cgs [expr {$n1 * [dict get $device Cgs]}] \
+        ID [dict get $figures id_m1] VX [dict get $figures vds_m1] gm $gm Cgs [expr {$n1 * [dict get $device Cgs]}] \
         Cgd [expr {$n1 * [dict get $device Cgd]}] fT [expr {$gm / (2 * acos(-1) * $cgg)}] \
         f_res $f_res ReZin $re_zin ReZin_model $re_zin Cin $cin S21 $s21 f_peak $f_peak]
+}
+
+# stability
+
+# The node model's mu of each corner from the sizer's stability.tsv, as
+# corner -> list of {frequency mu}
+proc ::cirfet::prediction::stability {file} {
+    set columns {}
+    set sweeps [dict create]
+    set number 0
+    foreach line [split [read_text $file "stability prediction"] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split [string trimright $line \r] \t]
+        if {![llength $columns]} {
+            if {[lindex $fields 0] ne "frequency" || [llength $fields] < 2} {
+                error "prediction: $file line $number: the column line must be frequency and the corners"
+            }
+            set columns [lrange $fields 1 end]
+            foreach corner $columns {
+                dict set sweeps $corner {}
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $columns] + 1} {
+            error "prediction: $file line $number: [llength $fields] fields, expected [expr {[llength $columns] + 1}]"
+        }
+        foreach field $fields {
+            if {![::cirfet::ngspice::finite $field]} {
+                error "prediction: $file line $number: '$field' is not a number"
+            }
+        }
+        set f [expr {double([lindex $fields 0])}]
+        foreach corner $columns value [lrange $fields 1 end] {
+            set sweep [dict get $sweeps $corner]
+            if {[llength $sweep] && $f <= [lindex $sweep end 0]} {
+                error "prediction: $file line $number: frequency $f does not rise"
+            }
+            dict lappend sweeps $corner [list $f [expr {double($value)}]]
+        }
+    }
+    if {![llength $columns] || [llength [lindex [dict values $sweeps] 0]] < 2} {
+        error "prediction: $file holds fewer than two frequencies"
+    }
+    return $sweeps
+}
+
+# The sparam bench's mu of a run, as {frequency mu}, from its wide sweep
+proc ::cirfet::prediction::bench_mu {file} {
+    set points {}
+    foreach row [::cirfet::sparam::load $file] {
+        lassign $row f matrix
+        lappend points [list $f [::cirfet::sparam::mu [::cirfet::sparam::differential $matrix]]]
+    }
+    return $points
+}
+
+# The row of the stability check, {mu predicted measured difference kind
+# limit pass}: the least mu of each sweep, and the difference of the
+# measured mu from the predicted one, at the frequency where it is worst,
+# over every point of the measured sweep at which either lies under
+# mu_watch. Each measured frequency must be on the predicted grid.
+proc ::cirfet::prediction::mu_row {predicted measured} {
+    variable mu_limit
+    variable mu_watch
+    set at [dict create]
+    foreach point $predicted {
+        dict set at [format %.0f [lindex $point 0]] [lindex $point 1]
+    }
+    set worst 0.0
+    set least_p {}
+    set least_m {}
+    foreach point $measured {
+        lassign $point f m
+        set key [format %.0f $f]
+        if {![dict exists $at $key]} {
+            error "prediction: the node model's mu has no point at $f Hz"
+        }
+        set p [dict get $at $key]
+        if {$least_p eq "" || $p < $least_p} {
+            set least_p $p
+        }
+        if {$least_m eq "" || $m < $least_m} {
+            set least_m $m
+        }
+        if {min($p, $m) < $mu_watch && abs($m - $p) > abs($worst)} {
+            set worst [expr {$m - $p}]
+        }
+    }
+    if {$least_m eq ""} {
+        error "prediction: the sparam bench's mu has no point"
+    }
+    return [list mu $least_p $least_m $worst absolute_mu $mu_limit [expr {abs($worst) <= $mu_limit}]]
+}
+
+# The sparam bench on the form's netlist at one corner, in its own folder,
+# and its mu
+proc ::cirfet::prediction::measure_mu {root folder corner netlist form limits} {
+    ::cirfet::bench::run $root [file join $root benches sparam.sp] $corner $folder [list $netlist] \
+        id_m1_ma [dict create form $form limits $limits]
+    return [bench_mu [file join $folder sparam_wide.txt]]
 }
 
 # comparison
@@ -441,6 +569,9 @@ proc ::cirfet::prediction::line {corner row} {
     } elseif {$kind eq "absolute_db"} {
         set text [format "%+.2f dB" $difference]
         set bound [format "%.1f dB" $limit]
+    } elseif {$kind eq "absolute_mu"} {
+        set text [format "%+.3f" $difference]
+        set bound [format "%.2f" $limit]
     } else {
         set text [format "%+.2f%%" [expr {100 * $difference}]]
         set bound [expr {$limit eq "" ? "none" : [format "%.0f%%" [expr {100 * $limit}]]}]
@@ -478,6 +609,7 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
     }
     set defaults [dict create \
         prediction [file join $root build lna prediction.tsv] \
+        stability [file join $root build lna stability.tsv] \
         sizing [file join $root build lna sizing.tcl] \
         netlist [file join $root build lna lna.sp] \
         unit [file join $root build extracted lna_unit_strap.spice] \
@@ -487,16 +619,19 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         runs [file join $root build runs prediction $form]]
     set paths [dict merge $defaults $paths]
     set predicted [load [dict get $paths prediction]]
+    set mus [stability [dict get $paths stability]]
     set sized [sizing [dict get $paths sizing]]
     set corners [dict get [::cirfet::limits::load [dict get $paths limits]] corners]
     foreach corner $corners {
         if {![dict exists $predicted [dict get $corner name]]} {
             error "prediction: corner [dict get $corner name] is not in [dict get $paths prediction]"
         }
+        if {![dict exists $mus [dict get $corner name]]} {
+            error "prediction: corner [dict get $corner name] is not in [dict get $paths stability]"
+        }
     }
 
-    lassign [dict get [::cirfet::design::load [dict get $paths design] $root] band] low high
-    set centre [expr {($low + $high) / 2.0}]
+    set band [dict get [::cirfet::design::load [dict get $paths design] $root] band]
     set folder [dict get $paths runs]
     file mkdir $folder
     set netlist [$form $paths $sized $folder]
@@ -508,8 +643,12 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         set channel [open [file join $run lna.sp] w]
         puts -nonewline $channel $netlist
         close $channel
-        set measured [measure $root $run $corner $sized [dict get $paths unit] [dict get $drains $form] $centre]
-        dict set results $name [compare [dict get $predicted $name] $measured]
+        set measured [measure $root $run $corner $sized [dict get $paths unit] $band [dict get $drains $form]]
+        set rows [compare [dict get $predicted $name] $measured]
+        set mu [measure_mu $root [file join $run sparam] $name [file join $run lna.sp] $form \
+            [dict get $paths limits]]
+        lappend rows [mu_row [dict get $mus $name] $mu]
+        dict set results $name $rows
     }
     return $results
 }

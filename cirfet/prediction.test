@@ -385,9 +385,9 @@ test prediction-9.15 {a missing S21 sweep fails} -body {
 } -returnCodes error -match glob -result {*AC output not found*prediction_s21_none.txt}
 
 test prediction-9.16 {the deck writes Sdd21 of the 100 ohm ports beside Zin} -body {
-    set deck [split [cirfet::prediction::deck $root {name tt_0c process tt temp 0 vdd 1.2}] \n]
+    set deck [split [cirfet::prediction::deck $root {name tt_0c process tt temp 0 vdd 1.2} {5.15e9 5.35e9}] \n]
     list [expr {[lsearch -exact $deck {let s21 = 2 * (v(outp) - v(outn))}] >= 0}] \
-        [expr {[lsearch -exact $deck {wrdata s21.txt s21re s21im}] > [lsearch -exact $deck {ac lin 301 4e9 7e9}]}]
+        [expr {[lsearch -exact $deck {wrdata s21.txt s21re s21im}] > [lsearch -exact $deck {ac lin 301 3937500000.0 7087500000.0}]}]
 } -result {1 1}
 
 # C1 and the output fixture's wiring in the schematic form
@@ -473,5 +473,94 @@ test prediction-9.22 {a sizing without output_wiring fails, and with it reads} -
         [string match {*prediction_output_sizing.tcl has no output_wiring} $message] \
         [dict get [cirfet::prediction::sizing $whole] output_wiring series]
 } -result {1 1 0.6}
+
+# stability: the node model's mu against the sparam bench's
+
+proc mu_verdict {pairs} {
+    set predicted {}
+    set measured {}
+    set f 1e9
+    foreach {p m} $pairs {
+        lappend predicted [list $f $p]
+        lappend measured [list $f $m]
+        set f [expr {$f + 1e8}]
+    }
+    return [cirfet::prediction::mu_row $predicted $measured]
+}
+
+test prediction-10.1 {mu 0.099 off holds and 0.101 off fails, above and below} -body {
+    lmap pairs {{1.0 1.099} {1.1 1.001} {1.0 1.101} {1.2 1.099}} {lindex [mu_verdict $pairs] end}
+} -result {1 1 0 0}
+
+test prediction-10.2 {only points where either mu is under 1.5 are compared} -body {
+    list [lindex [mu_verdict {1.5 1.8}] end] [lindex [mu_verdict {1.8 1.5}] end] \
+        [lindex [mu_verdict {1.49 1.8}] end] [lindex [mu_verdict {1.8 1.49}] end]
+} -result {1 1 0 0}
+
+test prediction-10.3 {the worst point and both least mu, in either order} -body {
+    set one [mu_verdict {1.0 1.05 1.2 1.12 1.3 1.31}]
+    set two [mu_verdict {1.3 1.31 1.2 1.12 1.0 1.05}]
+    lmap row [list $one $two] {list {*}[lrange $row 0 2] [format %.3f [lindex $row 3]]}
+} -result {{mu 1.0 1.05 -0.080} {mu 1.0 1.05 -0.080}}
+
+test prediction-10.4 {a bench frequency that the node model did not read fails} -body {
+    cirfet::prediction::mu_row {{1e9 1.0} {1.1e9 1.1}} {{1e9 1.0} {1.15e9 1.1}}
+} -returnCodes error -result {prediction: the node model's mu has no point at 1.15e9 Hz}
+
+test prediction-10.5 {an empty bench sweep fails} -body {
+    cirfet::prediction::mu_row {{1e9 1.0}} {}
+} -returnCodes error -match glob -result {*has no point}
+
+test prediction-10.6 {the stability prediction by corner} -body {
+    set sweeps [cirfet::prediction::stability [file join $cases prediction_stability.tsv]]
+    list [dict keys $sweeps] [dict get $sweeps ss_85c]
+} -result {{tt_0c ss_85c} {{1000000000.0 1.002} {1100000000.0 1.3} {1200000000.0 1.7}}}
+
+test prediction-10.7 {a missing, garbled, falling, short or headless stability prediction fails} -body {
+    set result {}
+    foreach {name pattern} {none {*stability prediction not found*} garbled {*line 3: '1.2x' is not a number}
+            falling {*line 3: frequency 1000000000.0 does not rise} short {*line 3: 2 fields, expected 3}
+            header {*line 1: the column line must be frequency*} one_point {*fewer than two frequencies}} {
+        set file [file join $cases prediction_stability_$name.tsv]
+        lappend result [catch {cirfet::prediction::stability $file} message] [string match $pattern $message]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test prediction-10.8 {a missing or garbled bench sweep fails} -setup {
+    set header frequency
+    foreach i {1 2 3 4} {
+        foreach j {1 2 3 4} {
+            append header " s_${i}_$j s_${i}_$j"
+        }
+    }
+    set garbled [file join $runs sparam_garbled.txt]
+    set channel [open $garbled w]
+    puts $channel $header
+    puts $channel "1e9 [lrepeat 32 0]"
+    puts $channel "1.1e9 [lreplace [lrepeat 32 0] 4 4 nan]"
+    close $channel
+} -body {
+    list [catch {cirfet::prediction::bench_mu [file join $runs none sparam_wide.txt]} one] \
+        [string match "*sweep output not found*" $one] \
+        [catch {cirfet::prediction::bench_mu $garbled} two] [string match "*'nan' is not a number*" $two]
+} -result {1 1 1 1}
+
+test prediction-10.9 {a corner of the specification absent from the stability prediction} -body {
+    cirfet::prediction::check $root schematic [dict create \
+        stability [file join $cases prediction_stability_one_corner.tsv] runs [file join $runs absent_mu]]
+} -returnCodes error -match glob -result {*corner tt_85c is not in*prediction_stability_one_corner.tsv}
+
+test prediction-10.10 {the mu row prints its difference against 0.10} -body {
+    cirfet::prediction::line tt_0c [mu_verdict {1.0 1.15}]
+} -result "tt_0c\tmu\t1\t1.15\t+0.150\t0.10\tFAIL"
+
+# The band sets the check's sweep: a 3.4 to 3.6 GHz band sweeps 2.625 to
+# 4.725 GHz, and a band wider than the sweep fails rather than reading a
+# resonance outside it.
+test prediction-10.11 {the AC sweep follows the band, and a band wider than it fails} -body {
+    list [cirfet::prediction::ac_sweep {3.4e9 3.6e9}] [cirfet::prediction::ac_sweep {5.15e9 5.35e9}] \
+        [catch {cirfet::prediction::ac_sweep {3e9 7e9}} message] [string match "*wider than the check's sweep*" $message]
+} -result {{2625000000.0 4725000000.0 301} {3937500000.0 7087500000.0 301} 1 1}
 
 cleanupTests

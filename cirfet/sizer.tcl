@@ -30,7 +30,8 @@ namespace eval ::cirfet::sizer {
     variable nominal {tt 27}
 
     # sizing margins on the specification's rows, in the rows' units
-    variable margins {s11_band 0.5 s21_center 0.5 nf_band 0.5 iip3 1.0 s12_band 0 supply_current 0}
+    variable margins {s11_band 0.5 s21_center 0.5 nf_band 0.5 iip3 1.0 s12_band 0 supply_current 0
+        stability 0}
 
     # invariant limits
     variable zin_tolerance 0.10
@@ -53,6 +54,10 @@ namespace eval ::cirfet::sizer {
     # points across the band, and the sweep for the S21 peak
     variable band_points 5
     variable peak_sweep {3e9 8e9 501}
+
+    # mu is read where the stability row reads it, on the sparam bench's
+    # wide grid, and in the full candidate on the peak sweep as well
+    variable stability_sweep {1e9 20e9 191}
 }
 
 # Capacitance of a square cap_cmim of side s um
@@ -109,9 +114,20 @@ proc ::cirfet::sizer::band_frequencies {band} {
     return $result
 }
 
+# The band centre, where the specification reads S21 and the stated Q of
+# the spirals holds
 proc ::cirfet::sizer::centre {band} {
     lassign $band low high
-    return [expr {sqrt($low * $high)}]
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc ::cirfet::sizer::grid {sweep} {
+    lassign $sweep low high count
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$low + $i * ($high - $low) / ($count - 1)}]
+    }
+    return $result
 }
 
 # inputs
@@ -127,7 +143,7 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
     foreach row [::cirfet::limits::binding $specification] {
         dict set rows [dict get $row name] $row
     }
-    foreach name {s11_band s21_center s12_band nf_band iip3 supply_current} {
+    foreach name {s11_band s21_center s12_band nf_band iip3 supply_current stability} {
         if {![dict exists $rows $name]} {
             error "sizer: the specification $specification has no binding row $name"
         }
@@ -190,7 +206,7 @@ proc ::cirfet::sizer::bias {inputs density} {
 }
 
 # Per-unit operating points at each corner for a cascode of ratio times
-# M1's units
+# M1's units, the ratio of the units as drawn
 proc ::cirfet::sizer::points {inputs bias ratio} {
     set result [dict create]
     dict for {name mirror} [dict get $bias corners] {
@@ -310,6 +326,7 @@ proc ::cirfet::sizer::mean {values} {
 proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {quick 0}} {
     variable cc_side
     variable rb
+    variable stability_sweep
     set design [dict get $inputs design]
     set band [dict get $design band]
     set f0 [centre $band]
@@ -318,7 +335,7 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
     set sizing [dict create name [dict get $design name] \
         units [dict create m1 $n1 m2 $n2 mb [dict get $bias nb] mbc [dict get $bias nbc]] \
         bond_wires $wires bond $bond source [dict get $design source] \
-        q [dict get $design inductor_q] ratio $ratio \
+        q [dict get $design inductor_q] centre $f0 ratio $ratio \
         pair [::cirfet::wiring::pair_at [dict get $inputs pair] $ratio $n1] \
         input [dict get $inputs input] output [dict get $inputs output] \
         cc [expr {[mim $cc_side] + [dict get $inputs input bridge]}] cc_side $cc_side \
@@ -462,10 +479,25 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         dict set sizing corners $name s12_max_db $s12
         dict set sizing corners $name nf_max_db $nf
         dict set sizing corners $name s21_db [::cirfet::lna::db [::cirfet::complex::mag [dict get $centre s21]]]
-        if {!$quick} {
-            dict set sizing corners $name f_peak [output_peak $local $side $temp]
-        }
         dict set sizing corners $name iip3_dbm [dict get $centre iip3]
+        if {$quick && [llength [misses $inputs $sizing]]} {
+            return $sizing
+        }
+
+        # stability last, since it costs the most
+        lassign [least_mu $local $side [grid $stability_sweep] $quick] mu_min f_mu mus
+        if {!$quick} {
+            lassign [output_peak $local $side] f_peak fine
+            dict set sizing corners $name f_peak $f_peak
+            lassign [least_mu $local $side {} 0 $fine] fine_min fine_f
+            if {$fine_min < $mu_min} {
+                set mu_min $fine_min
+                set f_mu $fine_f
+            }
+            dict set sizing corners $name mu $mus
+        }
+        dict set sizing corners $name mu_min $mu_min
+        dict set sizing corners $name f_mu_min $f_mu
         if {$quick && [llength [misses $inputs $sizing]]} {
             return $sizing
         }
@@ -474,17 +506,52 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
 }
 
 # The frequency of the S21 peak, the output resonance, on the grid of the
-# sparam bench's fine sweep, read as the bench reads it
-proc ::cirfet::sizer::output_peak {sizing side temp} {
+# sparam bench's fine sweep, read as the bench reads it, with the
+# S-parameters of the sweep as {frequency matrix}
+proc ::cirfet::sizer::output_peak {sizing side} {
     variable peak_sweep
-    lassign $peak_sweep low high count
     set levels {}
-    for {set i 0} {$i < $count} {incr i} {
-        set f [expr {$low + $i * ($high - $low) / ($count - 1)}]
-        set figures [::cirfet::lna::figures $sizing $side $f $temp]
-        lappend levels [list $f [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s21]]]]
+    set sweep {}
+    foreach f [grid $peak_sweep] {
+        set s [::cirfet::lna::sparams $sizing $side $f]
+        lappend sweep [list $f $s]
+        lappend levels [list $f [::cirfet::lna::db [::cirfet::complex::mag [lindex $s 1 0]]]]
     }
-    return [::cirfet::sparam::peak $levels [list $low $high]]
+    return [list [::cirfet::sparam::peak $levels [lrange $peak_sweep 0 1]] $sweep]
+}
+
+# The least Edwards-Sinsky mu over frequencies, or over a sweep already
+# solved as {frequency matrix}, as {mu frequency points} with points the
+# list of {frequency mu}. A quick reading stops at the first mu under 1.
+proc ::cirfet::sizer::least_mu {sizing side frequencies quick {sweep {}}} {
+    if {![llength $sweep]} {
+        foreach f $frequencies {
+            lappend sweep [list $f {}]
+        }
+    }
+    set least {}
+    set points {}
+    foreach entry $sweep {
+        lassign $entry f s
+        if {$s eq ""} {
+            set s [::cirfet::lna::sparams $sizing $side $f]
+        }
+        set mu [::cirfet::sparam::mu $s]
+        if {![::cirfet::ngspice::finite $mu]} {
+            error "sizer: mu at $f Hz is '$mu', not a number"
+        }
+        lappend points [list $f $mu]
+        if {$least eq "" || $mu < [lindex $least 0]} {
+            set least [list $mu $f]
+        }
+        if {$quick && $mu < 1} {
+            break
+        }
+    }
+    if {$least eq ""} {
+        error "sizer: no frequency to read mu at"
+    }
+    return [list {*}$least $points]
 }
 
 # rows and invariants
@@ -495,7 +562,7 @@ proc ::cirfet::sizer::misses {inputs sizing} {
     variable margins
     set misses {}
     set map {s11_band s11_max_db s21_center s21_db s12_band s12_max_db nf_band nf_max_db
-        iip3 iip3_dbm supply_current idd_ma}
+        iip3 iip3_dbm supply_current idd_ma stability mu_min}
     dict for {row figure} $map {
         set spec [dict get $inputs rows $row]
         set margin [dict get $margins $row]
@@ -607,6 +674,7 @@ proc ::cirfet::sizer::search {inputs} {
     set budget [expr {1e3 * [dict get $design current_budget]}]
     set best {}
     set nearest {}
+    variable drawn_cache [dict create]
     foreach density $densities {
         if {[catch {bias $inputs $density} bias]} {
             continue
@@ -644,8 +712,11 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
     # no further than the pair fixtures reach, whose wiring the model reads
     set last [expr {[dict exists $inputs pair largest] ? min($last_units, [dict get $inputs pair largest]) : $last_units}]
     for {set n1 $first_units} {$n1 <= $last} {incr n1 2} {
-        set n2 [expr {max(2, 2 * round($ratio * $n1 / 2.0))}]
-        set sizing [candidate $inputs $bias $points $ratio $n1 $n2 $wires $loading 1]
+        set n2 [cascode_units $ratio $n1]
+        if {[catch {drawn_points $inputs $bias $points $ratio $n1 $n2} drawn]} {
+            continue
+        }
+        set sizing [candidate $inputs $bias $drawn $ratio $n1 $n2 $wires $loading 1]
         if {$sizing eq ""} {
             continue
         }
@@ -672,6 +743,28 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
         }
     }
     return $best
+}
+
+# The cascode's units for M1's at a ratio, an even count of two or more
+proc ::cirfet::sizer::cascode_units {ratio n1} {
+    return [expr {max(2, 2 * round($ratio * $n1 / 2.0))}]
+}
+
+# The operating points of the cascode as drawn, n2 over n1, which the
+# rounding of n2 moves off the ratio of points: 6 units under 26 carry
+# 8% more current each than a quarter would. Each drawn ratio of a
+# density is solved once.
+proc ::cirfet::sizer::drawn_points {inputs bias points ratio n1 n2} {
+    variable drawn_cache
+    set drawn [expr {double($n2) / $n1}]
+    if {$drawn == $ratio} {
+        return $points
+    }
+    set key [list [dict get $inputs file] [dict get $bias density] $drawn]
+    if {![info exists drawn_cache] || ![dict exists $drawn_cache $key]} {
+        dict set drawn_cache $key [points $inputs $bias $drawn]
+    }
+    return [dict get $drawn_cache $key]
 }
 
 # Whether a is nearer its limit than b for the row: rows with a max want
@@ -736,7 +829,7 @@ variable ::cirfet::sizer::prediction_columns {
     ReZin re_zin 1 ReZin_model re_zin_model 1 ReZin_intrinsic re_zin_intrinsic 1
     f_res f_res 1 f_res_intrinsic f_res_intrinsic 1 f_peak f_peak 1 S11_max s11_max_db 1 S21 s21_db 1
     S12_max s12_max_db 1 NF_max nf_max_db 1 IIP3 iip3_dbm 1 IDD idd_ma 1e-3 VDS1 vds1 1
-    M1_margin m1_margin 1 M2_margin m2_margin 1
+    M1_margin m1_margin 1 M2_margin m2_margin 1 mu_min mu_min 1 f_mu_min f_mu_min 1
 }
 
 proc ::cirfet::sizer::prediction_text {sizing command} {
@@ -758,8 +851,31 @@ proc ::cirfet::sizer::prediction_text {sizing command} {
     return [join $lines \n]\n
 }
 
-# Sizes the design and writes sizing.tcl, lna.sp, bench.sp and
-# prediction.tsv into folder. Nothing is written unless all four are made.
+# The node model's mu at each corner on the stability row's grid, which
+# the prediction check holds to the sparam bench
+proc ::cirfet::sizer::stability_text {sizing command} {
+    set names [dict keys [dict get $sizing corners]]
+    set lines [list "# made by\t$command" \
+        "# Edwards-Sinsky mu of the differential two-port, node model" \
+        [join [concat frequency $names] \t]]
+    set first [dict get $sizing corners [lindex $names 0] mu]
+    for {set i 0} {$i < [llength $first]} {incr i} {
+        set f [lindex $first $i 0]
+        set row [list [g $f]]
+        foreach name $names {
+            lassign [lindex [dict get $sizing corners $name mu] $i] at mu
+            if {$at != $f} {
+                error "sizer: the mu sweeps of the corners are not on one grid"
+            }
+            lappend row [g $mu]
+        }
+        lappend lines [join $row \t]
+    }
+    return [join $lines \n]\n
+}
+
+# Sizes the design and writes sizing.tcl, lna.sp, bench.sp, prediction.tsv
+# and stability.tsv into folder. Nothing is written unless all five are made.
 proc ::cirfet::sizer::run {root file folder {inputs {}}} {
     set command "cirfet size $file"
     if {$inputs eq ""} {
@@ -770,14 +886,22 @@ proc ::cirfet::sizer::run {root file folder {inputs {}}} {
     # the chosen candidate again in full, with its output resonance
     set bias [bias $inputs [dict get $sizing density]]
     set ratio [dict get $sizing ratio]
-    set sizing [candidate $inputs $bias [points $inputs $bias $ratio] $ratio \
-        [dict get $sizing units m1] [dict get $sizing units m2] [dict get $sizing bond_wires] \
+    set n1 [dict get $sizing units m1]
+    set n2 [dict get $sizing units m2]
+    set points [drawn_points $inputs $bias [points $inputs $bias $ratio] $ratio $n1 $n2]
+    set sizing [candidate $inputs $bias $points $ratio $n1 $n2 [dict get $sizing bond_wires] \
         [dict get $sizing loading] 0]
+    set misses [misses $inputs $sizing]
+    if {[llength $misses]} {
+        error "sizer: the chosen candidate of [dict get $inputs file] misses [join $misses {, }]\
+            once its output resonance and the fine sweep's mu are read"
+    }
     set texts [dict create \
         sizing.tcl [sizing_text $sizing $command] \
         lna.sp [::cirfet::netlist::text $sizing $command] \
         bench.sp [::cirfet::netlist::bench $sizing $command] \
-        prediction.tsv [prediction_text $sizing $command]]
+        prediction.tsv [prediction_text $sizing $command] \
+        stability.tsv [stability_text $sizing $command]]
     write_all $folder $texts
     return $sizing
 }

@@ -8,9 +8,9 @@ ibias           0.000188351
 cc              {c 2.00421e-12 side 36.5}
 c1              {c 1.81606e-13 side 10.95}
 rb              {r 19665.7 w 0.5 l 38}
-lg              3.68741e-09
-lg_formula      4.30324e-09
-ld              3.78574e-09
+lg              3.68634e-09
+lg_formula      4.30188e-09
+ld              3.78486e-09
 q               10
 loading         2
 current         0.00425448
