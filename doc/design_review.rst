@@ -438,3 +438,29 @@ The third round's reading of the mixer, R24 to R28, is answered by the mixer's f
        the finding expected 0.6 dB; at 0.5 GHz the sizer is within 1.0 dB.
        This stays a miss (the design note "Mixer", section Conversion
        gain).
+   * - R37
+     - serious
+     - A design input for 3.4 to 3.6 GHz, otherwise the proof design's,
+       was sized at commit a9a5af7 to 26 input and 6 cascode units at
+       9 S/A with every row predicted met, while the sparam bench on its
+       extracted core read S11 up to +8.5 dB and mu down to -0.33. The
+       sizer predicted no stability figure, and the prediction check's
+       sweep was fixed at 4 to 7 GHz. The cause was in the bench, not the
+       core: the bench's pi models solved Rseries for Q 10 at 5.25 GHz,
+       where the sizer took Q 10 at the band centre, and Ld of 9.57 nH,
+       beyond the 6.48 nH that holds Q 10 at 5.25 GHz, got -38.4 ohm.
+     - The bench models take the Q at the centre of the design's band, the
+       one centre that the sizer, the benches and the check use, and the
+       sizer refuses a spiral that cannot hold the Q there. The node model
+       gives the full two-port and mu from 1 to 20 GHz, and the search
+       keeps only candidates with mu of 1 or more at every corner. The
+       cascode's operating point is solved at the drawn N2 / N1. The
+       prediction check's sweep follows the band, and it holds the node
+       model's mu to the sparam bench's where either is under 1.5.
+     - Tests netlist-3.3 to 3.6, lna-8.1 to 8.3, sizer-8.1 to 8.8 and
+       prediction-10.1 to 10.11; the fault s22_as_s11; the prediction
+       check in both forms on the proof design in ``make check``; the
+       3.4 to 3.6 GHz design (designs/wman35_lna.tcl) sized, tiled and
+       extracted at commit 59cfcd4, with the sparam bench at six corners on
+       its extracted core (the design note "Sizing", section A design of
+       another band). That design is not yet in ``make check``.

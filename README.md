@@ -36,7 +36,7 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Sizing
 
-`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives, and the reference current) and build/lna/prediction.tsv. The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification: the bias, gm and the capacitances, both resonances and S21. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
+`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives at the band's centre, and the reference current), build/lna/prediction.tsv and build/lna/stability.tsv (the node model's mu from 1 to 20 GHz at each corner, which the search holds at 1 or more). The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification: the bias, gm and the capacitances, both resonances, S21 and mu. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
 
 ## Layout
 
@@ -60,6 +60,6 @@ The benches under benches/ are plain ngspice decks around one fixture, benches/l
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases and fault patches |
 | bin/ | the cirfet command |
-| designs/ | the design input of the proof LNA and its sized values |
+| designs/ | the design inputs of the proof LNA and the mixer with their sized values, and a 3.4 to 3.6 GHz LNA input that is sized, tiled and extracted outside `make check` |
 | benches/ | the bench decks and their fixture |
 | doc/ | the leaf note, the characterisation report, the sizing note, the layout note, the bench note and the design review table |

@@ -4,7 +4,7 @@ The sizer turns the design input and the unit tables into device sizes, and into
 
 ## Passive models
 
-The spirals Lg and Ld are not drawn in this release, so every bench uses a lumped pi model of each. `cirfet::passives::inductor NAME L Q` writes it as `.subckt NAME A B SUB` with numeric SI values, and `cirfet::passives::inductor_values L Q` returns the same values as a dict. Both take the frequency as an optional last argument, 5.25 GHz by default.
+The spirals Lg and Ld are not drawn in this release, so every bench uses a lumped pi model of each. `cirfet::passives::inductor NAME L Q` writes it as `.subckt NAME A B SUB` with numeric SI values, and `cirfet::passives::inductor_values L Q` returns the same values as a dict. Both take the frequency as an optional last argument, 5.25 GHz by default. The sizer and the bench models that it writes take the Q at the centre of the design's band, (low + high) / 2, which is 5.25 GHz for the proof band (section A design of another band).
 
 | element | from | to | value |
 |---|---|---|---|
@@ -135,11 +135,11 @@ The kit's corner libraries scale cap_cmim by 0.9 at cap_bcs and 1.1 at cap_wcs, 
 
 ## The sizer
 
-`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/lna/sizing.tcl, build/lna/lna.sp and build/lna/prediction.tsv. It writes all three or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine.
+`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/lna/sizing.tcl, build/lna/lna.sp, build/lna/bench.sp, build/lna/prediction.tsv and build/lna/stability.tsv. It writes all five or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine before it read mu, and 29 s for the proof design and 37 s for the design of section A design of another band with it.
 
 ### Operating point
 
-A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8 to 32, the largest pair fixture. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA, and the reference current is what Mb under Mbc carries at that gate voltage. At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables.
+A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8 to 32, the largest pair fixture. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA, and the reference current is what Mb under Mbc carries at that gate voltage. At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables. The cascode is solved as drawn: N2 is the even count nearest the ratio times N1, so 26 units under a ratio of a quarter get 6 cascode units, and the operating point is solved at 6/26, where each cascode unit carries 8% more current than a quarter would give it (test sizer-8.8). Before this the point was solved at the ratio itself, which put M1's drain 11 to 13 mV too high and gm2 4% too low for that design.
 
 M1's current runs through the source's spread and the bond wires on its way to ground, so its source sits some 6 mV above VSS at DC while its gate sits at the mirror's voltage. `cirfet::sizer::degenerate` takes one Newton step from the mirror's gate voltage to the VGS at which N1 units carry their current through that resistance, and reads every figure of M1 and the cascode there. Without it the sized current was 5 to 6% above the extracted core's and S21 0.15 to 0.19 dB high.
 
@@ -155,7 +155,7 @@ C1 sets the load's conductance at the drain node to the loading times the node's
 
 ### Cin and Lg
 
-The plan's formula takes Lg = (1/Cin + 1/Cc)/w0^2 - Ls with Cin from the cascode table or Cgg + Cgd gm1/(gm2 + gmb2 + gds1 + gds2). Both are 100 MHz values of a cascode of equal size. The sizer reads Cin instead from the node model at the band centre, with the real cascode and the loaded drain (Cin_device in the table below), which lands within 1.5% of the 100 MHz formula (Cin_low) for the chosen design. Lg from the formula with that Cin still put the port's Im(Zin) = 0 point below the band (4.96 to 5.08 GHz for the first candidates of this work), because the Lg pi model's oxide capacitance at the gate end (about 25 fF behind its substrate resistance), Rb and the core's input parasitics load the ladder as well. The sizer therefore takes Lg from the formula first and then trims it until the mean Im(Zin) of the six corners is zero at the band centre. The trimmed Lg of the chosen design is 4.31 nH against 5.42 nH from the formula (lg_formula in sizing.tcl).
+The plan's formula takes Lg = (1/Cin + 1/Cc)/w0^2 - Ls with Cin from the cascode table or Cgg + Cgd gm1/(gm2 + gmb2 + gds1 + gds2). Both are 100 MHz values of a cascode of equal size. The sizer reads Cin instead from the node model at the band centre, with the real cascode and the loaded drain (Cin_device in the table below), which lands within 1.5% of the 100 MHz formula (Cin_low) for the chosen design. Lg from the formula with that Cin still put the port's Im(Zin) = 0 point below the band (4.96 to 5.08 GHz for the first candidates of this work), because the Lg pi model's oxide capacitance at the gate end (about 25 fF behind its substrate resistance), Rb and the core's input parasitics load the ladder as well. The sizer therefore takes Lg from the formula first and then trims it until the mean Im(Zin) of the six corners is zero at the band centre. The trimmed Lg of the chosen design is 3.69 nH against 4.30 nH from the formula (lg_formula in sizing.tcl).
 
 The resonance that the sizer predicts is the port's Im(Zin) = 0 point, read between five points across the band. The effective Cin of the invariants is the capacitance that resonates there with Lg + Ls and Cc in series, as the design review's finding R6 reads it.
 
@@ -227,7 +227,7 @@ Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA
 | ff_0c | -25.3 | 16.34 | -33.6 | 2.35 | 16.5 | 8.58 | 194 | 455 |
 | ff_85c | -24.6 | 15.61 | -32.5 | 2.95 | 11.6 | 8.70 | 193 | 410 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit 86c6719, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. The sizer predicts no stability figure, so mu is left to the sparam bench. f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit 86c6719, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. At commit 86c6719 the sizer predicted no stability figure; it now holds mu as a row (section Stability). f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
 
 ### Predicted against extracted
 
@@ -272,11 +272,32 @@ The plan's formula, gm Ls / Cin + Rg + w Lg / Q + R_bond / n, and the node model
 
 Tests sizer-1.1 to 1.8 and 6.x hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
 
+### Stability
+
+The sizer holds the specification's stability row as it holds the others. The node model gives the whole two-port of a side between its 50 ohm ports: S11 and S21 as before, S12 through the reverse path, and S22, the reflection at OUT with the input on its port. For S22 the output port sees the bottom plate beside C1 and its strap, in series with what the drain node presents once the load's own branch is taken off. A side's two-port is the differential two-port between 100 ohm ports, so its Edwards-Sinsky mu is what the sparam bench reads. The search reads mu at every corner at the sparam bench's 100 MHz points from 1 to 20 GHz, and keeps only candidates whose mu is 1 or more at every point and corner (the row's limit, with no margin). The chosen candidate is read again on the bench's 10 MHz points from 3 to 8 GHz, and the sizer stops with a message if it then misses any row. mu costs 191 solutions of the node equations at each corner, so it is read last, only for a candidate that meets every other row, and a search's reading stops at its first point under 1. The sizer writes mu at each corner and 100 MHz point to build/lna/stability.tsv, and mu_min and the frequency where it falls to prediction.tsv.
+
+The proof design, sized again with mu in the search, is the design of commit 86c6719: 24 and 12 units at 7 S/A with one bond wire and a loading of 2, the same Cc, C1 and Rb, and Lg and Ld about 1 pH less (3.686 and 3.785 nH), because the band centre moved from 5.249 to 5.25 GHz. Predicted against the sparam bench on its extracted core:
+
+| corner | S21 pred. (dB) | S21 ext. (dB) | difference (dB) | f_res pred. (GHz) | f_res ext. (GHz) | difference | f_peak pred. (GHz) | f_peak ext. (GHz) | difference | mu pred. | mu ext. |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | 15.99 | 15.82 | -0.18 | 5.262 | 5.233 | -0.55% | 5.019 | 5.005 | -0.28% | 1.0012 | 1.0013 |
+| tt_85c | 15.25 | 15.04 | -0.21 | 5.247 | 5.223 | -0.45% | 5.008 | 4.993 | -0.29% | 1.0012 | 1.0013 |
+| ss_0c | 15.44 | 15.26 | -0.18 | 5.292 | 5.265 | -0.52% | 4.889 | 4.879 | -0.22% | 1.0015 | 1.0015 |
+| ss_85c | 14.61 | 14.43 | -0.18 | 5.277 | 5.257 | -0.39% | 4.882 | 4.871 | -0.23% | 1.0015 | 1.0015 |
+| ff_0c | 16.34 | 16.16 | -0.18 | 5.226 | 5.195 | -0.59% | 5.165 | 5.148 | -0.33% | 1.0010 | 1.0010 |
+| ff_85c | 15.61 | 15.41 | -0.20 | 5.207 | 5.180 | -0.52% | 5.150 | 5.131 | -0.37% | 1.0010 | 1.0010 |
+
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` and `signoff run signoff/lna.toml` (the sparam bench) on the tree of commit 59cfcd4.
+
+The node model's mu is least at 1 GHz at every corner, where Cc and C1 still reflect most of the power, and the bench reads the same to the fourth decimal. The prediction check holds the two within 0.020 on the schematic form and 0.032 on the extracted core at every 100 MHz point where either is under 1.5 (`bin/cirfet check prediction schematic|extracted` on the tree of commit 59cfcd4). In the band mu is 1.72 to 3.96 over the six corners (the sparam bench on the extracted core, read at its 10 MHz points), above 1.5, and is not compared. Every binding row passes on the extracted core at the six corners: S11 -23.8 dB, S21 14.43 dB, S12 -32.2 dB, NF 2.49 dB, IIP3 -5.91 dBm and 8.69 mA at their worst, and mu 1.0010 at its least.
+
+Tests lna-8.1 to 8.3 hold the two-port. With every transconductance off, a side is a passive reciprocal network, so S12 equals S21, phase included, and mu is 1 or more at 1, 5.25 and 20 GHz. S22 of a drain that holds Ld and cd alone equals the hand figure, and the figures and the two-port give the same S-parameters. Tests sizer-8.1 to 8.8 hold the row: a candidate at mu 0.99 is refused and one at 1.0 or 1.01 kept, the least corner is named in either order, the least mu of a sweep and its frequency are found in either order, a search's reading stops at its first point under 1, a sweep with no point or a garbled matrix fails, and the built stability.tsv holds six corners at 191 points. The planted fault s22_as_s11 (section Planted faults) takes S22 as S11 in the node model, which reads mu 1.21 against the bench's 1.03 at 3 GHz at tt 0 C, and the prediction check fails it at every corner.
+
 ## Prediction check
 
 `bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input and output fixtures' figures as the sizer reads them, Cc and C1 behind their series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
 
-For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero in an AC sweep from 4 to 7 GHz at 10 MHz steps, and reads Re(Zin) of one side there and the effective Cin that resonates there. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
+For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero nearest the band centre, in an AC sweep of 301 points from 0.75 to 1.35 times the centre of the design's band (3.94 to 7.09 GHz for the proof band; at commit 86c6719 it was 4 to 7 GHz whatever the band), and reads Re(Zin) of one side there and the effective Cin that resonates there. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). Last, it runs the sparam bench itself on the same netlist and reads mu from its 1 to 20 GHz sweep, which it holds to the node model's mu in build/lna/stability.tsv at each 100 MHz point where either lies under 1.5 (section Stability). A band wider than the sweep fails with a message rather than reading a resonance outside it. It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
 
 | quantity | limit |
 |---|---|
@@ -285,7 +306,8 @@ For each corner the check reads the operating point (VGS of M1 and of Mb, M1's c
 | fT | 15% |
 | input resonance, output resonance | 2% |
 | S21 at the band centre | 0.5 dB |
-| M1's current, Cin, Re(Zin) of the formula and of the node model | printed, no limit |
+| mu, at each point from 1 to 20 GHz where the node model's or the bench's is under 1.5 | 0.1 |
+| M1's current, M1's drain voltage (VX against VDS1), Cin, Re(Zin) of the formula and of the node model | printed, no limit |
 
 Predicted, schematic and extracted, one side (VGS in V, gm in mS, Cgd and Cin in fF, ID in mA):
 
@@ -321,15 +343,67 @@ The history of the input resonance is the project's premise in numbers. The firs
 
 ### Planted faults
 
-Two [[fault]] entries of signoff/lna.toml plant a patch into the sizer's inputs in a copy of the project, rebuild the sizing with `make size`, and run the schematic check there. A third plants the tt-tables patch and rebuilds the layout, and signoff's spec check must then fail S21.
+Three [[fault]] entries of signoff/lna.toml plant a patch into the sizer or its inputs in a copy of the project, rebuild the sizing with `make size`, and run the schematic check there. A third plants the tt-tables patch and rebuilds the layout, and signoff's spec check must then fail S21.
 
 | fault | patch | caught by |
 |---|---|---|
 | cgs_doubled | the table reader returns twice Cgs | FAIL Cgs at every corner in `bin/cirfet check prediction schematic` |
 | tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | FAIL VGS_M1 and VGS_Mb at the ss corners in the same check |
+| s22_as_s11 | the node model takes the output's reflection S22 as the input's S11, so its mu reads high | FAIL mu at every corner in the same check |
 | tt_tables_in_ss_sizing_s21 | the same | not caught: the design sized so (22 and 22 units) gives 15.56 dB at ss_0c and 14.79 dB at ss_85c on its extracted core, inside the sizer's 0.5 dB margin, as design review R3 expects; it stands in signoff/pending |
 
 Made by `signoff run signoff/lna.toml` at commit 86c6719. At commit c5ccff3 the sizer refused twice the Cgs outright, because no candidate then met NF within the budget, and cgs_doubled ran the sizer as its command for that commit. With the source's DC drop and the output fixture in the node model a candidate meets every row again, and the entry is back on the prediction check. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted).
+
+## A design of another band
+
+The sizer must size more than its proof design. designs/wman35_lna.tcl is the proof design's input with the band moved to 3.4 to 3.6 GHz. At commit a9a5af7 the sizer chose 26 input and 6 cascode units a side at 9 S/A with one bond wire, Lg 6.36 nH, Ld 9.57 nH and a loading of 1, and predicted every row met, while the sparam bench on its extracted core read S11 up to +8.5 dB, S12 up to -12.9 dB and mu down to -0.33 (design review, finding R37). Its extracted core had negative input resistance, and the prediction check could not run on it, because its sweep was fixed at 4 to 7 GHz.
+
+### What the model missed
+
+The node model, the schematic form of the prediction check and the extracted core of that design, at tt 0 C. The model's column is the sizer of a9a5af7. The schematic form and the extracted core run twice, once with build/lna/bench.sp as that sizer wrote it and once with its two pi models solved for Q 10 at 3.5 GHz.
+
+| quantity | node model | schematic form, bench as written | extracted core, bench as written | schematic form, pi models at 3.5 GHz | extracted core, pi models at 3.5 GHz |
+|---|---|---|---|---|---|
+| Rseries of Lg (ohm) | 9.26 | 0.77 | 0.77 | 9.26 | 9.26 |
+| Rseries of Ld (ohm) | 5.01 | -38.35 | -38.35 | 5.01 | 5.01 |
+| VGS of M1 (V) | 0.6358 | 0.6357 | 0.6387 | 0.6357 | 0.6387 |
+| M1's drain, VX (V) | 0.3718 | 0.3640 | 0.3530 | 0.3604 | 0.3493 |
+| Cgd (fF) | 57.16 | 57.22 | 57.33 | 57.24 | 57.35 |
+| input resonance (GHz) | 3.486 | 3.711 | 3.675 | 3.496 | 3.464 |
+| output resonance (GHz) | 3.373 | 3.362 | 3.386 | 3.371 | 3.395 |
+| S21 at 3.5 GHz (dB) | 18.13 | 26.16 | 27.98 | 18.09 | 18.30 |
+| least mu, 1 to 20 GHz at 100 MHz | 1.0004 | -0.099 | -0.102 | 1.0004 | 1.0004 |
+
+The schematic form is as unstable as the extracted core, so the fault is not in the layout. It is in the bench's spirals. The node model took Q 10 at its own band centre. The bench's pi models solved their Rseries inside ngspice for Q 10 at 5.25 GHz, a frequency written into cirfet::passives and never passed from the design. An Ld of 9.57 nH is beyond the 6.48 nH that can hold Q 10 at 5.25 GHz with the model's substrate branch (section Passive models), so the closed form there gave Rseries = -38.35 ohm, a negative resistor in the drain tank, and Lg got 0.77 ohm against the node model's 9.26 ohm. The cascode and Cgd return the tank's negative resistance to the gate. The node model with the bench's two Rseries in place of its own reproduces what the benches saw:
+
+| corner | least mu, node model with the bench's Rseries | extracted | S11 max, node model | extracted | S21, node model | extracted | input resonance, node model | extracted |
+|---|---|---|---|---|---|---|---|---|
+| tt_0c | -0.14 | -0.19 | +0.2 | +3.38 | 25.84 | 27.98 | 3.700 | 3.680 |
+| ss_85c | -0.08 | -0.14 | -8.1 | -6.74 | 21.51 | 22.84 | 3.700 | 3.685 |
+| ff_85c | -0.35 | -0.33 | +6.3 | +8.52 | 30.55 | 35.04 | 3.736 | 3.711 |
+
+With the pi models solved at 3.5 GHz the same extracted core was stable at every corner (mu 1.0003 to 1.0005, least at 1 GHz), with S11 of -15.1 to -22.2 dB, S21 within 0.24 dB of the prediction and both resonances within 0.9%. The device side of the model held throughout: VGS within 3 mV and Cgd within 0.3% in both forms. One device error did show, in VX. The schematic form's M1 drain sat 11.4 mV under the prediction, because the operating point was solved for a cascode of 6.5 units where 6 are drawn (section Operating point). Solved at the drawn ratio the prediction moves to 0.3609 V, and the schematic form of the design below reads 0.3601 V. The extracted core sits about 11 mV lower again, in both the old and the new design, which the node model does not yet hold and the prediction check prints without a limit.
+
+Note that the stability row alone would not have refused this design. The node model was stable with its own elements, mu 1.0004, and a stability criterion is only as good as the agreement between the model and the bench. That agreement is what mends the design: one band centre, (low + high) / 2, for the sizer, the bench models, the prediction check and the sparam post step, and the sizer refuses a spiral that cannot hold the design's Q there (tests netlist-3.3 to 3.6). For the proof band the centre is 5.25 GHz, so its bench models are as before, and the sizer's own centre moved from the geometric 5.249 GHz to it. The prediction check then holds the node model's mu to the sparam bench's wherever either is under 1.5, so a model and a bench that part show as a FAIL line.
+
+Made by `bin/cirfet size` with the sizer of commit a9a5af7, `make layout layout-pex`, `bin/cirfet check prediction schematic|extracted` and `signoff sim signoff/lna.toml sparam`, all in a copy of the tree of commit 59cfcd4 with designs/wman35_lna.tcl in place of the proof design's input, and the node model's figures by `cirfet::lna::sparams` of commit 59cfcd4 on the values of that sizing.
+
+### The design sized again
+
+With the mended model the sizer chose 26 input and 6 cascode units a side at 9 S/A with one bond wire again, now with a loading of 2, Lg 6.74 nH, Ld 7.13 nH and C1 of 12.35 um square, drawing 4.68 to 4.97 mA predicted. Predicted against the sparam bench on its extracted core (S11 and S12 the worst from 3.4 to 3.6 GHz, S21 at 3.5 GHz, in dB, the resonances in GHz):
+
+| corner | S11 pred. | S11 ext. | S21 pred. | S21 ext. | difference | S12 pred. | S12 ext. | f_res pred. | f_res ext. | difference | f_peak pred. | f_peak ext. | difference | mu pred. | mu ext. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | -20.7 | -20.0 | 16.85 | 16.81 | -0.04 | -35.3 | -35.1 | 3.495 | 3.471 | -0.70% | 3.373 | 3.380 | +0.20% | 1.0024 | 1.0024 |
+| tt_85c | -19.6 | -19.4 | 15.97 | 15.92 | -0.05 | -34.2 | -33.9 | 3.513 | 3.490 | -0.67% | 3.371 | 3.378 | +0.20% | 1.0024 | 1.0024 |
+| ss_0c | -21.6 | -20.8 | 16.28 | 16.26 | -0.02 | -36.5 | -36.2 | 3.503 | 3.478 | -0.72% | 3.281 | 3.289 | +0.24% | 1.0029 | 1.0029 |
+| ss_85c | -20.2 | -20.4 | 15.29 | 15.28 | -0.01 | -35.4 | -35.1 | 3.522 | 3.499 | -0.64% | 3.281 | 3.289 | +0.24% | 1.0029 | 1.0029 |
+| ff_0c | -19.4 | -18.2 | 17.20 | 17.09 | -0.12 | -34.6 | -34.4 | 3.480 | 3.460 | -0.59% | 3.475 | 3.481 | +0.17% | 1.0019 | 1.0019 |
+| ff_85c | -18.6 | -18.0 | 16.39 | 16.28 | -0.11 | -33.4 | -33.1 | 3.492 | 3.472 | -0.59% | 3.470 | 3.476 | +0.15% | 1.0019 | 1.0019 |
+
+The extracted core meets the S11, S21 and S12 rows at its band at every corner, S11 by 8.0 dB, S21 by 1.28 dB and S12 by 3.1 dB at their worst, and its mu is 1 or more from 1 to 20 GHz at every corner, least at 1 GHz. S21 lies within 0.12 dB of the prediction, the input resonance within 0.72% and the output resonance within 0.24%, and all 40 mismatch samples at tt 0 C meet S11. The prediction check passes in both forms at every corner, mu included (0.10 of its limit on the schematic form and 0.24 on the extracted core at the worst corner). Re(Zin) of the extracted core is 42.3 to 46.4 ohm against the node model's 45.2 to 48.8 ohm, which puts four corners under the 45 ohm of the invariant. The noise, two-tone and PSRR benches were not run on this design, because their bands are still the proof band's, and it is not yet in `make check`.
+
+Made by `bin/cirfet size designs/wlan5g_lna.tcl`, `make layout layout-pex`, `signoff sim signoff/lna.toml sparam` and `bin/cirfet check prediction schematic|extracted` in a copy of the tree of commit 59cfcd4 with designs/wman35_lna.tcl in place of the proof design's input.
 
 ## The extracted pair against the tables
 
