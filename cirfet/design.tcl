@@ -82,6 +82,13 @@ proc ::cirfet::design::check_band {file band} {
     }
 }
 
+# The band's centre, where the specification reads S21, the spirals hold
+# their stated Q and the checks centre their sweeps
+proc ::cirfet::design::centre {band} {
+    lassign $band low high
+    return [expr {($low + $high) / 2.0}]
+}
+
 proc ::cirfet::design::check_bond_wire {file wire} {
     variable bond_ranges
     pairs $file bond_wire $wire

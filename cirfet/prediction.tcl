@@ -300,7 +300,7 @@ proc ::cirfet::prediction::ac_sweep {band} {
     variable sweep
     lassign $band low high
     lassign $sweep below above points
-    set centre [expr {($low + $high) / 2.0}]
+    set centre [::cirfet::design::centre $band]
     set first [expr {$below * $centre}]
     set last [expr {$above * $centre}]
     if {$low < $first || $high > $last} {
@@ -395,8 +395,7 @@ proc ::cirfet::prediction::resonance {file {middle {}}} {
 # Measured values of one corner: the operating point and resonance of the
 # LNA, then Y-parameters of one unit at M1's bias, scaled to the side
 proc ::cirfet::prediction::measure {root folder corner sizing unit band {drain xcore.xpair.xp}} {
-    lassign $band low high
-    set centre [expr {($low + $high) / 2.0}]
+    set centre [::cirfet::design::centre $band]
     set figures [::cirfet::ngspice::run $folder [deck $root $corner $band $drain] \
         {vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1} [list ROOT [file normalize $root]]]
     lassign [resonance [file join $folder zin.txt] $centre] f_res re_zin
@@ -468,12 +467,7 @@ proc ::cirfet::prediction::stability {file} {
 
 # The sparam bench's mu of a run, as {frequency mu}, from its wide sweep
 proc ::cirfet::prediction::bench_mu {file} {
-    set points {}
-    foreach row [::cirfet::sparam::load $file] {
-        lassign $row f matrix
-        lappend points [list $f [::cirfet::sparam::mu [::cirfet::sparam::differential $matrix]]]
-    }
-    return $points
+    return [::cirfet::sparam::mu_points [::cirfet::sparam::load $file]]
 }
 
 # The row of the stability check, {mu predicted measured difference kind

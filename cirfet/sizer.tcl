@@ -106,21 +106,14 @@ proc ::cirfet::sizer::at_corner {sizing capacitors resistors} {
 
 proc ::cirfet::sizer::band_frequencies {band} {
     variable band_points
-    lassign $band low high
-    set result {}
-    for {set i 0} {$i < $band_points} {incr i} {
-        lappend result [expr {$low + ($high - $low) * $i / ($band_points - 1.0)}]
-    }
-    return $result
+    return [grid [list {*}$band $band_points]]
 }
 
-# The band centre, where the specification reads S21 and the stated Q of
-# the spirals holds
 proc ::cirfet::sizer::centre {band} {
-    lassign $band low high
-    return [expr {($low + $high) / 2.0}]
+    return [::cirfet::design::centre $band]
 }
 
+# count points from low to high, both ends included
 proc ::cirfet::sizer::grid {sweep} {
     lassign $sweep low high count
     set result {}

@@ -122,6 +122,17 @@ proc ::cirfet::sparam::mu {s} {
     return [expr {(1 - [mag $s11] ** 2) / $denominator}]
 }
 
+# mu of the differential two-port at each point of a sweep, as
+# {frequency mu}
+proc ::cirfet::sparam::mu_points {sweep} {
+    set points {}
+    foreach point $sweep {
+        lassign $point frequency matrix
+        lappend points [list $frequency [mu [differential $matrix]]]
+    }
+    return $points
+}
+
 # The differential input impedance with the outputs on their ports
 proc ::cirfet::sparam::zin {s} {
     variable reference
@@ -239,16 +250,10 @@ proc ::cirfet::sparam::figures {wide fine band s11_limit} {
     variable peak
     lassign $band low high
     set centre [expr {($low + $high) / 2.0}]
-    foreach name {s11 s21 s12 mu zin} {
+    foreach name {s11 s21 s12 zin} {
         set $name {}
     }
-    foreach sweep [list $wide $fine] {
-        foreach point $sweep {
-            lassign $point frequency matrix
-            set s [differential $matrix]
-            lappend mu [list $frequency [mu $s]]
-        }
-    }
+    set mu [concat [mu_points $wide] [mu_points $fine]]
     foreach point $fine {
         lassign $point frequency matrix
         set s [differential $matrix]
