@@ -3,12 +3,23 @@
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := lna_unit lna_dummy lna_tie lna_unit_strap
-LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl cirfet/sizer.tcl cells/extblock.py $(LEAVES:%=cells/%.tcl)
+LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl build/leaf_sizes.txt cells/extblock.py $(LEAVES:%=cells/%.tcl)
+
+# The design that make builds, in a folder of its own under build/; the proof
+# design by default, and make DESIGN=designs/other.tcl for another. Its
+# signoff configuration is signoff/NAME.toml, the proof design's signoff/lna.toml.
+PROOF := designs/wlan5g_lna.tcl
+SECOND := designs/wman35_lna.tcl
+DESIGN ?= $(PROOF)
+NAME := $(basename $(notdir $(DESIGN)))
+OUT := build/$(NAME)
+CONFIG := $(if $(filter $(PROOF),$(DESIGN)),signoff/lna.toml,signoff/$(NAME).toml)
+SPECIFICATION := $(shell sed -n 's/^specification *//p' $(DESIGN))
 
 # the pair fixtures whose wiring the sizer reads, as cirfet/pair.tcl lists them
 FIXTURES := $(shell echo 'source cirfet/pair.tcl; puts [lmap f [::cirfet::pair::fixture_list] {lindex $$f 0}]' | tclsh)
 
-.PHONY: all leaf leaf-pex tables charts size mixer layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check-mixer check clean
+.PHONY: all leaf leaf-pex tables charts size mixer layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check-mixer check-design check clean
 
 NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
@@ -21,6 +32,15 @@ all: leaf leaf-pex tables charts size mixer layout
 
 # leaf cells and their test array
 leaf: build/gds/lna_leaf_array.gds
+
+# The input fixture takes the sizer's Cc and Rb, so the leaf cells depend on
+# those two values alone: the file is replaced only when they change, and a
+# change elsewhere in the sizer (a planted fault's) leaves the leaf cells,
+# their extraction and the tables as built.
+build/leaf_sizes.txt: cirfet/sizer.tcl
+	mkdir -p build
+	echo 'lappend auto_path cirfet; package require cirfet::sizer; puts "cc_side $$::cirfet::sizer::cc_side rb $$::cirfet::sizer::rb"' | tclsh > $@.new
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 build/gds/lna_leaf_array.gds: $(LEAF_SOURCES)
 	mkdir -p build && $(MAGIC) cells/build.tcl > build/leaf.log 2>&1 || { cat build/leaf.log; exit 1; }
@@ -75,14 +95,14 @@ build/tables/pmos/%.tsv: $(CHARACTERISE)
 
 # the sized LNA: values, netlist, bench models and prediction, from the
 # tables and the gate wiring of both leaf arrays
-SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex,cirfet/$(module).tcl) \
-    designs/wlan5g_lna.tcl signoff/lna.limits.toml
-size: build/lna/sizing.tcl
+SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex yparam,cirfet/$(module).tcl) \
+    $(DESIGN) $(SPECIFICATION)
+size: $(OUT)/sizing.tcl
 
-build/lna/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
+$(OUT)/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
     build/extracted/lna_output.spice \
     $(FIXTURES:%=build/extracted/%.spice) build/tables/made
-	bin/cirfet size designs/wlan5g_lna.tcl
+	bin/cirfet size $(DESIGN)
 
 # the sized mixer, at schematic level in this release
 MIXER := bin/cirfet $(foreach module,mixer lna tables design limits sizer netlist,cirfet/$(module).tcl) \
@@ -94,18 +114,20 @@ build/mixer/sizing.tcl: $(MIXER) build/tables/made
 
 # the core's layout, tiled in Magic from the leaf cells and the sizing
 TILER := cells/tile.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl
-layout: build/gds/lna_core.gds build/lef/lna_core.lef
+layout: $(OUT)/gds/lna_core.gds $(OUT)/lef/lna_core.lef
 
-build/lef/lna_core.lef: build/gds/lna_core.gds
+$(OUT)/lef/lna_core.lef: $(OUT)/gds/lna_core.gds
 
-# Magic writes no EXTBlock over Rb, so it is added to the GDS afterwards
+# Magic writes no EXTBlock over Rb, so it is added to the GDS afterwards.
+# cells/tile.tcl reads the design's folder from CIRFET_OUT.
 define tile
-	$(MAGIC) cells/tile.tcl > build/tile.log 2>&1 || { cat build/tile.log; exit 1; }
-	grep '^magic drc' build/tile.log
-	$(PYTHON_EXE) cells/extblock.py build/gds/lna_core.gds
+	mkdir -p $(OUT)
+	CIRFET_OUT=$(OUT) $(MAGIC) cells/tile.tcl > $(OUT)/tile.log 2>&1 || { cat $(OUT)/tile.log; exit 1; }
+	grep '^magic drc' $(OUT)/tile.log
+	$(PYTHON_EXE) cells/extblock.py $(OUT)/gds/lna_core.gds
 endef
 
-build/gds/lna_core.gds: $(TILER) cells/extblock.py build/gds/lna_leaf_array.gds build/lna/sizing.tcl
+$(OUT)/gds/lna_core.gds: $(TILER) cells/extblock.py build/gds/lna_leaf_array.gds $(OUT)/sizing.tcl
 	$(tile)
 
 # lna_pair and lna_core tiled again from the built leaf cells, pair
@@ -113,18 +135,18 @@ build/gds/lna_core.gds: $(TILER) cells/extblock.py build/gds/lna_leaf_array.gds 
 # faults, whose patch to the tiler must not reach the fixtures that the
 # sizer reads
 retile:
-	test -f build/lna/sizing.tcl -a -f build/mag/lna_unit.mag || { echo "retile: build the layout first"; exit 1; }
+	test -f $(OUT)/sizing.tcl -a -f build/mag/lna_unit.mag || { echo "retile: build the layout first"; exit 1; }
 	$(tile)
 
-build/gds/lna_pair.gds: build/gds/lna_core.gds
+$(OUT)/gds/lna_pair.gds: $(OUT)/gds/lna_core.gds
 
-layout-pex: build/extracted/lna_pair.spice build/extracted/lna_core.spice
+# signoff extract writes build/extracted/CELL.spice for every design, so
+# each is moved into the design's folder at once
+layout-pex: $(OUT)/extracted/lna_pair.spice $(OUT)/extracted/lna_core.spice
 
-build/extracted/lna_pair.spice: build/gds/lna_pair.gds build/lna/lna.sp
-	signoff extract signoff/lna.toml lna_pair
-
-build/extracted/lna_core.spice: build/gds/lna_core.gds build/lna/lna.sp
-	signoff extract signoff/lna.toml lna_core
+$(OUT)/extracted/%.spice: $(OUT)/gds/%.gds $(OUT)/lna.sp
+	signoff extract $(CONFIG) $*
+	mkdir -p $(OUT)/extracted && mv build/extracted/$*.spice $@
 
 # fT and Cgd/Cgg against gm/ID, bare and extracted, per corner at 27 C
 charts: tables
@@ -143,30 +165,36 @@ check-tables: tables
 # extracted core
 check-prediction: size layout-pex
 	for form in schematic extracted; do \
-	    bin/cirfet check prediction $$form > build/check-prediction-$$form.txt || { cat build/check-prediction-$$form.txt; exit 1; }; \
-	    grep -A10 '^worst difference' build/check-prediction-$$form.txt; \
+	    bin/cirfet check prediction $$form $(DESIGN) > $(OUT)/check-prediction-$$form.txt || { cat $(OUT)/check-prediction-$$form.txt; exit 1; }; \
+	    grep -A10 '^worst difference' $(OUT)/check-prediction-$$form.txt; \
 	done
 
-# the ptap guard ring of each cell in GUARDED, on its built GDS
-GUARDED := lna_leaf_array lna_pair lna_core
-
-check-guard-ring: $(GUARDED:%=build/gds/%.gds)
-	status=0; for cell in $(GUARDED); do bin/cirfet check guard-ring $$cell || status=1; done; exit $$status
+# the ptap guard ring of the leaf array and of the design's pair and core,
+# on their built GDS
+check-guard-ring: build/gds/lna_leaf_array.gds $(OUT)/gds/lna_pair.gds $(OUT)/gds/lna_core.gds
+	status=0; for gds in $^; do bin/cirfet check guard-ring $$(basename $$gds .gds) $$gds || status=1; done; exit $$status
 
 # the bench figures of the extracted core against the sizer's invariants,
 # which exist only once signoff has run the benches
 check-invariants:
-	bin/cirfet check invariants
+	bin/cirfet check invariants $(DESIGN) $(CONFIG)
 
 # the mixer's bleed ratio and margins at every corner, read likewise
 check-mixer:
 	bin/cirfet check mixer
+
+# a design other than the proof: sized, tiled, extracted and held by its
+# own signoff configuration, after the leaf cells and tables
+check-design: size layout layout-pex check-prediction check-guard-ring
+	signoff run $(CONFIG)
+	$(MAKE) DESIGN=$(DESIGN) check-invariants
 
 check: all test check-tables check-prediction check-guard-ring
 	signoff run signoff/lna.toml
 	$(MAKE) check-invariants
 	signoff run signoff/mixer.toml
 	$(MAKE) check-mixer
+	$(MAKE) DESIGN=$(SECOND) check-design
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 * The LNA in its bench: Lg into each input, the bond wires from each source
 * through a 0 V probe, Ld from each drain to VDD, the supply, and the
 * reference current drawn from VDD, around lna_core. A bench attaches its
-* ports to RFP, RFN, OUTP and OUTN.
-.include $ROOT/build/lna/bench.sp
+* ports to RFP, RFN, OUTP and OUTN. The sized design's bench.sp, with the
+* models, the reference current and the band, comes from the signoff
+* configuration's [spice] include, so that one fixture serves every design.
 
 * supply and reference
 vdd vdd 0 {vdd}

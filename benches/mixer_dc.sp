@@ -5,10 +5,24 @@ Mixer DC: bleed ratio and the margins of M1, the quad and the bleed sources at t
 vrfp rfp 0 0
 vrfn rfn 0 0
 
-vlo lo 0 dc 0 sin(0 {lo_amplitude} 5.26e9)
+vlo lo 0 dc 0 sin(0 {lo_amplitude} {mixer_lo})
 .csparam lo_amplitude = {lo_amplitude}
 
 .control
+* The LO transient's window and step, made ahead of the first analysis so
+* that the transient's plot sees them too. The window is the whole number
+* of LO periods nearest 50 ns. Mean currents need no finer step than 38
+* points to the LO period, and the step is 5 ps where that is finer.
+let periods = nint(50e-9 * mixer_lo)
+let window = periods / mixer_lo
+let step_size = 5e-12
+if 1 / (38 * mixer_lo) lt step_size
+  let step_size = 1 / (38 * mixer_lo)
+end
+let points = nint(window / step_size)
+let step_size = window / points
+let end_time = 150e-9 + window
+
 * Each margin is read on the first finger of the first unit of its device.
 * PSP gives vds and vdss of a pMOS as magnitudes, so one form serves both.
 save i(vprobeb) i(vprobe1)
@@ -74,14 +88,18 @@ end
 * The LO alone from the operating point. Its first periods move the mean
 * of X1 and X4, which kicks the gate bias of M1 and M4 through Cgd, and Rb
 * behind Cc brings it back with a time constant of tens of ns, so the first
-* 150 ns are left out. The next 50 ns hold 263 whole LO periods. Mean
-* currents need no finer step than 5 ps, 38 points to the LO period.
-tran 5p 200n 150n 5p
+* 150 ns are left out, and the mean currents are read over the window.
+tran $&step_size $&end_time 150e-9 $&step_size
 linearize i(vprobeb) i(vprobe1)
-* 10001 points from 150 to 200 ns; the last is the first of the next period
+
+* the window from 150 ns; the point after it is the first of the next period
 let bleed = i(vprobeb)
 let input = i(vprobe1)
-let bleed_ratio_lo = mean(bleed[0,9999]) / mean(input[0,9999])
-print bleed_ratio_lo
+if length(bleed) lt points
+  echo "Error: the LO transient holds less than its window after the settling"
+else
+  let bleed_ratio_lo = mean(bleed[0,points-1]) / mean(input[0,points-1])
+  print bleed_ratio_lo
+end
 .endc
 .end

@@ -1,6 +1,8 @@
 * The mixer in its bench: the supply, the reference currents, the ideal LO
 * around the core's own common mode, and 0 V probes that give I0 and the
 * input devices' current. A bench defines vlo and drives RFP and RFN.
+* bench.sp gives the RF, LO and IF of the design input as mixer_rf,
+* mixer_lo and mixer_if, params and vectors both.
 .include $ROOT/build/mixer/bench.sp
 
 * supply and probes: I0 of both bleed sources is i(vprobeb), the current of

@@ -28,7 +28,7 @@ let celsius = v(celsius)
 alter rsource dtemp = 16.85 - celsius
 
 * F is the input-referred noise over that of the source alone, 4 k T0 R
-noise v(outp, outn) vsource lin 21 5.15e9 5.35e9
+noise v(outp, outn) vsource lin 21 $&band_low $&band_high
 setplot noise1
 let nf_db = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
 let nf_max_db = vecmax(nf_db)

@@ -11,11 +11,11 @@ rloadn outn 0 50
 op
 * 1 V of ripple on the supply, the only AC source
 alter @vdd[acmag] = 1
-ac lin 21 5.15e9 5.35e9
+ac lin 21 $&band_low $&band_high
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 
-* rejection: the ripple over what reaches each output mode, at 5.25 GHz
+* rejection: the ripple over what reaches each output mode, at the band's centre
 let psrr_db = -db(differential[10])
 let psrr_cm_db = -db(common[10])
 let psrr_min_db = -vecmax(db(differential))

@@ -1,4 +1,4 @@
-LNA two-tone: tones at 5.24 and 5.26 GHz from the 100 ohm differential port
+LNA two-tone: two tones 20 MHz apart in the design's band from the 100 ohm differential port
 .include $ROOT/benches/lna_fixture.inc
 
 * Each tone is an EMF behind the 100 ohm source, so its available power is
@@ -7,8 +7,8 @@ LNA two-tone: tones at 5.24 and 5.26 GHz from the 100 ohm differential port
 .param tone_dbm = -32
 .param tone_emf = {sqrt(8 * 100 * 1e-3 * pwr(10, tone_dbm / 10))}
 .csparam tone_dbm = {tone_dbm}
-vtone1 tone 0 dc 0 sin(0 {tone_emf} 5.24e9)
-vtone2 source tone dc 0 sin(0 {tone_emf} 5.26e9)
+vtone1 tone 0 dc 0 sin(0 {tone_emf} {tone_low})
+vtone2 source tone dc 0 sin(0 {tone_emf} {tone_high})
 rsource source primary 100
 
 * ideal balun, primary to RFP and RFN
@@ -25,8 +25,8 @@ rloadn outn 0 50
 .control
 * The bias comes from the operating point. 30 ns lets the input and output
 * resonances settle, and the next 50 ns, one period of the 20 MHz beat, hold
-* whole periods of every tone and product, so each is one bin of a DFT with
-* no window.
+* whole periods of every tone and product, which the tones' grid of 20 MHz
+* ensures, so each is one bin of a DFT with no window.
 tran 5p 80n 30n 5p
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
@@ -35,10 +35,14 @@ let x = out[0,9999]
 let t = time[0,9999]
 
 * the amplitude at each frequency, 2 |mean(x exp(-j w t))|
-let a1 = 2 * sqrt(mean(x * cos(2 * pi * 5.24e9 * t))^2 + mean(x * sin(2 * pi * 5.24e9 * t))^2)
-let a2 = 2 * sqrt(mean(x * cos(2 * pi * 5.26e9 * t))^2 + mean(x * sin(2 * pi * 5.26e9 * t))^2)
-let b1 = 2 * sqrt(mean(x * cos(2 * pi * 5.22e9 * t))^2 + mean(x * sin(2 * pi * 5.22e9 * t))^2)
-let b2 = 2 * sqrt(mean(x * cos(2 * pi * 5.28e9 * t))^2 + mean(x * sin(2 * pi * 5.28e9 * t))^2)
+let f1 = tone_low
+let f2 = tone_high
+let f3 = 2 * tone_low - tone_high
+let f4 = 2 * tone_high - tone_low
+let a1 = 2 * sqrt(mean(x * cos(2 * pi * f1 * t))^2 + mean(x * sin(2 * pi * f1 * t))^2)
+let a2 = 2 * sqrt(mean(x * cos(2 * pi * f2 * t))^2 + mean(x * sin(2 * pi * f2 * t))^2)
+let b1 = 2 * sqrt(mean(x * cos(2 * pi * f3 * t))^2 + mean(x * sin(2 * pi * f3 * t))^2)
+let b2 = 2 * sqrt(mean(x * cos(2 * pi * f4 * t))^2 + mean(x * sin(2 * pi * f4 * t))^2)
 
 * IIP3 from the mean of the two tones and of the two products, in dB
 let tone_db = (db(a1) + db(a2)) / 2

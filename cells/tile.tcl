@@ -1,11 +1,20 @@
 # Tiles the LNA's layout from the leaf cells and the sized values, in Magic:
-# lna_pair, then lna_core around it. Writes .mag under build/mag and GDS
-# under build/gds.
+# lna_pair, then lna_core around it. The design's folder under build/ comes
+# from CIRFET_OUT, which make sets: its sizing.tcl is read, and .mag, GDS and
+# LEF are written under it, beside the leaf cells of build/mag.
 set root [file normalize [file join [file dirname [info script]] ..]]
-set magdir [file join $root build mag]
-set gdsdir [file join $root build gds]
+if {![info exists env(CIRFET_OUT)] || $env(CIRFET_OUT) eq ""} {
+    puts stderr "tile: CIRFET_OUT does not name the design's build folder"
+    quit -noprompt
+}
+set out [file join $root $env(CIRFET_OUT)]
+set leaves [file join $root build mag]
+set magdir [file join $out mag]
+set gdsdir [file join $out gds]
+set lefdir [file join $out lef]
+file mkdir $magdir $gdsdir $lefdir
 cd $magdir
-addpath $magdir
+addpath $leaves
 
 source [file join $root cells draw.tcl]
 source [file join $root cirfet tiler.tcl]
@@ -13,7 +22,7 @@ source [file join $root cirfet pair.tcl]
 source [file join $root cirfet core.tcl]
 
 # sized values, comments left out
-set handle [open [file join $root build lna sizing.tcl]]
+set handle [open [file join $out sizing.tcl]]
 set sizing [join [lsearch -all -inline -not -regexp [split [read $handle] \n] {^\s*#}] \n]
 close $handle
 set units [dict get $sizing units]
@@ -33,13 +42,12 @@ foreach cell {lna_pair lna_core} {
     ::cirfet::draw::write_gds $cell $gdsdir
 }
 # LEF of the core, its first line naming the step that made it
-file mkdir [file join $root build lef]
 load lna_core
-lef write [file join $root build lef lna_core.lef]
-set handle [open [file join $root build lef lna_core.lef]]
+lef write [file join $lefdir lna_core.lef]
+set handle [open [file join $lefdir lna_core.lef]]
 set lef [read $handle]
 close $handle
-set handle [open [file join $root build lef lna_core.lef] w]
+set handle [open [file join $lefdir lna_core.lef] w]
 puts -nonewline $handle "# made by make layout (cells/tile.tcl, Magic lef write)\n$lef"
 close $handle
 

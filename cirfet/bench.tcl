@@ -68,9 +68,11 @@ proc ::cirfet::bench::flatten {text instance} {
 # The text of a bench deck at a corner with cells, a list of files to
 # include ahead of it (the circuit under test), and the fixture's line
 # replaced by dut, a file, where one is given. line is the fixture's line,
-# the LNA's where it is empty. ngspice reads $ROOT in a path from the
-# environment, which run sets.
-proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic} {line {}}} {
+# the LNA's where it is empty. bench is the sized design's bench.sp (its
+# models, reference current and band), which signoff's configuration
+# includes in the same place, or empty. ngspice reads $ROOT in a path from
+# the environment, which run sets.
+proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic} {line {}} {bench {}}} {
     variable fixture
     variable core
     if {$line eq ""} {
@@ -96,6 +98,10 @@ proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic} {li
         error "bench: no form '$form', expected schematic or extracted"
     }
     set includes {}
+    if {$bench ne ""} {
+        read_text $bench "bench models"
+        lappend includes ".include [file normalize $bench]"
+    }
     foreach cell $cells {
         read_text $cell "netlist"
         lappend includes ".include [file normalize $cell]"
@@ -108,12 +114,13 @@ proc ::cirfet::bench::deck {root file corner cells {dut {}} {form schematic} {li
 # holds the netlists of the core. options may give dut (see deck), form
 # (schematic or extracted, as cells hold the core), fixture (the line that
 # dut replaces, the mixer's for its benches), limits (another
-# specification), and temp and params that replace the corner's own.
+# specification), bench (the design's bench.sp, see deck), and temp and
+# params that replace the corner's own.
 proc ::cirfet::bench::run {root file corner_name folder cells wanted {options {}}} {
-    set options [dict merge [dict create dut {} form schematic fixture {} \
+    set options [dict merge [dict create dut {} form schematic fixture {} bench {} \
         limits [file join $root signoff lna.limits.toml]] $options]
     dict for {key value} $options {
-        if {$key ni {dut form fixture limits temp params}} {
+        if {$key ni {dut form fixture limits temp params bench}} {
             error "bench: no option $key"
         }
     }
@@ -130,7 +137,7 @@ proc ::cirfet::bench::run {root file corner_name folder cells wanted {options {}
         }
     }
     set text [deck $root $file $corner $cells [dict get $options dut] [dict get $options form] \
-        [dict get $options fixture]]
+        [dict get $options fixture] [dict get $options bench]]
     return [::cirfet::ngspice::run $folder $text $wanted [list ROOT [file normalize $root]]]
 }
 
@@ -159,16 +166,16 @@ proc ::cirfet::bench::sparam_post {root design_file folder} {
 # its analysis replaced by one point whose device contributions ngspice
 # lists. F is the sum of every device's output noise over the source's.
 proc ::cirfet::bench::noise_contributions {root corner_name folder cells frequency {options {}}} {
-    set options [dict merge [dict create form schematic \
+    set options [dict merge [dict create form schematic bench {} \
         limits [file join $root signoff lna.limits.toml]] $options]
     dict for {key value} $options {
-        if {$key ni {form limits}} {
+        if {$key ni {form limits bench}} {
             error "bench: no option $key"
         }
     }
     set corner [corner [dict get $options limits] $corner_name]
     set lines [split [deck $root [file join $root benches noise.sp] $corner $cells {} \
-        [dict get $options form]] \n]
+        [dict get $options form] {} [dict get $options bench]] \n]
     set first [lsearch -regexp $lines {^noise\s}]
     set last [lsearch -exact $lines .endc]
     if {$first < 0 || $last < $first} {

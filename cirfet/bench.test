@@ -8,8 +8,9 @@ package require cirfet::bench
 set cases [file join $root tests cases]
 set runs [file join $root build tests bench]
 set benches [file join $root benches]
-set extracted [list [file join $root build extracted lna_core.spice]]
-set schematic [list [file join $root build lna lna.sp]]
+set extracted [list [file join $root build wlan5g_lna extracted lna_core.spice]]
+set schematic [list [file join $root build wlan5g_lna lna.sp]]
+set sized [file join $root build wlan5g_lna bench.sp]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -19,11 +20,25 @@ proc case {name} {
     return [file join $::cases bench_$name.sp]
 }
 
-# a bench deck on a known circuit in place of the LNA
+# the band's params as the sized bench.sp has them, in a file of their own
+proc band_file {band} {
+    package require cirfet::netlist
+    set file [file join $::runs band_[join $band _].inc]
+    file mkdir $::runs
+    set channel [open $file w]
+    puts $channel [cirfet::netlist::band_text $band]
+    close $channel
+    return $file
+}
+
+# a bench deck on a known circuit in place of the LNA, at the proof
+# design's band unless the options give another
 proc known {bench name corner {options {}}} {
-    set folder [file join $::runs ${bench}_${name}_$corner[join [dict values $options] _]]
+    set band [expr {[dict exists $options band] ? [dict get $options band] : {5.15e9 5.35e9}}]
+    set options [dict remove $options band]
+    set folder [file join $::runs ${bench}_${name}_$corner[join [dict values $options] _][join $band _]]
     set figures [cirfet::bench::run $::root [file join $::benches $bench.sp] $corner $folder {} {} \
-        [dict merge [dict create dut [case $name]] $options]]
+        [dict merge [dict create dut [case $name] bench [band_file $band]] $options]]
     return [list $folder $figures]
 }
 
@@ -160,9 +175,9 @@ foreach temp {0 27 85} {
 # contributions that ngspice lists, on the extracted core at tt 0 C
 test bench-3.3 {NF at 5.25 GHz by the sum of the device contributions, within 0.1 dB} -body {
     set figures [cirfet::bench::run $root [file join $benches noise.sp] tt_0c [file join $runs noise_core] \
-        $extracted {nf_center_db} {form extracted}]
+        $extracted {nf_center_db} [dict create form extracted bench $sized]]
     set second [cirfet::bench::noise_contributions $root tt_0c [file join $runs noise_sum] \
-        $extracted 5.25e9 {form extracted}]
+        $extracted 5.25e9 [dict create form extracted bench $sized]]
     set difference [expr {[dict get $second nf_db] - [dict get $figures nf_center_db]}]
     list [expr {abs($difference) <= 0.1}] [format %.3f $difference]
 } -match glob -result {1 *}
@@ -188,7 +203,7 @@ test bench-4.1 {a higher ind_q raises S21, longer bond wires raise Re(Zin)} -bod
     foreach {name params} {stated {} high_q {ind_q 20} long_bond {bond_l 0.9e-9}} {
         set folder [file join $runs sparam_$name]
         cirfet::bench::run $root [file join $benches sparam.sp] tt_0c $folder $extracted {} \
-            [dict create form extracted params $params]
+            [dict create form extracted params $params bench $sized]
         dict set values $name [cirfet::ngspice::figures [cirfet::bench::sparam_post $root \
             [file join $root designs wlan5g_lna.tcl] $folder] {s21_db zin_re_ohm}]
     }
@@ -208,7 +223,7 @@ test bench-5.1 {the replicas' margins against the schematic devices' own at tt 0
         "print m1p_own_mv m2p_own_mv" .endc] \n]
     set file [write headroom_own.sp [list [string map [list .endc $own] $text]]]
     set figures [cirfet::bench::run $root $file tt_0c [file join $runs headroom_own] $schematic \
-        {m1p_margin_mv m1p_own_mv m2p_margin_mv m2p_own_mv}]
+        {m1p_margin_mv m1p_own_mv m2p_margin_mv m2p_own_mv} [dict create bench $sized]]
     list [near [dict get $figures m1p_margin_mv] [dict get $figures m1p_own_mv] 1.0] \
         [near [dict get $figures m2p_margin_mv] [dict get $figures m2p_own_mv] 1.0]
 } -result {1 1}
@@ -417,9 +432,9 @@ test bench-8.2 {the linear stand-in reads IM3 at least 90 dB under the tones} -b
 # under the IM3 that the deck's own level reads
 test bench-8.3 {the deck's level is in the 3:1 region of the extracted core} -body {
     set high [cirfet::bench::run $root [twotone_at -32] tt_0c [file join $runs twotone_core_32] \
-        $extracted {iip3_dbm im3_db im3_dbc} {form extracted}]
+        $extracted {iip3_dbm im3_db im3_dbc} [dict create form extracted bench $sized]]
     set low [cirfet::bench::run $root [twotone_at -38] tt_0c [file join $runs twotone_core_38] \
-        $extracted {iip3_dbm im3_db im3_dbc} {form extracted}]
+        $extracted {iip3_dbm im3_db im3_dbc} [dict create form extracted bench $sized]]
     set moved [expr {[dict get $high im3_db] - [dict get $low im3_db]}]
     set shift [expr {[dict get $high iip3_dbm] - [dict get $low iip3_dbm]}]
     set floor [expr {[info exists ::twotone_floor] ? $::twotone_floor : 0}]
@@ -438,7 +453,7 @@ test bench-8.4 {a deck without its tone level fails} -body {
     puts -nonewline $channel $text
     close $channel
     cirfet::bench::run $root $file tt_0c [file join $runs twotone_bare] {} iip3_dbm \
-        [dict create dut [case cubic]]
+        [dict create dut [case cubic] bench [band_file {5.15e9 5.35e9}]]
 } -returnCodes error -match glob -result {*}
 
 # psrr: a circuit that passes the ripple on VDD to one output alone
@@ -447,5 +462,70 @@ test bench-8.5 {the ripple that reaches one output alone reads in both modes} -b
     lassign [known psrr ripple tt_0c] folder figures
     list [format %.2f [dict get $figures psrr_db]] [format %.2f [dict get $figures psrr_cm_db]]
 } -result {20.00 26.02}
+
+# another band: the benches take their sweeps and tones from the band's
+# params, and a sweep made for another band is refused
+
+# a bench deck with a print of its analysis' frequencies before .endc
+proc with_frequencies {bench plot} {
+    set text [cirfet::bench::read_text [file join $::benches $bench.sp] $bench]
+    set print "setplot $plot\nlet f_first = real(frequency\[0\])\nlet f_last = real(frequency\[length(frequency) - 1\])\nprint f_first f_last\n.endc"
+    return [write ${bench}_frequencies.sp [list [string map [list .endc $print] $text]]]
+}
+
+test bench-9.1 {sparam at 3.4 to 3.6 GHz: the fine sweep follows the band, and the RLC's figures by hand} -body {
+    lassign [known sparam series_rlc_35 tt_0c [dict create band {3.4e9 3.6e9}]] folder figures
+    set rows [cirfet::sparam::load [file join $folder sparam_fine.txt]]
+    set post [cirfet::ngspice::figures [cirfet::bench::sparam_post $root \
+        [file join $root designs wman35_lna.tcl] $folder] {f_res_ghz zin_re_ohm s21_db f_peak_ghz}]
+    list [format %.6g [lindex $rows 0 0]] [format %.6g [lindex $rows end 0]] [llength $rows] \
+        [near [dict get $post f_res_ghz] 3.5 0.002] [near [dict get $post zin_re_ohm] 60.0 0.05] \
+        [near [dict get $post s21_db] -0.828 0.002] [near [dict get $post f_peak_ghz] 3.5 0.002]
+} -result {1.99333e+09 5.36e+09 506 1 1 1 1}
+
+test bench-9.2 {a sweep made for 3.4 to 3.6 GHz is refused by the 5.15 to 5.35 GHz design's post step} -body {
+    lassign [known sparam series_rlc_35 tt_0c [dict create band {3.4e9 3.6e9}]] folder figures
+    cirfet::bench::sparam_post $root [file join $root designs wlan5g_lna.tcl] $folder
+} -returnCodes error -match glob -result {*has no point at 5.15e9 Hz, an end of the band*}
+
+test bench-9.3 {noise of the 3 dB pad over 3.4 to 3.6 GHz} -body {
+    set deck [with_frequencies noise noise1]
+    set figures [cirfet::bench::run $root $deck tt_0c [file join $runs noise_band35] {} \
+        {nf_center_db f_first f_last} [dict create dut [case attenuator] bench [band_file {3.4e9 3.6e9}]]]
+    set expected [expr {10 * log10(1 + 273.15 / 290.0)}]
+    list [near [dict get $figures nf_center_db] $expected 0.01] [format %.6g [dict get $figures f_first]] \
+        [format %.6g [dict get $figures f_last]]
+} -result {1 3.4e+09 3.6e+09}
+
+test bench-9.4 {the psrr bench over 3.4 to 3.6 GHz, its figure at the centre} -body {
+    set deck [with_frequencies psrr ac1]
+    set figures [cirfet::bench::run $root $deck tt_0c [file join $runs psrr_band35] {} \
+        {psrr_db f_first f_last} [dict create dut [case ripple] bench [band_file {3.4e9 3.6e9}]]]
+    list [format %.2f [dict get $figures psrr_db]] [format %.6g [dict get $figures f_first]] \
+        [format %.6g [dict get $figures f_last]]
+} -result {20.00 3.4e+09 3.6e+09}
+
+test bench-9.5 {the cubic reads IIP3 -5.00 dBm with its tones at 3.50 and 3.52 GHz} -body {
+    lassign [known twotone cubic tt_0c [dict create band {3.4e9 3.6e9}]] folder figures
+    set iip3 [dict get $figures iip3_dbm]
+    list [expr {abs($iip3 + 5.00) <= 0.5}] [format %.2f $iip3]
+} -match glob -result {1 *}
+
+test bench-9.6 {a deck without the band's params fails} -body {
+    cirfet::bench::run $root [file join $benches noise.sp] tt_0c [file join $runs noise_no_band] {} \
+        nf_center_db [dict create dut [case attenuator]]
+} -returnCodes error -match glob -result {*}
+
+test bench-9.7 {a sweep short of a band edge, or of its fine sweep, is refused} -body {
+    set points {{3.40e9 -12} {3.45e9 -11} {3.5e9 -13}}
+    list [catch {cirfet::sparam::holds $points {3.4e9 3.6e9} "the band"} one] [string match "*no point at 3.6e9 Hz*" $one] \
+        [catch {cirfet::sparam::holds [lrange $points 1 end] {3.45e9 3.5e9} "the band"}] \
+        [catch {cirfet::sparam::holds [lrange $points 1 end] {3.4e9 3.5e9} "the band"} two] [string match "*no point at 3.4e9 Hz*" $two]
+} -result {1 1 0 1 1}
+
+test bench-9.8 {a band edge 60 Hz off the grid at 5 GHz is refused, 40 Hz off is taken} -body {
+    list [catch {cirfet::sparam::holds {{5.15e9 0} {5.35e9 0}} {5.15000006e9 5.35e9} "the band"}] \
+        [catch {cirfet::sparam::holds {{5.15e9 0} {5.35e9 0}} {5.15000004e9 5.35e9} "the band"}]
+} -result {1 0}
 
 cleanupTests

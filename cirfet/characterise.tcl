@@ -21,6 +21,9 @@ namespace eval ::cirfet::characterise {
     variable kit_corners {tt ss ff sf fs}
     variable temperatures {0 27 85}
     variable low_frequency 100e6
+    # Rg = Re(1/Y11) of the unit is flat in frequency (31.713 ohm at 2.4 GHz,
+    # 31.712 at 8 GHz, tt 27 C), so the tables, which every design shares,
+    # read it at one frequency; the sizer checks it at each band's centre
     variable rf_frequency 5.25e9
     variable columns {VGS VDS VSB ID gm gmb gds Cgs Cgd Cgg Cdb Csd Rg VDSsat fT}
     variable cascode_columns {VGS VDS VSB VDS1 ID gm Cin}

@@ -24,6 +24,14 @@ namespace eval ::cirfet::design {
         k {0 1 {} open}
     }
 
+    # the benches' fine sweep: its step as a share of the centre at most, and
+    # its span as shares of the centre
+    variable fine_step 0.002
+    variable span {0.57 1.53}
+
+    # the two-tone bench's spacing in Hz
+    variable tone_spacing 20e6
+
     # stated passive of the specification for each design value
     variable passives {
         ind_q {inductor_q}
@@ -87,6 +95,70 @@ proc ::cirfet::design::check_band {file band} {
 proc ::cirfet::design::centre {band} {
     lassign $band low high
     return [expr {($low + $high) / 2.0}]
+}
+
+# The benches' fine sweep {low high count} around a band: steps of at most
+# fine_step of the centre that divide the band into an even count, from
+# span's low to its high share of the centre, so that the band's edges and
+# centre lie on the grid
+proc ::cirfet::design::sweep {band} {
+    variable fine_step
+    variable span
+    lassign $band low high
+    set centre [centre $band]
+    set steps [expr {max(2, int(ceil(($high - $low) / ($fine_step * $centre) - 1e-9)))}]
+    if {$steps % 2} {
+        incr steps
+    }
+    set step [expr {($high - $low) / $steps}]
+    lassign $span below above
+    set before [expr {max(0, int(ceil(($low - $below * $centre) / $step - 1e-9)))}]
+    set after [expr {max(0, int(ceil(($above * $centre - $high) / $step - 1e-9)))}]
+    return [list [expr {$low - $before * $step}] [expr {$high + $after * $step}] \
+        [expr {$before + $steps + $after + 1}]]
+}
+
+# The two-tone bench's tones {low high}: tone_spacing apart on a grid of
+# the spacing, as near the centre as the grid allows, so that one period of
+# their beat holds whole periods of each tone and product. Both must lie
+# in the band.
+proc ::cirfet::design::tones {band} {
+    variable tone_spacing
+    lassign $band low high
+    set first [expr {$tone_spacing * round(([centre $band] - $tone_spacing / 2.0) / $tone_spacing)}]
+    set second [expr {$first + $tone_spacing}]
+    if {$first < $low || $second > $high} {
+        error "design: no two tones $tone_spacing Hz apart on their grid lie in the band $low to $high Hz"
+    }
+    return [list $first $second]
+}
+
+# The build folder of a design input, which make names after its file, so
+# the name inside must be the file's
+proc ::cirfet::design::folder {root file design} {
+    set stem [file rootname [file tail $file]]
+    if {[dict get $design name] ne $stem} {
+        error "design: $file is named [dict get $design name], not $stem, so make and cirfet\
+            would build it in different folders"
+    }
+    return [file join $root build $stem]
+}
+
+# The files of a design's build: what the sizer writes, the extracted
+# pair and core, and the specification that the design names
+proc ::cirfet::design::paths {root file} {
+    set design [load $file $root]
+    set folder [folder $root $file $design]
+    return [dict create folder $folder \
+        sizing [file join $folder sizing.tcl] \
+        netlist [file join $folder lna.sp] \
+        bench [file join $folder bench.sp] \
+        prediction [file join $folder prediction.tsv] \
+        stability [file join $folder stability.tsv] \
+        core [file join $folder extracted lna_core.spice] \
+        gds [file join $folder gds] \
+        limits [file join $root [dict get $design specification]] \
+        design $file]
 }
 
 proc ::cirfet::design::check_bond_wire {file wire} {

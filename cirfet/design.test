@@ -246,4 +246,42 @@ test design-7.10 {missing file} -body {
     loads absent
 } -returnCodes error -match glob -result {*design_absent.tcl: no such file}
 
+# the band's sweep, tones and build folder
+
+test design-8.1 {the fine sweep of the proof band: 10 MHz steps from 2.99 to 8.04 GHz} -body {
+    lmap value [cirfet::design::sweep {5.15e9 5.35e9}] {format %.6g $value}
+} -result {2.99e+09 8.04e+09 506}
+
+# 83.5 MHz over 0.2% of 2.44175 GHz is 17.1, so 18 steps of 4.639 MHz, and
+# (2.4 - 0.57 * 2.44175) GHz / 4.639 MHz = 217.3, so 218 steps below the band
+test design-8.2 {a narrow band takes an even count of steps of at most 0.2% of its centre} -body {
+    lassign [cirfet::design::sweep {2.4e9 2.4835e9}] low high count
+    set step [expr {($high - $low) / ($count - 1)}]
+    list [format %.4g $step] [format %.4f [expr {(2.4e9 - $low) / $step}]] [format %.4f [expr {(2.4835e9 - $low) / $step}]] \
+        [expr {$low <= 0.57 * 2.44175e9}] [expr {$high >= 1.53 * 2.44175e9}]
+} -result {4.639e+06 218.0000 236.0000 1 1}
+
+test design-8.3 {a wide band starts its sweep at its own low edge} -body {
+    lmap value [cirfet::design::sweep {1e9 3e9}] {format %.6g $value}
+} -result {1e+09 3.06e+09 516}
+
+test design-8.4 {the tones nearest the centre on their 20 MHz grid, for three bands} -body {
+    list [cirfet::design::tones {5.15e9 5.35e9}] [cirfet::design::tones {3.4e9 3.6e9}] \
+        [cirfet::design::tones {2.4e9 2.4835e9}]
+} -result {{5240000000.0 5260000000.0} {3500000000.0 3520000000.0} {2440000000.0 2460000000.0}}
+
+test design-8.5 {no two tones in a band of 10 MHz, two in one of 20 MHz on the grid} -body {
+    list [catch {cirfet::design::tones {5.245e9 5.255e9}}] [cirfet::design::tones {5.24e9 5.26e9}]
+} -result {1 {5240000000.0 5260000000.0}}
+
+test design-8.6 {each design builds in a folder named after its file} -body {
+    set paths [cirfet::design::paths $root [file join $root designs wman35_lna.tcl]]
+    list [string map [list $root ROOT] [dict get $paths folder]] [file tail [dict get $paths limits]] \
+        [string map [list $root ROOT] [dict get $paths core]]
+} -result {ROOT/build/wman35_lna wman35_lna.limits.toml ROOT/build/wman35_lna/extracted/lna_core.spice}
+
+test design-8.7 {a design whose name is not its file's fails} -body {
+    cirfet::design::folder $root [file join $root designs other.tcl] [cirfet::design::load $wlan $root]
+} -returnCodes error -match glob -result {*other.tcl is named wlan5g_lna, not other*}
+
 cleanupTests

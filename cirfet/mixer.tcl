@@ -57,6 +57,10 @@ namespace eval ::cirfet::mixer {
 
     # the nominal tables that fix the bias
     variable nominal {tt 27}
+
+    # RF and LO for the benches: whole multiples of the IF, to this share of
+    # their own period over one IF period
+    variable whole 1e-6
 }
 
 # design input
@@ -474,7 +478,7 @@ proc ::cirfet::mixer::sizing_of {design density n1 values replica rl} {
         cc [dict create side [dict get $values cc_side]] \
         rl [dict create w $load_width l [rppd_length $rl $load_width]] \
         rb [dict create w $bias_width l $rb_length] \
-        lo_amplitude [dict get $design lo_amplitude]]
+        lo_amplitude [dict get $design lo_amplitude] rf [dict get $design rf] lo [dict get $design lo]]
     foreach key {rf top bottom} {
         dict set sizing replica $key [dict create w $bias_width l [rppd_length [dict get $replica $key] $bias_width]]
     }
@@ -616,12 +620,57 @@ proc ::cirfet::mixer::netlist_text {sizing command} {
     return [join $lines \n]\n
 }
 
+# The RF, LO and IF of a dict that holds rf and lo in Hz, the design input
+# or a sizing (whose replica rf is a resistor). The benches read the IF over
+# one IF period, which holds whole periods of the RF, the LO and every
+# product only where RF and LO are whole multiples of the IF.
+proc ::cirfet::mixer::band {values} {
+    variable whole
+    foreach key {rf lo} {
+        if {![dict exists $values $key]} {
+            error "mixer: no $key for the benches"
+        }
+        set value [dict get $values $key]
+        if {![::cirfet::design::finite $value] || $value <= 0} {
+            error "mixer: $key '$value' is not a positive frequency in Hz"
+        }
+        set $key [expr {double($value)}]
+    }
+    set intermediate [expr {abs($lo - $rf)}]
+    if {$intermediate == 0} {
+        error "mixer: rf and lo are both [format %.15g $rf] Hz, so there is no IF"
+    }
+
+    # LO is RF plus or minus the IF, so it is a whole multiple where RF is
+    set periods [expr {$rf / $intermediate}]
+    if {abs($periods - round($periods)) > $whole} {
+        error "mixer: rf [format %.15g $rf] Hz is [format %.10g $periods] times the IF of\
+            [format %.15g $intermediate] Hz, not a whole multiple, so the benches' window of one IF\
+            period can't hold whole periods of the RF and LO"
+    }
+    return [dict create rf $rf lo $lo if $intermediate]
+}
+
+# The band as the benches read it: .param lines for the sources, and the
+# .csparam copies that .control reads for the window, the step and the bin
+proc ::cirfet::mixer::band_lines {values} {
+    set band [band $values]
+    set lines {}
+    foreach key {rf lo if} {
+        lappend lines ".param mixer_$key = [format %.15g [dict get $band $key]]"
+    }
+    foreach key {rf lo if} {
+        lappend lines ".csparam mixer_$key = {mixer_$key}"
+    }
+    return $lines
+}
+
 proc ::cirfet::mixer::bench_text {sizing command} {
     return [join [list "* made by $command" \
-        "* [dict get $sizing name]: the reference currents and the LO's differential peak" \
+        "* [dict get $sizing name]: the reference currents, the LO's differential peak, and the RF, LO and IF" \
         ".param mixer_ibias = [g [dict get $sizing ibias]]" \
         ".param mixer_ibleed = [g [dict get $sizing ibleed]]" \
-        ".param lo_amplitude = [g [dict get $sizing lo_amplitude]]" ""] \n]
+        ".param lo_amplitude = [g [dict get $sizing lo_amplitude]]" {*}[band_lines $sizing] ""] \n]
 }
 
 proc ::cirfet::mixer::prediction_text {sizing command} {
@@ -645,7 +694,11 @@ proc ::cirfet::mixer::prediction_text {sizing command} {
 # prediction.tsv in folder, all or none
 proc ::cirfet::mixer::run {root file folder} {
     set command "cirfet size $file"
-    set sizing [search [inputs $root [file join $root $file]]]
+    set inputs [inputs $root [file join $root $file]]
+
+    # a band that the benches can't read fails before the search
+    band [dict get $inputs design]
+    set sizing [search $inputs]
     set texts [dict create sizing.tcl [sizing_text $sizing $command] \
         mixer.sp [netlist_text $sizing $command] bench.sp [bench_text $sizing $command] \
         prediction.tsv [prediction_text $sizing $command]]

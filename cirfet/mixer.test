@@ -13,17 +13,20 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# a copy of the design input with one line replaced, or a line added
-proc design_with {name from to} {
+# a copy of the design input with lines replaced, or a line added, for
+# each pair of from and to
+proc design_with {name args} {
     set channel [open $::design_file]
     set text [read $channel]
     close $channel
-    if {$from eq ""} {
-        append text $to\n
-    } else {
-        set count [regsub -line "^$from\\s.*$" $text $to text]
-        if {$count != 1} {
-            error "no line $from in $::design_file"
+    foreach {from to} $args {
+        if {$from eq ""} {
+            append text $to\n
+        } else {
+            set count [regsub -line "^$from\\s.*$" $text $to text]
+            if {$count != 1} {
+                error "no line $from in $::design_file"
+            }
         }
     }
     set file [file join $::runs $name.tcl]
@@ -197,5 +200,73 @@ test mixer-4.3 {the built prediction holds the ratio and the margins at every co
     }
     set found
 } -result {}
+
+# the band that bench.sp gives the benches
+
+set proof_band [list {.param mixer_rf = 5250000000} {.param mixer_lo = 5260000000} {.param mixer_if = 10000000} \
+    {.csparam mixer_rf = {mixer_rf}} {.csparam mixer_lo = {mixer_lo}} {.csparam mixer_if = {mixer_if}}]
+
+proc band_error {values} {
+    if {![catch {cirfet::mixer::band_lines $values} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+test mixer-5.1 {the band lines of the proof input} -body {
+    cirfet::mixer::band_lines [cirfet::mixer::load $design_file $root]
+} -result $proof_band
+
+test mixer-5.2 {the band lines of an input at 2.44 and 2.45 GHz, and of one with the LO below the RF} -body {
+    lmap name {mixer_band_2g4 mixer_band_if_2m5} {
+        lrange [cirfet::mixer::band_lines [cirfet::mixer::load [file join $root tests cases $name.tcl] $root]] 0 2
+    }
+} -result [list {{.param mixer_rf = 2440000000} {.param mixer_lo = 2450000000} {.param mixer_if = 10000000}} \
+    {{.param mixer_rf = 2445000000} {.param mixer_lo = 2442500000} {.param mixer_if = 2500000}}]
+
+# 525.0000005 and 525.0000015 IF periods of RF, with the LO above and below
+test mixer-5.3 {RF 5e-7 of a period off a whole multiple of the IF holds and 1.5e-6 fails, LO above and below} -body {
+    list [llength [cirfet::mixer::band_lines {rf 5250000005 lo 5260000005}]] \
+        [llength [cirfet::mixer::band_lines {rf 5260000005 lo 5250000005}]] \
+        [band_error {rf 5250000015 lo 5260000015}] [band_error {rf 5260000015 lo 5250000015}]
+} -result {6 6 {mixer: rf 5250000015 Hz is 525.0000015 times the IF of 10000000 Hz, not a whole multiple, so the benches' window of one IF period can't hold whole periods of the RF and LO} {mixer: rf 5260000015 Hz is 526.0000015 times the IF of 10000000 Hz, not a whole multiple, so the benches' window of one IF period can't hold whole periods of the RF and LO}}
+
+test mixer-5.4 {a design input whose RF is no whole multiple of the IF fails} -body {
+    cirfet::mixer::band_lines [cirfet::mixer::load [design_with off_if rf "rf 5.2512e9"] $root]
+} -returnCodes error -result {mixer: rf 5251200000 Hz is 596.7272727 times the IF of 8800000 Hz, not a whole multiple, so the benches' window of one IF period can't hold whole periods of the RF and LO}
+
+test mixer-5.5 {RF and LO at one frequency, however written, leave no IF} -body {
+    list [band_error {rf 5.25e9 lo 5.25e9}] [band_error {rf 5.25e9 lo 5250000000.0}]
+} -result {{mixer: rf and lo are both 5250000000 Hz, so there is no IF} {mixer: rf and lo are both 5250000000 Hz, so there is no IF}}
+
+test mixer-5.6 {a missing, garbled, zero, negative or infinite RF or LO fails} -body {
+    lmap values {{lo 5.26e9} {rf 5.25e9} {rf {5.25 GHz} lo 5.26e9} {rf 5.25e9 lo {}} {rf nan lo 5.26e9}
+            {rf -5.25e9 lo 5.26e9} {rf 5.25e9 lo 0} {rf 1e999 lo 5.26e9} {rf 0x10 lo 5.26e9}} {
+        band_error $values
+    }
+} -result {{mixer: no rf for the benches} {mixer: no lo for the benches}\
+    {mixer: rf '5.25 GHz' is not a positive frequency in Hz} {mixer: lo '' is not a positive frequency in Hz}\
+    {mixer: rf 'nan' is not a positive frequency in Hz} {mixer: rf '-5.25e9' is not a positive frequency in Hz}\
+    {mixer: lo '0' is not a positive frequency in Hz} {mixer: rf '1e999' is not a positive frequency in Hz}\
+    {mixer: rf '0x10' is not a positive frequency in Hz}}
+
+# The sizing holds the replica's Rf under replica rf, a resistor, and the
+# design's RF under rf
+test mixer-5.7 {bench.sp of a sized candidate ends with the design's band, not the replica's Rf} -body {
+    set sizing [cirfet::mixer::candidate $inputs 10 2]
+    set lines [split [string trimright [cirfet::mixer::bench_text $sizing test] \n] \n]
+    list [dict keys [dict get $sizing replica rf]] [expr {[lrange $lines end-5 end] eq $proof_band}] \
+        [lrange $lines 2 4]
+} -match glob -result {{w l} 1 {{.param mixer_ibias = *} {.param mixer_ibleed = *} {.param lo_amplitude = 0.3}}}
+
+# The search could not meet a budget of 1 uA, so the band's error shows that
+# it came first
+test mixer-5.8 {a design input whose band the benches can't read fails before the search and writes nothing} -body {
+    set folder [file join $runs off_if_out]
+    file delete -force $folder
+    set bad [design_with off_if_budget rf "rf 5.2512e9" current_budget "current_budget 1e-6"]
+    list [catch {cirfet::mixer::run $root [string range $bad [string length $root/] end] $folder} message] \
+        [string match "mixer: rf 5251200000 Hz is *" $message] [file exists $folder]
+} -result {1 1 0}
 
 cleanupTests

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root cirfet]
 package require cirfet::bench
+package require cirfet::mixer
 
 set cases [file join $root tests cases]
 set runs [file join $root build tests mixer_bench]
@@ -35,11 +36,23 @@ proc read_file {file} {
     return $text
 }
 
-# a mixer bench deck on a known circuit at tt 0 C, the circuit in place of
-# the mixer's fixture line
-proc known {deck dut folder wanted} {
+# A mixer bench deck on a known circuit at tt 0 C, the circuit in place of
+# the mixer's fixture line behind the band lines that bench.sp holds for a
+# design input, the proof input's unless another is given
+proc known {deck dut folder wanted {design {}}} {
+    if {$design eq ""} {
+        set design [file join $::root designs wlan5g_mixer.tcl]
+    }
+    set band [cirfet::mixer::band_lines [cirfet::mixer::load $design $::root]]
+    set stand_in [write ${folder}_dut.sp [join [concat [list "* [file tail $dut] at the band of\
+        [file tail $design]"] $band [list ".include [file normalize $dut]"]] \n]\n]
     return [cirfet::bench::run $::root $deck tt_0c [file join $::runs $folder] {} $wanted \
-        [dict create dut $dut limits $::limits fixture $::fixture]]
+        [dict create dut $stand_in limits $::limits fixture $::fixture]]
+}
+
+# a design input of tests/cases
+proc input {name} {
+    return [file join $::cases mixer_band_$name.tcl]
 }
 
 # the conversion deck with the RF at another peak
@@ -181,18 +194,81 @@ test mixer_bench-2.2 {half the RF amplitude gives the same gain within 0.01 dB} 
         [near [dict get $half gain_db] 11.4806 0.01]
 } -result {1 1 1}
 
-# An offset of the IF and the LO and RF leaking to it, at 0, 5.26 and 5.25
-# GHz, are whole periods of the window, so none of them reaches the 10 MHz bin
-test mixer_bench-2.3 {an IF offset and LO and RF feedthrough leave the gain unchanged} -body {
+# the multiplier with an offset of the IF and the LO and RF leaking to it
+proc leaky {} {
     set text [read_file [case multiplier]]
     set leak {bifp ifp vss v = 0.1 + 0.05 * (v(lop) - v(lon)) + 2 * (v(rfp) - v(rfn)) + 6.25}
     if {[regsub -line {^bifp ifp vss v = 6\.25} $text $leak text] != 1} {
         error "the multiplier has no bifp line"
     }
-    set figures [known [file join $benches mixer_conversion.sp] [write multiplier_leaky.sp $text] \
-        conversion_leaky {gain_db}]
+    return [write multiplier_leaky.sp $text]
+}
+
+# The offset, the LO and the RF are whole periods of the window, so none of
+# them reaches the IF's bin
+test mixer_bench-2.3 {an IF offset and LO and RF feedthrough leave the gain unchanged} -body {
+    set figures [known [file join $benches mixer_conversion.sp] [leaky] conversion_leaky {gain_db}]
     list [near [dict get $figures gain_db] 11.4806 0.01] [format %.4f [dict get $figures gain_db]]
 } -match glob -result {1 *}
+
+# the bench at the RF and LO of other design inputs
+
+test mixer_bench-2.4 {the multiplier at 2.44 and 2.45 GHz reads its gain by hand within 0.01 dB} -body {
+    set figures [known [file join $benches mixer_conversion.sp] [case multiplier] conversion_2g4 \
+        {if_amplitude gain_db} [input 2g4]]
+    dict with figures {
+        list [near $gain_db 11.4806 0.01] [near $if_amplitude 3.75e-3 3.75e-6] [format %.4f $gain_db]
+    }
+} -match glob -result {1 1 *}
+
+# The window is one period of the 2.5 MHz IF, 400 ns, with the LO below the RF
+test mixer_bench-2.5 {with a 2.5 MHz IF, the leaky multiplier reads its gain by hand within 0.01 dB} -body {
+    set figures [known [file join $benches mixer_conversion.sp] [leaky] conversion_if_2m5 {gain_db} \
+        [input if_2m5]]
+    list [near [dict get $figures gain_db] 11.4806 0.01] [format %.4f [dict get $figures gain_db]]
+} -match glob -result {1 *}
+
+# A planted bug: a copy of the deck whose window and bin are back at a fixed
+# 100 ns and 10 MHz
+test mixer_bench-2.6 {the deck with its bin fixed at 10 MHz misses the gain at a 2.5 MHz IF by over 1 dB} -body {
+    set text [read_file [file join $benches mixer_conversion.sp]]
+    set count [regsub -line {^let window = 1 / mixer_if$} $text {let window = 100e-9} text]
+    incr count [regsub -line {^  let w = 2 \* pi \* mixer_if$} $text {  let w = 2 * pi * 10e6} text]
+    if {$count != 2} {
+        error "mixer_conversion.sp has no window or bin line to patch"
+    }
+    set figures [known [write conversion_fixed.sp $text] [case multiplier] conversion_fixed {gain_db} \
+        [input if_2m5]]
+    list [expr {abs([dict get $figures gain_db] - 11.4806) > 1}] [format %.4f [dict get $figures gain_db]]
+} -match glob -result {1 *}
+
+# The transient's rows after the settling in a run's log
+proc rows {folder} {
+    set found [regexp -all -inline {No\. of Data Rows : (\d+)} [read_file [file join $::runs $folder ngspice.log]]]
+    return [lmap {- count} $found {set count}]
+}
+
+# The step is 95 to the period of the faster of RF and LO above 5.26 GHz:
+# at 24 GHz 1140 steps to the 0.5 ns window, against 1045 at 22 GHz
+test mixer_bench-2.7 {the step follows the faster of RF and LO, the LO above the RF and below it} -body {
+    set result {}
+    foreach name {lo_high rf_high} {
+        set figures [known [file join $benches mixer_conversion.sp] [case multiplier] conversion_$name \
+            {gain_db} [input $name]]
+        lappend result [near [dict get $figures gain_db] 11.4806 0.01] [rows conversion_$name]
+    }
+    set result
+} -result {1 1141 1 1141}
+
+# A planted bug: a copy of the deck whose transient stops half an IF period
+# early
+test mixer_bench-2.8 {a transient shorter than one IF period after the settling fails} -body {
+    set text [read_file [file join $benches mixer_conversion.sp]]
+    if {[regsub -line {^let end_time = 100e-9 \+ window$} $text {let end_time = 100e-9 + window / 2} text] != 1} {
+        error "mixer_conversion.sp has no end_time line to patch"
+    }
+    known [write conversion_short.sp $text] [case multiplier] conversion_short {gain_db}
+} -returnCodes error -match glob -result {*Error: the transient holds less than one IF period after the settling*}
 
 # dc: kit devices at set voltages, and set currents
 
@@ -218,6 +294,49 @@ test mixer_bench-3.3 {a core without one of the devices fails} -body {
     }
     known [file join $benches mixer_dc.sp] [write dc_no_xmp4.sp $text] dc_no_xmp4 bleed_margin_mv
 } -returnCodes error -match glob -result {ngspice: error in */dc_no_xmp4: Error: RHS "1e3 * (@n.xcore.xmp4.nsg13_lv_pmos*" invalid}
+
+# The stand-in of side P with an odd term of the LO in the M1 current, 1 mA
+# per V, whose mean is zero over whole LO periods only: at 2.45 GHz, 50 ns
+# hold 122.5 of them
+proc odd_input {} {
+    set text [read_file [case dc_p_low]]
+    set odd {binput vdd vssrf i = 0.4m + 100u * (v(lop) - v(lon))^2 + 1m * (v(lop) - v(lon))}
+    if {[regsub -line {^binput vdd vssrf i = 0\.4m \+ 100u \* \(v\(lop\) - v\(lon\)\)\^2$} $text $odd text] != 1} {
+        error "the stand-in has no binput line"
+    }
+    return [write dc_odd.sp $text]
+}
+
+test mixer_bench-3.4 {an odd LO term leaves both ratios at their hand values, at 5.26 and 2.45 GHz} -body {
+    set result {}
+    foreach {folder design} [list dc_odd_5g {} dc_odd_2g4 [input 2g4]] {
+        set figures [known [file join $benches mixer_dc.sp] [odd_input] $folder {bleed_ratio bleed_ratio_lo} $design]
+        lappend result [near [dict get $figures bleed_ratio] 0.75 1e-6] \
+            [near [dict get $figures bleed_ratio_lo] [expr {0.309 / 0.418}] 1e-5]
+    }
+    set result
+} -result {1 1 1 1}
+
+# A planted bug: a copy of the deck whose window is back at a fixed 50 ns
+test mixer_bench-3.5 {the dc deck with a fixed 50 ns window misses the ratio under the LO at 2.45 GHz} -body {
+    set text [read_file [file join $benches mixer_dc.sp]]
+    if {[regsub -line {^let window = periods / mixer_lo$} $text {let window = 50e-9} text] != 1} {
+        error "mixer_dc.sp has no window line to patch"
+    }
+    set figures [known [write dc_fixed.sp $text] [odd_input] dc_fixed {bleed_ratio_lo} [input 2g4]]
+    list [expr {abs([dict get $figures bleed_ratio_lo] - 0.309 / 0.418) > 1e-4}] \
+        [format %.6f [dict get $figures bleed_ratio_lo]]
+} -match glob -result {1 *}
+
+# A planted bug: a copy of the deck whose LO transient stops half its
+# window early
+test mixer_bench-3.6 {an LO transient shorter than its window fails} -body {
+    set text [read_file [file join $benches mixer_dc.sp]]
+    if {[regsub -line {^let end_time = 150e-9 \+ window$} $text {let end_time = 150e-9 + window / 2} text] != 1} {
+        error "mixer_dc.sp has no end_time line to patch"
+    }
+    known [write dc_short.sp $text] [case dc_p_low] dc_short {bleed_ratio_lo}
+} -returnCodes error -match glob -result {*Error: the LO transient holds less than its window after the settling*}
 
 # a figure that ngspice prints as nan or not at all
 

@@ -4,6 +4,7 @@
 
 package provide cirfet::netlist 0.1
 package require cirfet::passives
+package require cirfet::design
 
 namespace eval ::cirfet::netlist {
     # dummies of lna_pair: one at each end of its two rows
@@ -97,12 +98,15 @@ proc ::cirfet::netlist::core {sizing} {
 # can hold the Q there gets a negative Rseries. A spiral that can't hold
 # the design's Q at the centre fails here rather than in the bench.
 proc ::cirfet::netlist::bench {sizing command} {
-    foreach key {centre q lg ld} {
+    foreach key {band centre q lg ld} {
         if {![dict exists $sizing $key]} {
             error "netlist: the sizing has no $key for the bench models"
         }
     }
     set centre [dict get $sizing centre]
+    if {abs($centre - [::cirfet::design::centre [dict get $sizing band]]) > 1.0} {
+        error "netlist: the sizing's centre $centre Hz is not that of its band [dict get $sizing band]"
+    }
     foreach key {lg ld} {
         ::cirfet::passives::inductor_values [dict get $sizing $key] [dict get $sizing q] $centre
     }
@@ -113,12 +117,41 @@ proc ::cirfet::netlist::bench {sizing command} {
         "" \
         ".param lna_ibias = [number [dict get $sizing ibias]]" \
         "" \
+        [band_text [dict get $sizing band]] \
+        "" \
         [::cirfet::passives::stated_inductor lna_lg [dict get $sizing lg] ind_q $centre] \
         "" \
         [::cirfet::passives::stated_inductor lna_ld [dict get $sizing ld] ind_q $centre] \
         "" \
         [::cirfet::passives::stated_bond_wires lna_bond [dict get $sizing bond_wires]] \
         ""] \n]
+}
+
+# The design's band, the fine sweep and the two tones as params, and as
+# vectors for the benches' .control blocks, which take no params
+proc ::cirfet::netlist::band_text {band} {
+    ::cirfet::design::check_band band $band
+    lassign $band low high
+    # the noise and PSRR benches sweep from the edges in .control, whose
+    # substitution of a vector keeps six digits
+    foreach edge $band {
+        if {[format %.6g $edge] != $edge} {
+            error "netlist: the band edge $edge Hz has more than six significant digits, which the benches' sweeps would round"
+        }
+    }
+    lassign [::cirfet::design::sweep $band] sweep_low sweep_high sweep_points
+    lassign [::cirfet::design::tones $band] tone_low tone_high
+    set values [dict create band_low $low band_high $high band_centre [::cirfet::design::centre $band] \
+        sweep_low $sweep_low sweep_high $sweep_high sweep_points $sweep_points \
+        tone_low $tone_low tone_high $tone_high]
+    set lines [list "* the design's band, and the fine sweep and two tones that the benches take from it"]
+    dict for {name value} $values {
+        lappend lines ".param $name = [format %.12g $value]"
+    }
+    dict for {name value} $values {
+        lappend lines ".csparam $name = {$name}"
+    }
+    return [join $lines \n]
 }
 
 # The LVS schematic of one pair fixture, its unit subckt included

@@ -9,7 +9,7 @@ package require cirfet::ngspice
 set runs [file join $root build tests netlist]
 
 set sizing [dict create name proof density 9.0 units {m1 4 m2 2 mb 1 mbc 1} \
-    cc_side 36.5 c1_side 10 rb_size {w 0.5 l 38} lg 3e-9 ld 4e-9 q 10 centre 5.25e9 \
+    cc_side 36.5 c1_side 10 rb_size {w 0.5 l 38} lg 3e-9 ld 4e-9 q 10 band {5.15e9 5.35e9} centre 5.25e9 \
     bond_wires 2 bond {L 0.6e-9 R 0.2 k 0.25} ibias 200e-6]
 
 proc count {text pattern} {
@@ -82,9 +82,11 @@ proc bench_q {sizing name f folder} {
 
 # The bench's spirals hold the stated Q at the band centre, where the
 # sizer takes it. Solved at 5.25 GHz for a 3.4 to 3.6 GHz design, Ld of
-# 9.57 nH got an Rseries of -38 ohm and Lg of 6.36 nH one of 0.77 ohm.
+# 9.57 nH got an Rseries of -38 ohm and Lg of 6.36 nH one of 0.77 ohm; with
+# the substrate's series form at 3.5 GHz the largest Ld for Q 10 there is
+# 8.58 nH, so the case takes the 7.13 nH of a later sizing.
 test netlist-3.3 {Lg and Ld hold Q 10 at a 3.5 GHz centre, and at 5.25 GHz for the proof's} -body {
-    set low [dict replace $sizing centre 3.5e9 lg 6.36e-9 ld 9.57e-9]
+    set low [dict replace $sizing band {3.4e9 3.6e9} centre 3.5e9 lg 6.36e-9 ld 7.13e-9]
     list [format %.4f [bench_q $low lna_lg 3.5e9 [file join $runs q_lg_35]]] \
         [format %.4f [bench_q $low lna_ld 3.5e9 [file join $runs q_ld_35]]] \
         [format %.4f [bench_q $sizing lna_ld 5.25e9 [file join $runs q_ld_525]]]
@@ -104,5 +106,49 @@ test netlist-3.5 {the 9.57 nH Ld of the 3.4 to 3.6 GHz design fails at a 5.25 GH
 test netlist-3.6 {a sizing without its band centre fails rather than taking one} -body {
     cirfet::netlist::bench [dict remove $sizing centre] test
 } -returnCodes error -result {netlist: the sizing has no centre for the bench models}
+
+test netlist-3.7 {a centre that is not the band's fails} -body {
+    cirfet::netlist::bench [dict replace $sizing centre 3.5e9] test
+} -returnCodes error -match glob -result {*centre 3.5e9 Hz is not that of its band 5.15e9 5.35e9}
+
+# the band's params, which the benches read
+proc band_values {band} {
+    set values {}
+    foreach line [split [cirfet::netlist::band_text $band] \n] {
+        if {[regexp {^\.param (\w+) = (\S+)$} $line -> name value]} {
+            lappend values $name $value
+        }
+    }
+    return $values
+}
+
+test netlist-4.1 {the proof band's params: its fine sweep of 10 MHz steps and tones at 5.24 and 5.26 GHz} -body {
+    band_values {5.15e9 5.35e9}
+} -result {band_low 5150000000 band_high 5350000000 band_centre 5250000000 sweep_low 2990000000 sweep_high 8040000000 sweep_points 506 tone_low 5240000000 tone_high 5260000000}
+
+# 0.2 GHz in 30 steps of 6.67 MHz, 0.2% of 3.5 GHz at most; 211 steps down
+# to 0.57 of the centre and 264 up to 1.53 of it
+test netlist-4.2 {the 3.4 to 3.6 GHz band's params, its edges on the sweep's grid} -body {
+    set values [band_values {3.4e9 3.6e9}]
+    dict with values {}
+    set step [expr {($sweep_high - $sweep_low) / ($sweep_points - 1)}]
+    list [format %.6g $sweep_low] [format %.6g $sweep_high] $sweep_points $tone_low $tone_high \
+        [format %.4f [expr {($band_low - $sweep_low) / $step}]] [format %.4f [expr {($band_high - $sweep_low) / $step}]] \
+        [expr {[llength [regexp -all -inline -line {^\.csparam} [cirfet::netlist::band_text {3.4e9 3.6e9}]]] == 8}]
+} -result {1.99333e+09 5.36e+09 506 3500000000 3520000000 211.0000 241.0000 1}
+
+test netlist-4.3 {a band edge of seven digits fails, one of six passes} -body {
+    list [catch {cirfet::netlist::band_text {2.4e9 2.483501e9}} message] [string match "*more than six significant digits*" $message] \
+        [catch {cirfet::netlist::band_text {2.4e9 2.48351e9}}]
+} -result {1 1 0}
+
+test netlist-4.4 {a band too narrow for two tones 20 MHz apart fails} -body {
+    cirfet::netlist::band_text {5.245e9 5.255e9}
+} -returnCodes error -match glob -result {*no two tones 20e6 Hz apart*}
+
+test netlist-4.5 {a garbled or missing band fails} -body {
+    list [catch {cirfet::netlist::band_text {5.35e9 5.15e9}} one] [catch {cirfet::netlist::band_text {}} two] \
+        [catch {cirfet::netlist::bench [dict remove $sizing band] test} three] $three
+} -result {1 1 1 {netlist: the sizing has no band for the bench models}}
 
 cleanupTests

@@ -39,9 +39,11 @@ namespace eval ::cirfet::pair {
     # three sizes for each cascode ratio that the search may choose, the
     # largest of which bounds the search, since the spreads are not straight
     # in n1. Each is tiled at a side's current of n1 units of the current
-    # per unit given here, the chosen density's at ff 85 C.
-    variable fixtures {8 8 16 16 32 32 8 4 16 8 32 16 8 2 16 4 32 8}
+    # per unit given here, the chosen density's at ff 85 C, but no more than
+    # half the proof design's supply budget.
+    variable fixtures {8 8 16 16 32 32 64 64 128 128 256 256 8 4 16 8 32 16 64 32 128 64 256 128 8 2 16 4 32 8 64 16 128 32 256 64}
     variable fixture_unit_current 0.14e-3
+    variable fixture_side_current 5e-3
     variable ring_margin 1.2
     variable strap_room 1.6
 
@@ -185,9 +187,10 @@ proc ::cirfet::pair::plan {n1 n2 current} {
 proc ::cirfet::pair::fixture_list {} {
     variable fixtures
     variable fixture_unit_current
+    variable fixture_side_current
     set result {}
     foreach {n1 n2} $fixtures {
-        lappend result [list lna_pair_${n1}_$n2 $n1 $n2 [expr {$n1 * $fixture_unit_current}]]
+        lappend result [list lna_pair_${n1}_$n2 $n1 $n2 [expr {min($n1 * $fixture_unit_current, $fixture_side_current)}]]
     }
     return $result
 }

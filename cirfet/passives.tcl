@@ -1,18 +1,20 @@
 # Bench models of the passives that are not drawn: the spirals Lg and Ld as
 # lumped pi models of stated Q, and the bond wires of Ls. The spiral's series
 # R is solved in closed form so that -Im(Y11)/Re(Y11), with B and SUB
-# grounded, equals the stated Q at the given frequency.
+# grounded, equals the stated Q at the frequency given. There is no default
+# frequency, because the Q is stated at the design's band centre.
 
 package require cirfet::ngspice
 
 namespace eval ::cirfet::passives {
-    variable frequency 5.25e9
-
-    # Shunt branch at each end: Cox per nH and Rsub times L in nH. They are the
-    # series form at 5.25 GHz of the oxide under a TopMetal2 spiral and the
-    # 50 ohm cm silicon beneath it, whose own capacitance is not negligible there.
-    variable cox_per_nh 6e-15
-    variable rsub_nh 1500.0
+    # Under each half of a spiral: the oxide's plate capacitance per nH of L,
+    # the silicon's spreading resistance times L in nH, and the silicon's own
+    # time constant rho eps_si. The silicon's capacitance carries more current
+    # than its resistance above 3 GHz, so shunt folds the three into one
+    # series C and R at the frequency it is given.
+    variable plate_per_nh 12e-15
+    variable silicon_nh 6000.0
+    variable silicon_tau 53e-12
 }
 
 # input checks
@@ -57,11 +59,11 @@ proc ::cirfet::passives::check_name {name} {
     }
 }
 
-proc ::cirfet::passives::at {frequency} {
+proc ::cirfet::passives::given_frequency {frequency} {
     if {$frequency eq ""} {
-        return $::cirfet::passives::frequency
+        error "passives: no frequency given. The Q of the spirals is stated at the design's band centre, (low + high) / 2, which the caller must pass"
     }
-    return $frequency
+    return [positive frequency $frequency]
 }
 
 proc ::cirfet::passives::value {number} {
@@ -86,35 +88,46 @@ proc ::cirfet::passives::q {L R Cox Rsub frequency} {
     set R [positive R $R]
     set Cox [positive Cox $Cox]
     set Rsub [positive Rsub $Rsub]
-    set frequency [positive frequency $frequency]
+    set frequency [given_frequency $frequency]
     lassign [admittance $L $R $Cox $Rsub [expr {2 * acos(-1) * $frequency}]] real imaginary
     return [expr {-$imaginary / $real}]
 }
 
-# The shunt branch at A for a spiral of inductance L, as {Cox Rsub g b}
-# with g + jb = 1/(Rsub + 1/(jwCox))
-proc ::cirfet::passives::shunt {L w} {
-    variable cox_per_nh
-    variable rsub_nh
+# The shunt branch at A for a spiral of inductance L at frequency, as
+# {Cox Rsub g b} with g + jb = 1/(Rsub + 1/(jwCox)). The silicon is its
+# resistance beside the capacitance of time constant tau, Rsi / (1 + jw tau),
+# and the oxide's plate capacitance stands in series with it.
+proc ::cirfet::passives::shunt {L frequency} {
+    variable plate_per_nh
+    variable silicon_nh
+    variable silicon_tau
+    set L [positive L $L]
+    set frequency [given_frequency $frequency]
+    set w [expr {2 * acos(-1) * $frequency}]
     set nh [expr {$L / 1e-9}]
-    set Cox [expr {$cox_per_nh * $nh}]
-    set Rsub [expr {$rsub_nh / $nh}]
-    set denominator [expr {1 + pow($w * $Cox * $Rsub, 2)}]
-    set g [expr {pow($w * $Cox, 2) * $Rsub / $denominator}]
-    set b [expr {$w * $Cox / $denominator}]
-    return [list $Cox $Rsub $g $b]
+    set plate [expr {$plate_per_nh * $nh}]
+    set silicon [expr {$silicon_nh / $nh}]
+
+    # series form
+    set wt [expr {$w * $silicon_tau}]
+    set Rsub [expr {$silicon / (1 + $wt * $wt)}]
+    set reactance [expr {1.0 / ($w * $plate) + $silicon * $wt / (1 + $wt * $wt)}]
+    set Cox [expr {1.0 / ($w * $reactance)}]
+
+    set denominator [expr {$Rsub * $Rsub + $reactance * $reactance}]
+    return [list $Cox $Rsub [expr {$Rsub / $denominator}] [expr {$reactance / $denominator}]]
 }
 
 # Q = Q0 is
 #   c R^2 + Q0 R + c (wL)^2 - wL = 0,  c = b + Q0 g,
 # which has exactly one positive root when c wL < 1. That is also the
 # condition that Q at R = 0, the shunt branch's own limit, is above Q0.
-proc ::cirfet::passives::inductor_values {L Q {frequency {}}} {
+proc ::cirfet::passives::inductor_values {L Q frequency} {
     set L [positive L $L]
     set Q [positive Q $Q]
-    set frequency [positive frequency [at $frequency]]
+    set frequency [given_frequency $frequency]
     set w [expr {2 * acos(-1) * $frequency}]
-    lassign [shunt $L $w] Cox Rsub g b
+    lassign [shunt $L $frequency] Cox Rsub g b
 
     set c [expr {$b + $Q * $g}]
     set k [expr {$w * $L * (1 - $c * $w * $L)}]
@@ -127,19 +140,19 @@ proc ::cirfet::passives::inductor_values {L Q {frequency {}}} {
     return [dict create L $L R $R Cox $Cox Rsub $Rsub]
 }
 
-# g and b grow as L does, so c wL < 1 holds below L = 1/sqrt(w c / L).
-proc ::cirfet::passives::largest_inductance {Q {frequency {}}} {
+# Cox grows as L and Rsub falls as 1/L, so g and b grow as L does, and
+# c wL < 1 holds below L = 1/sqrt(w c / L).
+proc ::cirfet::passives::largest_inductance {Q frequency} {
     set Q [positive Q $Q]
-    set frequency [positive frequency [at $frequency]]
+    set frequency [given_frequency $frequency]
     set w [expr {2 * acos(-1) * $frequency}]
-    lassign [shunt 1e-9 $w] Cox Rsub g b
+    lassign [shunt 1e-9 $frequency] Cox Rsub g b
     return [expr {sqrt(1e-9 / ($w * ($b + $Q * $g)))}]
 }
 
-proc ::cirfet::passives::inductor {name L Q {frequency {}}} {
+proc ::cirfet::passives::inductor {name L Q frequency} {
     check_name $name
     set values [inductor_values $L $Q $frequency]
-    set frequency [at $frequency]
     return [pi_model $name "* pi model of [value $L] H, Q [value $Q] at [value $frequency] Hz" \
         {} [value $L] [value [dict get $values R]] [value [dict get $values Cox]] [value [dict get $values Rsub]]]
 }
@@ -159,13 +172,13 @@ proc ::cirfet::passives::pi_model {name title params L R Cox Rsub} {
 # the Q of the global .param named by param, which each corner of the
 # specification sets. No default is written, so a deck without the param
 # fails rather than falling back on the design's own Q.
-proc ::cirfet::passives::stated_inductor {name L {param ind_q} {frequency {}}} {
+proc ::cirfet::passives::stated_inductor {name L param frequency} {
     check_name $name
     check_name $param
     set L [positive L $L]
-    set frequency [positive frequency [at $frequency]]
+    set frequency [given_frequency $frequency]
     set w [expr {2 * acos(-1) * $frequency}]
-    lassign [shunt $L $w] Cox Rsub g b
+    lassign [shunt $L $frequency] Cox Rsub g b
     set wl [value [expr {$w * $L}]]
     set params [list \
         ".param pi_c = {[value $b] + $param * [value $g]}" \
@@ -221,8 +234,8 @@ proc ::cirfet::passives::bond_effective {n L R k} {
 
 # The Q check's deck, on the numeric model or, for form stated, on the
 # benches' model with the Q given as the param ind_q
-proc ::cirfet::passives::inductor_deck {L Q {frequency {}} {form numeric}} {
-    set frequency [at $frequency]
+proc ::cirfet::passives::inductor_deck {L Q frequency {form numeric}} {
+    set frequency [given_frequency $frequency]
     if {$form eq "stated"} {
         set model "[stated_inductor spiral $L ind_q $frequency]\n.param ind_q=[value [positive Q $Q]]"
     } elseif {$form ne "numeric"} {
@@ -239,8 +252,8 @@ proc ::cirfet::passives::inductor_deck {L Q {frequency {}} {form numeric}} {
         "let q = -imag(y11)/real(y11)" "print f_ac q" .endc .end ""] \n]
 }
 
-proc ::cirfet::passives::bond_deck {n L R k {frequency {}} {form numeric}} {
-    set frequency [at $frequency]
+proc ::cirfet::passives::bond_deck {n L R k frequency {form numeric}} {
+    set frequency [given_frequency $frequency]
     if {$form eq "stated"} {
         set model "[stated_bond_wires wires $n]\n[format ".param bond_l=%s bond_r=%s bond_k=%s" \
             [value [positive L $L]] [value [positive R $R]] [value [coupling $k]]]"
@@ -249,7 +262,7 @@ proc ::cirfet::passives::bond_deck {n L R k {frequency {}} {form numeric}} {
     } else {
         set model [bond_wires wires $n $L $R $k]
     }
-    set frequency [value [positive frequency $frequency]]
+    set frequency [value $frequency]
     return [join [list "Effective L and R of the bond wires at $frequency Hz" $model "" \
         "V1 a 0 dc 0 ac 1" "X1 a 0 wires" "" \
         .control "ac lin 1 $frequency $frequency" \
@@ -265,47 +278,70 @@ proc ::cirfet::passives::check_frequency {printed expected where} {
     }
 }
 
-proc ::cirfet::passives::measure_inductor {folder L Q {frequency {}} {form numeric}} {
-    set frequency [at $frequency]
+proc ::cirfet::passives::measure_inductor {folder L Q frequency {form numeric}} {
+    set frequency [given_frequency $frequency]
     set printed [cirfet::ngspice::run $folder [inductor_deck $L $Q $frequency $form] {f_ac q}]
     check_frequency $printed $frequency $folder
     return [dict get $printed q]
 }
 
-proc ::cirfet::passives::measure_bond_wires {folder n L R k {frequency {}} {form numeric}} {
-    set frequency [at $frequency]
+proc ::cirfet::passives::measure_bond_wires {folder n L R k frequency {form numeric}} {
+    set frequency [given_frequency $frequency]
     set printed [cirfet::ngspice::run $folder [bond_deck $n $L $R $k $frequency $form] {f_ac l_eff r_eff}]
     check_frequency $printed $frequency $folder
     return [dict create L [dict get $printed l_eff] R [dict get $printed r_eff]]
 }
 
-# The tables of the note on the passive models, from the hand formulas and
-# from ngspice runs in folder
-proc ::cirfet::passives::summary {folder {Q 10} {bond {0.6e-9 0.2 0.25}}} {
-    variable frequency
-    set lines [list "| L (nH) | R (ohm) | Cox (fF) | Rsub (ohm) | Q, formula | Q, ngspice |" \
+# The band as {low high} in Hz
+proc ::cirfet::passives::band {band} {
+    if {![string is list $band] || [llength $band] != 2} {
+        error "passives: the band is not two frequencies, low and high: '$band'"
+    }
+    set low [given_frequency [lindex $band 0]]
+    set high [given_frequency [lindex $band 1]]
+    if {$low >= $high} {
+        error "passives: the band's low edge must lie under its high edge: '$band'"
+    }
+    return [list $low $high]
+}
+
+proc ::cirfet::passives::gigahertz {frequency} {
+    return [format %.4g [expr {$frequency / 1e9}]]
+}
+
+# The tables of the note on the passive models at the centre of band, from
+# the hand formulas and from ngspice runs in folder
+proc ::cirfet::passives::summary {folder band {Q 10} {bond {0.6e-9 0.2 0.25}}} {
+    lassign [band $band] low high
+    set centre [expr {($low + $high) / 2}]
+    set lines [list "At [gigahertz $centre] GHz, the centre of [gigahertz $low] to [gigahertz $high] GHz" "" \
+        "| L (nH) | R (ohm) | Cox (fF) | Rsub (ohm) | Q, formula | Q, ngspice |" \
         "|---|---|---|---|---|---|"]
     foreach L {1.2e-9 2.5e-9 4e-9} {
-        set values [inductor_values $L $Q]
-        set formula [q {*}[dict values $values] $frequency]
-        set simulated [measure_inductor [file join $folder inductor_[value $L]] $L $Q]
+        set values [inductor_values $L $Q $centre]
+        set formula [q {*}[dict values $values] $centre]
+        set simulated [measure_inductor [file join $folder inductor_[value $L]] $L $Q $centre]
         dict with values {
-            lappend lines [format "| %.1f | %.3f | %.1f | %.0f | %.4f | %.4f |" \
+            lappend lines [format "| %.1f | %.3f | %.2f | %.1f | %.4f | %.4f |" \
                 [expr {$L * 1e9}] $R [expr {$Cox * 1e15}] $Rsub $formula $simulated]
         }
     }
 
-    set values [inductor_values 2.5e-9 $Q]
-    lappend lines "" [format "Q at 2.5 nH: %.3f at 5.15 GHz, %.3f at 5.35 GHz" \
-        [q {*}[dict values $values] 5.15e9] [q {*}[dict values $values] 5.35e9]]
-    lappend lines [format "largest L for Q %s: %.3f nH" $Q [expr {[largest_inductance $Q] * 1e9}]]
+    set values [inductor_values 2.5e-9 $Q $centre]
+    set edges {}
+    foreach frequency [list $low $centre $high] {
+        lappend edges [format "%.3f at %s GHz" [q {*}[dict values $values] $frequency] [gigahertz $frequency]]
+    }
+    lappend lines "" "Q at 2.5 nH: [join $edges {, }]"
+    lappend lines [format "largest L for Q %s at %s GHz: %.3f nH" $Q [gigahertz $centre] \
+        [expr {[largest_inductance $Q $centre] * 1e9}]]
 
     lassign $bond L R k
     lappend lines "" "| n | Leff, formula (nH) | Leff, ngspice (nH) | Reff, formula (ohm) | Reff, ngspice (ohm) |" \
         "|---|---|---|---|---|"
     foreach n {1 2 3} {
         set formula [bond_effective $n $L $R $k]
-        set simulated [measure_bond_wires [file join $folder bond_$n] $n $L $R $k]
+        set simulated [measure_bond_wires [file join $folder bond_$n] $n $L $R $k $centre]
         lappend lines [format "| %d | %.4f | %.4f | %.4f | %.4f |" $n \
             [expr {[dict get $formula L] * 1e9}] [expr {[dict get $simulated L] * 1e9}] \
             [dict get $formula R] [dict get $simulated R]]

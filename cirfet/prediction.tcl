@@ -1,4 +1,4 @@
-# Prediction check: holds build/lna/prediction.tsv to ngspice runs of the
+# Prediction check: holds a design's prediction.tsv to ngspice runs of the
 # sized LNA at every corner of the specification, without the tables. The
 # schematic form runs a copy of the sized netlist in which each unit is the
 # extracted strapped unit and each gate net carries the sizer's wiring; the
@@ -256,10 +256,11 @@ proc ::cirfet::prediction::extracted {paths sizing folder} {
 
 # The core in the benches' fixture, which probes each source lead and
 # takes the corner's models, params and reference current
-proc ::cirfet::prediction::deck {root corner band {drain xcore.xpair.xp}} {
+proc ::cirfet::prediction::deck {root corner band bench {drain xcore.xpair.xp}} {
     lassign [ac_sweep $band] first last points
     return [join [concat [list "prediction check at [dict get $corner name]"] \
         [::cirfet::bench::header $corner] [list \
+        ".include [file normalize $bench]" \
         ".include lna.sp" \
         ".include [file join [file normalize $root] benches lna_fixture.inc]" \
         "" \
@@ -394,9 +395,9 @@ proc ::cirfet::prediction::resonance {file {middle {}}} {
 
 # Measured values of one corner: the operating point and resonance of the
 # LNA, then Y-parameters of one unit at M1's bias, scaled to the side
-proc ::cirfet::prediction::measure {root folder corner sizing unit band {drain xcore.xpair.xp}} {
+proc ::cirfet::prediction::measure {root folder corner sizing unit band bench {drain xcore.xpair.xp}} {
     set centre [::cirfet::design::centre $band]
-    set figures [::cirfet::ngspice::run $folder [deck $root $corner $band $drain] \
+    set figures [::cirfet::ngspice::run $folder [deck $root $corner $band $bench $drain] \
         {vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1} [list ROOT [file normalize $root]]]
     lassign [resonance [file join $folder zin.txt] $centre] f_res re_zin
     lassign [gain [file join $folder s21.txt] $centre] s21 f_peak
@@ -510,9 +511,9 @@ proc ::cirfet::prediction::mu_row {predicted measured} {
 
 # The sparam bench on the form's netlist at one corner, in its own folder,
 # and its mu
-proc ::cirfet::prediction::measure_mu {root folder corner netlist form limits} {
+proc ::cirfet::prediction::measure_mu {root folder corner netlist form limits bench} {
     ::cirfet::bench::run $root [file join $root benches sparam.sp] $corner $folder [list $netlist] \
-        id_m1_ma [dict create form $form limits $limits]
+        id_m1_ma [dict create form $form limits $limits bench $bench]
     return [bench_mu [file join $folder sparam_wide.txt]]
 }
 
@@ -601,16 +602,12 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
     if {$form ni $forms} {
         error "prediction: no form '$form', expected one of $forms"
     }
-    set defaults [dict create \
-        prediction [file join $root build lna prediction.tsv] \
-        stability [file join $root build lna stability.tsv] \
-        sizing [file join $root build lna sizing.tcl] \
-        netlist [file join $root build lna lna.sp] \
+    if {![dict exists $paths design]} {
+        error "prediction: no design input given"
+    }
+    set defaults [dict merge [::cirfet::design::paths $root [dict get $paths design]] [dict create \
         unit [file join $root build extracted lna_unit_strap.spice] \
-        core [file join $root build extracted lna_core.spice] \
-        limits [file join $root signoff lna.limits.toml] \
-        design [file join $root designs wlan5g_lna.tcl] \
-        runs [file join $root build runs prediction $form]]
+        runs [file join $root build runs prediction $form]]]
     set paths [dict merge $defaults $paths]
     set predicted [load [dict get $paths prediction]]
     set mus [stability [dict get $paths stability]]
@@ -637,10 +634,11 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
         set channel [open [file join $run lna.sp] w]
         puts -nonewline $channel $netlist
         close $channel
-        set measured [measure $root $run $corner $sized [dict get $paths unit] $band [dict get $drains $form]]
+        set measured [measure $root $run $corner $sized [dict get $paths unit] $band \
+            [dict get $paths bench] [dict get $drains $form]]
         set rows [compare [dict get $predicted $name] $measured]
         set mu [measure_mu $root [file join $run sparam] $name [file join $run lna.sp] $form \
-            [dict get $paths limits]]
+            [dict get $paths limits] [dict get $paths bench]]
         lappend rows [mu_row [dict get $mus $name] $mu]
         dict set results $name $rows
     }

@@ -6,6 +6,7 @@ lappend auto_path [file join $root cirfet]
 package require cirfet::prediction
 
 set cases [file join $root tests cases]
+set proof [file join $root designs wlan5g_lna.tcl]
 set runs [file join $root build tests prediction]
 file mkdir $runs
 
@@ -96,7 +97,7 @@ test prediction-3.3 {short row} -body {
 } -returnCodes error -match glob -result {*prediction_short.tsv line 3: 2 fields, expected 3}
 
 test prediction-3.4 {a corner of the specification absent from the prediction} -body {
-    cirfet::prediction::check $root schematic [dict create \
+    cirfet::prediction::check $root schematic [dict create design $proof \
         prediction [file join $cases prediction_one_corner.tsv] runs [file join $runs absent]]
 } -returnCodes error -match glob -result {*corner tt_85c is not in*prediction_one_corner.tsv}
 
@@ -146,7 +147,7 @@ test prediction-5.1 {an ngspice run that prints nothing fails} -setup {
     set saved $::cirfet::ngspice::program
     set ::cirfet::ngspice::program [stand_in silent "exit 0"]
 } -body {
-    cirfet::prediction::check $root schematic [dict create runs [file join $runs silent_run]]
+    cirfet::prediction::check $root schematic [dict create design $proof runs [file join $runs silent_run]]
 } -cleanup {
     set ::cirfet::ngspice::program $saved
 } -returnCodes error -match glob -result {*figure vgs_m1 not printed*}
@@ -155,7 +156,7 @@ test prediction-5.2 {an ngspice run that exits with an error fails} -setup {
     set saved $::cirfet::ngspice::program
     set ::cirfet::ngspice::program [stand_in failing "echo 'Error: singular matrix'; exit 1"]
 } -body {
-    cirfet::prediction::check $root schematic [dict create runs [file join $runs failing_run]]
+    cirfet::prediction::check $root schematic [dict create design $proof runs [file join $runs failing_run]]
 } -cleanup {
     set ::cirfet::ngspice::program $saved
 } -returnCodes error -match glob -result {*exit status 1*}
@@ -163,7 +164,7 @@ test prediction-5.2 {an ngspice run that exits with an error fails} -setup {
 # Finding R1: with Cc shorted the M1 gate is tied through Lg and the 50 ohm
 # port to ground, and the check must see it in the VGS of M1.
 test prediction-6.1 {a netlist with Cc shorted fails on the VGS of M1} -setup {
-    set source [file join $root build lna lna.sp]
+    set source [file join $root build wlan5g_lna lna.sp]
     set channel [open $source]
     set text [read $channel]
     close $channel
@@ -172,7 +173,7 @@ test prediction-6.1 {a netlist with Cc shorted fails on the VGS of M1} -setup {
     puts -nonewline $channel [string map {"XCCP GP INP cap_cmim" "RCCP GP INP 1m\n*" "XCCN GN INN cap_cmim" "RCCN GN INN 1m\n*"} $text]
     close $channel
 } -body {
-    set results [cirfet::prediction::check $root schematic [dict create netlist $shorted \
+    set results [cirfet::prediction::check $root schematic [dict create design $proof netlist $shorted \
         runs [file join $runs shorted]]]
     lassign [cirfet::prediction::report $results] lines failed
     expr {"FAIL VGS_M1 tt_0c" in $lines && "FAIL VGS_M1 ss_85c" in $lines}
@@ -181,7 +182,7 @@ test prediction-6.1 {a netlist with Cc shorted fails on the VGS of M1} -setup {
 # The invariant of the plan holds the resonance inside the band at every
 # corner, and the extracted core is where it counts.
 test prediction-7.1 {the extracted core resonates inside 5.15 to 5.35 GHz at every corner} -body {
-    set results [cirfet::prediction::check $root extracted [dict create runs [file join $runs extracted]]]
+    set results [cirfet::prediction::check $root extracted [dict create design $proof runs [file join $runs extracted]]]
     set outside {}
     dict for {corner rows} $results {
         foreach row $rows {
@@ -385,7 +386,8 @@ test prediction-9.15 {a missing S21 sweep fails} -body {
 } -returnCodes error -match glob -result {*AC output not found*prediction_s21_none.txt}
 
 test prediction-9.16 {the deck writes Sdd21 of the 100 ohm ports beside Zin} -body {
-    set deck [split [cirfet::prediction::deck $root {name tt_0c process tt temp 0 vdd 1.2} {5.15e9 5.35e9}] \n]
+    set deck [split [cirfet::prediction::deck $root {name tt_0c process tt temp 0 vdd 1.2} {5.15e9 5.35e9} \
+        [file join $root build wlan5g_lna bench.sp]] \n]
     list [expr {[lsearch -exact $deck {let s21 = 2 * (v(outp) - v(outn))}] >= 0}] \
         [expr {[lsearch -exact $deck {wrdata s21.txt s21re s21im}] > [lsearch -exact $deck {ac lin 301 3937500000.0 7087500000.0}]}]
 } -result {1 1}
@@ -547,7 +549,7 @@ test prediction-10.8 {a missing or garbled bench sweep fails} -setup {
 } -result {1 1 1 1}
 
 test prediction-10.9 {a corner of the specification absent from the stability prediction} -body {
-    cirfet::prediction::check $root schematic [dict create \
+    cirfet::prediction::check $root schematic [dict create design $proof \
         stability [file join $cases prediction_stability_one_corner.tsv] runs [file join $runs absent_mu]]
 } -returnCodes error -match glob -result {*corner tt_85c is not in*prediction_stability_one_corner.tsv}
 
@@ -562,5 +564,9 @@ test prediction-10.11 {the AC sweep follows the band, and a band wider than it f
     list [cirfet::prediction::ac_sweep {3.4e9 3.6e9}] [cirfet::prediction::ac_sweep {5.15e9 5.35e9}] \
         [catch {cirfet::prediction::ac_sweep {3e9 7e9}} message] [string match "*wider than the check's sweep*" $message]
 } -result {{2625000000.0 4725000000.0 301} {3937500000.0 7087500000.0 301} 1 1}
+
+test prediction-11.1 {a check that names no design input fails rather than taking the proof's} -body {
+    cirfet::prediction::check $root schematic [dict create runs [file join $runs no_design]]
+} -returnCodes error -result {prediction: no design input given}
 
 cleanupTests

@@ -11,6 +11,7 @@ package require cirfet::wiring
 package require cirfet::passives
 package require cirfet::netlist
 package require cirfet::sparam
+package require cirfet::yparam
 
 namespace eval ::cirfet::sizer {
     variable densities {}
@@ -21,13 +22,18 @@ namespace eval ::cirfet::sizer {
     variable cascode_ratios {0.25 0.5 1}
     variable loadings {1 2}
     variable first_units 8
-    variable last_units 200
+    variable last_units 256
 
     # replica mirror: reference current sought, and the cascode's share
     variable reference 200e-6
 
     # the tables' own temperature for the nominal bias
     variable nominal {tt 27}
+
+    # The tables read Rg once for every design; the unit's Rg at the band's
+    # centre, at this bias of the nominal corner, must agree within rg_share
+    variable rg_bias {vgs 0.6 vds 0.6 vsb 0}
+    variable rg_share 0.01
 
     # sizing margins on the specification's rows, in the rows' units
     variable margins {s11_band 0.5 s21_center 0.5 nf_band 0.5 iip3 1.0 s12_band 0 supply_current 0
@@ -51,13 +57,16 @@ namespace eval ::cirfet::sizer {
     # and rppd's sheet but not its heads, by these factors
     variable passive_scale {typ 1.0 bcs 0.9 wcs 1.1}
 
-    # points across the band, and the sweep for the S21 peak
+    # points across the band; the S21 peak is read on the grid of the
+    # sparam bench's fine sweep, cirfet::design::sweep
     variable band_points 5
-    variable peak_sweep {3e9 8e9 501}
 
     # mu is read where the stability row reads it, on the sparam bench's
     # wide grid, and in the full candidate on the peak sweep as well
     variable stability_sweep {1e9 20e9 191}
+
+    # what bounded the last search, for its message
+    variable reach {}
 }
 
 # Capacitance of a square cap_cmim of side s um
@@ -141,7 +150,8 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
             error "sizer: the specification $specification has no binding row $name"
         }
     }
-    if {$tables eq ""} {
+    set built [expr {$tables eq ""}]
+    if {$built} {
         set tables [file join $root build tables]
     }
     set stated [dict create]
@@ -169,12 +179,41 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
     if {$pair eq ""} {
         set pair [::cirfet::wiring::pair_fixtures $root [file join $root build runs fixtures]]
     }
+    if {$built} {
+        rg_at_centre $root $design $reference
+    }
     set input [::cirfet::wiring::input [file join $root build extracted lna_input.spice] lna_input \
         [file join $root build runs input_series]]
     set output [::cirfet::wiring::output [file join $root build extracted lna_output.spice] lna_output \
         [file join $root build runs output_series]]
     return [dict create design $design rows $rows corners $corners nominal $reference \
         pair $pair input $input output $output file $file]
+}
+
+# The unit's Rg at the band's centre by one Y-parameter run, against the
+# tables' own at the same bias; returns {tables centre}
+proc ::cirfet::sizer::rg_at_centre {root design tables} {
+    variable rg_bias
+    variable rg_share
+    variable nominal
+    set centre [centre [dict get $design band]]
+    dict with rg_bias {}
+    set tabled [::cirfet::lna::unit $tables Rg $vgs $vds $vsb]
+    set failed [catch {
+        ::cirfet::yparam::measure [file join $root build runs rg_[dict get $design name]] \
+            [::cirfet::yparam::extracted [file join $root build extracted lna_unit_strap.spice] lna_unit_strap] \
+            [dict create vgs $vgs vds $vds vsb $vsb corner mos_[lindex $nominal 0] temp [lindex $nominal 1]] \
+            $centre
+    } measured]
+    if {$failed} {
+        error "sizer: the unit's Rg at the band centre $centre Hz could not be read: $measured"
+    }
+    set rg [dict get $measured Rg]
+    if {abs($rg - $tabled) > $rg_share * $tabled} {
+        error [format "sizer: the unit's Rg is %.4g ohm at the band centre %.6g Hz and %.4g ohm in the tables;\
+            characterise the tables at this band" $rg $centre $tabled]
+    }
+    return [list $tabled $rg]
 }
 
 # one candidate
@@ -328,7 +367,7 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
     set sizing [dict create name [dict get $design name] \
         units [dict create m1 $n1 m2 $n2 mb [dict get $bias nb] mbc [dict get $bias nbc]] \
         bond_wires $wires bond $bond source [dict get $design source] \
-        q [dict get $design inductor_q] centre $f0 ratio $ratio \
+        q [dict get $design inductor_q] band $band centre $f0 ratio $ratio \
         pair [::cirfet::wiring::pair_at [dict get $inputs pair] $ratio $n1] \
         input [dict get $inputs input] output [dict get $inputs output] \
         cc [expr {[mim $cc_side] + [dict get $inputs input bridge]}] cc_side $cc_side \
@@ -502,7 +541,7 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
 # sparam bench's fine sweep, read as the bench reads it, with the
 # S-parameters of the sweep as {frequency matrix}
 proc ::cirfet::sizer::output_peak {sizing side} {
-    variable peak_sweep
+    set peak_sweep [::cirfet::design::sweep [dict get $sizing band]]
     set levels {}
     set sweep {}
     foreach f [grid $peak_sweep] {
@@ -668,6 +707,7 @@ proc ::cirfet::sizer::search {inputs} {
     set best {}
     set nearest {}
     variable drawn_cache [dict create]
+    variable reach [dict create]
     foreach density $densities {
         if {[catch {bias $inputs $density} bias]} {
             continue
@@ -684,15 +724,86 @@ proc ::cirfet::sizer::search {inputs} {
         }
     }
     if {$best eq ""} {
+        probe_lines $inputs
         set lines {}
         dict for {row miss} $nearest {
             lassign $miss - value limit corner
             lappend lines "$row: best [format %.4g $value] against [format %s $limit] at $corner"
         }
         error "sizer: no candidate meets the specification of [dict get $inputs file]\
-            with the sizing margins\n[join $lines \n]"
+            with the sizing margins\n[join [concat $lines [reach_lines $design $reach]] \n]"
     }
     return $best
+}
+
+# What bounded the search, for the message of a search that found nothing:
+# the largest pair fixture where the budget would have allowed more units,
+# and how far the input resonance moves over the corners against the
+# band's width, at its least over the candidates
+proc ::cirfet::sizer::reach_lines {design reach} {
+    set lines {}
+    if {[dict exists $reach fixture]} {
+        lassign [dict get $reach fixture] units densities
+        lappend lines "reach: the largest pair fixture, $units units, stopped the search within the budget\
+            at [join [lsort -real -unique $densities] {, }] S/A"
+    }
+    if {[dict exists $reach nearest]} {
+        lappend lines "reach: the candidate of fewest misses, at every corner: [dict get $reach nearest]"
+    }
+    if {[dict exists $reach spread]} {
+        lassign [dict get $design band] low high
+        lassign [dict get $reach spread] spread corners
+        lappend lines [format "reach: the input resonance moves %.4g MHz over %d corners at the least,\
+            against the band's width of %.4g MHz" [expr {$spread / 1e6}] $corners [expr {($high - $low) / 1e6}]]
+    }
+    return $lines
+}
+
+# The candidate within the budget that missed the fewest rows, solved at
+# every corner: its misses and the spread of its input resonance go into
+# the search's reach
+proc ::cirfet::sizer::probe_lines {inputs} {
+    variable reach
+    if {![dict exists $reach probe]} {
+        return
+    }
+    lassign [lindex [dict get $reach probe] 1] bias drawn ratio n1 n2 wires loading
+    set sizing [candidate $inputs $bias $drawn $ratio $n1 $n2 $wires $loading 0]
+    if {$sizing eq ""} {
+        return
+    }
+    note_spread $sizing
+    set missed [lmap miss [misses $inputs $sizing] {format "%s %.4g at %s" [lindex $miss 0] [lindex $miss 1] [lindex $miss 3]}]
+    dict set reach nearest [format "%d and %d units at %s S/A, %d bond wires, loading %s, missing %s" \
+        $n1 $n2 [dict get $bias density] $wires $loading [join $missed {, }]]
+}
+
+# The spread of the input resonance over the corners that a candidate
+# reached, as {spread corners}, or empty with fewer than two
+proc ::cirfet::sizer::resonance_spread {sizing} {
+    set frequencies {}
+    dict for {name values} [dict get $sizing corners] {
+        if {[dict exists $values f_res]} {
+            lappend frequencies [dict get $values f_res]
+        }
+    }
+    if {[llength $frequencies] < 2} {
+        return {}
+    }
+    return [list [expr {[tcl::mathfunc::max {*}$frequencies] - [tcl::mathfunc::min {*}$frequencies]}] \
+        [llength $frequencies]]
+}
+
+# Keeps the least resonance spread of the candidates seen
+proc ::cirfet::sizer::note_spread {sizing} {
+    variable reach
+    set spread [resonance_spread $sizing]
+    if {$spread eq ""} {
+        return
+    }
+    if {![dict exists $reach spread] || [lindex $spread 0] < [lindex [dict get $reach spread] 0]} {
+        dict set reach spread $spread
+    }
 }
 
 # The first M1 count, rising in steps of two, that meets every row for one
@@ -703,7 +814,9 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
     variable last_units
     upvar 1 $nearest_name nearest
     # no further than the pair fixtures reach, whose wiring the model reads
+    variable reach
     set last [expr {[dict exists $inputs pair largest] ? min($last_units, [dict get $inputs pair largest]) : $last_units}]
+    set within 1
     for {set n1 $first_units} {$n1 <= $last} {incr n1 2} {
         set n2 [cascode_units $ratio $n1]
         if {[catch {drawn_points $inputs $bias $points $ratio $n1 $n2} drawn]} {
@@ -719,21 +832,36 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
                 dict set nearest supply_current [list supply_current $current $budget \
                     [worst_corner $sizing idd_ma]]
             }
+            set within 0
             break
         }
+        note_spread $sizing
         set misses [misses $inputs $sizing]
         if {![llength $misses]} {
             if {$best eq "" || $current < [worst_current $best]} {
                 return $sizing
             }
+            set within 0
             break
         }
         foreach miss $misses {
             lassign $miss row value
-            if {![dict exists $nearest $row] || [closer $row $value [lindex [dict get $nearest $row] 1]]} {
+            set target [expr {$row eq "resonance" ? [centre [dict get $inputs design band]] \
+                : [dict get $inputs design source]}]
+            if {![dict exists $nearest $row] || [closer $row $value [lindex [dict get $nearest $row] 1] $target]} {
                 dict set nearest $row $miss
             }
         }
+        if {![dict exists $reach probe] || [llength $misses] < [lindex [dict get $reach probe] 0]} {
+            dict set reach probe [list [llength $misses] [list $bias $drawn $ratio $n1 $n2 $wires $loading]]
+        }
+    }
+    if {$within && $n1 > $last && $last < $last_units} {
+        set densities {}
+        if {[dict exists $reach fixture]} {
+            set densities [lindex [dict get $reach fixture] 1]
+        }
+        dict set reach fixture [list $last [concat $densities [dict get $bias density]]]
     }
     return $best
 }
@@ -761,13 +889,18 @@ proc ::cirfet::sizer::drawn_points {inputs bias points ratio n1 n2} {
 }
 
 # Whether a is nearer its limit than b for the row: rows with a max want
-# the least value, the others the greatest
-proc ::cirfet::sizer::closer {row a b} {
+# the least value, the others the greatest, and the invariants the value
+# nearest their target (the source's resistance, the band's centre), or
+# the first seen where no target is given
+proc ::cirfet::sizer::closer {row a b {target {}}} {
     if {$row in {s11_band s12_band nf_band supply_current}} {
         return [expr {$a < $b}]
     }
     if {$row in {re_zin re_zin_model resonance}} {
-        return 0
+        if {$target eq ""} {
+            return 0
+        }
+        return [expr {abs($a - $target) < abs($b - $target)}]
     }
     return [expr {$a > $b}]
 }

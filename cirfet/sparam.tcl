@@ -6,6 +6,7 @@
 package provide cirfet::sparam 0.1
 package require cirfet::complex
 package require cirfet::ngspice
+package require cirfet::design
 
 namespace eval ::cirfet::sparam {
     namespace import ::cirfet::complex::*
@@ -13,12 +14,13 @@ namespace eval ::cirfet::sparam {
     # the two sweeps that the bench writes
     variable files {wide sparam_wide.txt fine sparam_fine.txt}
 
-    # where mu and the S21 peak are read, in Hz
+    # where mu is read, in Hz; the S21 peak is read over the design's fine
+    # sweep
     variable stability {1e9 20e9}
-    variable peak {3e9 8e9}
 
-    # a frequency closer than this to a band edge is inside it
-    variable grid_tolerance 1.0
+    # a frequency closer than this share of itself to a band edge is inside
+    # it, more than the 8 digits of wrdata's output can miss
+    variable grid_tolerance 1e-8
 
     # differential reference impedance of the four 50 ohm ports
     variable reference 100.0
@@ -140,10 +142,34 @@ proc ::cirfet::sparam::zin {s} {
     return [scale $reference [div [add [c 1] $s11] [sub [c 1] $s11]]]
 }
 
-proc ::cirfet::sparam::inside {frequency range} {
+proc ::cirfet::sparam::tolerance {frequency} {
     variable grid_tolerance
+    return [expr {max(1.0, $grid_tolerance * abs($frequency))}]
+}
+
+proc ::cirfet::sparam::inside {frequency range} {
     lassign $range low high
-    expr {$frequency >= $low - $grid_tolerance && $frequency <= $high + $grid_tolerance}
+    expr {$frequency >= $low - [tolerance $low] && $frequency <= $high + [tolerance $high]}
+}
+
+# A sweep must reach both ends of a range and hold a point at each, so
+# that no figure is read outside the design's band or short of it
+proc ::cirfet::sparam::holds {points range what} {
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    foreach edge $range {
+        set found 0
+        foreach point $points {
+            if {abs([lindex $point 0] - $edge) <= [tolerance $edge]} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "sparam: the sweep from $first to $last Hz has no point at $edge Hz, an end of $what\
+                [lindex $range 0] to [lindex $range 1] Hz"
+        }
+    }
 }
 
 # The greatest of a quantity over the points inside a range, or the least
@@ -167,10 +193,9 @@ proc ::cirfet::sparam::extreme {points range sense} {
 
 # A quantity at one frequency, linear between the two points around it
 proc ::cirfet::sparam::at {points frequency} {
-    variable grid_tolerance
     for {set i 0} {$i < [llength $points]} {incr i} {
         lassign [lindex $points $i] f value
-        if {abs($f - $frequency) <= $grid_tolerance} {
+        if {abs($f - $frequency) <= [tolerance $frequency]} {
             return $value
         }
         if {$i > 0 && $f > $frequency} {
@@ -247,9 +272,9 @@ proc ::cirfet::sparam::peak {levels range} {
 # specification's units
 proc ::cirfet::sparam::figures {wide fine band s11_limit} {
     variable stability
-    variable peak
     lassign $band low high
-    set centre [expr {($low + $high) / 2.0}]
+    set centre [::cirfet::design::centre $band]
+    set peak [lrange [::cirfet::design::sweep $band] 0 1]
     foreach name {s11 s21 s12 zin} {
         set $name {}
     }
@@ -262,6 +287,9 @@ proc ::cirfet::sparam::figures {wide fine band s11_limit} {
         lappend s12 [list $frequency [db [lindex $s 0 1]]]
         lappend zin [list $frequency [zin $s]]
     }
+    holds $s11 $band "the band"
+    holds $s11 $peak "the fine sweep of the band"
+    holds [lmap point $wide {lindex $point 0}] $stability "the stability sweep"
     set s11_max [lindex [extreme $s11 $band 1] 0]
     lassign [resonance $zin $centre] f_res re_zin
     return [dict create \

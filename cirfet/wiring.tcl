@@ -543,7 +543,15 @@ proc ::cirfet::wiring::spread {folder file subckt net nodes} {
         lappend lines "i[incr index] 0 $node [expr {$share * $count}]"
         lappend sum "$count * v($node)"
     }
-    lappend lines ".control" "op" "let spread = ([join $sum { + }]) / [llength $nodes]" "print spread" ".endc" ".end"
+    # ngspice's let takes no more than some hundred words, so the sum is
+    # made of parts of 32 terms
+    lappend lines ".control" "op"
+    set parts {}
+    for {set first 0} {$first < [llength $sum]} {incr first 32} {
+        lappend parts part[llength $parts]
+        lappend lines "let [lindex $parts end] = [join [lrange $sum $first [expr {$first + 31}]] { + }]"
+    }
+    lappend lines "let spread = ([join $parts { + }]) / [llength $nodes]" "print spread" ".endc" ".end"
     return [dict get [::cirfet::ngspice::run $folder [join $lines \n] spread] spread]
 }
 
@@ -606,16 +614,24 @@ proc ::cirfet::wiring::pair_fixtures {root folder} {
         dict set result ratios $ratio $values
         if {[llength $cells] >= 3 && ![dict exists $result spread]} {
             set points {}
-            foreach cell [lrange $cells end-2 end] {
+            foreach cell $cells {
                 set measured [input_spread [file join $folder [dict get $cell subckt]] \
                     [dict get $cell file] [dict get $cell subckt]]
                 lappend points [dict get $cell units] $measured
             }
+            # a fit through each three neighbouring fixtures, which pair_at
+            # reads for the counts that they span; spread holds the first
             foreach part {gate source} {
-                set fit [spread_fit [lmap {n values} $points {list $n [dict get $values $part]}]]
-                # less the strapped unit's own spread, which the tables hold
-                lset fit 0 [expr {[lindex $fit 0] - [dict get $unit_spread $part]}]
-                dict set result spread $part $fit
+                set fits {}
+                for {set i 0} {$i + 2 < [llength $cells]} {incr i} {
+                    set three [lrange $points [expr {2 * $i}] [expr {2 * $i + 5}]]
+                    set fit [spread_fit [lmap {n values} $three {list $n [dict get $values $part]}]]
+                    # less the strapped unit's own spread, which the tables hold
+                    lset fit 0 [expr {[lindex $fit 0] - [dict get $unit_spread $part]}]
+                    lappend fits [list [lindex $three 0] [lindex $three 4] $fit]
+                }
+                dict set result spread $part [lindex $fits 0 2]
+                dict set result spreads $part $fits
             }
         }
     }
@@ -706,10 +722,27 @@ proc ::cirfet::wiring::pair_at {fixtures ratio n1} {
         }
     }
     foreach part {gate source} {
-        lassign [dict get $fixtures spread $part] a b c
+        lassign [spread_at $fixtures $part $n1] a b c
         dict set result $part [expr {$a / double($n1) + $b + $c * $n1}]
     }
     return $result
+}
+
+# The spread fit of a part for n1 units: that of the three neighbouring
+# fixtures of least reach that reach n1, or the farthest beyond them all,
+# or the one fit where pair_fixtures gives no spans
+proc ::cirfet::wiring::spread_at {fixtures part n1} {
+    if {![dict exists $fixtures spreads $part]} {
+        return [dict get $fixtures spread $part]
+    }
+    set fits [lsort -real -index 1 [dict get $fixtures spreads $part]]
+    foreach span $fits {
+        lassign $span low high fit
+        if {$n1 <= $high} {
+            return $fit
+        }
+    }
+    return [lindex $fits end 2]
 }
 
 # The pair's wiring as pair_fixtures reads it, in fF per input unit of a

@@ -468,7 +468,7 @@ test wiring-10.1 {every cascode ratio of the pair fixtures, the largest count th
         lappend keys $ratio $missing [expr {[dict get $at gate] > 0 && [dict get $at source] > 0}]
     }
     list $keys [dict get $fixtures largest] [lmap part {gate source} {llength [dict get $fixtures spread $part]}]
-} -result {{0.25 {} 1 0.5 {} 1 1 {} 1} 32 {3 3}}
+} -result {{0.25 {} 1 0.5 {} 1 1 {} 1} 256 {3 3}}
 
 # The fit runs through the three fixtures of ratio 1 (8, 16 and 32 units),
 # less the strapped unit's own spread shared by the n units, so at each of
@@ -629,5 +629,33 @@ test wiring-12.9 {the project's extracted output fixture by hand} -body {
         [file join $output_runs extracted]]
     list [fF [dict remove $result series]] [near [dict get $result series] 0.6058705 1e-6]
 } -result {{bridge 0.958 drain 2.811 out 3.132 same 1.309} 1}
+
+test wiring-8.15 {the spread over 70 nodes, more than one let can sum, by hand 1/70 ohm} -body {
+    set nodes {}
+    for {set i 0} {$i < 70} {incr i} {
+        lappend nodes G__n$i
+    }
+    format %.7f [cirfet::wiring::spread [file join $runs star] [file join $cases wiring_star.spice] wiring_star G $nodes]
+} -result 0.0142857
+
+# the spread fits of neighbouring fixtures, which pair_at reads by count
+set spans [dict create spread {gate {1.0 0 0} source {1.0 0 0}} spreads [dict create \
+    gate {{8 32 {1.0 0 0}} {16 64 {2.0 0 0}} {32 128 {3.0 0 0}}} \
+    source {{8 32 {4.0 0 0}} {16 64 {5.0 0 0}} {32 128 {6.0 0 0}}}]]
+
+test wiring-9.4 {the fit of the first span that reaches n1, and the last beyond them all} -body {
+    lmap n {8 32 33 64 65 128 200} {lindex [cirfet::wiring::spread_at $spans gate $n] 0}
+} -result {1.0 1.0 2.0 2.0 3.0 3.0 3.0}
+
+test wiring-9.5 {spans given in falling order are read by reach, not by place} -body {
+    set falling [dict replace $spans spreads [dict create gate [lreverse [dict get $spans spreads gate]] \
+        source [dict get $spans spreads source]]]
+    list [lindex [cirfet::wiring::spread_at $falling gate 20] 0] [lindex [cirfet::wiring::spread_at $falling source 20] 0]
+} -result {1.0 4.0}
+
+test wiring-9.6 {without spans the one fit stands, and a part with neither fails} -body {
+    list [cirfet::wiring::spread_at [dict create spread {gate {7.0 0 0}}] gate 100] \
+        [catch {cirfet::wiring::spread_at [dict create spread {source {7.0 0 0}}] gate 100}]
+} -result {{7.0 0 0} 1}
 
 cleanupTests

@@ -8,6 +8,8 @@ package require cirfet::ngspice
 namespace eval ::cirfet::yparam {
     variable corners {mos_tt mos_ss mos_ff mos_sf mos_fs}
     variable capacitance_frequency 100e6
+    # Rg's frequency of the characterisation's tables, which the sizer's
+    # check at each design's band centre replaces
     variable resistance_frequency 5.25e9
     variable figures {ID gm Cgg Cgd Cgs Cgd_y21 Rg}
 }
@@ -69,9 +71,11 @@ proc ::cirfet::yparam::instance {device name drain gate source bulk} {
     }
 }
 
-proc ::cirfet::yparam::deck {device bias} {
+proc ::cirfet::yparam::deck {device bias {resistance_frequency {}}} {
     variable capacitance_frequency
-    variable resistance_frequency
+    if {$resistance_frequency eq ""} {
+        set resistance_frequency $::cirfet::yparam::resistance_frequency
+    }
     check_bias $bias
     foreach key {vgs vds vsb corner temp} {
         set $key [dict get $bias $key]
@@ -123,10 +127,12 @@ proc ::cirfet::yparam::deck {device bias} {
 # Rg = Re(1/Y11) at the resistance frequency with the drain on AC ground, the
 # series real part of the gate input impedance, so it also holds the source
 # resistance of the device and any wiring resistance.
-proc ::cirfet::yparam::measure {folder device bias} {
+proc ::cirfet::yparam::measure {folder device bias {resistance_frequency {}}} {
     variable capacitance_frequency
-    variable resistance_frequency
     variable figures
+    if {$resistance_frequency eq ""} {
+        set resistance_frequency $::cirfet::yparam::resistance_frequency
+    }
     if {$folder eq ""} {
         error "yparam: no run folder given"
     }
@@ -138,7 +144,7 @@ proc ::cirfet::yparam::measure {folder device bias} {
     }
 
     set names {id f_cap gm cgg cgd cgs cgd_y21 f_rg rg}
-    set printed [cirfet::ngspice::run $folder [deck $device $bias] $names]
+    set printed [cirfet::ngspice::run $folder [deck $device $bias $resistance_frequency] $names]
     check_frequency $printed f_cap $capacitance_frequency $folder
     check_frequency $printed f_rg $resistance_frequency $folder
     set result [dict create]

@@ -1,6 +1,6 @@
 # Differential LNA for 3.4 to 3.6 GHz, the proof design's input at another band
 name            wman35_lna
-specification   signoff/lna.limits.toml
+specification   signoff/wman35_lna.limits.toml
 band            {3.4e9 3.6e9}
 source          50
 vdd             1.2

@@ -36,11 +36,13 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Sizing
 
-`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/lna/sizing.tcl, the netlist build/lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives at the band's centre, and the reference current), build/lna/prediction.tsv and build/lna/stability.tsv (the node model's mu from 1 to 20 GHz at each corner, which the search holds at 1 or more). The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification: the bias, gm and the capacitances, both resonances, S21 and mu. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
+`bin/cirfet size designs/wlan5g_lna.tcl` (`make size`) sizes the proof LNA from the tables of each corner and writes build/wlan5g_lna/sizing.tcl, the netlist build/wlan5g_lna/lna.sp (lna_pair and lna_core, the LVS schematics), build/wlan5g_lna/bench.sp (the bench models of Lg, Ld and the bond wires, which follow each corner's stated passives at the band's centre, and the reference current), build/wlan5g_lna/prediction.tsv and build/wlan5g_lna/stability.tsv (the node model's mu from 1 to 20 GHz at each corner, which the search holds at 1 or more). The committed copy designs/wlan5g_lna.sized.tcl is held equal to the built one by signoff's rebuilt check. `bin/cirfet check prediction schematic` holds the prediction to ngspice runs of the sized netlist at every corner of the specification: the bias, gm and the capacitances, both resonances, S21 and mu. The method, the chosen design, its predicted figures and the check are in doc/sizing.md.
 
 ## Layout
 
-`make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
+Every design builds in a folder of its own, build/NAME/ after its input's file: `make` builds the proof design into build/wlan5g_lna/, and `make DESIGN=designs/NAME.tcl size layout layout-pex check-prediction` builds another, whose signoff configuration is signoff/NAME.toml. `make check` also runs `make DESIGN=designs/wman35_lna.tcl check-design`, the 3.4 to 3.6 GHz design sized, tiled, extracted, held by the prediction check and signed off by signoff/wman35_lna.toml against the specification's rows at its band (signoff/wman35_lna.limits.toml, the project's own). Every bench takes its band, fine sweep and tones from the sized design's bench.sp (doc/sizing.md, section A second design in CI).
+
+`make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/wlan5g_lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
 
 ## Benches
 

@@ -16,7 +16,7 @@ The fixture holds the LNA with its bench models around the core, and nothing els
 | xldp, xldn | DP, DN | VDD | Ld, pi model |
 | xcore | | | lna_core |
 
-The models and the reference current come from build/lna/bench.sp, which `cirfet size` writes beside the netlist. The spirals' inductance and the number of bond wires are the sizer's, and the rest follows the corner. Each pi model solves its series resistance inside ngspice for the corner's ind_q at the centre of the design's band, where the sizer takes the Q, with the closed form of the design note "Sizing" (section Passive models), and the bond wires take bond_l, bond_r and bond_k as they stand. Until this was so the models were solved at 5.25 GHz whatever the band, and a 3.4 to 3.6 GHz design's Ld of 9.57 nH, beyond the largest that holds Q 10 at 5.25 GHz, got an Rseries of -38 ohm in the bench (the design note "Sizing", section A design of another band). `cirfet size` now refuses a spiral that cannot hold the design's Q at the centre (tests netlist-3.3 to 3.6). bench.sp writes no default for these params, so a deck that does not set them fails. The sizer's own copy of the values, in the design input, must equal every corner's, or `cirfet size` stops (test design-2.1). A corner with other values changes the bench: at tt 0 C and commit b7ea39a an ind_q of 20 raised S21 from 13.95 to 15.49 dB, and a bond_l of 0.9 nH raised Re(Zin) from 44.2 to 50.1 ohm (test bench-4.1 holds the direction on every build).
+The models and the reference current come from build/wlan5g_lna/bench.sp, which `cirfet size` writes beside the netlist. The spirals' inductance and the number of bond wires are the sizer's, and the rest follows the corner. Each pi model solves its series resistance inside ngspice for the corner's ind_q at the centre of the design's band, where the sizer takes the Q, with the closed form of the design note "Sizing" (section Passive models), and the bond wires take bond_l, bond_r and bond_k as they stand. Until this was so the models were solved at 5.25 GHz whatever the band, and a 3.4 to 3.6 GHz design's Ld of 9.57 nH, beyond the largest that holds Q 10 at 5.25 GHz, got an Rseries of -38 ohm in the bench (the design note "Sizing", section A design of another band). `cirfet size` now refuses a spiral that cannot hold the design's Q at the centre (tests netlist-3.3 to 3.6). bench.sp writes no default for these params, so a deck that does not set them fails. The sizer's own copy of the values, in the design input, must equal every corner's, or `cirfet size` stops (test design-2.1). A corner with other values changes the bench: at tt 0 C and commit b7ea39a an ind_q of 20 raised S21 from 13.95 to 15.49 dB, and a bond_l of 0.9 nH raised Re(Zin) from 44.2 to 50.1 ohm (test bench-4.1 holds the direction on every build).
 
 The fixture leaves the ports RFP, RFN, OUTP and OUTN to the bench. A known circuit can take the place of the fixture's line, which is how the known answers below run the benches' own ports and arithmetic.
 

@@ -1,6 +1,6 @@
 # Layout of the LNA core
 
-The core is tiled in Magic from the hand-drawn leaf cells (the note "Leaf cell lna_unit") by cells/tile.tcl, which reads the sized values from build/lna/sizing.tcl. `make layout` runs it and writes lna_pair and lna_core as .mag under build/mag and as GDS under build/gds, and the LEF of the core under build/lef.
+The core is tiled in Magic from the hand-drawn leaf cells (the note "Leaf cell lna_unit") by cells/tile.tcl, which reads the sized values from build/wlan5g_lna/sizing.tcl. `make layout` runs it and writes lna_pair and lna_core as .mag, GDS and the core's LEF under build/wlan5g_lna/mag, gds and lef (for another design input, `make DESIGN=designs/NAME.tcl layout` writes under build/NAME/), beside the leaf cells of build/mag.
 
 ## lna_pair
 
@@ -100,7 +100,7 @@ The tables above are the record of this layout against 8982a85's, taken at commi
 
 ### Sign-off
 
-lna_pair is listed in signoff/lna.toml with the schematic build/lna/lna.sp and parasitics "rc". With the present layout and sizing of 24 and 12 units `signoff run signoff/lna.toml` at commit 86c6719 passed it with no violation in the kit's deck, 156 devices and 9 ports matching, and 278.2 fF and 1310 resistors of wiring (347.4 fF and 196 devices with 30 and 16 units at commit c5ccff3, 207.3 fF and 124 devices with 18 and 10 units at commit f45bd73, 240.6 fF and 140 devices with 16 and 16 at commit 3185a74). Its area is 2906 um^2, including the buses outside the ring. Tiling both cells takes about 1.5 s, and the drc, lvs and pex of the three listed cells took 9 s.
+lna_pair is listed in signoff/lna.toml with the schematic build/wlan5g_lna/lna.sp and parasitics "rc". With the present layout and sizing of 24 and 12 units `signoff run signoff/lna.toml` at commit 86c6719 passed it with no violation in the kit's deck, 156 devices and 9 ports matching, and 278.2 fF and 1310 resistors of wiring (347.4 fF and 196 devices with 30 and 16 units at commit c5ccff3, 207.3 fF and 124 devices with 18 and 10 units at commit f45bd73, 240.6 fF and 140 devices with 16 and 16 at commit 3185a74). Its area is 2906 um^2, including the buses outside the ring. Tiling both cells takes about 1.5 s, and the drc, lvs and pex of the three listed cells took 9 s.
 
 The planted fault cascode_gate_drain_short adds Metal1 from the top gate bar of the first M2P unit to its drain strip, which joins VDD to DP, and must fail lvs of lna_pair. guard_ring_removed leaves the ring out and must fail the guard-ring check.
 
@@ -120,7 +120,7 @@ lna_core places lna_pair and, on each side, the DC block Cc (cap_cmim, 36.5 um s
 
 Magic writes Rb without EXTBlock (111/0), so the kit's rules would not see a resistor there. `make layout` adds it afterwards with cells/extblock.py, a KLayout script that covers each PolyRes shape and its heads' GatPoly with EXTBlock 0.18 um larger (Rppd.d). Rb's contacts lie exactly 0.2 um from the SalBlock that Magic ends at the body (Rppd.c), and the EXTBlock keeps more than 0.31 um from the ring's pSD (EXTB.c).
 
-With the present layout and sizing signoff passed lna_core at commit 86c6719 in drc with no violation, in lvs with 162 devices and 11 ports matching, in pex with 356.3 fF and 1238 resistors of wiring, and in lef with 11 pins, no metal outside a pin or obstruction and a size of 174.56 by 65.255 um, 11391 um^2 (427.4 fF and 193.76 by 65.255 um at commit c5ccff3 with 30 and 16 units, 282.4 fF and 155.36 by 65.255 um at commit f45bd73 with 18 and 10 units, 316 fF and 148.96 by 64.805 um at commit 3185a74). The committed lef/lna_core.lef equals the built one, which signoff's rebuilt check holds. In the extraction that `make layout-pex` writes (build/extracted/lna_core.spice), GP carries 68.2 fF of wiring and GN 65.8 fF by `bin/cirfet wiring core`: 17.9 fF between them, 25.8 and 24.3 fF to the rails and the bias nets, 18.5 and 16.1 fF to their own side's other nets, and 6.0 and 7.6 fF to the other side's (45.1 and 43.1 fF with 18 and 10 units at commit f45bd73).
+With the present layout and sizing signoff passed lna_core at commit 86c6719 in drc with no violation, in lvs with 162 devices and 11 ports matching, in pex with 356.3 fF and 1238 resistors of wiring, and in lef with 11 pins, no metal outside a pin or obstruction and a size of 174.56 by 65.255 um, 11391 um^2 (427.4 fF and 193.76 by 65.255 um at commit c5ccff3 with 30 and 16 units, 282.4 fF and 155.36 by 65.255 um at commit f45bd73 with 18 and 10 units, 316 fF and 148.96 by 64.805 um at commit 3185a74). The committed lef/lna_core.lef equals the built one, which signoff's rebuilt check holds. In the extraction that `make layout-pex` writes (build/wlan5g_lna/extracted/lna_core.spice), GP carries 68.2 fF of wiring and GN 65.8 fF by `bin/cirfet wiring core`: 17.9 fF between them, 25.8 and 24.3 fF to the rails and the bias nets, 18.5 and 16.1 fF to their own side's other nets, and 6.0 and 7.6 fF to the other side's (45.1 and 43.1 fF with 18 and 10 units at commit f45bd73).
 
 ## Guard-ring check
 

@@ -4,53 +4,62 @@ The sizer turns the design input and the unit tables into device sizes, and into
 
 ## Passive models
 
-The spirals Lg and Ld are not drawn in this release, so every bench uses a lumped pi model of each. `cirfet::passives::inductor NAME L Q` writes it as `.subckt NAME A B SUB` with numeric SI values, and `cirfet::passives::inductor_values L Q` returns the same values as a dict. Both take the frequency as an optional last argument, 5.25 GHz by default. The sizer and the bench models that it writes take the Q at the centre of the design's band, (low + high) / 2, which is 5.25 GHz for the proof band (section A design of another band).
+The spirals Lg and Ld are not drawn in this release, so every bench uses a lumped pi model of each. `cirfet::passives::inductor NAME L Q frequency` writes it as `.subckt NAME A B SUB` with numeric SI values, and `cirfet::passives::inductor_values L Q frequency` returns the same values as a dict. The stated Q holds at the centre of the design's band, (low + high) / 2, which is 5.25 GHz for the proof band (section A design of another band). The sizer and the bench models that it writes pass that centre. There is no default frequency, and a call with an empty one fails.
 
 | element | from | to | value |
 |---|---|---|---|
 | Lseries | A | series | L |
 | Rseries | series | B | solved for the stated Q |
-| CoxA | A | substrateA | 6 fF per nH of L |
-| RsubA | substrateA | SUB | 1500 ohm nH / L |
-| CoxB | B | substrateB | 6 fF per nH of L |
-| RsubB | substrateB | SUB | 1500 ohm nH / L |
+| CoxA | A | substrateA | series C of oxide and silicon at the band centre, as L |
+| RsubA | substrateA | SUB | series R of oxide and silicon at the band centre, as 1/L |
+| CoxB | B | substrateB | as CoxA |
+| RsubB | substrateB | SUB | as RsubA |
 
-The benches take the same model from `cirfet::passives::stated_inductor NAME L`, which writes Rseries as the same root in ngspice expressions of the param ind_q, so that each corner's stated Q reaches the bench, and `cirfet::passives::stated_bond_wires NAME n` writes the bond wires from the params bond_l, bond_r and bond_k. The sizer writes both into build/lna/bench.sp (the design note "Benches").
+The benches take the same model from `cirfet::passives::stated_inductor NAME L ind_q frequency`, which writes Rseries as the same root in ngspice expressions of the param ind_q, so that each corner's stated Q reaches the bench, and `cirfet::passives::stated_bond_wires NAME n` writes the bond wires from the params bond_l, bond_r and bond_k. The sizer writes both into build/wlan5g_lna/bench.sp (the design note "Benches").
 
 The Q of the model is -Im(Y11)/Re(Y11) at A with B and SUB grounded. The shunt branch at B then carries no current, and Y11 is the series branch 1/(R + jwL) beside the shunt branch at A, which we write as g + jb. Setting Q equal to the stated Q0 gives a quadratic in R,
 
 c R^2 + Q0 R + c (wL)^2 - wL = 0, with c = b + Q0 g,
 
-which has exactly one positive root when c wL < 1. That is also the condition for the shunt branch alone (R = 0) to give a Q above Q0. We take the root in closed form, and the module fails with a message that names the limit when no R meets the stated Q. The shunt branch grows with L, so `cirfet::passives::largest_inductance Q` gives the largest L that can still meet a Q. For Q 10 at 5.25 GHz it is 6.480 nH with the values below, which bounds the Ld that the sizer may choose. `cirfet::passives::q L R Cox Rsub frequency` gives the model's Q from the same admittance, written out as complex arithmetic, and is the hand check of the solution.
+which has exactly one positive root when c wL < 1. That is also the condition for the shunt branch alone (R = 0) to give a Q above Q0. We take the root in closed form, and the module fails with a message that names the limit when no R meets the stated Q. The shunt branch grows with L, so `cirfet::passives::largest_inductance Q frequency` gives the largest L that can still meet a Q. For Q 10 it is 6.568 nH at 5.25 GHz and 8.578 nH at 3.5 GHz with the values below, which bounds the Ld that the sizer may choose. It is larger at the lower frequency because both w and the shunt's c fall there. For the same reason a given L and Q have a highest frequency, 6.03 GHz for 6 nH at Q 10. `cirfet::passives::q L R Cox Rsub frequency` gives the model's Q from the same admittance, written out as complex arithmetic, and is the hand check of the solution.
 
 ### Oxide and substrate
 
 A square spiral of three turns of 10 um TopMetal2 at 2.1 um spacing reaches 2.5 nH at about 187 um across (modified Wheeler formula). Its track is about 1.83 mm long, so 18300 um² of metal faces the substrate. The bottom of TopMetal2 lies 11.2 um above the silicon over field oxide, in a dielectric of relative permittivity 4.1 (SG13G2 Process Specification, sections 1.1 and 2.16). That gives 3.2 aF/um² and 59 fF of plate capacitance, or 30 fF under each half of the coil.
 
-The substrate is 50 ohm cm (SG13G2 Process Specification, section 2.13). Taken as a disc of the coil's area on a half-space of silicon, the footprint has a spreading resistance of ρ/(4a) = 1.2 kohm with a = 106 um, so 2.4 kohm for each half. At 5.25 GHz the silicon is not a plain resistor. Its own capacitance has the time constant ρ ε_si = 53 ps and carries 1.7 times the current of its resistance, and a 2.4 kohm Rsub behind 30 fF would overstate the substrate loss about threefold. The model has one C and one R at each end, so we set them to the series form of the oxide and the silicon at 5.25 GHz, which is 15 fF and 590 ohm. We round this to 6 fF per nH and 1500 ohm nH and scale Cox with L and Rsub with 1/L, because the metal area grows about as L does. Every end branch then has the same time constant. The fringe field at the track edges is left out, and the values hold exactly only at 5.25 GHz. Across the band the model's Q at 2.5 nH moves from 9.905 at 5.15 GHz to 10.089 at 5.35 GHz.
+The substrate is 50 ohm cm (SG13G2 Process Specification, section 2.13). Taken as a disc of the coil's area on a half-space of silicon, the footprint has a spreading resistance of ρ/(4a) = 1.2 kohm with a = 106 um, so 2.4 kohm for each half. Above about 3 GHz the silicon is not a plain resistor. Its own capacitance has the time constant ρ ε_si = 53 ps, and at 5.25 GHz it carries 1.7 times the current of its resistance, so a 2.4 kohm Rsub behind 30 fF would overstate the substrate loss about threefold.
+
+The model has one C and one R at each end. `cirfet::passives::shunt L frequency` sets them to the series form of the oxide's 30 fF and the silicon's 2.4 kohm beside its own capacitance, at the frequency that it is given, and every caller gives it the design's band centre. It keeps the physical values per nH of L (12 fF per nH of plate, 6000 ohm nH of silicon and the 53 ps), so Cox scales with L and Rsub with 1/L, because the metal area grows about as L does. Every end branch then has the same time constant. For 2.5 nH the series form is the following.
+
+| band centre | w τ | Cox | Rsub |
+|---|---|---|---|
+| 5.25 GHz | 1.748 | 14.83 fF | 591.6 ohm |
+| 3.5 GHz | 1.166 | 16.83 fF | 1017.6 ohm |
+
+Test passives-9.4 holds both rows to a hand calculation within 1%. Until this release the model used 6 fF per nH and 1500 ohm nH, the 5.25 GHz row rounded, at every frequency. The proof design's elements move by about 1% now that the rounding is gone, and a design of another band gets its own substrate. The fringe field at the track edges is left out, and the elements hold exactly only at the band centre. Across the proof band the model's Q at 2.5 nH moves from 9.902 at 5.15 GHz to 10.091 at 5.35 GHz, and across 3.4 to 3.6 GHz from 9.792 to 10.198.
 
 ### Values and checks
 
-Lg = 2.5 nH at Q 10 and 5.25 GHz gives these elements.
+The series form is taken at the band centre, where the Q is stated. Lg = 2.5 nH at Q 10 gives these elements at the proof band's centre and at 3.5 GHz, the centre of 3.4 to 3.6 GHz.
 
-| element | value |
-|---|---|
-| Lseries | 2.5 nH |
-| Rseries | 7.010 ohm |
-| CoxA, CoxB | 15 fF |
-| RsubA, RsubB | 600 ohm |
+| element | at 5.25 GHz | at 3.5 GHz |
+|---|---|---|
+| Lseries | 2.5 nH | 2.5 nH |
+| Rseries | 7.043 ohm | 5.027 ohm |
+| CoxA, CoxB | 14.83 fF | 16.83 fF |
+| RsubA, RsubB | 591.6 ohm | 1017.6 ohm |
 
-Rseries is 85% of wL/Q = 8.25 ohm, because the substrate takes the rest of the loss. The table checks Q at three values of L, by the hand formula and by an ngspice AC analysis of the subckt with B and SUB grounded.
+Rseries is 85% of wL/Q = 8.25 ohm at 5.25 GHz and 91% of 5.50 ohm at 3.5 GHz, because the substrate takes the rest of the loss. The table checks Q at three values of L at 5.25 GHz, by the hand formula and by an ngspice AC analysis of the subckt with B and SUB grounded. Tests passives-9.6 to 9.8 make the same checks at 3.5 GHz.
 
 | L (nH) | Rseries (ohm) | Cox (fF) | Rsub (ohm) | Q, formula | Q, ngspice |
 |---|---|---|---|---|---|
-| 1.2 | 3.821 | 7.2 | 1250 | 10.0000 | 10.0000 |
-| 2.5 | 7.010 | 15.0 | 600 | 10.0000 | 10.0000 |
-| 4.0 | 8.148 | 24.0 | 375 | 10.0000 | 10.0000 |
+| 1.2 | 3.825 | 7.12 | 1232.6 | 10.0000 | 10.0000 |
+| 2.5 | 7.043 | 14.83 | 591.6 | 10.0000 | 10.0000 |
+| 4.0 | 8.281 | 23.72 | 369.8 | 10.0000 | 10.0000 |
 
 ### Bond wires
 
-`cirfet::passives::bond_wires NAME n L R k` writes `.subckt NAME A B` with n parallel wires from 1 to 3, each a series R and L, and every pair coupled by a K element of coefficient k. The effective inductance is L (1 + (n - 1) k) / n and the resistance R / n. ngspice reads both from Z = 1/Y11 at 5.25 GHz with B grounded. With the stated bond_l = 0.6 nH, bond_r = 0.2 ohm and bond_k = 0.25 we get the following.
+`cirfet::passives::bond_wires NAME n L R k` writes `.subckt NAME A B` with n parallel wires from 1 to 3, each a series R and L, and every pair coupled by a K element of coefficient k. The effective inductance is L (1 + (n - 1) k) / n and the resistance R / n. ngspice reads both from Z = 1/Y11 at the band centre with B grounded. With the stated bond_l = 0.6 nH, bond_r = 0.2 ohm and bond_k = 0.25 we get the following.
 
 | n | Leff, formula (nH) | Leff, ngspice (nH) | Reff, formula (ohm) | Reff, ngspice (ohm) |
 |---|---|---|---|---|
@@ -58,7 +67,7 @@ Rseries is 85% of wL/Q = 8.25 ohm, because the substrate takes the rest of the l
 | 2 | 0.3750 | 0.3750 | 0.1000 | 0.1000 |
 | 3 | 0.3000 | 0.3000 | 0.0667 | 0.0667 |
 
-The tables, the Q at the band edges and the largest L were made by `echo 'lappend auto_path cirfet; package require cirfet::passives; puts [cirfet::passives::summary build/runs/passives]' | tclsh`, run in the repository at commit 91e4de8. `tclsh tests/all.tcl` holds the same figures to 1% of the stated Q and of the formula for Leff.
+The tables at 5.25 GHz, the Q at the band edges and the largest L were made by `echo 'lappend auto_path cirfet; package require cirfet::passives; puts [cirfet::passives::summary build/runs/passives {5.15e9 5.35e9}]' | tclsh`, run in the repository on the tree of commit ab8e6f4 with the series form taken at the band centre. The figures at 3.5 GHz and across 3.4 to 3.6 GHz come from the same command with the band {3.4e9 3.6e9}, and the highest frequency for 6 nH from the bisection of test passives-9.12. `tclsh tests/all.tcl` holds the same figures to 1% of the stated Q and of the formula for Leff.
 
 ## Gate wiring
 
@@ -135,7 +144,7 @@ The kit's corner libraries scale cap_cmim by 0.9 at cap_bcs and 1.1 at cap_wcs, 
 
 ## The sizer
 
-`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/lna/sizing.tcl, build/lna/lna.sp, build/lna/bench.sp, build/lna/prediction.tsv and build/lna/stability.tsv. It writes all five or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine before it read mu, and 29 s for the proof design and 37 s for the design of section A design of another band with it.
+`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/wlan5g_lna/sizing.tcl, build/wlan5g_lna/lna.sp, build/wlan5g_lna/bench.sp, build/wlan5g_lna/prediction.tsv and build/wlan5g_lna/stability.tsv. It writes all five or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine before it read mu, and 29 s for the proof design and 37 s for the design of section A design of another band with it.
 
 ### Operating point
 
@@ -190,20 +199,20 @@ Made by `make leaf-pex` and `cirfet::wiring::output` at commit 86c6719. The node
 | value | chosen |
 |---|---|
 | gm/ID of M1 at tt 27 C | 7 S/A |
-| N1, N2 (units per side) | 24, 12 |
+| N1, N2 (units per side) | 22, 22 |
 | Nb, Nbc | 1, 1 |
 | IBIAS | 188.4 uA |
 | bond wires per side | 1 (Ls = 0.600 nH) |
-| Lg | 3.69 nH, Q 10 |
-| Ld | 3.79 nH, Q 10 |
+| Lg | 4.06 nH, Q 10 |
+| Ld | 3.14 nH, Q 10 |
 | Cc | 2.004 pF (cap_cmim 36.5 um square) |
-| C1 | 181.6 fF (cap_cmim 10.95 um square) |
+| C1 | 200.2 fF (cap_cmim 11.5 um square) |
 | Rb | 19.7 kohm (rppd 0.5 um by 38 um) |
 | output loading | 2 |
-| gate spread, source spread, input series, C1's strap | 2.75, 1.54, 3.85 and 0.61 ohm |
-| worst M1 current per side | 4.25 mA (ff 85 C), for the tiler's buses |
+| gate spread, source spread | 2.59 and 1.55 ohm |
+| worst M1 current per side | 4.10 mA (ff 85 C), for the tiler's buses |
 
-Each M1 is 24 units of two 2 um fingers, 96 um of gate on each side, under a cascode of 12 units. The whole LNA is predicted to draw 8.46 to 8.70 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. Two rows bind the search: NF (2.99 dB at ss 85 C against 3.0 dB with the margin) and Re(Zin), which the sizer now holds on the node model (section Invariants). A real part of 50 ohm at the port needs a single bond wire, whose 0.6 nH degenerates M1 harder, so the design spends more current for its S21 than the three-wire designs of commit c5ccff3 (30 and 16 units, 8.10 to 8.39 mA), whose port read 34 to 36 ohm.
+Each M1 is 22 units of two 2 um fingers, 88 um of gate on each side, under a cascode of 22 units. The whole LNA is predicted to draw 8.17 to 8.38 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. This is the design that `make size` chose once the spirals' substrate was taken at the band's centre (section Passive models) and the fine sweep followed the band, made by `bin/cirfet size designs/wlan5g_lna.tcl` on the tree of this change; the figures below this table that name an earlier commit are of the 24 and 12 unit design of commit 86c6719 and later, which drew 8.46 to 8.70 mA. Two rows bind the search: NF (2.99 dB at ss 85 C against 3.0 dB with the margin) and Re(Zin), which the sizer now holds on the node model (section Invariants). A real part of 50 ohm at the port needs a single bond wire, whose 0.6 nH degenerates M1 harder, so the design spends more current for its S21 than the three-wire designs of commit c5ccff3 (30 and 16 units, 8.10 to 8.39 mA), whose port read 34 to 36 ohm.
 
 Predicted operating point and input, one side (Cgs, Cgd, Cin in fF; Re(Zin) in ohm; f_res and f_peak in GHz; VGS is the mirror's gate voltage, and ID and the small-signal figures are those of M1 behind its source's drop):
 
@@ -227,7 +236,7 @@ Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA
 | ff_0c | -25.3 | 16.34 | -33.6 | 2.35 | 16.5 | 8.58 | 194 | 455 |
 | ff_85c | -24.6 | 15.61 | -32.5 | 2.95 | 11.6 | 8.70 | 193 | 410 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit 86c6719, from build/lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. At commit 86c6719 the sizer predicted no stability figure; it now holds mu as a row (section Stability). f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` at commit 86c6719, from build/wlan5g_lna/prediction.tsv. The search keeps 0.5 dB of margin on S11, S21 and NF and 1 dB on IIP3, as the plan asks, and none on S12 and the supply current, for which the plan names no margin. At commit 86c6719 the sizer predicted no stability figure; it now holds mu as a row (section Stability). f_peak, the frequency of the S21 peak, is the output resonance, which the sizer reads from its node model on the grid of the sparam bench's fine sweep.
 
 ### Predicted against extracted
 
@@ -274,7 +283,7 @@ Tests sizer-1.1 to 1.8 and 6.x hold the invariant procedure at 45 and 55 ohm and
 
 ### Stability
 
-The sizer holds the specification's stability row as it holds the others. The node model gives the whole two-port of a side between its 50 ohm ports: S11 and S21 as before, S12 through the reverse path, and S22, the reflection at OUT with the input on its port. For S22 the output port sees the bottom plate beside C1 and its strap, in series with what the drain node presents once the load's own branch is taken off. A side's two-port is the differential two-port between 100 ohm ports, so its Edwards-Sinsky mu is what the sparam bench reads. The search reads mu at every corner at the sparam bench's 100 MHz points from 1 to 20 GHz, and keeps only candidates whose mu is 1 or more at every point and corner (the row's limit, with no margin). The chosen candidate is read again on the bench's 10 MHz points from 3 to 8 GHz, and the sizer stops with a message if it then misses any row. mu costs 191 solutions of the node equations at each corner, so it is read last, only for a candidate that meets every other row, and a search's reading stops at its first point under 1. The sizer writes mu at each corner and 100 MHz point to build/lna/stability.tsv, and mu_min and the frequency where it falls to prediction.tsv.
+The sizer holds the specification's stability row as it holds the others. The node model gives the whole two-port of a side between its 50 ohm ports: S11 and S21 as before, S12 through the reverse path, and S22, the reflection at OUT with the input on its port. For S22 the output port sees the bottom plate beside C1 and its strap, in series with what the drain node presents once the load's own branch is taken off. A side's two-port is the differential two-port between 100 ohm ports, so its Edwards-Sinsky mu is what the sparam bench reads. The search reads mu at every corner at the sparam bench's 100 MHz points from 1 to 20 GHz, and keeps only candidates whose mu is 1 or more at every point and corner (the row's limit, with no margin). The chosen candidate is read again on the bench's 10 MHz points from 3 to 8 GHz, and the sizer stops with a message if it then misses any row. mu costs 191 solutions of the node equations at each corner, so it is read last, only for a candidate that meets every other row, and a search's reading stops at its first point under 1. The sizer writes mu at each corner and 100 MHz point to build/wlan5g_lna/stability.tsv, and mu_min and the frequency where it falls to prediction.tsv.
 
 The proof design, sized again with mu in the search, is the design of commit 86c6719: 24 and 12 units at 7 S/A with one bond wire and a loading of 2, the same Cc, C1 and Rb, and Lg and Ld about 1 pH less (3.686 and 3.785 nH), because the band centre moved from 5.249 to 5.25 GHz. Predicted against the sparam bench on its extracted core:
 
@@ -295,9 +304,9 @@ Tests lna-8.1 to 8.3 hold the two-port. With every transconductance off, a side 
 
 ## Prediction check
 
-`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input and output fixtures' figures as the sizer reads them, Cc and C1 behind their series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
+`bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/wlan5g_lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/wlan5g_lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input and output fixtures' figures as the sizer reads them, Cc and C1 behind their series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/wlan5g_lna/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
 
-For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero nearest the band centre, in an AC sweep of 301 points from 0.75 to 1.35 times the centre of the design's band (3.94 to 7.09 GHz for the proof band; at commit 86c6719 it was 4 to 7 GHz whatever the band), and reads Re(Zin) of one side there and the effective Cin that resonates there. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). Last, it runs the sparam bench itself on the same netlist and reads mu from its 1 to 20 GHz sweep, which it holds to the node model's mu in build/lna/stability.tsv at each 100 MHz point where either lies under 1.5 (section Stability). A band wider than the sweep fails with a message rather than reading a resonance outside it. It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
+For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero nearest the band centre, in an AC sweep of 301 points from 0.75 to 1.35 times the centre of the design's band (3.94 to 7.09 GHz for the proof band; at commit 86c6719 it was 4 to 7 GHz whatever the band), and reads Re(Zin) of one side there and the effective Cin that resonates there. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). Last, it runs the sparam bench itself on the same netlist and reads mu from its 1 to 20 GHz sweep, which it holds to the node model's mu in build/wlan5g_lna/stability.tsv at each 100 MHz point where either lies under 1.5 (section Stability). A band wider than the sweep fails with a message rather than reading a resonance outside it. It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
 
 | quantity | limit |
 |---|---|
@@ -360,7 +369,7 @@ The sizer must size more than its proof design. designs/wman35_lna.tcl is the pr
 
 ### What the model missed
 
-The node model, the schematic form of the prediction check and the extracted core of that design, at tt 0 C. The model's column is the sizer of a9a5af7. The schematic form and the extracted core run twice, once with build/lna/bench.sp as that sizer wrote it and once with its two pi models solved for Q 10 at 3.5 GHz.
+The node model, the schematic form of the prediction check and the extracted core of that design, at tt 0 C. The model's column is the sizer of a9a5af7. The schematic form and the extracted core run twice, once with build/wlan5g_lna/bench.sp as that sizer wrote it and once with its two pi models solved for Q 10 at 3.5 GHz.
 
 | quantity | node model | schematic form, bench as written | extracted core, bench as written | schematic form, pi models at 3.5 GHz | extracted core, pi models at 3.5 GHz |
 |---|---|---|---|---|---|
@@ -401,9 +410,42 @@ With the mended model the sizer chose 26 input and 6 cascode units a side at 9 S
 | ff_0c | -19.4 | -18.2 | 17.20 | 17.09 | -0.12 | -34.6 | -34.4 | 3.480 | 3.460 | -0.59% | 3.475 | 3.481 | +0.17% | 1.0019 | 1.0019 |
 | ff_85c | -18.6 | -18.0 | 16.39 | 16.28 | -0.11 | -33.4 | -33.1 | 3.492 | 3.472 | -0.59% | 3.470 | 3.476 | +0.15% | 1.0019 | 1.0019 |
 
-The extracted core meets the S11, S21 and S12 rows at its band at every corner, S11 by 8.0 dB, S21 by 1.28 dB and S12 by 3.1 dB at their worst, and its mu is 1 or more from 1 to 20 GHz at every corner, least at 1 GHz. S21 lies within 0.12 dB of the prediction, the input resonance within 0.72% and the output resonance within 0.24%, and all 40 mismatch samples at tt 0 C meet S11. The prediction check passes in both forms at every corner, mu included (0.10 of its limit on the schematic form and 0.24 on the extracted core at the worst corner). Re(Zin) of the extracted core is 42.3 to 46.4 ohm against the node model's 45.2 to 48.8 ohm, which puts four corners under the 45 ohm of the invariant. The noise, two-tone and PSRR benches were not run on this design, because their bands are still the proof band's, and it is not yet in `make check`.
+The extracted core meets the S11, S21 and S12 rows at its band at every corner, S11 by 8.0 dB, S21 by 1.28 dB and S12 by 3.1 dB at their worst, and its mu is 1 or more from 1 to 20 GHz at every corner, least at 1 GHz. S21 lies within 0.12 dB of the prediction, the input resonance within 0.72% and the output resonance within 0.24%, and all 40 mismatch samples at tt 0 C meet S11. The prediction check passes in both forms at every corner, mu included (0.10 of its limit on the schematic form and 0.24 on the extracted core at the worst corner). Re(Zin) of the extracted core is 42.3 to 46.4 ohm against the node model's 45.2 to 48.8 ohm, which puts four corners under the 45 ohm of the invariant. The noise, two-tone and PSRR benches were not run on this design then, because their bands were still the proof band's (section A second design in CI has its figures since).
 
 Made by `bin/cirfet size designs/wlan5g_lna.tcl`, `make layout layout-pex`, `signoff sim signoff/lna.toml sparam` and `bin/cirfet check prediction schematic|extracted` in a copy of the tree of commit 59cfcd4 with designs/wman35_lna.tcl in place of the proof design's input.
+
+## A second design in CI
+
+`make check` builds the 3.4 to 3.6 GHz input, designs/wman35_lna.tcl, after the proof design, with `make DESIGN=designs/wman35_lna.tcl check-design`. Every design builds in a folder of its own, build/NAME/ after the input's file, which holds the sizer's files, the tiled .mag, GDS and LEF and the extracted pair and core. The leaf cells, pair fixtures and tables under build/ serve every design. The design's rows are the specification's at its own band, in signoff/wman35_lna.limits.toml, a limits file of the project's own that says so, and signoff/wman35_lna.toml runs the proof design's benches and faults on it. One fault is left out of that list, tt_tables_in_ss_sizing_s21, because it goes uncaught on this design as on the proof design (design review R3) and the locked pending list takes no new open row; its patch is caught by the prediction check's entry.
+
+No bench or check holds the proof band in its code any more. The sizer writes the band into bench.sp as params and as vectors for the .control blocks (`cirfet::netlist::band_text`): its edges and centre, the sparam bench's fine sweep (`cirfet::design::sweep`, steps of at most 0.2% of the centre that divide the band evenly, from 0.57 to 1.53 times the centre) and the two tones (`cirfet::design::tones`, 20 MHz apart on a 20 MHz grid nearest the centre). The noise and PSRR benches sweep the band in 21 points. The sparam bench's fine sweep is an analysis line with params, because the control language rounds a substituted value to six digits, and the netlister refuses a band edge of more than six significant digits for the same reason. The post step takes the S21 peak over the fine sweep of the design's band and fails when the sweep has no point at either band edge or either end of the fine sweep, so a bench of one design is never read with another's band (test bench-9.2). The signoff configuration gives each design's bench.sp through `[spice] include`, so one fixture serves all. The spirals' Q and their substrate branch are taken at the band's centre. The tables read Rg at 5.25 GHz for every design; Re(1/Y11) of the unit read 31.713 ohm at 2.4 GHz and 31.712 ohm at 3.5, 5.25 and 8 GHz at VGS 0.55 V, VDS 0.6 V and tt 27 C (one Y-parameter run at each, on the tree of this change), so `cirfet size` holds the tables' Rg to one run of the unit at the design's centre and stops if the two differ by more than 1%.
+
+The design chosen is 30 input and 16 cascode units a side at 8 S/A, one bond wire, loading 2, Lg 6.38 nH, Ld 5.92 nH and C1 of 13.2 um square. Its extracted core at its band, from `signoff run signoff/wman35_lna.toml` on the tree of this change:
+
+| row | limit | worst | corner | best |
+|---|---|---|---|---|
+| S11 from 3.4 to 3.6 GHz | at most -10 dB | -18.40 dB | ff_85c | -20.75 dB |
+| S21 at 3.5 GHz | at least 14 dB | 17.09 dB | ss_85c | 18.65 dB |
+| S12 from 3.4 to 3.6 GHz | at most -30 dB | -32.54 dB | ff_85c | -35.49 dB |
+| NF from 3.4 to 3.6 GHz | at most 3.5 dB | 2.42 dB | ss_85c | 1.88 dB |
+| IIP3, tones at 3.50 and 3.52 GHz | at least -12 dBm | -8.96 dBm | ff_85c | -3.27 dBm |
+| supply current | at most 10 mA | 7.98 mA | ff_85c | 7.69 mA |
+| mu from 1 to 20 GHz | at least 1 | 1.0019 | ff_85c | 1.0029 |
+
+Every row is met at the six corners, and the drc, lvs, pex, lef and rebuilt checks pass. The prediction check passes in both forms at every corner: on the extracted core its worst quantity is gm at ff 0 C with 0.41 of its limit, and the input resonance, the output resonance and S21 use 0.30, 0.17 and 0.25 of theirs (`make DESIGN=designs/wman35_lna.tcl check-prediction`). The invariant check reads the input resonance at 3.46 to 3.51 GHz, inside the band, and the M1 margin at 162 mV at ss 0 C, but Re(Zin) at 42.4 and 42.9 ohm at the two ff corners, under 45 ohm, where the node model gave 45.1 and 45.6 ohm. Those two stand as listed misses in tests/invariant_misses_wman35_lna.
+
+## What bounds the search
+
+The pair fixtures now reach 256 input units at each cascode ratio (8, 16, 32, 64, 128 and 256), as many as the 10 mA budget can use at 18 S/A, where a unit carries 22 uA at ff 0 C. Each is tiled at a side's current of n1 times 0.14 mA but no more than 5 mA, half the proof design's budget. The couplings are read on the straight line through the two fixtures around n1, and the gate's and the source's spread from a fit through the three neighbouring fixtures of least reach that reach n1, so the proof design's wiring is read from the same three fixtures as before. The leaf build takes 83 s and their extraction 50 s on four cores.
+
+Where no candidate meets the specification, the message gives each row's best figure, then the candidate within the budget that missed the fewest rows solved at every corner, and the least spread of the input resonance over the corners against the band's width. Two more inputs were tried on the tree of this change, and the sizer refused both:
+
+| input | what bounds it |
+|---|---|
+| 2.4 to 2.4835 GHz, 10 mA | Re(Zin) of the node model. The nearest candidate, 44 and 12 units at 9 S/A with one wire, reads 40.7 to 44.8 ohm. The resonance moves 17.6 MHz over the corners against the band's 83.5 MHz, so the narrow band is not what bounds it. |
+| 5.15 to 5.35 GHz, 6 mA | NF and the resonance. The nearest candidate, 14 and 8 units at 7 S/A, reads 3.31 dB of NF at ss 85 C against 3.0 dB with the margin, and its resonance moves 169 MHz over the corners against the band's 200 MHz, leaving ss 85 C at 5.365 GHz. |
+
+Made by `bin/cirfet size designs/ism24_lna.tcl` and `bin/cirfet size designs/wlan5g_6ma_lna.tcl`. Neither was tiled or extracted, because neither sized.
 
 ## The extracted pair against the tables
 
