@@ -20,7 +20,7 @@ proc ::cirfet::pair_report::device {folder vgs} {
     variable root
     file mkdir $folder
     set exposed [file join $folder lna_pair_xp.spice]
-    ::cirfet::ngspice::expose_substrate [file join $root build extracted lna_pair.spice] \
+    ::cirfet::ngspice::expose_substrate [file join $root build wlan5g_lna extracted lna_pair.spice] \
         $exposed lna_pair xp XD
     merge $exposed xp XD
     set wrapper [file join $folder m1p.spice]
@@ -72,7 +72,7 @@ proc ::cirfet::pair_report::merge {file prefix port} {
 
 proc ::cirfet::pair_report::measure {} {
     variable root
-    set sizing [::cirfet::prediction::sizing [file join $root build lna sizing.tcl]]
+    set sizing [::cirfet::prediction::sizing [file join $root build wlan5g_lna sizing.tcl]]
     set n1 [dict get $sizing units m1]
     set n2 [dict get $sizing units m2]
     set tables [::cirfet::lna::corner_tables [file join $root build tables] tt 27]

@@ -744,7 +744,7 @@ proc ::cirfet::sizer::reach_lines {design reach} {
     set lines {}
     if {[dict exists $reach fixture]} {
         lassign [dict get $reach fixture] units densities
-        lappend lines "reach: the largest pair fixture, $units units, stopped the search within the budget\
+        lappend lines "reach: the search stopped at $units units, the largest pair fixture, within the budget\
             at [join [lsort -real -unique $densities] {, }] S/A"
     }
     if {[dict exists $reach nearest]} {
@@ -856,7 +856,7 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
             dict set reach probe [list [llength $misses] [list $bias $drawn $ratio $n1 $n2 $wires $loading]]
         }
     }
-    if {$within && $n1 > $last && $last < $last_units} {
+    if {$within && $n1 > $last} {
         set densities {}
         if {[dict exists $reach fixture]} {
             set densities [lindex [dict get $reach fixture] 1]

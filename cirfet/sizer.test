@@ -574,7 +574,7 @@ test sizer-9.2 {the least spread is kept, whichever candidate comes first} -body
 
 test sizer-9.3 {the message's reach lines: the fixture bound and the spread against the band} -body {
     cirfet::sizer::reach_lines {band {3.4e9 3.6e9}} {fixture {256 {9.0 8.0 9.0}} spread {3e8 6}}
-} -result {{reach: the largest pair fixture, 256 units, stopped the search within the budget at 8.0, 9.0 S/A} {reach: the input resonance moves 300 MHz over 6 corners at the least, against the band's width of 200 MHz}}
+} -result {{reach: the search stopped at 256 units, the largest pair fixture, within the budget at 8.0, 9.0 S/A} {reach: the input resonance moves 300 MHz over 6 corners at the least, against the band's width of 200 MHz}}
 
 test sizer-9.4 {no reach line where nothing bounded the search} -body {
     cirfet::sizer::reach_lines {band {3.4e9 3.6e9}} {}
@@ -604,5 +604,20 @@ test sizer-9.7 {with a target the nearer Re(Zin) and resonance are kept, both or
     list [cirfet::sizer::closer re_zin_model 40 58 50] [cirfet::sizer::closer re_zin_model 58 40 50] \
         [cirfet::sizer::closer resonance 3.3e9 3.55e9 3.5e9] [cirfet::sizer::closer resonance 3.55e9 3.3e9 3.5e9]
 } -result {0 1 0 1}
+
+test sizer-9.8 {a walk that reaches the last count within the budget names the fixture bound} -setup {
+    set saved $::cirfet::sizer::first_units
+    set ::cirfet::sizer::first_units 256
+    set ::cirfet::sizer::reach {}
+} -body {
+    set inputs [cirfet::sizer::inputs $root [file join $root designs wlan5g_lna.tcl]]
+    set bias [cirfet::sizer::bias $inputs 8.0]
+    set points [cirfet::sizer::points $inputs $bias 1]
+    set nearest {}
+    cirfet::sizer::first_met $inputs $bias $points 1 1 1 1e3 {} nearest
+    lindex [dict get $::cirfet::sizer::reach fixture] 0
+} -cleanup {
+    set ::cirfet::sizer::first_units $saved
+} -result 256
 
 cleanupTests
