@@ -9,7 +9,7 @@ LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl 
 # design by default, and make DESIGN=designs/other.tcl for another. Its
 # signoff configuration is signoff/NAME.toml, the proof design's signoff/lna.toml.
 PROOF := designs/wlan5g_lna.tcl
-SECOND := designs/wman35_lna.tcl
+SECOND := designs/n79_lna.tcl
 DESIGN ?= $(PROOF)
 NAME := $(basename $(notdir $(DESIGN)))
 OUT := build/$(NAME)
@@ -178,6 +178,7 @@ check-guard-ring: build/gds/lna_leaf_array.gds $(OUT)/gds/lna_pair.gds $(OUT)/gd
 # which exist only once signoff has run the benches
 check-invariants:
 	bin/cirfet check invariants $(DESIGN) $(CONFIG)
+	bin/cirfet check accuracy $(DESIGN) $(CONFIG)
 
 # the mixer's bleed ratio and margins at every corner, read likewise
 check-mixer:

@@ -43,9 +43,9 @@ source [file join $root cirfet pair.tcl]
 
 set fixtures {}
 foreach fixture [::cirfet::pair::fixture_list] {
-    lassign $fixture cell n1 n2 current
+    lassign $fixture cell n1 n2 current mirror
     ::cirfet::draw::start $cell
-    ::cirfet::pair::draw $n1 $n2 1 1 $current
+    ::cirfet::pair::draw $n1 $n2 $mirror $mirror $current
     ::cirfet::draw::finish $cell $magdir
     lappend fixtures $cell
 }

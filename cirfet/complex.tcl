@@ -3,7 +3,7 @@
 package provide cirfet::complex 0.1
 
 namespace eval ::cirfet::complex {
-    namespace export c add sub mul div inv mag phase par real imag scale
+    namespace export c add sub mul div inv mag phase par real imag scale conj
 }
 
 proc ::cirfet::complex::c {re {im 0.0}} {
@@ -72,4 +72,8 @@ proc ::cirfet::complex::phase {z} {
 # Two impedances in parallel
 proc ::cirfet::complex::par {a b} {
     return [inv [add [inv $a] [inv $b]]]
+}
+
+proc ::cirfet::complex::conj {z} {
+    return [list [lindex $z 0] [expr {-[lindex $z 1]}]]
 }

@@ -90,7 +90,8 @@ proc ::cirfet::invariants::compare {design corners figures} {
     }
     # on the core both readings are the port's one Re(Zin), named re_zin
     set misses {}
-    foreach miss [::cirfet::sizer::invariant_misses $inputs $sizing] {
+    # signoff runs the headroom bench at the design's VDD alone
+    foreach miss [::cirfet::sizer::invariant_misses $inputs $sizing {{}}] {
         if {[lindex $miss 0] eq "re_zin_model"} {
             lset miss 0 re_zin
         }

@@ -133,9 +133,11 @@ proc ::cirfet::lna::mirror {tables reference nb nbc} {
 
 # M1's drain voltage under a cascode of ratio times its units, where both
 # carry one current: M2's gate is on VDD and its source on M1's drain
-proc ::cirfet::lna::cascode_node {tables vgs ratio} {
+proc ::cirfet::lna::cascode_node {tables vgs ratio {vdd {}}} {
     variable steps
-    set vdd [dict get $tables vdd]
+    if {$vdd eq ""} {
+        set vdd [dict get $tables vdd]
+    }
     set low [expr {max(0.1, $vdd - 0.9)}]
     set high 0.75
     foreach {end sense} [list $low 1 $high -1] {
@@ -162,9 +164,11 @@ proc ::cirfet::lna::cascode_node {tables vgs ratio} {
 # Per-unit operating point of M1 at gate voltage vgs under a cascode M2 of
 # ratio times its units. The cascode table, which holds an equal cascode,
 # gives the cross-check of Cin.
-proc ::cirfet::lna::point {tables vgs {ratio 1}} {
-    set vdd [dict get $tables vdd]
-    set vds1 [cascode_node $tables $vgs $ratio]
+proc ::cirfet::lna::point {tables vgs {ratio 1} {vdd {}}} {
+    if {$vdd eq ""} {
+        set vdd [dict get $tables vdd]
+    }
+    set vds1 [cascode_node $tables $vgs $ratio $vdd]
     set result [dict create vgs $vgs vds1 $vds1 ratio $ratio \
         cin_cascode [replica $tables Cin $vgs] vds1_cascode [replica $tables VDS1 $vgs]]
     foreach name {ID gm gmb gds Cgs Cgd Cgg Cdb Csd Rg VDSsat} {
@@ -182,16 +186,109 @@ proc ::cirfet::lna::point {tables vgs {ratio 1}} {
     dict set result miller [expr {$gm1 / $load}]
     dict set result cin [expr {[dict get $result m1 Cgg] + [dict get $result m1 Cgd] * $gm1 / $load}]
 
-    # third derivative of ID(VGS) at M1's drain voltage, from the table's step
+    # second and third derivatives of ID(VGS) at M1's drain voltage, from
+    # the table's step, as the Taylor coefficients gm2 and gm3
     set step 0.025
     set values {}
-    foreach k {-2 -1 1 2} {
+    foreach k {-2 -1 0 1 2} {
         lappend values [unit $tables ID [expr {$vgs + $k * $step}] $vds1 0]
     }
-    lassign $values minus2 minus1 plus1 plus2
+    lassign $values minus2 minus1 middle plus1 plus2
+    set second [expr {($plus1 - 2 * $middle + $minus1) / $step ** 2}]
     set third [expr {($plus2 - 2 * $plus1 + 2 * $minus1 - $minus2) / (2 * $step ** 3)}]
+    dict set result gm2 [expr {$second / 2.0}]
     dict set result gm3 [expr {$third / 6.0}]
     return $result
+}
+
+# Derivatives of a unit's ID in VGS (g), VDS (d) and, where body is set,
+# VSB (b) at a bias, to third order, from central differences over the
+# tables' own steps (25 mV in VGS, 100 mV in VDS, 250 mV in VSB), each
+# shrunk to stay on the grid: keys g d b gg gd gb dd db bb ggg ggd ggb gdd
+# gdb gbb ddd ddb dbb bbb. The grid holds no VSB below zero or above
+# 0.75 V, so bbb, which needs two steps each way, is taken as zero; a fit
+# to ngspice at the proof design's cascode put it near 7% of ggg.
+proc ::cirfet::lna::taylor {tables vgs vds {vsb 0} {body 0}} {
+    set table [dict get $tables main]
+    set steps [dict create g 0.025]
+    foreach {name axis value full} [list d VDS $vds 0.1 b VSB $vsb 0.25] {
+        if {$name eq "b" && !$body} {
+            continue
+        }
+        set grid [lsort -real [dict get $table grid $axis]]
+        set reach [expr {$name eq "d" ? 2 : 1}]
+        set step [expr {min($full, ($value - [lindex $grid 0]) / $reach, ([lindex $grid end] - $value) / $reach)}]
+        if {$step <= 0} {
+            error "lna: $axis $value V lies at or beyond the tables' grid"
+        }
+        dict set steps $name $step
+    }
+    set names [dict keys $steps]
+    set bias [dict create g $vgs d $vds b $vsb]
+    set keys {g d b gg gd gb dd db bb ggg ggd ggb gdd gdb gbb ddd ddb dbb}
+    set result [dict create]
+    foreach key $keys {
+        set letters [split $key ""]
+        if {[llength [lmap letter $letters {expr {$letter in $names ? [continue] : $letter}}]]} {
+            continue
+        }
+        dict set result $key [difference $tables $bias $steps $letters]
+    }
+    if {$body} {
+        dict set result bbb 0.0
+    }
+    return $result
+}
+
+# The Taylor series of M1's and the cascode's drain currents at a point,
+# for n1 and n2 units, as the side's keys taylor and taylor_cascode. M1's
+# source sits near the bulk, so its series leaves VSB out; the cascode's
+# source sits at M1's drain, and its own VSB moves with the signal.
+proc ::cirfet::lna::device_taylors {tables point n1 n2} {
+    set vgs2 [dict get $point vgs2]
+    set m1 [taylor $tables [dict get $point vgs] [dict get $point vds1]]
+    set m2 [taylor $tables $vgs2 $vgs2 [dict get $point vds1] 1]
+    return [dict create \
+        taylor [dict map {key value} $m1 {expr {$n1 * $value}}] \
+        taylor_cascode [dict map {key value} $m2 {expr {$n2 * $value}}]]
+}
+
+# One derivative of ID by central differences: letters names the axes, one
+# letter for each order
+proc ::cirfet::lna::difference {tables bias steps letters} {
+    # the stencil of each axis by its order, as {offset weight} pairs
+    set stencils {
+        1 {1 0.5 -1 -0.5}
+        2 {1 1 0 -2 -1 1}
+        3 {2 0.5 1 -1 -1 1 -2 -0.5}
+    }
+    set orders [dict create]
+    foreach letter $letters {
+        dict incr orders $letter
+    }
+    set terms {{{} 1.0}}
+    set scale 1.0
+    dict for {letter order} $orders {
+        set next {}
+        foreach term $terms {
+            lassign $term offsets weight
+            foreach {offset factor} [dict get $stencils $order] {
+                lappend next [list [concat $offsets [list $letter $offset]] [expr {$weight * $factor}]]
+            }
+        }
+        set terms $next
+        set scale [expr {$scale * [dict get $steps $letter] ** $order}]
+    }
+    set sum 0.0
+    foreach term $terms {
+        lassign $term offsets weight
+        set at $bias
+        foreach {letter offset} $offsets {
+            dict set at $letter [expr {[dict get $at $letter] + $offset * [dict get $steps $letter]}]
+        }
+        set sum [expr {$sum + $weight * [unit $tables ID [dict get $at g] [dict get $at d] [dict get $at b]]}]
+    }
+    return [expr {$sum / $scale}]
 }
 
 # one side at one corner
@@ -243,6 +340,7 @@ proc ::cirfet::lna::side {design point} {
         cd [expr {$n2 * ([dict get $m2 Cdb] + [dict get $m2 Cgd])}] \
         cd_wiring $drain \
         wiring_matrix $matrix \
+        wiring_common [wiring_matrix $pair common] \
         gm3 [expr {$n1 * [dict get $point gm3]}]]
 }
 
@@ -289,15 +387,23 @@ proc ::cirfet::lna::part {pair kind key} {
 # side's same net carries twice its voltage; one between two nets of a side
 # couples them as usual, and one from a net to the other side's other net
 # adds to both diagonals and, with the sign turned, to the coupling.
-proc ::cirfet::lna::wiring_matrix {pair} {
+proc ::cirfet::lna::wiring_matrix {pair {mode differential}} {
+    # in common mode the other side's nets move with this side's: a
+    # capacitor to the same net carries nothing, and one to the other net
+    # couples as one of this side's
+    switch -- $mode {
+        differential {set same 2; set cross 1}
+        common {set same 0; set cross -1}
+        default {error "lna: no wiring mode '$mode', expected differential or common"}
+    }
     set order {g s x d}
     set matrix [lrepeat 4 [lrepeat 4 0.0]]
     foreach node $order {
         set i [lsearch $order $node]
-        set value [expr {[part $pair rail $node] + 2 * [part $pair same $node]}]
+        set value [expr {[part $pair rail $node] + $same * [part $pair same $node]}]
         lset matrix $i $i [expr {[lindex $matrix $i $i] + $value}]
     }
-    foreach {kind sign} {own -1 cross 1} {
+    foreach {kind sign} [list own -1 cross $cross] {
         dict for {key value} [dict get $pair $kind] {
             lassign $key a b
             set i [lsearch $order $a]
@@ -319,9 +425,9 @@ proc ::cirfet::lna::shunt_impedance {values w} {
 }
 
 # Impedances of the input ladder at angular frequency w
-proc ::cirfet::lna::ladder {design side w} {
+proc ::cirfet::lna::ladder {design side w {source {}}} {
     set lg [dict get $design lg_values]
-    set rs [c [dict get $design source]]
+    set rs [c [expr {$source eq "" ? [dict get $design source] : $source}]]
     set zsa [shunt_impedance $lg $w]
     lassign [input_shunts $design $w] zin_shunt zgate_shunt
     set zsb [par $zsa $zin_shunt]
@@ -348,7 +454,9 @@ proc ::cirfet::lna::thevenin {z} {
         set source [mul [div $zsa [add $rs $zsa]] $from_a]
         set shunt_a [mul [div $rs [add $rs $zsa]] $from_a]
         set series [mul $to_b $to_g]
-        set shunt_b [mul [div [add $za $zl] [add $za $zl $zsb]] $to_g]
+        # Rsub's EMF sits in Lg's own shunt zsa, beside the input's shunt
+        # in zsb: its current e / zsa into the node's impedance zbl
+        set shunt_b [mul [div $zbl $zsa] $to_g]
         # Rb's own noise: a current e / Rb into the gate node
         set bias [mul [div $zgl [add $zgl $rb]] [div $rb $resistor]]
     }
@@ -418,32 +526,48 @@ proc ::cirfet::lna::inverse {matrix} {
     return [lmap row $rows {lrange $row $n end}]
 }
 
-# Node equations of the device at w, nodes g (behind Rg), s, x (M1's drain)
-# and d, with y_gate the admittance that the ladder puts on g and y_out the
-# admittance of the drain node's load
+# Node equations of the device at w, nodes h (the gate line's head, at
+# Cc), g (the gates, behind the line and the units' Rg, together rg), s, x
+# (M1's drain) and d, with y_gate the admittance that the ladder puts on h
+# and y_out the admittance of the drain node's load. The wiring's
+# capacitance of the gate net stands at h, before rg: the extraction lumps
+# a net's wiring capacitance at one node, for the gate net Cc's terminal,
+# so in the extracted core the spread and the strap lie between that
+# capacitance and the gates, and their noise partly drains into it
+# (the design note "Sizing", section Noise).
 proc ::cirfet::lna::nodes {side w y_gate y_out} {
-    foreach name {gm gmb gds1 cgs cgd cgb csb gm2 gds2 cx csd1 csd2} {
+    foreach name {gm gmb gds1 cgs cgd cgb csb gm2 gds2 cx csd1 csd2 rg} {
         set $name [dict get $side $name]
+    }
+    if {$rg <= 0} {
+        error "lna: the gate's series resistance rg is $rg, not above zero"
     }
     set y1 [c $gds1 [expr {$w * $csd1}]]
     set y2 [c 0 [expr {$w * $csd2}]]
     set ygs [c 0 [expr {$w * $cgs}]]
     set ygd [c 0 [expr {$w * $cgd}]]
     set ygb [c 0 [expr {$w * $cgb}]]
+    set yr [c [expr {1.0 / $rg}]]
     set ys [add [inv [dict get $side zs]] [c 0 [expr {$w * $csb}]]]
     set yx [c 0 [expr {$w * $cx}]]
-    set g [list [add $ygs $ygd $ygb $y_gate] [scale -1 $ygs] [scale -1 $ygd] [c 0]]
-    set s [list [sub [scale -1 $ygs] [c $gm]] [add $ygs $y1 [c [expr {$gm + $gmb}]] $ys] \
+    set h [list [add $yr $y_gate] [scale -1 $yr] [c 0] [c 0] [c 0]]
+    set g [list [scale -1 $yr] [add $ygs $ygd $ygb $yr] [scale -1 $ygs] [scale -1 $ygd] [c 0]]
+    set s [list [c 0] [sub [scale -1 $ygs] [c $gm]] [add $ygs $y1 [c [expr {$gm + $gmb}]] $ys] \
         [scale -1 $y1] [c 0]]
-    set x [list [sub [c $gm] $ygd] [sub [scale -1 $y1] [c [expr {$gm + $gmb}]]] \
+    set x [list [c 0] [sub [c $gm] $ygd] [sub [scale -1 $y1] [c [expr {$gm + $gmb}]]] \
         [add $ygd $yx $y1 $y2 [c [expr {$gm2 + $gds2}]]] [sub [c [expr {-$gds2}]] $y2]]
-    set d [list [c 0] [c 0] [sub [c [expr {-$gm2 - $gds2}]] $y2] [add [c $gds2] $y2 $y_out]]
-    set rows [list $g $s $x $d]
+    set d [list [c 0] [c 0] [c 0] [sub [c [expr {-$gm2 - $gds2}]] $y2] [add [c $gds2] $y2 $y_out]]
+    set rows [list $h $g $s $x $d]
     if {[dict exists $side wiring_matrix]} {
+        # the wiring's nodes g s x d at the equations' h s x d
+        set at {0 2 3 4}
         set wiring [dict get $side wiring_matrix]
         for {set i 0} {$i < 4} {incr i} {
             for {set j 0} {$j < 4} {incr j} {
-                lset rows $i $j [add [lindex $rows $i $j] [c 0 [expr {$w * [lindex $wiring $i $j]}]]]
+                set row [lindex $at $i]
+                set column [lindex $at $j]
+                lset rows $row $column [add [lindex $rows $row $column] \
+                    [c 0 [expr {$w * [lindex $wiring $i $j]}]]]
             }
         }
     }
@@ -482,7 +606,7 @@ proc ::cirfet::lna::device_impedance {design side frequency} {
     dict set side zs [c [dict get $side rbond] [expr {$w * [dict get $side ls]}]]
     set out [output_admittance $design $side $w]
     set open [nodes $side $w [c 0] [dict get $out y]]
-    set zdev [add [c [dict get $side rg]] [lindex $open 0 0]]
+    set zdev [lindex $open 0 0]
     set reactance [expr {$w * [dict get $side ls] - [imag $zdev]}]
     if {$reactance <= 0} {
         error "lna: the device input is not capacitive at $frequency Hz"
@@ -502,30 +626,30 @@ proc ::cirfet::lna::network {design side frequency} {
 
     # input: the device alone, then the ladder
     set open [nodes $side $w [c 0] [dict get $out y]]
-    set zdev [add [c [dict get $side rg]] [lindex $open 0 0]]
+    set zdev [lindex $open 0 0]
     set zin [port_impedance $design $zdev $w]
     set s11 [div [sub $zin [c $rs]] [add $zin [c $rs]]]
 
-    # with the ladder on the gate: current injected at g, for each source
-    set ygate [inv [dict get $z zth]]
+    # with the ladder on the line's head: current injected at h, for each
+    # source, the Norton form of its open-circuit voltage there
+    set ygate [inv [dict get $z zgext]]
     set matrix [nodes $side $w $ygate [dict get $out y]]
     set th [thevenin $z]
     set signal [mul [dict get $th source] $ygate]
-    set s21 [scale 2.0 [mul $signal [lindex $matrix 3 0] [dict get $out to_load]]]
+    set s21 [scale 2.0 [mul $signal [lindex $matrix 4 0] [dict get $out to_load]]]
 
     # reverse: the output port's EMF reaches d through C1 as the current
-    # that its Thevenin voltage at OUT drives into the branch, and the gate
-    # node's voltage returns through Rg, Cc and Lg to the input port
+    # that its Thevenin voltage at OUT drives into the branch, and the
+    # line's head returns it through Cc and Lg to the input port
     set drive [mul [dict get $out y_load] [scale [expr {1.0 / $rs}] [dict get $out z_out]]]
-    set v_gate [mul $drive [lindex $matrix 0 3]]
-    set v_outer [mul $v_gate [div [dict get $z zgext] [dict get $z zth]]]
+    set v_outer [mul $drive [lindex $matrix 0 4]]
     set v_port [mul $v_outer [div [dict get $z zbl] [add [dict get $z zbl] [dict get $z zcc]]] \
         [div [dict get $z za] [add [dict get $z za] [dict get $z zl]]]]
     set s12 [scale 2.0 $v_port]
 
     # output: what d sees without the load's branch, behind C1 and its
     # strap, beside the bottom plate at OUT
-    set y_rest [sub [inv [lindex $matrix 3 3]] [dict get $out y_load]]
+    set y_rest [sub [inv [lindex $matrix 4 4]] [dict get $out y_load]]
     set z_look [par [dict get $out z_plate] [add [dict get $out z_c1] [inv $y_rest]]]
     set s22 [div [sub $z_look [c $rs]] [add $z_look [c $rs]]]
 
@@ -551,40 +675,178 @@ proc ::cirfet::lna::figures {design side frequency temp} {
     set network [network $design $side $frequency]
     dict with network {}
     set rs [dict get $design source]
-    set from_gate [lindex $matrix 3 0]
+    set from_gate [lindex $matrix 4 0]
 
-    # noise at the drain node, in V^2/Hz
+    # noise at the drain node, in V^2/Hz, term by term
     set kelvin [expr {$temp + 273.15}]
     set kt [expr {4 * $boltzmann * $kelvin}]
     set lg [dict get $design lg_values]
     set wanted [expr {4 * $boltzmann * $reference * $rs * [mag [mul $signal $from_gate]] ** 2}]
-    set noise 0.0
+    set terms [dict create]
     foreach {key resistance} [list series [dict get $lg R] shunt_a [dict get $lg Rsub] \
             shunt_b [dict get $lg Rsub] bias [dict get $design rb]] {
-        set noise [expr {$noise + $kt * $resistance * [mag [mul [dict get $th $key] $ygate $from_gate]] ** 2}]
+        dict set terms $key [expr {$kt * $resistance * [mag [mul [dict get $th $key] $ygate $from_gate]] ** 2}]
     }
-    set noise [expr {$noise + $kt * [dict get $side rg] * [mag [mul $ygate $from_gate]] ** 2}]
-    set noise [expr {$noise + $kt * [dict get $side rbond] \
-        * [mag [mul [inv [dict get $z zs]] [lindex $matrix 3 1]]] ** 2}]
-    set channel [sub [lindex $matrix 3 1] [lindex $matrix 3 2]]
-    set noise [expr {$noise + $kt * $gamma * [dict get $side gm] * [mag $channel] ** 2}]
-    set cascode [sub [lindex $matrix 3 2] [lindex $matrix 3 3]]
-    set noise [expr {$noise + $kt * $gamma * [dict get $side gm2] * [mag $cascode] ** 2}]
-    set noise [expr {$noise + $kt * [real [dict get $out y_ld]] * [mag [lindex $matrix 3 3]] ** 2}]
+    # rg's EMF drives e / rg from h into g
+    dict set terms rg [expr {$kt / [dict get $side rg] \
+        * [mag [sub [lindex $matrix 4 1] [lindex $matrix 4 0]]] ** 2}]
+    dict set terms bond [expr {$kt * [dict get $side rbond] \
+        * [mag [mul [inv [dict get $z zs]] [lindex $matrix 4 2]]] ** 2}]
+    set channel [sub [lindex $matrix 4 2] [lindex $matrix 4 3]]
+    dict set terms m1 [expr {$kt * $gamma * [dict get $side gm] * [mag $channel] ** 2}]
+    set cascode [sub [lindex $matrix 4 3] [lindex $matrix 4 4]]
+    dict set terms m2 [expr {$kt * $gamma * [dict get $side gm2] * [mag $cascode] ** 2}]
+    dict set terms ld [expr {$kt * [real [dict get $out y_ld]] * [mag [lindex $matrix 4 4]] ** 2}]
+    set noise [tcl::mathop::+ {*}[dict values $terms]]
     set factor [expr {1 + $noise / $wanted}]
 
-    # third-order intercept of M1 at its gate-source voltage, referred to
-    # the available power of the source
-    set to_gate [mag [mul $signal [sub [lindex $matrix 0 0] [lindex $matrix 1 0]]]]
-    set gm3 [dict get $side gm3]
-    if {$gm3 == 0} {
-        set iip3 1e9
-    } else {
-        set amplitude [expr {sqrt(4.0 / 3 * abs([dict get $side gm] / $gm3))}]
-        set iip3 [expr {10 * log10(($amplitude / $to_gate) ** 2 / (8 * $rs) / 1e-3)}]
+    # each term as a share of the source's noise, F - 1 in parts
+    set shares [dict map {key value} $terms {expr {$value / $wanted}}]
+    return [dict create zin $zin s11 $s11 s21 $s21 s12 $s12 s22 $s22 factor $factor \
+        noise_shares $shares]
+}
+
+# Third-order intercept at the band centre in dBm of the differential
+# source, by Volterra series on the node equations. Each device's drain
+# current is a Taylor series in its gate-source (g), drain-source (d) and
+# source-bulk (b) voltages, whichever its taylor dict holds: M1's always,
+# and the cascode's where the side holds taylor_cascode. The products at
+# the tones' difference and at twice a tone are common-mode, so they return
+# through the common-mode half circuit, in which the balun holds the input
+# port at 0 V; there they mix with a tone again and add to the third-order
+# current. spacing is the tones' distance.
+proc ::cirfet::lna::intercept {design side frequency spacing} {
+    set rs [dict get $design source]
+    set tone [network $design $side $frequency]
+    set matrix [dict get $tone matrix]
+
+    # the devices: taylor dict, the nodes of their controlling voltages,
+    # and the nodes that their current leaves and enters (h g s x d)
+    set devices [list [list [dict get $side taylor] {g {1 2} d {3 2} b {2 -}} 3 2]]
+    if {[dict exists $side taylor_cascode]} {
+        lappend devices [list [dict get $side taylor_cascode] {g {- 3} d {4 3} b {3 -}} 4 3]
     }
 
-    return [dict create zin $zin s11 $s11 s21 $s21 s12 $s12 s22 $s22 factor $factor iip3 $iip3]
+    # node voltages for a unit EMF, and the output for a unit current of
+    # each device
+    set v [lmap i {0 1 2 3 4} {mul [dict get $tone signal] [lindex $matrix $i 0]}]
+    set out [lindex $v 4]
+    set first {}
+    foreach device $devices {
+        lassign $device taylor nodes from to
+        lappend first [device_controls $taylor $nodes $v]
+    }
+
+    # the common-mode node voltages of the second-order currents, at the
+    # difference and at the sum
+    set common [dict replace $side wiring_matrix [dict get $side wiring_common]]
+    set second {}
+    foreach f [list $spacing [expr {2.0 * $frequency}]] kind {difference sum} {
+        set w [expr {2 * acos(-1) * $f}]
+        set z [ladder $design $common $w 1e-6]
+        dict set common zs [dict get $z zs]
+        set y_out [dict get [output_admittance $design $common $w] y]
+        set m [nodes $common $w [inv [dict get $z zgext]] $y_out]
+        set injected [lrepeat 5 [c 0]]
+        foreach device $devices u $first {
+            lassign $device taylor nodes from to
+            set names [dict keys [dict filter $nodes script {key value} {dict exists $taylor $key}]]
+            if {$kind eq "difference"} {
+                set current [quadratic $taylor $names $u [lmap value $u {conj $value}]]
+            } else {
+                set current [scale 0.5 [quadratic $taylor $names $u $u]]
+            }
+            lset injected $from [sub [lindex $injected $from] $current]
+            lset injected $to [add [lindex $injected $to] $current]
+        }
+        set voltages [lmap row $m {
+            set sum [c 0]
+            foreach a $row b $injected {
+                set sum [add $sum [mul $a $b]]
+            }
+            set sum
+        }]
+        dict set second $kind $voltages
+    }
+
+    # each device's current at 2 f1 - f2, and the output that it drives
+    set product [c 0]
+    foreach device $devices u $first {
+        lassign $device taylor nodes from to
+        set names [dict keys [dict filter $nodes script {key value} {dict exists $taylor $key}]]
+        set conjugate [lmap value $u {conj $value}]
+        set at_difference [device_controls $taylor $nodes [dict get $second difference]]
+        set at_sum [device_controls $taylor $nodes [dict get $second sum]]
+        set current [add [scale 0.5 [cubic $taylor $names $u $u $conjugate]] \
+            [quadratic $taylor $names $u $at_difference] [quadratic $taylor $names $conjugate $at_sum]]
+        set product [add $product [mul $current [sub [lindex $matrix 4 $to] [lindex $matrix 4 $from]]]]
+    }
+    if {[mag $product] == 0} {
+        error "lna: the third-order product is zero at $frequency Hz"
+    }
+
+    # the EMF phasor A where the product's output equals the tone's:
+    # |out| A = |product| A^3; each side's EMF has the amplitude 2 A and
+    # 50 ohm, and the differential source twice the power
+    set phasor [expr {sqrt([mag $out] / [mag $product])}]
+    set power [expr {2 * (2 * $phasor) ** 2 / (8.0 * $rs)}]
+    return [expr {10 * log10($power / 1e-3)}]
+}
+
+# A device's controlling voltages from the node voltages h g s x d, for the
+# names of its taylor dict: nodes maps each name to its two nodes, - for
+# ground
+proc ::cirfet::lna::device_controls {taylor nodes v} {
+    set result {}
+    dict for {name pair} $nodes {
+        if {![dict exists $taylor $name]} {
+            continue
+        }
+        lassign $pair plus minus
+        set a [expr {$plus eq "-" ? [c 0] : [lindex $v $plus]}]
+        set b [expr {$minus eq "-" ? [c 0] : [lindex $v $minus]}]
+        lappend result [sub $a $b]
+    }
+    return $result
+}
+
+# The derivative of a taylor dict over the names at the positions given,
+# its key the names in the order g d b
+proc ::cirfet::lna::derivative {taylor names positions} {
+    set key [join [lmap i [lsort -integer [lmap p $positions {lsearch {g d b} [lindex $names $p]}]] {
+        lindex {g d b} $i}] ""]
+    if {![dict exists $taylor $key]} {
+        error "lna: the taylor dict has no derivative $key"
+    }
+    return [dict get $taylor $key]
+}
+
+# a^T H b of two vectors of controlling voltages with the second derivatives
+proc ::cirfet::lna::quadratic {taylor names a b} {
+    set sum [c 0]
+    set n [llength $names]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} {
+            set sum [add $sum [scale [derivative $taylor $names [list $i $j]] \
+                [mul [lindex $a $i] [lindex $b $j]]]]
+        }
+    }
+    return $sum
+}
+
+# The third derivatives over three vectors of controlling voltages
+proc ::cirfet::lna::cubic {taylor names a b c} {
+    set sum [c 0]
+    set n [llength $names]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} {
+            for {set k 0} {$k < $n} {incr k} {
+                set sum [add $sum [scale [derivative $taylor $names [list $i $j $k]] \
+                    [mul [lindex $a $i] [lindex $b $j] [lindex $c $k]]]]
+            }
+        }
+    }
+    return $sum
 }
 
 proc ::cirfet::lna::db {value} {

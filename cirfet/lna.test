@@ -71,6 +71,30 @@ test lna-2.2 {a source EMF sees the plain divider at the gate when nothing shunt
     list [same [dict get $th source] 1 0 1e-9] [expr {[mag [dict get $th bias]] < 1e-20}]
 } -result {1 1}
 
+# Rsub's EMF at the gate end sits in Lg's own shunt zsa, which the input's
+# shunt parallels in zsb. By nodes: its current e / zsa into B, whose four
+# branches are zsa, the input's shunt, Lg with the source, and Cc with Rb;
+# the gate sees V_B rb / (zcc + rb).
+test lna-2.3 {the gate end's substrate EMF by a nodal solve of B, beside the input's shunt} -body {
+    set zsa [c 100 -200]
+    set zin_shunt [c 0 -500]
+    set rs [c 50]
+    set zl [c 5 130]
+    set zcc [c 0 -15]
+    set rb [c 20000]
+    set zsb [par $zsa $zin_shunt]
+    set za [par $rs $zsa]
+    set zbl [par $zsb [add $zl $za]]
+    set z [dict create rs $rs zsa $zsa zsb $zsb zl $zl zcc $zcc rb $rb resistor $rb za $za zbl $zbl \
+        zgl [add $zcc $zbl]]
+    set y_b [add [inv $zsa] [inv $zin_shunt] [inv [add $zl $za]] [inv [add $zcc $rb]]]
+    set v_b [div [inv $zsa] $y_b]
+    set v_gate [mul $v_b [div $rb [add $zcc $rb]]]
+    set shunt_b [dict get [cirfet::lna::thevenin $z] shunt_b]
+    list [same $shunt_b [real $v_gate] [imag $v_gate] 1e-12] \
+        [expr {[mag [sub $shunt_b [mul [div [add $za $zl] [add $za $zl $zsb]] [div $rb [add $zbl $zcc $rb]]]]] > 0.01}]
+} -result {1 1}
+
 # the resonance and real part as the plan writes them
 
 test lna-3.1 {resonance of Lg + Ls with Cin and Cc in series} -body {
@@ -235,33 +259,67 @@ test lna-6.10 {a side whose pair lacks a coupling the gate formula needs fails} 
     cirfet::lna::side [dict replace $side_design pair $pair_short] $side_point
 } -returnCodes error -match glob -result {*pair's wiring has no cross g x*}
 
-# The matrix enters the node equations as jw C: a rail at g is an admittance
-# at the gate, one at d an admittance of the load, own {g x} a larger Cgd
-# and own {g s} a larger Cgs.
-test lna-6.11 {the node equations with the wiring matrix against the same wiring as elements} -body {
+# The matrix enters the node equations as jw C at the gate line's head h,
+# not at the gates: inverting the equations' inverse gives the admittance
+# matrix back, and the wiring adds jw C exactly where its nets sit (the
+# wiring's g, s, x, d at the equations' h, s, x, d), a rail at g to the
+# head's diagonal, own {g x} and own {g s} between the head and x or s.
+test lna-6.11 {the node equations with the wiring matrix: jw C at h s x d, nothing at the gates} -body {
     set side [cirfet::lna::side $side_design $side_point]
     dict set side zs [c 5 20]
     set w [expr {2 * acos(-1) * 5.25e9}]
     set y_gate [c 0.001 0.002]
     set y_out [c 0.002 -0.001]
-    dict set side wiring_matrix [cirfet::lna::wiring_matrix {rail {g 30e-15 s 0.0 x 0.0 d 50e-15}
-        same {g 0.0 s 0.0 x 0.0 d 0.0} own {{g x} 20e-15 {g s} 70e-15} cross {}}]
-    set with [cirfet::lna::nodes $side $w $y_gate $y_out]
-    set plain [dict remove $side wiring_matrix]
-    dict set plain cgd [expr {[dict get $side cgd] + 20e-15}]
-    dict set plain cgs [expr {[dict get $side cgs] + 70e-15}]
-    set without [cirfet::lna::nodes $plain $w [add $y_gate [c 0 [expr {$w * 30e-15}]]] \
-        [add $y_out [c 0 [expr {$w * 50e-15}]]]]
+    set wiring {rail {g 30e-15 s 0.0 x 0.0 d 50e-15}
+        same {g 0.0 s 0.0 x 0.0 d 0.0} own {{g x} 20e-15 {g s} 70e-15} cross {}}
+    dict set side wiring_matrix [cirfet::lna::wiring_matrix $wiring]
+    set with [cirfet::lna::inverse [cirfet::lna::nodes $side $w $y_gate $y_out]]
+    set without [cirfet::lna::inverse [cirfet::lna::nodes [dict remove $side wiring_matrix] $w $y_gate $y_out]]
+    # expected jw C in fF at h g s x d
+    set expected {{120 0 -70 -20 0} {0 0 0 0 0} {-70 0 70 0 0} {-20 0 0 20 0} {0 0 0 0 50}}
     set ok 1
-    foreach row_a $with row_b $without {
-        foreach a $row_a b $row_b {
-            if {[mag [sub $a $b]] > 1e-9 * [mag $b] + 1e-12} {
+    foreach row_a $with row_b $without row_c $expected {
+        foreach a $row_a b $row_b value $row_c {
+            if {[mag [sub [sub $a $b] [c 0 [expr {$w * $value * 1e-15}]]]] > 1e-9} {
                 set ok 0
             }
         }
     }
     set ok
 } -result 1
+
+# The gates sit behind rg from the head: with no wiring, the head's own
+# impedance is rg plus what the gates alone present, for an open ladder.
+test lna-6.12 {the head's impedance is rg in series with the gates' own} -body {
+    set side [dict remove [cirfet::lna::side $side_design $side_point] wiring_matrix]
+    dict set side zs [c 5 20]
+    set w [expr {2 * acos(-1) * 5.25e9}]
+    set y_out [c 0.002 -0.001]
+    set open [cirfet::lna::nodes $side $w [c 0] $y_out]
+    dict set side rg 1e-6
+    set short [cirfet::lna::nodes $side $w [c 0] $y_out]
+    same [sub [lindex $open 0 0] [lindex $short 0 0]] [expr {15.5 - 1e-6}] 0 1e-6
+} -result 1
+
+test lna-6.13 {an rg of zero or below fails} -body {
+    set side [cirfet::lna::side $side_design $side_point]
+    dict set side zs [c 5 20]
+    dict set side rg 0
+    cirfet::lna::nodes $side 3e10 [c 0] [c 0.002]
+} -returnCodes error -match glob -result {*rg is 0*}
+
+# In common mode the other side's nets move with this side's, so a
+# capacitor to the same net drops out and a cross one couples as an own
+# one: by hand, gg = rail 1 + own{g s} 2 + cross{g s} 16 + own{g x} 4 +
+# cross{g x} 8 = 31, gs = -2 - 16, gx = -4 - 8, xd = -6 - 7.
+test lna-6.14 {the wiring matrix in common mode, by hand} -body {
+    lmap row [cirfet::lna::wiring_matrix [dict get $side_design pair] common] {
+        lmap value $row {format %.2f [expr {$value * 1e15}]}}
+} -result {{31.00 -18.00 -12.00 0.00} {-18.00 18.00 0.00 0.00} {-12.00 0.00 25.00 -13.00} {0.00 0.00 -13.00 16.00}}
+
+test lna-6.15 {a wiring mode that is neither differential nor common fails} -body {
+    cirfet::lna::wiring_matrix [dict get $side_design pair] even
+} -returnCodes error -match glob -result {*no wiring mode 'even'*}
 
 # the output node with the output fixture's parts
 
@@ -409,5 +467,101 @@ test lna-8.3 {the figures and the two-port agree on S11, S21 and S12} -body {
         [expr {[dict get $figures s21] eq [lindex $s 1 0]}] [expr {[dict get $figures s22] eq [lindex $s 1 1]}] \
         [expr {[mag [lindex $s 1 0]] > 10 * [mag [lindex $s 0 1]]}]
 } -result {1 1 1 1 1}
+
+# the noise figure's terms and the intercept
+
+test lna-8.4 {the noise terms' shares sum to F - 1} -body {
+    set figures [cirfet::lna::figures $port_design [port_side] 5.25e9 27]
+    set sum [tcl::mathop::+ {*}[dict values [dict get $figures noise_shares]]]
+    list [near $sum [expr {[dict get $figures factor] - 1}] 1e-12] [lsort [dict keys [dict get $figures noise_shares]]]
+} -result {1 {bias bond ld m1 m2 rg series shunt_a shunt_b}}
+
+# A cubic ID in VGS, VDS and VSB about 0.7, 0.5 and 0.4 V, read through
+# the tables' lookup: central differences give its second and third
+# derivatives exactly, whatever the steps.
+proc with_polynomial {script} {
+    rename ::cirfet::lna::unit ::cirfet::lna::unit_kept
+    proc ::cirfet::lna::unit {tables quantity vgs vds vsb} {
+        set g [expr {$vgs - 0.7}]
+        set d [expr {$vds - 0.5}]
+        set b [expr {$vsb - 0.4}]
+        expr {1e-4 + 2e-3 * $g + 3e-3 * $g ** 2 - 4e-3 * $g ** 3 + 5e-4 * $d - 6e-4 * $d ** 2
+            + 7e-4 * $d ** 3 + 8e-4 * $g * $d - 9e-4 * $g ** 2 * $d + 1.1e-3 * $g * $d ** 2
+            + 2e-4 * $b + 3e-4 * $b ** 2 + 4e-4 * $g * $b + 5e-4 * $g ** 2 * $b - 6e-4 * $g * $d * $b
+            + 7e-4 * $d * $b ** 2}
+    }
+    set code [catch {uplevel 1 $script} result options]
+    rename ::cirfet::lna::unit {}
+    rename ::cirfet::lna::unit_kept ::cirfet::lna::unit
+    return -options $options $result
+}
+set polynomial_tables {main {grid {VDS {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9} VSB {0 0.25 0.5 0.75}}}}
+
+test lna-9.1 {the Taylor series of a cubic ID, second and third order exact} -body {
+    with_polynomial {
+        set t [cirfet::lna::taylor $::polynomial_tables 0.7 0.5 0.4 1]
+    }
+    set expected {gg 6e-3 gd 8e-4 gb 4e-4 dd -1.2e-3 db 0 bb 6e-4 ggg -2.4e-2 ggd -1.8e-3 ggb 1e-3
+        gdd 2.2e-3 gdb -6e-4 gbb 0 ddd 4.2e-3 ddb 0 dbb 1.4e-3 bbb 0}
+    set result {}
+    dict for {key value} $expected {
+        lappend result [expr {abs([dict get $t $key] - $value) <= 1e-9}]
+    }
+    list [lsort -unique $result] [llength [dict keys $t]]
+} -result {1 19}
+
+test lna-9.2 {M1's series has no VSB, and a bias at the grid's edge fails} -body {
+    with_polynomial {
+        set keys [lsort [dict keys [cirfet::lna::taylor $::polynomial_tables 0.7 0.5]]]
+        set low [catch {cirfet::lna::taylor $::polynomial_tables 0.7 0.05} message]
+        set body [catch {cirfet::lna::taylor $::polynomial_tables 0.7 0.5 0 1} body_message]
+    }
+    list $keys $low $message $body $body_message
+} -result {{d dd ddd g gd gdd gg ggd ggg} 1 {lna: VDS 0.05 V lies at or beyond the tables' grid} 1 {lna: VSB 0 V lies at or beyond the tables' grid}}
+
+# M1 with a third-order term alone: the product is 0.5 ggg |u|^2 u times
+# the drain's transfer to d, and the tone's output the EMF's, so by hand
+# A^2 = |out| / (0.5 |ggg| |u|^3 |from_drain|) and the two sides' power
+# 2 (2 A)^2 / (8 50 ohm).
+test lna-9.3 {a third-order term alone gives the intercept of the classical formula} -body {
+    set side [dict merge [port_side] {taylor {g 0.0 d 0.0 gg 0.0 gd 0.0 dd 0.0 ggg 0.05 ggd 0.0 gdd 0.0 ddd 0.0}}]
+    set network [cirfet::lna::network $port_design $side 5.25e9]
+    set m [dict get $network matrix]
+    set signal [dict get $network signal]
+    set u [mag [mul $signal [sub [lindex $m 1 0] [lindex $m 2 0]]]]
+    set out [mag [mul $signal [lindex $m 4 0]]]
+    set from_drain [mag [sub [lindex $m 4 2] [lindex $m 4 3]]]
+    set phasor_squared [expr {$out / (0.5 * 0.05 * $u ** 3 * $from_drain)}]
+    set expected [expr {10 * log10(2 * 4 * $phasor_squared / 400.0 / 1e-3)}]
+    near [cirfet::lna::intercept $port_design $side 5.25e9 20e6] $expected 1e-9
+} -result 1
+
+# third order alone: 3 dB less for twice the term, either sign; second
+# order alone: 6 dB less for twice the term, since it acts squared
+test lna-9.4 {the intercept scales as the terms do, whatever their sign} -body {
+    set zero {g 0.0 d 0.0 gg 0.0 gd 0.0 dd 0.0 ggg 0.0 ggd 0.0 gdd 0.0 ddd 0.0}
+    set result {}
+    foreach {key value} {ggg 0.05 gg 0.02} {
+        set one [cirfet::lna::intercept $port_design [dict merge [port_side] \
+            [list taylor [dict replace $zero $key $value]]] 5.25e9 20e6]
+        set two [cirfet::lna::intercept $port_design [dict merge [port_side] \
+            [list taylor [dict replace $zero $key [expr {2 * $value}]]]] 5.25e9 20e6]
+        set negative [cirfet::lna::intercept $port_design [dict merge [port_side] \
+            [list taylor [dict replace $zero $key [expr {-$value}]]]] 5.25e9 20e6]
+        lappend result [format %.3f [expr {$one - $two}]] [near $one $negative 1e-9]
+    }
+    set result
+} -result {3.010 1 6.021 1}
+
+test lna-9.5 {a cascode series adds its product, and a series of zeros fails} -body {
+    set zero {g 0.0 d 0.0 gg 0.0 gd 0.0 dd 0.0 ggg 0.0 ggd 0.0 gdd 0.0 ddd 0.0}
+    set side [dict merge [port_side] [list taylor [dict replace $zero ggg 0.05]]]
+    set alone [cirfet::lna::intercept $port_design $side 5.25e9 20e6]
+    set with [cirfet::lna::intercept $port_design [dict merge $side [list taylor_cascode \
+        [dict replace $zero ggg 0.05]]] 5.25e9 20e6]
+    list [expr {abs($with - $alone) > 0.1}] \
+        [catch {cirfet::lna::intercept $port_design [dict merge [port_side] [list taylor $zero]] 5.25e9 20e6} message] \
+        $message
+} -result {1 1 {lna: the third-order product is zero at 5.25e9 Hz}}
 
 cleanupTests

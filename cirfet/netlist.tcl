@@ -155,8 +155,8 @@ proc ::cirfet::netlist::band_text {band} {
 }
 
 # The LVS schematic of one pair fixture, its unit subckt included
-proc ::cirfet::netlist::fixture {name n1 n2 command} {
-    set sizing [dict create units [dict create m1 $n1 m2 $n2 mb 1 mbc 1]]
+proc ::cirfet::netlist::fixture {name n1 n2 command {mirror 1}} {
+    set sizing [dict create units [dict create m1 $n1 m2 $n2 mb $mirror mbc $mirror]]
     return "* made by $command\n* $name: the pair tiled at $n1 input and $n2 cascode units a side\n\n[unit_subckt]\n\n[pair $sizing $name]\n"
 }
 

@@ -44,6 +44,8 @@ namespace eval ::cirfet::pair {
     variable fixtures {8 8 16 16 32 32 64 64 128 128 256 256 8 4 16 8 32 16 64 32 128 64 256 128 8 2 16 4 32 8 64 16 128 32 256 64}
     variable fixture_unit_current 0.14e-3
     variable fixture_side_current 5e-3
+    # the mirror's units in every fixture, the sizer's least reference
+    variable fixture_mirror_units 2
     variable ring_margin 1.2
     variable strap_room 1.6
 
@@ -188,9 +190,11 @@ proc ::cirfet::pair::fixture_list {} {
     variable fixtures
     variable fixture_unit_current
     variable fixture_side_current
+    variable fixture_mirror_units
     set result {}
     foreach {n1 n2} $fixtures {
-        lappend result [list lna_pair_${n1}_$n2 $n1 $n2 [expr {min($n1 * $fixture_unit_current, $fixture_side_current)}]]
+        lappend result [list lna_pair_${n1}_$n2 $n1 $n2 \
+            [expr {min($n1 * $fixture_unit_current, $fixture_side_current)}] $fixture_mirror_units]
     }
     return $result
 }

@@ -27,6 +27,12 @@ namespace eval ::cirfet::sizer {
     # replica mirror: reference current sought, and the cascode's share
     variable reference 200e-6
 
+    # Mb has two units at least, because one unit spread the proof design's
+    # supply current by 3.8% sigma over 40 fixed-seed mismatch samples at
+    # tt 0 C on its extracted core, and two by 2.7%. The reference current
+    # grows with the units, each at the density's current.
+    variable least_reference_units 2
+
     # the tables' own temperature for the nominal bias
     variable nominal {tt 27}
 
@@ -43,6 +49,10 @@ namespace eval ::cirfet::sizer {
     variable zin_tolerance 0.10
     variable zin_readings {re_zin_model}
     variable headroom 0.050
+
+    # the supply's range around the design's VDD over which the headroom
+    # holds at the ss corners, that of the crossings
+    variable supply_tolerance 0.05
 
     # kit devices around the pair, in um; a MIM square of side s holds
     # 1.5 fF/um^2 and 40 aF/um of its edge, as the kit's cap_cmim model
@@ -222,10 +232,14 @@ proc ::cirfet::sizer::rg_at_centre {root design tables} {
 # reference current, and at each corner the mirror's solution
 proc ::cirfet::sizer::bias {inputs density} {
     variable reference
+    variable least_reference_units
+    if {![string is integer -strict $least_reference_units] || $least_reference_units < 1} {
+        error "sizer: least_reference_units is '$least_reference_units', not a whole number of 1 or more"
+    }
     set nominal [dict get $inputs nominal]
     set vgs [::cirfet::lna::vgs_at_density $nominal $density]
     set id [::cirfet::lna::replica $nominal ID $vgs]
-    set nb [expr {max(1, round($reference / $id))}]
+    set nb [expr {max($least_reference_units, round($reference / $id))}]
     lassign [::cirfet::lna::mirror_node $nominal $vgs $nb $nb] vx current inside
     if {!$inside} {
         error "sizer: at $density S/A the nominal mirror settles beyond the tables"
@@ -252,13 +266,16 @@ proc ::cirfet::sizer::points {inputs bias ratio} {
 # The operating points of n1 units of M1 whose sources sit behind
 # resistance at DC: one Newton step from the mirror's gate voltage, which
 # leaves an error of the order of (n1 gm R)^2 of the drop, some 0.1 mV here.
+# The mirror's own sources sit rise above ground, from the reference
+# current through VSS's spread, and lift its gate and M1's with them.
 # vgs_gate keeps the gate-to-port voltage that the prediction check reads.
-proc ::cirfet::sizer::degenerate {inputs bias points n1 resistance} {
+proc ::cirfet::sizer::degenerate {inputs bias points n1 resistance {rise 0.0}} {
     set result [dict create]
     dict for {name point} $points {
-        set gate [dict get $bias corners $name vgs]
-        set drop [expr {$n1 * [dict get $point id] * $resistance}]
-        set vgs [expr {$gate - $drop / (1 + $n1 * [dict get $point m1 gm] * $resistance)}]
+        set gate [expr {[dict get $bias corners $name vgs] + $rise}]
+        set gm [dict get $point m1 gm]
+        set drop [expr {$n1 * ([dict get $point id] + $gm * $rise) * $resistance}]
+        set vgs [expr {$gate - $drop / (1 + $n1 * $gm * $resistance)}]
         set shifted [::cirfet::lna::point [dict get $inputs corners $name] $vgs [dict get $point ratio]]
         dict set shifted vx [dict get $point vx]
         dict set shifted vgs_gate $gate
@@ -352,6 +369,52 @@ proc ::cirfet::sizer::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# M1's and M2's VDS over VDSsat at a corner, as the devices in the core
+# see them. The cascode's source sits where the tables put M1's drain, a
+# little lower for Ld's DC drop on M2's drain; M1's drain lies below it by
+# the cascode node's drop across its wiring, and M1's source above ground
+# by the source's spread and the bond wires. At the ss corners the margins
+# are read at the low end of the supply's range as well: M1's drain
+# follows VDD through M2's gate, less what the body effect gives back, and
+# M2's margin falls only by that share, so the low end binds. A cascode
+# node that the tables can't solve there gives no margin at all.
+proc ::cirfet::sizer::margins {inputs sizing name point wires} {
+    variable supply_tolerance
+    set design [dict get $inputs design]
+    set vdd [dict get $design vdd]
+    set n1 [dict get $sizing units m1]
+    set id [expr {$n1 * [dict get $point id]}]
+    set ld_drop [expr {$id * [dict get $sizing ld_values R]}]
+    set source [expr {$id * ([dict get $sizing pair source] + [dict get $sizing bond R] / double($wires))}]
+    if {![dict exists $sizing pair cascode]} {
+        error "sizer: the pair's wiring holds no cascode node drop"
+    }
+    set cascode [dict get $sizing pair cascode]
+    set result [dict create]
+    set supplies [list {} $vdd]
+    if {[dict get $inputs corners $name process] eq "ss"} {
+        lappend supplies _low [expr {$vdd * (1 - $supply_tolerance)}]
+    }
+    foreach {suffix supply} $supplies {
+        set at $point
+        if {$supply != [dict get $inputs corners $name vdd] && [catch {::cirfet::lna::point \
+                [dict get $inputs corners $name] [dict get $point vgs] [dict get $point ratio] $supply} at]} {
+            dict set result vds1_device$suffix 0.0
+            dict set result m1_margin$suffix 0.0
+            dict set result m2_margin$suffix 0.0
+            continue
+        }
+        set m2 [dict get $at m2]
+        set upper [expr {[dict get $at vds1] - $ld_drop * [dict get $m2 gds] \
+            / ([dict get $m2 gm] + [dict get $m2 gmb] + [dict get $m2 gds])}]
+        set vds1 [expr {$upper - $id * $cascode - $source}]
+        dict set result vds1_device$suffix $vds1
+        dict set result m1_margin$suffix [expr {$vds1 - [dict get $at m1 VDSsat]}]
+        dict set result m2_margin$suffix [expr {$supply - $ld_drop - $upper - [dict get $m2 VDSsat]}]
+    }
+    return $result
+}
+
 # A whole candidate: element values from the mean of the corners, then the
 # predicted figures at every corner. A quick candidate stops at the first
 # corner that misses a row, so its figures may be partial.
@@ -375,8 +438,12 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
 
     # M1's current through the source's spread and the bond wires raises its
     # source at DC, which the mirror's gate voltage does not see
+    if {![dict exists $sizing pair mirror]} {
+        error "sizer: the pair's wiring holds no spread of VSS at the mirror"
+    }
     set points [degenerate $inputs $bias $points $n1 \
-        [expr {[dict get $sizing pair source] + [dict get $bond R] / double($wires)}]]
+        [expr {[dict get $sizing pair source] + [dict get $bond R] / double($wires)}] \
+        [expr {[dict get $bias ibias] * [dict get $sizing pair mirror]}]]
 
     # sides at each corner, and the element values from their mean
     set cins {}
@@ -454,6 +521,7 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         set point [dict get $points $name]
         set current [expr {2 * $n1 * [dict get $point id] + [dict get $bias ibias]}]
         set ld_drop [expr {$n1 * [dict get $point id] * [dict get $sizing ld_values R]}]
+        set margins [margins $inputs $sizing $name $point $wires]
         dict set sizing corners $name [dict create \
             vgs [dict get $point vgs_gate] vgs_device [dict get $point vgs] \
             vgs_mb [dict get $point vgs_gate] vx [dict get $point vx] \
@@ -469,10 +537,9 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
             f_res_intrinsic [::cirfet::lna::resonance [local $inputs $sizing $name] \
                 [dict replace $side cin [expr {$n1 * [dict get $point m1 Cgs]}]]] \
             idd_ma [expr {1e3 * $current}] \
-            m1_margin [expr {[dict get $point vds1] - [dict get $point m1 VDSsat]}] \
-            m2_margin [expr {[dict get $design vdd] - $ld_drop - [dict get $point vds1] - [dict get $point m2 VDSsat]}] \
             vds1 [dict get $point vds1] vds1_cascode [dict get $point vds1_cascode] \
             miller [dict get $point miller]]
+        dict set sizing corners $name [dict merge [dict get $sizing corners $name] $margins]
     }
     if {$quick && [llength [misses $inputs $sizing]]} {
         return $sizing
@@ -511,7 +578,11 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         dict set sizing corners $name s12_max_db $s12
         dict set sizing corners $name nf_max_db $nf
         dict set sizing corners $name s21_db [::cirfet::lna::db [::cirfet::complex::mag [dict get $centre s21]]]
-        dict set sizing corners $name iip3_dbm [dict get $centre iip3]
+        lassign [::cirfet::design::tones $band] tone_low tone_high
+        set nonlinear [dict merge $side [::cirfet::lna::device_taylors [dict get $inputs corners $name] \
+            [dict get $points $name] $n1 $n2]]
+        dict set sizing corners $name iip3_dbm [::cirfet::lna::intercept $local $nonlinear $f0 \
+            [expr {$tone_high - $tone_low}]]
         if {$quick && [llength [misses $inputs $sizing]]} {
             return $sizing
         }
@@ -624,8 +695,10 @@ proc ::cirfet::sizer::misses {inputs sizing} {
     return [concat $misses [invariant_misses $inputs $sizing]]
 }
 
-# The first three invariants of the plan, on the effective-Cin reading
-proc ::cirfet::sizer::invariant_misses {inputs sizing} {
+# The first three invariants of the plan, on the effective-Cin reading;
+# the headroom at the ss corners at each supply of the suffixes, the
+# design's VDD ("") and the low end of the range (_low)
+proc ::cirfet::sizer::invariant_misses {inputs sizing {supplies {{} _low}}} {
     variable zin_tolerance
     variable zin_readings
     variable headroom
@@ -653,9 +726,11 @@ proc ::cirfet::sizer::invariant_misses {inputs sizing} {
         }
         if {[dict get $inputs corners $name process] eq "ss"} {
             foreach device {m1 m2} {
-                set margin [dict get $values ${device}_margin]
-                if {$margin < $headroom} {
-                    lappend misses [list ${device}_margin $margin $headroom $name]
+                foreach suffix $supplies {
+                    set margin [dict get $values ${device}_margin$suffix]
+                    if {$margin < $headroom} {
+                        lappend misses [list ${device}_margin$suffix $margin $headroom $name]
+                    }
                 }
             }
         }
@@ -936,7 +1011,7 @@ proc ::cirfet::sizer::sizing_text {sizing command} {
         "current         [g [worst_id $sizing]]"]
     set pair {}
     dict for {part values} [dict get $sizing pair] {
-        if {$part in {gate source}} {
+        if {$part in {gate source cascode mirror}} {
             lappend pair $part [g $values]
         } else {
             lappend pair $part [dict map {key value} $values {g $value}]

@@ -21,7 +21,8 @@ proc inputs {} {
 }
 
 proc corner {args} {
-    return [dict merge {re_zin 50.0 re_zin_model 50.0 f_res 5.25e9 m1_margin 0.2 m2_margin 0.4} $args]
+    return [dict merge {re_zin 50.0 re_zin_model 50.0 f_res 5.25e9 m1_margin 0.2 m2_margin 0.4
+        m1_margin_low 0.15 m2_margin_low 0.4} $args]
 }
 
 proc flagged {ss {tt {}}} {
@@ -60,9 +61,59 @@ test sizer-1.7 {margins are held at the ss corners only} -body {
 } -result {}
 
 test sizer-1.8 {a corner without figures yet is judged on what it has} -body {
-    set sizing [dict create corners [dict create ss_85c {m1_margin 0.2 m2_margin 0.4}]]
+    set sizing [dict create corners [dict create ss_85c {m1_margin 0.2 m2_margin 0.4
+        m1_margin_low 0.15 m2_margin_low 0.4}]]
     cirfet::sizer::invariant_misses [inputs] $sizing
 } -result {}
+
+# the headroom at the low end of the supply's range, 1.14 V for 1.2 V
+test sizer-1.9 {margins of 50.1 mV at the low supply hold and of 49.9 mV fail at ss} -body {
+    list [flagged {m1_margin_low 0.0501}] [flagged {m1_margin_low 0.0499}] \
+        [flagged {m2_margin_low 0.0501}] [flagged {m2_margin_low 0.0499}] \
+        [flagged {} {m1_margin_low 0.01 m2_margin_low 0.01}]
+} -result {{} m1_margin_low {} m2_margin_low {}}
+
+test sizer-1.10 {an ss corner without its low-supply margin fails, unless only the design's VDD is held} -body {
+    set sizing [dict create corners [dict create ss_85c {m1_margin 0.2 m2_margin 0.4}]]
+    list [catch {cirfet::sizer::invariant_misses [inputs] $sizing}] \
+        [cirfet::sizer::invariant_misses [inputs] $sizing {{}}] \
+        [lmap miss [cirfet::sizer::invariant_misses [inputs] [dict create corners \
+            [dict create ss_85c [corner m1_margin_low 0.01]]] {{}}] {lindex $miss 0}]
+} -result {1 {} {}}
+
+# M1's and M2's margins by hand at tt, 16 units of 100 uA each through Ld's
+# 10 ohm, the source's 1.5 ohm and a bond wire's 0.2 ohm, and a cascode
+# node of 2 ohm: Ld drops 16 mV, which moves the cascode's source down by
+# 16 mV gds / (gm + gmb + gds) = 0.64 mV to 0.44936 V, and M1's drain lies
+# 3.2 mV below it and its source 2.72 mV above ground: M1 0.44344 - 0.2,
+# M2 1.2 - 0.016 - 0.44936 - 0.22 V.
+set margin_point {id 1e-4 vds1 0.45 vgs 0.7 ratio 1.0 m1 {VDSsat 0.2}
+    m2 {gm 2e-3 gmb 4e-4 gds 1e-4 VDSsat 0.22}}
+set margin_sizing {units {m1 16 m2 16} ld_values {R 10.0} pair {source 1.5 cascode 2.0} bond {R 0.2}}
+set margin_inputs {design {vdd 1.2} corners {tt_0c {process tt vdd 1.2}}}
+
+test sizer-1.11 {M1's and M2's margins with the drops of Ld, the cascode node and the source, by hand} -body {
+    set margins [cirfet::sizer::margins $margin_inputs $margin_sizing tt_0c $margin_point 1]
+    list [near [dict get $margins vds1_device] 0.44344] [near [dict get $margins m1_margin] 0.24344] \
+        [near [dict get $margins m2_margin] 0.51464] [lsort [dict keys $margins]]
+} -result {1 1 1 {m1_margin m2_margin vds1_device}}
+
+test sizer-1.12 {a pair without the cascode node's drop fails} -body {
+    cirfet::sizer::margins $margin_inputs [dict replace $margin_sizing pair {source 1.5}] tt_0c $margin_point 1
+} -returnCodes error -match glob -result {*no cascode node drop*}
+
+# At ss the margins are read at 1.14 V as well: M1's drain follows VDD
+# through M2's gate, less what M2's lower source gives back through the
+# body effect (51 mV of the 60 here), and M2's margin falls by that share.
+test sizer-1.13 {at ss 85 C M1 loses 45 to 60 mV at 1.14 V, M2 less than 10 mV} -body {
+    set tables [cirfet::lna::corner_tables [file join $root build tables] ss 85]
+    set point [cirfet::lna::point $tables 0.74 1.0]
+    set inputs [dict create design {vdd 1.2} corners [dict create ss_85c [dict merge $tables {process ss}]]]
+    set margins [cirfet::sizer::margins $inputs $margin_sizing ss_85c $point 1]
+    set m1 [expr {1000 * ([dict get $margins m1_margin] - [dict get $margins m1_margin_low])}]
+    set m2 [expr {1000 * abs([dict get $margins m2_margin] - [dict get $margins m2_margin_low])}]
+    list [expr {$m1 > 45 && $m1 < 60}] [expr {$m2 < 10}]
+} -result {1 1}
 
 # the rows, with the worst corner picked in both orders
 
@@ -619,5 +670,89 @@ test sizer-9.8 {a walk that reaches the last count within the budget names the f
 } -cleanup {
     set ::cirfet::sizer::first_units $saved
 } -result 256
+
+# the replica mirror's reference device, on the built tables
+
+proc mirror_inputs {} {
+    if {![info exists ::mirror_inputs]} {
+        set tables [file join $::root build tables]
+        set ::mirror_inputs [dict create nominal [cirfet::lna::corner_tables $tables tt 27] corners [dict create \
+            tt_0c [cirfet::lna::corner_tables $tables tt 0] ff_85c [cirfet::lna::corner_tables $tables ff 85]]]
+    }
+    return $::mirror_inputs
+}
+
+# the nominal unit's current at a density
+proc unit_current {density} {
+    set nominal [dict get [mirror_inputs] nominal]
+    return [cirfet::lna::replica $nominal ID [cirfet::lna::vgs_at_density $nominal $density]]
+}
+
+# Mb's and Mbc's units at 7 S/A for a reference of share times the unit's
+# current, with a least count of least
+proc mirror_units {share least} {
+    set saved [list $::cirfet::sizer::reference $::cirfet::sizer::least_reference_units]
+    set ::cirfet::sizer::reference [expr {$share * [unit_current 7.0]}]
+    set ::cirfet::sizer::least_reference_units $least
+    try {
+        set bias [cirfet::sizer::bias [mirror_inputs] 7.0]
+    } finally {
+        lassign $saved ::cirfet::sizer::reference ::cirfet::sizer::least_reference_units
+    }
+    return [list [dict get $bias nb] [dict get $bias nbc]]
+}
+
+test sizer-10.1 {Mb has two units at the least: 1.49 unit currents rise to two, 1.51 and 2.49 give two, 2.51 three} -body {
+    list [mirror_units 1.49 2] [mirror_units 1.51 2] [mirror_units 2.49 2] [mirror_units 2.51 2]
+} -result {{2 2} {2 2} {2 2} {3 3}}
+
+test sizer-10.2 {a least count of one keeps the rounded count, and of three lifts 2.49 unit currents} -body {
+    list [mirror_units 1.49 1] [mirror_units 2.49 3] [mirror_units 3.51 3]
+} -result {{1 1} {3 3} {4 4}}
+
+test sizer-10.3 {the proof density's own reference gives at least two units} -body {
+    set bias [cirfet::sizer::bias [mirror_inputs] 7.0]
+    list $::cirfet::sizer::least_reference_units [expr {round($::cirfet::sizer::reference / [unit_current 7.0])}] \
+        [dict get $bias nb] [dict get $bias nbc]
+} -result {2 1 2 2}
+
+test sizer-10.4 {two and four units carry two and four times one unit's current at one gate voltage} -body {
+    set saved $::cirfet::sizer::least_reference_units
+    set found [dict create]
+    set result {}
+    try {
+        foreach least {1 2 4} {
+            set ::cirfet::sizer::least_reference_units $least
+            dict set found $least [cirfet::sizer::bias [mirror_inputs] 7.0]
+        }
+    } finally {
+        set ::cirfet::sizer::least_reference_units $saved
+    }
+    set one [dict get $found 1]
+    foreach least {2 4} {
+        set bias [dict get $found $least]
+        lappend result [dict get $bias nb] [near [dict get $bias ibias] [expr {$least * [dict get $one ibias]}] 1e-9] \
+            [expr {[dict get $bias vgs] == [dict get $one vgs]}]
+        dict for {name mirror} [dict get $bias corners] {
+            lappend result $name [expr {abs([dict get $mirror vgs] - [dict get $one corners $name vgs]) < 1e-5}]
+        }
+    }
+    set result
+} -result {2 1 1 tt_0c 1 ff_85c 1 4 1 1 tt_0c 1 ff_85c 1}
+
+test sizer-10.5 {a least count of 0, 1.5, two or none fails} -body {
+    set saved $::cirfet::sizer::least_reference_units
+    set result {}
+    try {
+        foreach least {0 1.5 two {}} {
+            set ::cirfet::sizer::least_reference_units $least
+            lappend result [catch {cirfet::sizer::bias [mirror_inputs] 7.0} message] \
+                [string match "*least_reference_units is '$least', not a whole number*" $message]
+        }
+    } finally {
+        set ::cirfet::sizer::least_reference_units $saved
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -556,8 +556,10 @@ proc ::cirfet::wiring::spread {folder file subckt net nodes} {
 }
 
 # The gate's and the source's spread in front of the fingers of M1P (the
-# devices whose gate is on gate and one terminal on source)
-proc ::cirfet::wiring::input_spread {folder file subckt {gate GP} {source SP}} {
+# devices whose gate is on gate and one terminal on source), and, where
+# mirror names the reference's gate net, VSS's spread in front of the
+# mirror's sources, which lifts the mirror's gate as the reference flows
+proc ::cirfet::wiring::input_spread {folder file subckt {gate GP} {source SP} {mirror IBIAS}} {
     lassign [network $file $subckt] ports resistors devices
     set gates {}
     set sources {}
@@ -573,9 +575,93 @@ proc ::cirfet::wiring::input_spread {folder file subckt {gate GP} {source SP}} {
             }
         }
     }
-    return [dict create \
+    set result [dict create \
         gate [spread [file join $folder gate] $file $subckt $gate $gates] \
         source [spread [file join $folder source] $file $subckt $source $sources]]
+    if {$mirror ne ""} {
+        set grounded {}
+        foreach device $devices {
+            lassign $device d g s b
+            if {[net_of $g] eq $mirror} {
+                foreach end [list $d $s] {
+                    if {[net_of $end] eq "VSS"} {
+                        lappend grounded $end
+                    }
+                }
+            }
+        }
+        dict set result mirror [spread [file join $folder mirror] $file $subckt VSS $grounded]
+    }
+    return $result
+}
+
+# The DC resistance of the cascode node between the cascode's sources and
+# M1's drains, with an equal share of 1 A leaving each cascode finger and
+# entering each of M1's: the drop that M1's drain sees below the cascode's
+# source, which a cascode of many fingers hides from the tables. The net
+# carries no current out, so one of its nodes is held at 0 V.
+proc ::cirfet::wiring::cascode_drop {folder file subckt {node xp} {gate GP} {supply VDD}} {
+    lassign [network $file $subckt] ports resistors devices
+    set upper {}
+    set lower {}
+    foreach device $devices {
+        lassign $device d g s b
+        foreach end [list $d $s] {
+            if {[net_of $end] ne $node} {
+                continue
+            }
+            if {[net_of $g] eq $supply} {
+                lappend upper $end
+            } elseif {[net_of $g] eq $gate} {
+                lappend lower $end
+            }
+        }
+    }
+    if {![llength $upper] || ![llength $lower]} {
+        error "wiring: $subckt of $file has [llength $upper] cascode and [llength $lower] input\
+            fingers on $node, not one or more of each"
+    }
+    set lines [list "cascode drop of $node in $subckt"]
+    set index 0
+    set reached [dict create]
+    foreach resistor $resistors {
+        lassign $resistor a b value
+        if {[net_of $a] eq $node && [net_of $b] eq $node} {
+            lappend lines "r[incr index] $a $b $value"
+            dict set reached $a 1
+            dict set reached $b 1
+        }
+    }
+    foreach end [concat $upper $lower] {
+        if {![dict exists $reached $end]} {
+            error "wiring: $end is not reached by the resistors of $node in $subckt of $file"
+        }
+    }
+    lappend lines "vhold [lindex $lower 0] 0 0"
+    set index 0
+    foreach {ends sense} [list $upper 1 $lower -1] {
+        set share [expr {$sense / double([llength $ends])}]
+        foreach end $ends {
+            lappend lines "i[incr index] 0 $end $share"
+        }
+    }
+    lappend lines ".control" "op"
+    set parts {}
+    foreach {name ends} [list upper $upper lower $lower] {
+        set sum [lmap end $ends {string cat "v($end)"}]
+        set pieces {}
+        for {set first 0} {$first < [llength $sum]} {incr first 32} {
+            lappend pieces ${name}[llength $pieces]
+            lappend lines "let [lindex $pieces end] = [join [lrange $sum $first [expr {$first + 31}]] { + }]"
+        }
+        lappend parts "([join $pieces { + }]) / [llength $ends]"
+    }
+    lappend lines "let drop = [lindex $parts 0] - [lindex $parts 1]" "print drop" ".endc" ".end"
+    set drop [dict get [::cirfet::ngspice::run $folder [join $lines \n] drop] drop]
+    if {$drop < 0} {
+        error "wiring: the cascode node of $subckt in $file drops [format %.4g $drop] ohm, below zero"
+    }
+    return $drop
 }
 
 # The pair fixtures of the project, as make leaf-pex extracts them: for
@@ -589,7 +675,7 @@ proc ::cirfet::wiring::pair_fixtures {root folder} {
     set extracted [file join $root build extracted]
     set unit_file [file join $extracted lna_unit_strap.spice]
     set own [unit_own $unit_file]
-    set unit_spread [input_spread [file join $folder lna_unit_strap] $unit_file lna_unit_strap G S]
+    set unit_spread [input_spread [file join $folder lna_unit_strap] $unit_file lna_unit_strap G S ""]
     set shapes [dict create]
     foreach fixture [::cirfet::pair::fixture_list] {
         lassign $fixture name n1 n2
@@ -611,6 +697,11 @@ proc ::cirfet::wiring::pair_fixtures {root folder} {
                 [pair_per_unit $low $high $own $ratio]]
         }
         dict set values segments $segments
+        # the cascode node's drop for each fixture of the ratio, read
+        # between neighbours as the wiring is
+        dict set values drops [lmap cell $cells {list [dict get $cell units] \
+            [cascode_drop [file join $folder [dict get $cell subckt] cascode] \
+                [dict get $cell file] [dict get $cell subckt]]}]
         dict set result ratios $ratio $values
         if {[llength $cells] >= 3 && ![dict exists $result spread]} {
             set points {}
@@ -621,13 +712,15 @@ proc ::cirfet::wiring::pair_fixtures {root folder} {
             }
             # a fit through each three neighbouring fixtures, which pair_at
             # reads for the counts that they span; spread holds the first
-            foreach part {gate source} {
+            foreach part {gate source mirror} {
                 set fits {}
                 for {set i 0} {$i + 2 < [llength $cells]} {incr i} {
                     set three [lrange $points [expr {2 * $i}] [expr {2 * $i + 5}]]
                     set fit [spread_fit [lmap {n values} $three {list $n [dict get $values $part]}]]
                     # less the strapped unit's own spread, which the tables hold
-                    lset fit 0 [expr {[lindex $fit 0] - [dict get $unit_spread $part]}]
+                    if {$part ne "mirror"} {
+                        lset fit 0 [expr {[lindex $fit 0] - [dict get $unit_spread $part]}]
+                    }
                     lappend fits [list [lindex $three 0] [lindex $three 4] $fit]
                 }
                 dict set result spread $part [lindex $fits 0 2]
@@ -721,11 +814,41 @@ proc ::cirfet::wiring::pair_at {fixtures ratio n1} {
             dict set result $part $name [expr {[dict get $values fixed $part $name] + $n1 * $slope}]
         }
     }
-    foreach part {gate source} {
+    foreach part {gate source mirror} {
+        if {$part eq "mirror" && ![dict exists $fixtures spread mirror]} {
+            continue
+        }
         lassign [spread_at $fixtures $part $n1] a b c
         dict set result $part [expr {$a / double($n1) + $b + $c * $n1}]
     }
+    if {[dict exists $fixtures ratios $key drops]} {
+        dict set result cascode [drop_at [dict get $fixtures ratios $key drops] $n1]
+    }
     return $result
+}
+
+# The cascode node's drop at n1 units from the fixtures' {units ohm}: as
+# the conductance of the fingers in parallel, linear in n1 between the two
+# neighbouring fixtures and from the nearest two beyond them
+proc ::cirfet::wiring::drop_at {drops n1} {
+    if {[llength $drops] < 2} {
+        error "wiring: the cascode drop needs two fixtures, not [llength $drops]"
+    }
+    set drops [lsort -real -index 0 $drops]
+    set i 1
+    while {$i < [llength $drops] - 1 && [lindex $drops $i 0] < $n1} {
+        incr i
+    }
+    lassign [lindex $drops $i-1] n_low r_low
+    lassign [lindex $drops $i] n_high r_high
+    if {$r_low <= 0 || $r_high <= 0} {
+        error "wiring: a cascode drop at or below zero ohm: $drops"
+    }
+    set g [expr {1.0 / $r_low + (1.0 / $r_high - 1.0 / $r_low) * ($n1 - $n_low) / double($n_high - $n_low)}]
+    if {$g <= 0} {
+        error "wiring: the cascode drop at $n1 units lies beyond what the fixtures reach"
+    }
+    return [expr {1.0 / $g}]
 }
 
 # The spread fit of a part for n1 units: that of the three neighbouring
@@ -764,7 +887,7 @@ proc ::cirfet::wiring::pair_table {fixtures} {
         }
     }
     lappend lines "" "| spread | a (ohm unit) | b (ohm) | c (ohm per unit) |" "|---|---|---|---|"
-    foreach part {gate source} {
+    foreach part [expr {[dict exists $fixtures spread mirror] ? {gate source mirror} : {gate source}}] {
         lassign [dict get $fixtures spread $part] a b c
         lappend lines [format "| %s | %.3f | %.3f | %.4f |" $part $a $b $c]
     }

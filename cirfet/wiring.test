@@ -383,7 +383,7 @@ test wiring-8.9 {spread to a node off the net fails} -body {
 # device, and the loop G__b -> S__a, S -> G lies on neither net alone.
 test wiring-8.10 {the gate's and the source's spread in front of the input devices} -body {
     set spread [cirfet::wiring::input_spread [file join $runs input_spread] \
-        [file join $cases wiring_pair_network.spice] wiring_pair_ladder G S]
+        [file join $cases wiring_pair_network.spice] wiring_pair_ladder G S ""]
     list [near [dict get $spread gate] 1.25 1e-6] [near [dict get $spread source] 2.5 1e-6]
 } -result {1 1}
 
@@ -477,7 +477,7 @@ test wiring-10.2 {the spreads at the fixtures' counts: the fixture's less the st
     set fixtures [cirfet::wiring::pair_fixtures $root [file join $runs fixtures]]
     set extracted [file join $root build extracted]
     set unit [cirfet::wiring::input_spread [file join $runs at unit] \
-        [file join $extracted lna_unit_strap.spice] lna_unit_strap G S]
+        [file join $extracted lna_unit_strap.spice] lna_unit_strap G S ""]
     set result {}
     foreach n {8 16 32} {
         set fixture [cirfet::wiring::input_spread [file join $runs at $n] \
@@ -487,9 +487,11 @@ test wiring-10.2 {the spreads at the fixtures' counts: the fixture's less the st
             lappend result [near [dict get $at $part] \
                 [expr {[dict get $fixture $part] - [dict get $unit $part] / double($n)}] 1e-6]
         }
+        # the mirror's spread is the pair's own; the unit holds no mirror
+        lappend result [near [dict get $at mirror] [dict get $fixture mirror] 1e-6]
     }
     set result
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 # pair_fixtures on a hand root: fixtures cut from wiring_pair.spice with
 # each capacitor n^2 times its value, so each pair of counts gives its own
@@ -536,12 +538,13 @@ test wiring-11.2 {each ratio's wiring from its two largest fixtures, whatever th
     proc hand_cell {extracted n1 n2} {
         dict create file [file join $extracted lna_pair_${n1}_$n2.spice] subckt lna_pair_${n1}_$n2 units $n1
     }
-    list [expr {[dict remove [dict get $fixtures ratios 1] segments] eq [cirfet::wiring::pair_per_unit \
+    list [expr {[dict remove [dict get $fixtures ratios 1] segments drops] eq [cirfet::wiring::pair_per_unit \
             [hand_cell $extracted 4 4] [hand_cell $extracted 6 6] $own 1]}] \
-        [expr {[dict remove [dict get $fixtures ratios 2] segments] eq [cirfet::wiring::pair_per_unit \
+        [expr {[dict remove [dict get $fixtures ratios 2] segments drops] eq [cirfet::wiring::pair_per_unit \
             [hand_cell $extracted 2 4] [hand_cell $extracted 4 8] $own 2]}] \
-        [fF [dict create g [dict get $fixtures ratios 1 slope same g]]]
-} -result {1 1 {g 80.000}}
+        [fF [dict create g [dict get $fixtures ratios 1 slope same g]]] \
+        [lmap drop [dict get $fixtures ratios 1 drops] {format "%d %.3f" {*}$drop}]
+} -result {1 1 {g 80.000} {{2 2.000} {4 2.000} {6 2.000}}}
 
 test wiring-11.3 {a ratio with one fixture fails} -body {
     cirfet::wiring::pair_fixtures [hand_root root_c {4 4 2 2 6 6 4 8}] [file join $runs root_c runs]
@@ -657,5 +660,47 @@ test wiring-9.6 {without spans the one fit stands, and a part with neither fails
     list [cirfet::wiring::spread_at [dict create spread {gate {7.0 0 0}}] gate 100] \
         [catch {cirfet::wiring::spread_at [dict create spread {source {7.0 0 0}}] gate 100}]
 } -result {{7.0 0 0} 1}
+
+# The hand pair fixture's mirror has one finger whose source is 5 ohm from
+# VSS, which the mirror's spread reads; a fixture without a mirror fails.
+test wiring-8.16 {the spread of VSS in front of the mirror's sources} -body {
+    set spread [cirfet::wiring::input_spread [file join $runs mirror] [file join $cases wiring_pair.spice] wiring_pair]
+    list [near [dict get $spread mirror] 5.0 1e-6] \
+        [catch {cirfet::wiring::input_spread [file join $runs no_mirror] \
+            [file join $cases wiring_pair_network.spice] wiring_pair_ladder G S} message] $message
+} -match glob -result {1 1 {*no device of VSS*}}
+
+# the cascode node's drop
+
+# Half an ampere leaves each cascode finger and enters each of M1's. With
+# xp__c held at 0 V: xp__m at 1 V, xp__d at 0 V, xp__a at 1.5 V and xp__b
+# at 2.5 V, so the cascode's sources sit at 2 V on the mean, above M1's
+# drains at 0 V: 2 ohm, one finger of M1 drawn with its drain as source.
+test wiring-12.1 {the cascode node's drop through ngspice, by hand} -body {
+    near [cirfet::wiring::cascode_drop [file join $runs cascode] [file join $cases wiring_pair_network.spice] \
+        wiring_pair_cascode] 2.0 1e-6
+} -result 1
+
+test wiring-12.2 {a finger that no resistor of the node reaches, or no cascode finger, fails} -body {
+    set file [file join $cases wiring_pair_network.spice]
+    list [catch {cirfet::wiring::cascode_drop [file join $runs open] $file wiring_pair_cascode_open} open] $open \
+        [catch {cirfet::wiring::cascode_drop [file join $runs none] $file wiring_pair_cascode_none} none] $none
+} -match glob -result {1 {*xp__e is not reached*} 1 {*0 cascode and 1 input fingers*}}
+
+# The drop as conductance linear in the units between neighbours: 8 units
+# at 4 ohm and 16 at 2 ohm give 1/12 + (1/2 - 1/4) * 4 / 8... at 12 units
+# the conductance 0.375 S, 2.667 ohm; beyond 16 the last span goes on.
+test wiring-12.3 {the drop between fixtures, in either order, and beyond them} -body {
+    set drops {{8 4.0} {16 2.0} {32 1.0}}
+    list [format %.4f [cirfet::wiring::drop_at $drops 12]] [format %.4f [cirfet::wiring::drop_at [lreverse $drops] 12]] \
+        [format %.4f [cirfet::wiring::drop_at $drops 16]] [format %.4f [cirfet::wiring::drop_at $drops 48]] \
+        [format %.4f [cirfet::wiring::drop_at $drops 6]]
+} -result {2.6667 2.6667 2.0000 0.6667 5.3333}
+
+test wiring-12.4 {one fixture, a drop of zero, or a conductance that falls to zero fails} -body {
+    list [catch {cirfet::wiring::drop_at {{8 4.0}} 8} one] $one \
+        [catch {cirfet::wiring::drop_at {{8 0.0} {16 2.0}} 12} zero] $zero \
+        [catch {cirfet::wiring::drop_at {{8 1.0} {16 2.0}} 40} beyond] $beyond
+} -match glob -result {1 {*needs two fixtures*} 1 {*at or below zero*} 1 {*beyond what the fixtures reach*}}
 
 cleanupTests

@@ -438,6 +438,25 @@ The third round's reading of the mixer, R24 to R28, is answered by the mixer's f
        the finding expected 0.6 dB; at 0.5 GHz the sizer is within 1.0 dB.
        This stays a miss (the design note "Mixer", section Conversion
        gain).
+   * - R29
+     - serious
+     - M1's drain sits at VDD less the cascode's VGS, so its margin falls
+       with the supply. At 1.14 V the headroom bench gave M1 21.6 mV at
+       ss 85 C and 25.4 mV at ss 0 C on the core of a9a5af7, and the
+       sizer's margin stood 20 mV above the bench even at 1.2 V.
+     - The sizer reads M1's margin at its own drain and source, with the
+       cascode node's drop from the pair fixtures, the source's DC rise,
+       Ld's drop and the mirror's lift, and holds M1 and M2 to 50 mV at
+       the ss corners at 1.14 V as well as at 1.2 V. The crossings are to
+       run the headroom bench over the supply's range.
+     - Tests sizer-1.9 to 1.13 and wiring-12.1 to 12.4; ``bin/cirfet check
+       accuracy`` in ``make check`` holds M1's margin within 10 mV of the
+       headroom bench at every corner of both designs (within 1.1 mV on
+       the re-sized proof design). The headroom deck at 1.14 V, run by hand
+       on the re-sized proof core, gives M1 105.2 and 110.0 mV and M2 541.1
+       and 495.5 mV at ss 0 C and ss 85 C, against the sizer's 110.4 and
+       115.4 mV (the design note "Sizing", section Headroom). The crossings
+       stay open in signoff/pending (cirfet:crossings).
    * - R37
      - serious
      - A design input for 3.4 to 3.6 GHz, otherwise the proof design's,

@@ -37,3 +37,32 @@ Cw0 INP__a VSS 1e-15
 Cw1 GP__a VSS 2e-15
 Cw2 GP__b INP 0.5e-15
 .ends
+
+* a cascode node xp with two cascode fingers at xp__a and xp__b, joined at
+* xp__m through 1 and 3 ohm, and M1's two fingers at xp__c and xp__d, each
+* 2 ohm from xp__m
+.subckt wiring_pair_cascode GP SP DP VDD VSS
+Ra xp__a xp__m 1
+Rb xp__b xp__m 3
+Rc xp__m xp__c 2
+Rd xp__m xp__d 2
+X1 DP VDD xp__a VSS sg13_lv_nmos w=2u l=0.13u
+X2 DP VDD xp__b VSS sg13_lv_nmos w=2u l=0.13u
+X3 xp__c GP SP VSS sg13_lv_nmos w=2u l=0.13u
+X4 SP GP xp__d VSS sg13_lv_nmos w=2u l=0.13u
+.ends
+
+* the same node with M1's second finger on a node that no resistor reaches
+.subckt wiring_pair_cascode_open GP SP DP VDD VSS
+Ra xp__a xp__m 1
+Rc xp__m xp__c 2
+X1 DP VDD xp__a VSS sg13_lv_nmos w=2u l=0.13u
+X3 xp__c GP SP VSS sg13_lv_nmos w=2u l=0.13u
+X4 xp__e GP SP VSS sg13_lv_nmos w=2u l=0.13u
+.ends
+
+* M1's fingers alone on the node
+.subckt wiring_pair_cascode_none GP SP DP VDD VSS
+Rc xp__m xp__c 2
+X3 xp__c GP SP VSS sg13_lv_nmos w=2u l=0.13u
+.ends

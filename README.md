@@ -40,13 +40,13 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Layout
 
-Every design builds in a folder of its own, build/NAME/ after its input's file: `make` builds the proof design into build/wlan5g_lna/, and `make DESIGN=designs/NAME.tcl size layout layout-pex check-prediction` builds another, whose signoff configuration is signoff/NAME.toml. `make check` also runs `make DESIGN=designs/wman35_lna.tcl check-design`, the 3.4 to 3.6 GHz design sized, tiled, extracted, held by the prediction check and signed off by signoff/wman35_lna.toml against the specification's rows at its band (signoff/wman35_lna.limits.toml, the project's own). Every bench takes its band, fine sweep and tones from the sized design's bench.sp (doc/sizing.md, section A second design in CI).
+Every design builds in a folder of its own, build/NAME/ after its input's file: `make` builds the proof design into build/wlan5g_lna/, and `make DESIGN=designs/NAME.tcl size layout layout-pex check-prediction` builds another, whose signoff configuration is signoff/NAME.toml. `make check` also runs `make DESIGN=designs/n79_lna.tcl check-design`, the 4.4 to 4.6 GHz design sized, tiled, extracted, held by the prediction check and signed off by signoff/n79_lna.toml against the specification's rows at its band (signoff/n79_lna.limits.toml, the project's own). Every bench takes its band, fine sweep and tones from the sized design's bench.sp (doc/sizing.md, section A second design in CI).
 
 `make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/wlan5g_lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
 
 ## Benches
 
-The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current), headroom (VDS over VDSsat of M1 and M2 on named replicas), twotone (IIP3 from tones at 5.24 and 5.26 GHz) and psrr (the supply's ripple against the outputs). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants. doc/benches.md gives the definitions, the known answers and the figures of every row.
+The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current), headroom (VDS over VDSsat of M1 and M2 on named replicas), twotone (IIP3 from tones at 5.24 and 5.26 GHz) and psrr (the supply's ripple against the outputs). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants, and `bin/cirfet check accuracy` holds the sizer's NF, IIP3 and M1 margin to the noise, twotone and headroom benches (doc/sizing.md, section The node model held to the benches). doc/benches.md gives the definitions, the known answers and the figures of every row.
 
 ## Mixer
 
@@ -62,6 +62,6 @@ The benches under benches/ are plain ngspice decks around one fixture, benches/l
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases and fault patches |
 | bin/ | the cirfet command |
-| designs/ | the design inputs of the proof LNA and the mixer with their sized values, and a 3.4 to 3.6 GHz LNA input that is sized, tiled and extracted outside `make check` |
+| designs/ | the design inputs of the proof LNA and the mixer with their sized values, a 4.4 to 4.6 GHz LNA input that `make check` sizes, tiles, extracts and signs off, and inputs that the sizer refuses (doc/sizing.md, section What bounds the search) |
 | benches/ | the bench decks and their fixture |
 | doc/ | the leaf note, the characterisation report, the sizing note, the layout note, the bench note and the design review table |

@@ -136,6 +136,8 @@ mu is least at 1 GHz, the bottom of its range, at every corner. At 1 GHz Cc and 
 
 The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_db spreads from -27.32 to -26.88 dB (mean -27.06 dB, standard deviation 0.10 dB), S21 from 15.64 to 15.95 dB, f_res from 5.227 to 5.235 GHz and Re(Zin) from 50.0 to 50.8 ohm, from the same run.
 
+Mb's own mismatch sets most of the supply current's spread, which the s11_yield samples do not print. Over 40 mismatch samples (seeds 1 to 40, one thread a run) of the dc bench's operating point on the extracted core of commit c4e1ed3 (22 and 22 units, one Mb unit) the LNA drew 8.17 mA mean with 3.8% sigma at tt 0 C (7.56 to 9.03 mA) and 8.36 mA with 3.4% at ff 85 C (7.83 to 9.14 mA). The schematic netlist with Mb and Mbc repeated gave 4.8%, 3.4% and 2.0% sigma at tt 0 C and 4.2%, 3.0% and 1.8% at ff 85 C for one, two and four units, so the sizer now takes two (the design note "Sizing", section Bias mirror). These runs were made by hand with ngspice and are not part of `make check`.
+
 ## Two-tone and supply rejection at the six corners
 
 | corner | tones (dB) | IM3 under the tones (dBc) | IIP3 (dBm) | IIP3 predicted (dBm) | PSRR differential (dB) | PSRR common mode (dB) | PSRR, least in the band (dB) |
@@ -147,7 +149,7 @@ The 40 mismatch samples of the s11_yield row at tt 0 C all meet -10 dB. s11_max_
 | ff_0c | -22.91 | 53.35 | -5.32 | 16.5 | 25.75 | -3.50 | 25.70 |
 | ff_85c | -23.67 | 52.19 | -5.91 | 11.6 | 26.71 | -3.03 | 26.62 |
 
-Made by `signoff run signoff/lna.toml` at commit 86c6719, tones of -32 dBm. The iip3 row of the specification (-12 dBm or more) is met at every corner, by 6.1 dB at ff 85 C. The sizer's IIP3, which takes only M1's third-order term at its gate, reads 6 to 22 dB above the core, so the cascode, the output's swing and the input network's own nonlinearity set the figure, and the sizer's prediction of IIP3 is not to be trusted for margin. At the ff corners IM3 lies 52 to 53 dB under the tones, some 5 dB nearer than at tt, and the 3:1 check runs at tt 0 C only.
+Made by `signoff run signoff/lna.toml` at commit 86c6719, tones of -32 dBm. The iip3 row of the specification (-12 dBm or more) is met at every corner, by 6.1 dB at ff 85 C. The sizer's IIP3 of that commit, which took only M1's third-order term at its gate, read 6 to 22 dB above the core. The sizer now carries a Volterra series of M1 and the cascode and lies within -1.0 to +1.1 dB of the bench on the re-sized core (the design note "Sizing", section The node model held to the benches). At the ff corners IM3 lies 52 to 53 dB under the tones, some 5 dB nearer than at tt, and the 3:1 check runs at tt 0 C only.
 
 The differential output rejects the supply's ripple by 25.7 to 29.2 dB, which only the two sides' unequal layouts leave to it, since the bench's Ld, Lg and bond wires are alike on both sides. The common mode passes the ripple with 2.7 to 3.5 dB of gain, because both drains hang from VDD through Ld, whose tank resonates near the band.
 

@@ -144,19 +144,19 @@ The kit's corner libraries scale cap_cmim by 0.9 at cap_bcs and 1.1 at cap_wcs, 
 
 ## The sizer
 
-`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/wlan5g_lna/sizing.tcl, build/wlan5g_lna/lna.sp, build/wlan5g_lna/bench.sp, build/wlan5g_lna/prediction.tsv and build/wlan5g_lna/stability.tsv. It writes all five or none. The search is arithmetic on the tables with no ngspice in its loop, and took 11 to 20 s on this machine before it read mu, and 29 s for the proof design and 37 s for the design of section A design of another band with it.
+`cirfet size designs/wlan5g_lna.tcl` (`make size`) reads the design input, the binding rows of the specification, the tables of each design corner and of tt at 27 C, the pair's wiring and the input fixture, and writes build/wlan5g_lna/sizing.tcl, build/wlan5g_lna/lna.sp, build/wlan5g_lna/bench.sp, build/wlan5g_lna/prediction.tsv and build/wlan5g_lna/stability.tsv. It writes all five or none. The search is arithmetic on the tables with no ngspice in its loop. It took 11 to 20 s on this machine before it read mu, and 29 s for the proof design with it. With the intercept's Volterra series and the headroom at the low supply (section The node model held to the benches) it takes 53 s for the proof design and 40 s for the 4.4 to 4.6 GHz design.
 
 ### Operating point
 
-A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8 to 32, the largest pair fixture. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA, and the reference current is what Mb under Mbc carries at that gate voltage. At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables. The cascode is solved as drawn: N2 is the even count nearest the ratio times N1, so 26 units under a ratio of a quarter get 6 cascode units, and the operating point is solved at 6/26, where each cascode unit carries 8% more current than a quarter would give it (test sizer-8.8). Before this the point was solved at the ratio itself, which put M1's drain 11 to 13 mV too high and gm2 4% too low for that design.
+A candidate is a current density gm/ID of M1 (6 to 18 S/A in steps of 1), a ratio of cascode to input units (0.25, 0.5 or 1), a count of bond wires (1 to 3), an output loading (1 or 2, see below) and N1, the units of M1 on each side, rising in steps of two from 8 to 32, the largest pair fixture. The density sets M1's gate voltage in the tt 27 C cascode table, which fixes the unit current. The replica mirror then gets Nb = Nbc units, the count that brings the reference nearest 200 uA but never fewer than two, and the reference current is what Mb under Mbc carries at that gate voltage, so two units draw twice one unit's current. With one unit Mb's own mismatch set the LNA's bias: over 40 fixed-seed mismatch samples of the dc bench's operating point the extracted core of commit c4e1ed3 (22 and 22 units, one Mb unit) drew 8.17 mA with 3.8% sigma at tt 0 C, where the schematic netlist with Mb and Mbc repeated gave 4.8%, 3.4% and 2.0% sigma for one, two and four units (section The node model held to the benches, Bias mirror). Two units cost 0.19 mA at 7 S/A and four would cost 0.38 mA more for about one point less of spread, so the sizer takes two (tests sizer-10.1 to 10.5). At every design corner the sizer solves the mirror afresh for that reference current, each device at its own VDS and VSB, and M1 shares the mirror's gate voltage because Rb carries no DC current. M1's drain voltage is solved next, where M1 and the cascode carry one current with M2's gate on VDD. Every figure of the corner is then read at those biases from the corner's own tables. The cascode is solved as drawn: N2 is the even count nearest the ratio times N1, so 26 units under a ratio of a quarter get 6 cascode units, and the operating point is solved at 6/26, where each cascode unit carries 8% more current than a quarter would give it (test sizer-8.8). Before this the point was solved at the ratio itself, which put M1's drain 11 to 13 mV too high and gm2 4% too low for that design.
 
-M1's current runs through the source's spread and the bond wires on its way to ground, so its source sits some 6 mV above VSS at DC while its gate sits at the mirror's voltage. `cirfet::sizer::degenerate` takes one Newton step from the mirror's gate voltage to the VGS at which N1 units carry their current through that resistance, and reads every figure of M1 and the cascode there. Without it the sized current was 5 to 6% above the extracted core's and S21 0.15 to 0.19 dB high.
+M1's current runs through the source's spread and the bond wires on its way to ground, so its source sits some 6 mV above VSS at DC while its gate sits at the mirror's voltage. The mirror's own sources sit above VSS too, by the reference current through VSS's spread in front of them (11.0 ohm in the pair fixtures, which carry two mirror units as the sizer now draws them), and that lifts the mirror's gate and M1's with it. `cirfet::sizer::degenerate` takes one Newton step from the mirror's lifted gate voltage to the VGS at which N1 units carry their current through the source's resistance, and reads every figure of M1 and the cascode there. Without the mirror's lift the re-sized design's supply current read 2.7% under its extracted core and its gate voltage 6.1 mV low. Without it the sized current was 5 to 6% above the extracted core's and S21 0.15 to 0.19 dB high.
 
 Mbc runs in triode at 0.06 to 0.2 V, which is below the 0.2 V that the plan's grid started at, and M2's source sits at the VDS of M1, up to 0.55 V. The tables therefore reach VDS 0.05 V and VSB 0.75 V. A mirror or a cascode whose solution would fall outside the grid stops the candidate rather than being clamped, and that removes every density above 9 S/A, where Mbc would need less than 50 mV.
 
 ### Small-signal model
 
-Each side is a node model of four nodes (M1's gate behind Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output, with what the output fixture adds (section Output fixture below). The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
+Each side is a node model of five nodes (the gate line's head at Cc, M1's gates behind the line and the units' Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output, with what the output fixture adds (section Output fixture below). The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The pair's wiring capacitance of the gate net stands at the head, before the line's resistance, because the extraction lumps a net's wiring capacitance at one node, and for the gate net that node is Cc's terminal (section The node model held to the benches, Noise). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
 
 Csd, the source current for a drain drive, is a column that the tables gained for this model. In the extracted unit it is mostly the wiring between the drain and source strips, 0.95 fF per unit, and in the cascode it carries the output's swing to M1's drain and, through Cgd, to the gate. With that path and M2's gds, the model's S12 of the first candidates was -28 to -29 dB, which misses the specification's -30 dB. The search answers with a smaller cascode and by loading the drain node harder.
 
@@ -199,20 +199,36 @@ Made by `make leaf-pex` and `cirfet::wiring::output` at commit 86c6719. The node
 | value | chosen |
 |---|---|
 | gm/ID of M1 at tt 27 C | 7 S/A |
-| N1, N2 (units per side) | 22, 22 |
-| Nb, Nbc | 1, 1 |
-| IBIAS | 188.4 uA |
+| N1, N2 (units per side) | 16, 16 |
+| Nb, Nbc | 2, 2 |
+| IBIAS | 376.7 uA |
 | bond wires per side | 1 (Ls = 0.600 nH) |
-| Lg | 4.06 nH, Q 10 |
-| Ld | 3.14 nH, Q 10 |
+| Lg | 4.86 nH, Q 10 |
+| Ld | 3.59 nH, Q 10 |
 | Cc | 2.004 pF (cap_cmim 36.5 um square) |
-| C1 | 200.2 fF (cap_cmim 11.5 um square) |
+| C1 | 181.6 fF (cap_cmim 10.95 um square) |
 | Rb | 19.7 kohm (rppd 0.5 um by 38 um) |
 | output loading | 2 |
-| gate spread, source spread | 2.59 and 1.55 ohm |
-| worst M1 current per side | 4.10 mA (ff 85 C), for the tiler's buses |
+| gate spread, source spread | 2.14 and 1.63 ohm |
+| cascode node's drop, VSS's spread at the mirror | 3.15 and 11.0 ohm |
+| worst M1 current per side | 3.09 mA (ff 85 C), for the tiler's buses |
 
-Each M1 is 22 units of two 2 um fingers, 88 um of gate on each side, under a cascode of 22 units. The whole LNA is predicted to draw 8.17 to 8.38 mA with the reference, against the specification's 10 mA and the plan's budget of about 8.6 mA. This is the design that `make size` chose once the spirals' substrate was taken at the band's centre (section Passive models) and the fine sweep followed the band, made by `bin/cirfet size designs/wlan5g_lna.tcl` on the tree of this change; the figures below this table that name an earlier commit are of the 24 and 12 unit design of commit 86c6719 and later, which drew 8.46 to 8.70 mA. Two rows bind the search: NF (2.99 dB at ss 85 C against 3.0 dB with the margin) and Re(Zin), which the sizer now holds on the node model (section Invariants). A real part of 50 ohm at the port needs a single bond wire, whose 0.6 nH degenerates M1 harder, so the design spends more current for its S21 than the three-wire designs of commit c5ccff3 (30 and 16 units, 8.10 to 8.39 mA), whose port read 34 to 36 ohm.
+Each M1 is 16 units of two 2 um fingers, 64 um of gate on each side, under a cascode of 16 units. The whole LNA is predicted to draw 6.41 to 6.56 mA with the reference, against the specification's 10 mA. This is the design that `make size` chose once the node model's NF, IIP3 and margins were held to the benches (section The node model held to the benches). The design of commit 86c6719 and a9a5af7 (24 and 12 units, 8.46 to 8.70 mA) and that of commit c4e1ed3 (22 and 22 units, 8.17 to 8.38 mA) were chosen with an NF 0.5 dB pessimistic, which bound the search at ss 85 C.
+
+Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA in mA; Re(Zin) of the node model in ohm; margins above VDSsat in mV):
+
+| corner | S11 max | S21 | S12 max | NF max | IIP3 | IDD | Re(Zin) | M1 margin | M2 margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | -23.9 | 16.69 | -34.5 | 2.02 | -2.14 | 6.43 | 48.5 | 202 | 493 |
+| tt_85c | -23.2 | 15.94 | -33.2 | 2.56 | -3.00 | 6.48 | 47.8 | 210 | 444 |
+| ss_0c | -22.3 | 16.22 | -35.5 | 2.02 | -2.55 | 6.41 | 48.9 | 162 | 547 |
+| ss_85c | -21.6 | 15.40 | -34.2 | 2.57 | -3.13 | 6.43 | 47.9 | 166 | 501 |
+| ff_0c | -22.4 | 17.05 | -33.8 | 2.02 | -4.28 | 6.46 | 47.2 | 252 | 440 |
+| ff_85c | -22.2 | 16.33 | -32.5 | 2.56 | -5.13 | 6.56 | 46.5 | 258 | 390 |
+
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` on the tree of this change, from build/wlan5g_lna/prediction.tsv. At ss 0 C and ss 85 C the sizer reads M1's margin at 1.14 V as 110 and 115 mV. NF no longer binds the search. Below 16 units a side, at a ratio of 1 no Lg or Ld within the spirals that hold Q 10 at the band's centre tunes the candidate, and at a ratio of 1/2 the candidates of 14 units miss the input resonance at ss 85 C (5.37 GHz), IIP3 with its margin, or M1's margin at 1.14 V (a sweep of 12 and 14 units at 6 to 8 S/A with `cirfet::sizer::candidate` on the tree of this change).
+
+The tables below are of the design of commit 86c6719 (24 and 12 units), kept for the comparisons that name it.
 
 Predicted operating point and input, one side (Cgs, Cgd, Cin in fF; Re(Zin) in ohm; f_res and f_peak in GHz; VGS is the mirror's gate voltage, and ID and the small-signal figures are those of M1 behind its source's drop):
 
@@ -264,7 +280,7 @@ Its S21 came out 3.0 to 4.2 dB under the prediction and missed 14 dB at five cor
 
 Made by `bin/cirfet size` and `signoff run signoff/lna.toml` (the sparam bench) at commit 86c6719. S21 lands 0.18 to 0.22 dB under the prediction, the input resonance 0.39 to 0.59% under it and the output resonance 0.22 to 0.37% under it. Every binding row that the benches measure passes on the extracted core at every corner, S21 by 0.42 dB at ss 85 C, and the invariant check passes at every corner with Re(Zin) at 47.8 to 51.0 ohm (the design note "Benches"). The prediction check's own runs give the same agreement (section Prediction check). Along the way, at commit c5ccff3, the sizer read every net of the pair but not yet the source's DC drop or the output fixture, and its S21 lay 0.80 to 0.86 dB above the extracted core's.
 
-NF is where the node model is still pessimistic: 2.35 to 2.99 dB predicted against 1.86 to 2.49 dB on the extracted core, 0.47 to 0.54 dB more, and NF is a row that binds the search, so the sizer spends some current that the core would not need.
+NF was where the node model was still pessimistic at commit 86c6719: 2.35 to 2.99 dB predicted against 1.86 to 2.49 dB on the extracted core, 0.47 to 0.54 dB more, and NF bound the search, so the sizer spent current that the core did not need. Section The node model held to the benches gives the repair and the design sized again.
 
 ### Invariants
 
@@ -272,14 +288,14 @@ The first three invariants of the plan are held by `cirfet::sizer::invariant_mis
 
 | invariant | limit | chosen design, worst corner |
 |---|---|---|
-| Re(Zin) of the node model at the band centre | 45 to 55 ohm | 50.2 ohm, ff_85c, and 52.6 ohm, ss_0c |
-| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.206 GHz, ff_85c |
-| M1 above VDSsat at ss | 50 mV or more | 97 mV, ss_85c |
-| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 530 mV, ss_85c |
+| Re(Zin) of the node model at the band centre | 45 to 55 ohm | 46.5 ohm, ff_85c, and 48.9 ohm, ss_0c |
+| resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.291 GHz, ss_85c |
+| M1 above VDSsat at ss | 50 mV or more | 162 mV at 1.2 V, ss_0c; 110 mV at 1.14 V, ss_0c |
+| M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 494 mV at 1.14 V, ss_85c |
 
 The plan's formula, gm Ls / Cin + Rg + w Lg / Q + R_bond / n, and the node model disagree on Re(Zin), because the cascode and the output resonance feed back a negative real part through Cgd that the formula leaves out. The prediction prints both. No candidate of the search meets the 45 to 55 ohm on both readings. Of the candidates that meet every row and the other invariants, those whose formula lies inside (three, all with three bond wires) read 37.6 ohm at best on the node model, and those whose node model lies inside (four, all with one bond wire) read 95.0 ohm at best on the formula (a sweep of every density, ratio, wire count, loading and N1 of the search with `cirfet::sizer::candidate` at commit 86c6719). The extracted core follows the node model: at commit c5ccff3, whose sizer held the formula, the core read 33.9 to 35.9 ohm against the node model's 35.8 to 37.7 ohm and the formula's 49.8 to 53.4 ohm, and the invariant check listed a miss at every corner. The sizer therefore holds the node model's reading, and the chosen design's formula reads 95.0 to 104.0 ohm, a disagreement with the plan that the closing note records. The intrinsic reading, with Cgs = Cgg - Cgd of M1 alone, is printed beside them with no limit: 233 to 261 ohm and 8.9 to 9.1 GHz, which is what finding R6 warned of.
 
-Tests sizer-1.1 to 1.8 and 6.x hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, and at 49 and 51 mV for each device. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
+Tests sizer-1.1 to 1.10 and 6.x hold the invariant procedure at 45 and 55 ohm and just outside, just inside and outside each band edge, at 49 and 51 mV for each device at 1.2 V and at 49.9 and 50.1 mV at 1.14 V. Test sizer-5.1 holds the built prediction to the invariants at every corner. Test sizer-5.3 sizes the same density with a cascode of N1/4 units, which the plan expects to push M1 below its margin at ss. At 8 S/A that cascode would need M2's VGS above 0.9 V, the top of the tables' VDS grid, so the sizer stops instead of solving it, and the case stays in as a listed miss.
 
 ### Stability
 
@@ -301,6 +317,99 @@ Made by `bin/cirfet size designs/wlan5g_lna.tcl` and `signoff run signoff/lna.to
 The node model's mu is least at 1 GHz at every corner, where Cc and C1 still reflect most of the power, and the bench reads the same to the fourth decimal. The prediction check holds the two within 0.020 on the schematic form and 0.032 on the extracted core at every 100 MHz point where either is under 1.5 (`bin/cirfet check prediction schematic|extracted` on the tree of commit 59cfcd4). In the band mu is 1.72 to 3.96 over the six corners (the sparam bench on the extracted core, read at its 10 MHz points), above 1.5, and is not compared. Every binding row passes on the extracted core at the six corners: S11 -23.8 dB, S21 14.43 dB, S12 -32.2 dB, NF 2.49 dB, IIP3 -5.91 dBm and 8.69 mA at their worst, and mu 1.0010 at its least.
 
 Tests lna-8.1 to 8.3 hold the two-port. With every transconductance off, a side is a passive reciprocal network, so S12 equals S21, phase included, and mu is 1 or more at 1, 5.25 and 20 GHz. S22 of a drain that holds Ld and cd alone equals the hand figure, and the figures and the two-port give the same S-parameters. Tests sizer-8.1 to 8.8 hold the row: a candidate at mu 0.99 is refused and one at 1.0 or 1.01 kept, the least corner is named in either order, the least mu of a sweep and its frequency are found in either order, a search's reading stops at its first point under 1, a sweep with no point or a garbled matrix fails, and the built stability.tsv holds six corners at 191 points. The planted fault s22_as_s11 (section Planted faults) takes S22 as S11 in the node model, which reads mu 1.21 against the bench's 1.03 at 3 GHz at tt 0 C, and the prediction check fails it at every corner.
+
+## The node model held to the benches
+
+Every figure that the search compares with a row is held to its bench on the extracted core, as S21 and the resonances are in section Predicted against extracted: NF within 0.15 dB, IIP3 within 2 dB or below the bench, and M1's margin within 10 mV. `bin/cirfet check accuracy [DESIGN CONFIG]` (cirfet/accuracy.tcl) runs after `signoff run` in `make check` for both designs. It reads the sizer's NF_max, IIP3 and M1_margin from prediction.tsv and the noise, twotone and headroom run logs at every corner, fails on a missing or garbled figure, file or corner, and keeps listed misses in tests/model_misses and tests/model_misses_n79_lna, both empty now. Its tests (cirfet/accuracy.test) hold each bound just past and just inside in both senses, on cases written by tests/cases/accuracy_make.tcl.
+
+| corner | NF sizer | NF bench | IIP3 sizer | IIP3 bench | M1 sizer | M1 bench |
+|---|---|---|---|---|---|---|
+| tt_0c | 2.023 | 1.974 | -2.14 | -3.23 | 202.0 | 202.3 |
+| tt_85c | 2.564 | 2.534 | -3.00 | -3.59 | 209.6 | 210.5 |
+| ss_0c | 2.022 | 1.981 | -2.55 | -2.05 | 161.7 | 162.1 |
+| ss_85c | 2.574 | 2.556 | -3.13 | -2.13 | 166.3 | 166.8 |
+| ff_0c | 2.023 | 1.971 | -4.28 | -5.41 | 252.0 | 252.7 |
+| ff_85c | 2.559 | 2.523 | -5.13 | -6.05 | 258.5 | 259.6 |
+
+NF in dB, IIP3 in dBm, margins in mV. Made by `bin/cirfet check accuracy` after `signoff run signoff/lna.toml --only spec` on the proof design of section The chosen design, on the tree of this change. NF lies 0.02 to 0.05 dB above the bench, IIP3 -1.00 to +1.13 dB from it and M1's margin 0.3 to 1.1 mV under it.
+
+### Noise
+
+The noise bench lists every device's contribution at one frequency, so the node model's terms can be compared one by one. Each share below is that term's output noise over the source's at 5.25 GHz, F - 1 in parts, for the whole differential core (the bench's two sides summed, the model's half circuit). The bench's terms are grouped as the model's: the gate's wiring with M1's rgate part and Cc's series resistance under rg, the source's wiring with the bond wires under bond, and M1 without its rgate part.
+
+| term | tt 0 C model | tt 0 C bench | ss 85 C model | ss 85 C bench |
+|---|---|---|---|---|
+| Lg's series resistance | 0.1401 | 0.1401 | 0.1837 | 0.1837 |
+| Lg's substrate, port end | 0.0119 | 0.0119 | 0.0157 | 0.0157 |
+| Lg's substrate, gate end | 0.1385 | 0.1385 | 0.1816 | 0.1816 |
+| Rb | 0.0243 | 0.0250 | 0.0294 | 0.0297 |
+| gate wiring and Rg | 0.0714 | 0.0589 | 0.0930 | 0.0766 |
+| bond wires and the source's wiring | 0.0112 | 0.0119 | 0.0149 | 0.0159 |
+| M1 | 0.1137 | 0.1054 | 0.1666 | 0.1664 |
+| M2 | 0.0577 | 0.0540 | 0.0885 | 0.0891 |
+| Ld | 0.0151 | 0.0156 | 0.0235 | 0.0244 |
+| cascode, drain and supply wiring | | 0.0051 | | 0.0068 |
+| F - 1 | 0.5839 | 0.5664 | 0.7969 | 0.7900 |
+
+Made by a one-point `noise` of the noise bench's deck on the extracted core with `print all`, grouped by net, and by `cirfet::lna::figures` (its noise_shares) on the sizing of section The chosen design, on the tree of this change.
+
+Two terms of the model were wrong at commit c4e1ed3, where the model read F - 1 of 0.717 against the bench's 0.527 at tt 0 C (0.51 dB of NF). The substrate resistor at Lg's gate end sits in Lg's own shunt, beside the input fixture's capacitance at INP, but the model took its EMF in series with both, which read 0.218 against 0.085. Its current e / zsa into the node's whole impedance is the right form (test lna-2.3 holds it to a nodal solve). The gate's wiring read 0.107 against 0.066, although the DC spread from Cc's terminal to the 44 gates of the extracted core, 6.53 ohm, agreed with the model's 6.44 ohm and a 1 ohm resistor put in series at Cc's terminal gave the model's share per ohm within 5%. The extraction lumps every coupling capacitance of the gate net, 53 fF, at that one node, Cc's terminal, so the whole line's resistance lies between that capacitance and the gates, and the capacitance shunts the line's noise away from them. With the capacitance taken off that node in a copy of the netlist, the strap's 3.45 ohm resistor gave the per-ohm share of the resistor at Cc's terminal again. The node model now puts the gate net's wiring capacitance at the head of the line, before rg (tests lna-6.11 to 6.13). The rest agreed within 10% throughout: M1's channel at gamma 0.85 against the bench's channel and induced gate noise, M2, the bond wire, Rb and the load. The model still reads the gate's wiring about 20% high and leaves out the cascode node's, drain's and supply's wiring, 0.005 to 0.007 together.
+
+### Intercept
+
+The sizer's IIP3 is a Volterra series on the node equations (`cirfet::lna::intercept`). M1's and the cascode's drain currents are Taylor series in their gate-source, drain-source and, for the cascode, source-bulk voltages, to third order, from central differences of the tables' ID over their own steps (`cirfet::lna::taylor`). The second-order products at the tones' difference and at twice a tone are common-mode, so they return through the common-mode half circuit, where the balun holds the input port at 0 V and the other side's nets move with this side's, mix with the tones again and add to the third-order current. The intercept is the differential source's available power where the product's output equals the tone's. Four attempts are recorded:
+
+| attempt | what it holds | sizer against the twotone bench |
+|---|---|---|
+| 1, commit c4e1ed3 | M1's gm3 at its gate-source voltage | 5.0 to 19.9 dB above, 22 and 22 units |
+| 2 | M1 in VGS, with the second-order products fed back in common mode | 7.8 to 13.9 dB above, 22 and 22 units |
+| 3 | M1 in VGS and VDS | 4.3 to 10.4 dB above, 22 and 22 units; 3.2 to 8.9 dB above, 16 and 16 units |
+| 4 | M1 and the cascode, the cascode with its VSB | -1.0 to +1.1 dB, 16 and 16 units |
+
+The bench located the missing part. In the twotone deck on the extracted core at tt 0 C the IM3 of M1's source current lay 2.5 dB under the output's, and that of M1's drain-source voltage at one finger (-57.5 dBc) matched the output's, while its gate-source voltage's lay 17 dB lower (-74.8 dBc), so the distortion returns from the cascode through M1's drain. M1's body effect changed attempt 3 by 0.1 dB. Taylor coefficients fitted to an ngspice grid of the extracted unit at the same biases agreed with the tables' differences within a few per cent and moved the intercept by less than 0.4 dB, so the tables' 25 mV, 100 mV and 250 mV steps are fine enough. The grid holds no VSB two steps either way of the cascode's, so its third derivative in VSB is taken as zero, which the fit put near 7% of its third derivative in VGS. The 1.0 dB of margin on IIP3 is the plan's, as before. On the 4.4 to 4.6 GHz design the sizer lies 0.9 to 1.3 dB above the bench at the ff corners and 0.6 to 6.5 dB below it at tt and ss, pessimistic there, most at ss 0 C (section A second design in CI).
+
+### Headroom
+
+M1's margin was 17.6 mV above the headroom bench at every corner on the core of commit c4e1ed3, and the bench's node voltages showed why. The cascode's sources sat 9.2 mV above M1's drains across the cascode node's wiring, M1's sources 7.2 mV above VSS across the source's spread and the bond wire, and Ld's DC drop moved the cascode's source down a little more through its output conductance, while the tables put M1's drain at the cascode's source and M1's source on VSS. The sizer now reads the cascode node's drop from the pair fixtures, as the DC resistance between the cascode's fingers and M1's with equal shares of the current (`cirfet::wiring::cascode_drop`, 3.15 ohm at 16 units, interpolated in conductance between fixtures), and takes M1's margin at its own drain and source (`cirfet::sizer::margins`). That brought the margin within 1 mV at the six corners of that core. On the re-sized core it then read 5.5 mV high, because with two mirror units the mirror's sources sit 4 to 5 mV above VSS and lift every gate with them; with VSS's spread at the mirror in the model as well (section Operating point) it lies within 1.1 mV.
+
+The design review's finding R29 holds the margin over the supply's range. M1's drain sits at VDD less the cascode's VGS, so it follows the supply. At the ss corners the sizer also reads both margins at 1.14 V, the low end of the crossings' range (5% under VDD), and holds them to 50 mV there as at 1.2 V. M1 loses part of the 60 mV, because the cascode's lower source takes back some VGS through the body effect, and M2 loses a few mV (test sizer-1.13). The sizer has M1 lose 51 mV and the bench 57 mV, so at 1.14 V the sizer reads 5.2 to 5.4 mV high, inside the 10 mV that the plan allows. Tests sizer-1.9 to 1.12 hold 50.1 and 49.9 mV at 1.14 V for each device, an ss corner without its low-supply figure, which fails, and the margins by hand.
+
+| corner | M1 sizer (mV) | M1 bench (mV) | M2 sizer (mV) | M2 bench (mV) |
+|---|---|---|---|---|
+| ss_0c, 1.14 V | 110.4 | 105.2 | 540.4 | 541.1 |
+| ss_85c, 1.14 V | 115.4 | 110.0 | 494.5 | 495.5 |
+
+Made by the headroom deck of `signoff run signoff/lna.toml --only spec` with VDD at 1.14 V, run by hand with ngspice on the extracted core of the re-sized proof design, and by the sizer on the tree of this change. Signoff runs the headroom bench at 1.2 V alone, so the 1.14 V figures are held in CI only by the sizer; the crossings are to run the bench there (signoff/pending, cirfet:crossings).
+
+### Bias mirror
+
+| view | corner | Mb units | mean (mA) | sigma | least (mA) | greatest (mA) |
+|---|---|---|---|---|---|---|
+| extracted, 22 and 22 units | tt_0c | 1 | 8.173 | 3.81% | 7.560 | 9.030 |
+| extracted, 22 and 22 units | ff_85c | 1 | 8.356 | 3.38% | 7.830 | 9.136 |
+| schematic, 22 and 22 units | tt_0c | 1 | 8.505 | 4.75% | 7.676 | 9.290 |
+| schematic, 22 and 22 units | tt_0c | 2 | 8.692 | 3.39% | 8.210 | 9.387 |
+| schematic, 22 and 22 units | tt_0c | 4 | 9.055 | 2.04% | 8.749 | 9.401 |
+| schematic, 22 and 22 units | ff_85c | 1 | 8.668 | 4.19% | 7.926 | 9.378 |
+| schematic, 22 and 22 units | ff_85c | 2 | 8.857 | 2.99% | 8.423 | 9.475 |
+| schematic, 22 and 22 units | ff_85c | 4 | 9.221 | 1.81% | 8.943 | 9.527 |
+
+The supply current over 40 mismatch samples (seeds 1 to 40, the libraries and seeds of signoff's s11_yield row, one thread a run) of the dc bench's operating point on the design of commit c4e1ed3, with Mb and Mbc repeated in the netlist. With one Mb unit three sigma at ff 85 C reached about 9.2 mA on the extracted core, inside the 10 mA with 0.8 mA of room. The sizer now takes two units, which draws 0.19 mA more at 7 S/A and cuts the sigma by about a third. The re-sized design draws 6.41 to 6.55 mA on its extracted core, so at the schematic's 3.0% sigma for two units three sigma at ff 85 C is about 7.1 mA, far inside the budget. These runs were made by hand and are not in CI; the s11_yield row's samples hold S11 alone.
+
+### Figure of merit
+
+G / ((F - 1) P), with G and F as power ratios and P the supply's power in mW, on the extracted cores:
+
+| corner | S21, a9a5af7 | NF, a9a5af7 | IDD (mA), a9a5af7 | FoM, a9a5af7 | S21, now | NF, now | IDD (mA), now | FoM, now |
+|---|---|---|---|---|---|---|---|---|
+| tt_0c | 15.81 | 1.873 | 8.520 | 6.9 | 16.42 | 1.974 | 6.431 | 9.9 |
+| tt_85c | 15.04 | 2.431 | 8.560 | 4.1 | 15.65 | 2.534 | 6.474 | 6.0 |
+| ss_0c | 15.26 | 1.903 | 8.470 | 6.0 | 15.95 | 1.981 | 6.413 | 8.8 |
+| ss_85c | 14.42 | 2.489 | 8.480 | 3.5 | 15.13 | 2.556 | 6.440 | 5.3 |
+| ff_0c | 16.16 | 1.858 | 8.594 | 7.5 | 16.78 | 1.971 | 6.465 | 10.7 |
+| ff_85c | 15.41 | 2.404 | 8.694 | 4.5 | 16.05 | 2.523 | 6.547 | 6.5 |
+
+S21 and NF in dB. The design of a9a5af7 is the one of commit 86c6719 (24 and 12 units, the design note "Benches", section The extracted core at the six corners), and the design now is that of section The chosen design, from `signoff run signoff/lna.toml --only spec` on the tree of this change. The re-sized core draws 24 to 25% less current for 0.07 to 0.12 dB more NF and 0.6 to 0.7 dB more S21, and its figure of merit is 43 to 51% higher at every corner.
 
 ## Prediction check
 
@@ -410,42 +519,45 @@ With the mended model the sizer chose 26 input and 6 cascode units a side at 9 S
 | ff_0c | -19.4 | -18.2 | 17.20 | 17.09 | -0.12 | -34.6 | -34.4 | 3.480 | 3.460 | -0.59% | 3.475 | 3.481 | +0.17% | 1.0019 | 1.0019 |
 | ff_85c | -18.6 | -18.0 | 16.39 | 16.28 | -0.11 | -33.4 | -33.1 | 3.492 | 3.472 | -0.59% | 3.470 | 3.476 | +0.15% | 1.0019 | 1.0019 |
 
-The extracted core meets the S11, S21 and S12 rows at its band at every corner, S11 by 8.0 dB, S21 by 1.28 dB and S12 by 3.1 dB at their worst, and its mu is 1 or more from 1 to 20 GHz at every corner, least at 1 GHz. S21 lies within 0.12 dB of the prediction, the input resonance within 0.72% and the output resonance within 0.24%, and all 40 mismatch samples at tt 0 C meet S11. The prediction check passes in both forms at every corner, mu included (0.10 of its limit on the schematic form and 0.24 on the extracted core at the worst corner). Re(Zin) of the extracted core is 42.3 to 46.4 ohm against the node model's 45.2 to 48.8 ohm, which puts four corners under the 45 ohm of the invariant. The noise, two-tone and PSRR benches were not run on this design then, because their bands were still the proof band's (section A second design in CI has its figures since).
+The extracted core meets the S11, S21 and S12 rows at its band at every corner, S11 by 8.0 dB, S21 by 1.28 dB and S12 by 3.1 dB at their worst, and its mu is 1 or more from 1 to 20 GHz at every corner, least at 1 GHz. S21 lies within 0.12 dB of the prediction, the input resonance within 0.72% and the output resonance within 0.24%, and all 40 mismatch samples at tt 0 C meet S11. The prediction check passes in both forms at every corner, mu included (0.10 of its limit on the schematic form and 0.24 on the extracted core at the worst corner). Re(Zin) of the extracted core is 42.3 to 46.4 ohm against the node model's 45.2 to 48.8 ohm, which puts four corners under the 45 ohm of the invariant. The noise, two-tone and PSRR benches were not run on this design then, because their bands were still the proof band's. The sizer now refuses this input (section What bounds the search).
 
 Made by `bin/cirfet size designs/wlan5g_lna.tcl`, `make layout layout-pex`, `signoff sim signoff/lna.toml sparam` and `bin/cirfet check prediction schematic|extracted` in a copy of the tree of commit 59cfcd4 with designs/wman35_lna.tcl in place of the proof design's input.
 
 ## A second design in CI
 
-`make check` builds the 3.4 to 3.6 GHz input, designs/wman35_lna.tcl, after the proof design, with `make DESIGN=designs/wman35_lna.tcl check-design`. Every design builds in a folder of its own, build/NAME/ after the input's file, which holds the sizer's files, the tiled .mag, GDS and LEF and the extracted pair and core. The leaf cells, pair fixtures and tables under build/ serve every design. The design's rows are the specification's at its own band, in signoff/wman35_lna.limits.toml, a limits file of the project's own that says so, and signoff/wman35_lna.toml runs the proof design's benches and faults on it. One fault is left out of that list, tt_tables_in_ss_sizing_s21, because it goes uncaught on this design as on the proof design (design review R3) and the locked pending list takes no new open row; its patch is caught by the prediction check's entry.
+`make check` builds a second input, designs/n79_lna.tcl, after the proof design, with `make DESIGN=designs/n79_lna.tcl check-design`. It is the proof design's input with the band moved to 4.4 to 4.6 GHz, in the 5G NR band n79. Every design builds in a folder of its own, build/NAME/ after the input's file, which holds the sizer's files, the tiled .mag, GDS and LEF and the extracted pair and core. The leaf cells, pair fixtures and tables under build/ serve every design. The design's rows are the specification's at its own band, in signoff/n79_lna.limits.toml, a limits file of the project's own that says so, and signoff/n79_lna.toml runs the proof design's benches and faults on it. One fault is left out of that list, tt_tables_in_ss_sizing_s21, because it goes uncaught on the proof design (design review R3) and the locked pending list takes no new open row; its patch is caught by the prediction check's entry.
+
+Until this change the second input was the 3.4 to 3.6 GHz one, designs/wman35_lna.tcl. With the node model mended (section The node model held to the benches) the sizer refuses it: its Re(Zin) at the ff corners, which the extracted core of its old sizing read at 42.4 and 42.9 ohm against the model's 45.1 and 45.6 ohm of then, now reads under 45 ohm on the model too, and its IIP3 and M1's margin at 1.14 V miss as well (section What bounds the search). The 4.4 to 4.6 GHz band is the lowest of the bands tried that sizes: 3.7 to 3.9 GHz is refused too, its nearest candidate (24 and 24 units at 7 S/A) missing only IIP3 at ff 85 C, and 4.4 to 4.6, 4.9 to 5.1 and 5.725 to 5.875 GHz size (`cirfet::sizer::run` on copies of the input, on the tree of this change).
 
 No bench or check holds the proof band in its code any more. The sizer writes the band into bench.sp as params and as vectors for the .control blocks (`cirfet::netlist::band_text`): its edges and centre, the sparam bench's fine sweep (`cirfet::design::sweep`, steps of at most 0.2% of the centre that divide the band evenly, from 0.57 to 1.53 times the centre) and the two tones (`cirfet::design::tones`, 20 MHz apart on a 20 MHz grid nearest the centre). The noise and PSRR benches sweep the band in 21 points. The sparam bench's fine sweep is an analysis line with params, because the control language rounds a substituted value to six digits, and the netlister refuses a band edge of more than six significant digits for the same reason. The post step takes the S21 peak over the fine sweep of the design's band and fails when the sweep has no point at either band edge or either end of the fine sweep, so a bench of one design is never read with another's band (test bench-9.2). The signoff configuration gives each design's bench.sp through `[spice] include`, so one fixture serves all. The spirals' Q and their substrate branch are taken at the band's centre. The tables read Rg at 5.25 GHz for every design; Re(1/Y11) of the unit read 31.713 ohm at 2.4 GHz and 31.712 ohm at 3.5, 5.25 and 8 GHz at VGS 0.55 V, VDS 0.6 V and tt 27 C (one Y-parameter run at each, on the tree of this change), so `cirfet size` holds the tables' Rg to one run of the unit at the design's centre and stops if the two differ by more than 1%.
 
-The design chosen is 30 input and 16 cascode units a side at 8 S/A, one bond wire, loading 2, Lg 6.38 nH, Ld 5.92 nH and C1 of 13.2 um square. Its extracted core at its band, from `signoff run signoff/wman35_lna.toml` on the tree of this change:
+The design chosen is 20 input and 10 cascode units a side at 8 S/A, one bond wire, loading 2, two mirror units, Lg 5.33 nH, Ld 4.94 nH and C1 of 11.3 um square, drawing 5.51 to 5.71 mA predicted. Its extracted core at its band, from `signoff run signoff/n79_lna.toml` on the tree of this change:
 
 | row | limit | worst | corner | best |
 |---|---|---|---|---|
-| S11 from 3.4 to 3.6 GHz | at most -10 dB | -18.40 dB | ff_85c | -20.75 dB |
-| S21 at 3.5 GHz | at least 14 dB | 17.09 dB | ss_85c | 18.65 dB |
-| S12 from 3.4 to 3.6 GHz | at most -30 dB | -32.54 dB | ff_85c | -35.49 dB |
-| NF from 3.4 to 3.6 GHz | at most 3.5 dB | 2.42 dB | ss_85c | 1.88 dB |
-| IIP3, tones at 3.50 and 3.52 GHz | at least -12 dBm | -8.96 dBm | ff_85c | -3.27 dBm |
-| supply current | at most 10 mA | 7.98 mA | ff_85c | 7.69 mA |
-| mu from 1 to 20 GHz | at least 1 | 1.0019 | ff_85c | 1.0029 |
+| S11 from 4.4 to 4.6 GHz | at most -10 dB | -19.88 dB | ff_0c | -24.00 dB |
+| S21 at 4.5 GHz | at least 14 dB | 15.23 dB | ss_85c | 16.91 dB |
+| S12 from 4.4 to 4.6 GHz | at most -30 dB | -32.75 dB | ff_85c | -35.69 dB |
+| NF from 4.4 to 4.6 GHz | at most 3.5 dB | 2.62 dB | ss_85c | 2.02 dB |
+| IIP3, tones at 4.50 and 4.52 GHz | at least -12 dBm | -7.03 dBm | ff_85c | -2.82 dBm |
+| supply current | at most 10 mA | 5.68 mA | ff_85c | 5.49 mA |
+| mu from 1 to 20 GHz | at least 1 | 1.0011 | ff_0c | 1.0016 |
 
-Every row is met at the six corners, and the drc, lvs, pex, lef and rebuilt checks pass. The prediction check passes in both forms at every corner: on the extracted core its worst quantity is gm at ff 0 C with 0.41 of its limit, and the input resonance, the output resonance and S21 use 0.30, 0.17 and 0.25 of theirs (`make DESIGN=designs/wman35_lna.tcl check-prediction`). The invariant check reads the input resonance at 3.46 to 3.51 GHz, inside the band, and the M1 margin at 162 mV at ss 0 C, but Re(Zin) at 42.4 and 42.9 ohm at the two ff corners, under 45 ohm, where the node model gave 45.1 and 45.6 ohm. Those two stand as listed misses in tests/invariant_misses_wman35_lna.
+Every row is met at the six corners, and the drc, lvs, pex, lef and faults checks pass (8 of 8 faults caught). The prediction check passes in both forms at every corner. The model check holds NF within 0.03 to 0.06 dB of the bench and M1's margin within 2.0 to 3.0 mV, and IIP3 lies 0.9 to 1.3 dB above the bench at the ff corners and 0.6 to 6.5 dB below it elsewhere. The invariant check reads the input resonance at 4.44 to 4.51 GHz and M1's margin at 147 mV at ss 0 C, but Re(Zin) at 44.3 and 44.0 ohm at the two ff corners, under 45 ohm, where the node model gave 46.0 and 45.5 ohm. Those two stand as listed misses in tests/invariant_misses_n79_lna, as the same corners of the 3.4 to 3.6 GHz design did before.
 
 ## What bounds the search
 
 The pair fixtures now reach 256 input units at each cascode ratio (8, 16, 32, 64, 128 and 256), as many as the 10 mA budget can use at 18 S/A, where a unit carries 22 uA at ff 0 C. Each is tiled at a side's current of n1 times 0.14 mA but no more than 5 mA, half the proof design's budget. The couplings are read on the straight line through the two fixtures around n1, and the gate's and the source's spread from a fit through the three neighbouring fixtures of least reach that reach n1, so the proof design's wiring is read from the same three fixtures as before. The leaf build takes 83 s and their extraction 50 s on four cores.
 
-Where no candidate meets the specification, the message gives each row's best figure, then the candidate within the budget that missed the fewest rows solved at every corner, and the least spread of the input resonance over the corners against the band's width. Two more inputs were tried on the tree of this change, and the sizer refused both:
+Where no candidate meets the specification, the message gives each row's best figure, then the candidate within the budget that missed the fewest rows solved at every corner, and the least spread of the input resonance over the corners against the band's width. Three more inputs are refused:
 
 | input | what bounds it |
 |---|---|
-| 2.4 to 2.4835 GHz, 10 mA | Re(Zin) of the node model. The nearest candidate, 44 and 12 units at 9 S/A with one wire, reads 40.7 to 44.8 ohm. The resonance moves 17.6 MHz over the corners against the band's 83.5 MHz, so the narrow band is not what bounds it. |
-| 5.15 to 5.35 GHz, 6 mA | NF and the resonance. The nearest candidate, 14 and 8 units at 7 S/A, reads 3.31 dB of NF at ss 85 C against 3.0 dB with the margin, and its resonance moves 169 MHz over the corners against the band's 200 MHz, leaving ss 85 C at 5.365 GHz. |
+| 2.4 to 2.4835 GHz, 10 mA | Re(Zin) of the node model. The nearest candidate, 44 and 12 units at 9 S/A with one wire, reads 39.2 to 43.4 ohm, and its IIP3 -11.6 dBm at ss 85 C. The resonance moves 18.2 MHz over the corners against the band's 83.5 MHz, so the narrow band is not what bounds it. |
+| 3.4 to 3.6 GHz, 10 mA (designs/wman35_lna.tcl, the second design in CI until this change) | IIP3, Re(Zin) and the headroom at 1.14 V. The nearest candidate, 28 and 14 units at 8 S/A with one wire, reads IIP3 -11.3 dBm at ss 0 C against -11 dBm with the margin and Re(Zin) 44.2 and 43.7 ohm at the ff corners. Every row's best lies within 0.05 dB, 0.04 mA or 0.4 ohm of its limit with the margins, except M1's margin at 1.14 V, 34 mV at best. |
+| 5.15 to 5.35 GHz, 6 mA | The resonance, IIP3 and Re(Zin). The nearest candidate, 14 and 8 units at 8 S/A, leaves ss 85 C at 5.366 GHz and reads IIP3 -12.7 dBm at ss 0 C and Re(Zin) 44.5 ohm at ff 0 C. NF, which bound it at commit 97fd615 (3.31 dB at ss 85 C), no longer does: its best is 3.06 dB against 3.0 dB with the margin, and the least current of any candidate 6.01 mA against 6 mA. |
 
-Made by `bin/cirfet size designs/ism24_lna.tcl` and `bin/cirfet size designs/wlan5g_6ma_lna.tcl`. Neither was tiled or extracted, because neither sized.
+Made by `bin/cirfet size` of each input on the tree of this change. None was tiled or extracted here, because none sized.
 
 ## The extracted pair against the tables
 
