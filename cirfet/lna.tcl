@@ -185,19 +185,6 @@ proc ::cirfet::lna::point {tables vgs {ratio 1} {vdd {}}} {
         + [dict get $result m2 gds]) + [dict get $result m1 gds]}]
     dict set result miller [expr {$gm1 / $load}]
     dict set result cin [expr {[dict get $result m1 Cgg] + [dict get $result m1 Cgd] * $gm1 / $load}]
-
-    # second and third derivatives of ID(VGS) at M1's drain voltage, from
-    # the table's step, as the Taylor coefficients gm2 and gm3
-    set step 0.025
-    set values {}
-    foreach k {-2 -1 0 1 2} {
-        lappend values [unit $tables ID [expr {$vgs + $k * $step}] $vds1 0]
-    }
-    lassign $values minus2 minus1 middle plus1 plus2
-    set second [expr {($plus1 - 2 * $middle + $minus1) / $step ** 2}]
-    set third [expr {($plus2 - 2 * $plus1 + 2 * $minus1 - $minus2) / (2 * $step ** 3)}]
-    dict set result gm2 [expr {$second / 2.0}]
-    dict set result gm3 [expr {$third / 6.0}]
     return $result
 }
 
@@ -223,13 +210,12 @@ proc ::cirfet::lna::taylor {tables vgs vds {vsb 0} {body 0}} {
         }
         dict set steps $name $step
     }
-    set names [dict keys $steps]
     set bias [dict create g $vgs d $vds b $vsb]
     set keys {g d b gg gd gb dd db bb ggg ggd ggb gdd gdb gbb ddd ddb dbb}
     set result [dict create]
     foreach key $keys {
         set letters [split $key ""]
-        if {[llength [lmap letter $letters {expr {$letter in $names ? [continue] : $letter}}]]} {
+        if {!$body && "b" in $letters} {
             continue
         }
         dict set result $key [difference $tables $bias $steps $letters]
@@ -340,8 +326,7 @@ proc ::cirfet::lna::side {design point} {
         cd [expr {$n2 * ([dict get $m2 Cdb] + [dict get $m2 Cgd])}] \
         cd_wiring $drain \
         wiring_matrix $matrix \
-        wiring_common [wiring_matrix $pair common] \
-        gm3 [expr {$n1 * [dict get $point gm3]}]]
+        wiring_common [wiring_matrix $pair common]]
 }
 
 # A figure of the output fixture (cirfet::wiring::output): zero where the
@@ -441,7 +426,7 @@ proc ::cirfet::lna::ladder {design side w {source {}}} {
     set zgext [par $rb $zgl]
     set zs [c [dict get $side rbond] [expr {$w * [dict get $side ls]}]]
     return [dict create rs $rs zsa $zsa zsb $zsb zl $zl zcc $zcc rb $rb resistor $resistor za $za zbl $zbl \
-        zgl $zgl zgext $zgext zs $zs zth [add [c [dict get $side rg]] $zgext]]
+        zgl $zgl zgext $zgext zs $zs]
 }
 
 # Open-circuit voltage at the gate node for a unit source EMF, and for the

@@ -233,7 +233,7 @@ set side_design [dict create units {m1 4 m2 2} bond_wires 1 bond {L 1e-9 R 0.2 k
     pair {rail {g 1e-15 s 0.0 x 0.0 d 3e-15} same {g 0.5e-15 s 0.0 x 0.0 d 0.25e-15}
         own {{g s} 2e-15 {g x} 4e-15 {x d} 6e-15} cross {{g s} 16e-15 {g x} 8e-15 {x d} 7e-15}
         gate 2.5 source 0.75}]
-set side_point {miller 2.0 cin 1e-15 gm3 0.01
+set side_point {miller 2.0 cin 1e-15
     m1 {gm 0.01 gmb 0.002 gds 0.001 Cgs 2e-15 Cgd 0.5e-15 Cgg 3e-15 Cdb 0.4e-15 Rg 40 Csd 0.1e-15}
     m2 {gm 0.01 gmb 0.002 gds 0.001 Cgs 2e-15 Cdb 0.4e-15 Cgd 0.5e-15 Csd 0.1e-15}}
 

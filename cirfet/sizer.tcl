@@ -27,10 +27,11 @@ namespace eval ::cirfet::sizer {
     # replica mirror: reference current sought, and the cascode's share
     variable reference 200e-6
 
-    # Mb has two units at least, because one unit spread the proof design's
-    # supply current by 3.8% sigma over 40 fixed-seed mismatch samples at
-    # tt 0 C on its extracted core, and two by 2.7%. The reference current
-    # grows with the units, each at the density's current.
+    # Mb has two units at least, because one unit spread the supply current
+    # of commit c4e1ed3's design by 3.8% sigma over 40 fixed-seed mismatch
+    # samples at tt 0 C on its extracted core; on the schematic two units
+    # gave 3.4% against one's 4.8%. The reference current grows with the
+    # units, each at the density's current.
     variable least_reference_units 2
 
     # the tables' own temperature for the nominal bias

@@ -506,6 +506,62 @@ proc ::cirfet::wiring::network {file subckt} {
     return [list $ports $resistors $devices]
 }
 
+# The fingers on net of the devices whose gate is on gate, as {gate end}
+# with the gate's node and the channel terminal's
+proc ::cirfet::wiring::fingers {devices gate net} {
+    set result {}
+    foreach device $devices {
+        lassign $device d g s b
+        if {[net_of $g] ne $gate} {
+            continue
+        }
+        foreach end [list $d $s] {
+            if {[net_of $end] eq $net} {
+                lappend result [list $g $end]
+            }
+        }
+    }
+    return $result
+}
+
+# The resistor lines of a net, and a failure for any of nodes that they do
+# not reach, which would float at 0 V; reached names a node given as
+# reached, the port that holds the net
+proc ::cirfet::wiring::net_lines {resistors net nodes where {reached {}}} {
+    set lines {}
+    set index 0
+    set seen [dict create]
+    if {$reached ne ""} {
+        dict set seen $reached 1
+    }
+    foreach resistor $resistors {
+        lassign $resistor a b value
+        if {[net_of $a] eq $net && [net_of $b] eq $net} {
+            lappend lines "r[incr index] $a $b $value"
+            dict set seen $a 1
+            dict set seen $b 1
+        }
+    }
+    foreach node $nodes {
+        if {![dict exists $seen $node]} {
+            error "wiring: $node is not reached by the resistors of $net in $where"
+        }
+    }
+    return $lines
+}
+
+# A sum of terms as let lines of 32 terms each, named after prefix, since
+# ngspice's let takes no more than some hundred words: {lines expression}
+proc ::cirfet::wiring::sum_lets {prefix terms} {
+    set lines {}
+    set parts {}
+    for {set first 0} {$first < [llength $terms]} {incr first 32} {
+        lappend parts $prefix[llength $parts]
+        lappend lines "let [lindex $parts end] = [join [lrange $terms $first [expr {$first + 31}]] { + }]"
+    }
+    return [list $lines "([join $parts { + }])"]
+}
+
 # The mean DC resistance from the port of net to the nodes given, with an
 # equal share of 1 A drawn at each, from the subckt's resistors on that net:
 # the series resistance that a net spread over many devices puts in front
@@ -518,23 +574,8 @@ proc ::cirfet::wiring::spread {folder file subckt net nodes} {
     if {![llength $nodes]} {
         error "wiring: no device of $net in $subckt of $file"
     }
-    set lines [list "spread of $net in $subckt" "vport $net 0 0"]
-    set index 0
-    set reached [dict create $net 1]
-    foreach resistor $resistors {
-        lassign $resistor a b value
-        if {[net_of $a] eq $net && [net_of $b] eq $net} {
-            lappend lines "r[incr index] $a $b $value"
-            dict set reached $a 1
-            dict set reached $b 1
-        }
-    }
-    # a node that no resistor of the net reaches would float at 0 V
-    foreach node $nodes {
-        if {![dict exists $reached $node]} {
-            error "wiring: $node is not reached by the resistors of $net in $subckt of $file"
-        }
-    }
+    set lines [concat [list "spread of $net in $subckt" "vport $net 0 0"] \
+        [net_lines $resistors $net $nodes "$subckt of $file" $net]]
     set share [expr {1.0 / [llength $nodes]}]
     set index 0
     set sum {}
@@ -543,15 +584,9 @@ proc ::cirfet::wiring::spread {folder file subckt net nodes} {
         lappend lines "i[incr index] 0 $node [expr {$share * $count}]"
         lappend sum "$count * v($node)"
     }
-    # ngspice's let takes no more than some hundred words, so the sum is
-    # made of parts of 32 terms
     lappend lines ".control" "op"
-    set parts {}
-    for {set first 0} {$first < [llength $sum]} {incr first 32} {
-        lappend parts part[llength $parts]
-        lappend lines "let [lindex $parts end] = [join [lrange $sum $first [expr {$first + 31}]] { + }]"
-    }
-    lappend lines "let spread = ([join $parts { + }]) / [llength $nodes]" "print spread" ".endc" ".end"
+    lassign [sum_lets part $sum] lets total
+    lappend lines {*}$lets "let spread = $total / [llength $nodes]" "print spread" ".endc" ".end"
     return [dict get [::cirfet::ngspice::run $folder [join $lines \n] spread] spread]
 }
 
@@ -561,36 +596,15 @@ proc ::cirfet::wiring::spread {folder file subckt net nodes} {
 # mirror's sources, which lifts the mirror's gate as the reference flows
 proc ::cirfet::wiring::input_spread {folder file subckt {gate GP} {source SP} {mirror IBIAS}} {
     lassign [network $file $subckt] ports resistors devices
-    set gates {}
-    set sources {}
-    foreach device $devices {
-        lassign $device d g s b
-        if {[net_of $g] ne $gate} {
-            continue
-        }
-        foreach end [list $d $s] {
-            if {[net_of $end] eq $source} {
-                lappend gates $g
-                lappend sources $end
-            }
-        }
-    }
+    set fingers [fingers $devices $gate $source]
+    set gates [lmap finger $fingers {lindex $finger 0}]
+    set sources [lmap finger $fingers {lindex $finger 1}]
     set result [dict create \
         gate [spread [file join $folder gate] $file $subckt $gate $gates] \
         source [spread [file join $folder source] $file $subckt $source $sources]]
     if {$mirror ne ""} {
-        set grounded {}
-        foreach device $devices {
-            lassign $device d g s b
-            if {[net_of $g] eq $mirror} {
-                foreach end [list $d $s] {
-                    if {[net_of $end] eq "VSS"} {
-                        lappend grounded $end
-                    }
-                }
-            }
-        }
-        dict set result mirror [spread [file join $folder mirror] $file $subckt VSS $grounded]
+        dict set result mirror [spread [file join $folder mirror] $file $subckt VSS \
+            [lmap finger [fingers $devices $mirror VSS] {lindex $finger 1}]]
     }
     return $result
 }
@@ -602,41 +616,14 @@ proc ::cirfet::wiring::input_spread {folder file subckt {gate GP} {source SP} {m
 # carries no current out, so one of its nodes is held at 0 V.
 proc ::cirfet::wiring::cascode_drop {folder file subckt {node xp} {gate GP} {supply VDD}} {
     lassign [network $file $subckt] ports resistors devices
-    set upper {}
-    set lower {}
-    foreach device $devices {
-        lassign $device d g s b
-        foreach end [list $d $s] {
-            if {[net_of $end] ne $node} {
-                continue
-            }
-            if {[net_of $g] eq $supply} {
-                lappend upper $end
-            } elseif {[net_of $g] eq $gate} {
-                lappend lower $end
-            }
-        }
-    }
+    set upper [lmap finger [fingers $devices $supply $node] {lindex $finger 1}]
+    set lower [lmap finger [fingers $devices $gate $node] {lindex $finger 1}]
     if {![llength $upper] || ![llength $lower]} {
         error "wiring: $subckt of $file has [llength $upper] cascode and [llength $lower] input\
             fingers on $node, not one or more of each"
     }
-    set lines [list "cascode drop of $node in $subckt"]
-    set index 0
-    set reached [dict create]
-    foreach resistor $resistors {
-        lassign $resistor a b value
-        if {[net_of $a] eq $node && [net_of $b] eq $node} {
-            lappend lines "r[incr index] $a $b $value"
-            dict set reached $a 1
-            dict set reached $b 1
-        }
-    }
-    foreach end [concat $upper $lower] {
-        if {![dict exists $reached $end]} {
-            error "wiring: $end is not reached by the resistors of $node in $subckt of $file"
-        }
-    }
+    set lines [concat [list "cascode drop of $node in $subckt"] \
+        [net_lines $resistors $node [concat $upper $lower] "$subckt of $file"]]
     lappend lines "vhold [lindex $lower 0] 0 0"
     set index 0
     foreach {ends sense} [list $upper 1 $lower -1] {
@@ -647,14 +634,10 @@ proc ::cirfet::wiring::cascode_drop {folder file subckt {node xp} {gate GP} {sup
     }
     lappend lines ".control" "op"
     set parts {}
-    foreach {name ends} [list upper $upper lower $lower] {
-        set sum [lmap end $ends {string cat "v($end)"}]
-        set pieces {}
-        for {set first 0} {$first < [llength $sum]} {incr first 32} {
-            lappend pieces ${name}[llength $pieces]
-            lappend lines "let [lindex $pieces end] = [join [lrange $sum $first [expr {$first + 31}]] { + }]"
-        }
-        lappend parts "([join $pieces { + }]) / [llength $ends]"
+    foreach {name terminals} [list upper $upper lower $lower] {
+        lassign [sum_lets $name [lmap end $terminals {string cat "v($end)"}]] lets total
+        lappend lines {*}$lets
+        lappend parts "$total / [llength $terminals]"
     }
     lappend lines "let drop = [lindex $parts 0] - [lindex $parts 1]" "print drop" ".endc" ".end"
     set drop [dict get [::cirfet::ngspice::run $folder [join $lines \n] drop] drop]
