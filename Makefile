@@ -19,7 +19,7 @@ SPECIFICATION := $(shell sed -n 's/^specification *//p' $(DESIGN))
 # the pair fixtures whose wiring the sizer reads, as cirfet/pair.tcl lists them
 FIXTURES := $(shell echo 'source cirfet/pair.tcl; puts [lmap f [::cirfet::pair::fixture_list] {lindex $$f 0}]' | tclsh)
 
-.PHONY: all leaf leaf-pex tables charts size mixer layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check-mixer check-design check clean
+.PHONY: all leaf leaf-pex tables charts size mixer layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check-mixer check-design second check clean
 
 NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
@@ -68,19 +68,29 @@ build/extracted/lna_input.spice: build/gds/lna_leaf_array.gds cells/lna_input.sp
 build/extracted/lna_output.spice: build/gds/lna_leaf_array.gds cells/lna_output.spice
 	signoff extract -D leaf=lna_output signoff/lna.toml lna_output
 
-# the pair fixtures: their schematics from the netlister, then each extracted
+# The pair fixtures: their schematics from the netlister, each drawn by a
+# Magic run of its own from the built leaf cells, then each extracted. The
+# largest take the longest, so side by side they end sooner.
 build/fixtures/made: bin/cirfet cirfet/netlist.tcl cirfet/pair.tcl
 	bin/cirfet fixtures
 	touch $@
 
-build/extracted/lna_pair_%.spice: build/gds/lna_leaf_array.gds build/fixtures/made
+FIXTURE_SOURCES := cells/fixture.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl
+
+build/gds/lna_pair_%.gds: $(FIXTURE_SOURCES) build/gds/lna_leaf_array.gds
+	mkdir -p build/fixtures
+	CIRFET_FIXTURE=lna_pair_$* $(MAGIC) cells/fixture.tcl > build/fixtures/lna_pair_$*.log 2>&1 || { cat build/fixtures/lna_pair_$*.log; exit 1; }
+	grep '^magic drc' build/fixtures/lna_pair_$*.log
+
+build/extracted/lna_pair_%.spice: build/gds/lna_pair_%.gds build/fixtures/made
 	signoff extract -D leaf=lna_pair_$* -D leaf_schematic=build/fixtures/lna_pair_$*.spice signoff/lna.toml lna_pair_$*
 
-# one ngspice deck for each corner, temperature and device, one per core
+# One ngspice deck for each corner, temperature and device, one per core.
+# Under a make that already runs side by side, the decks share its jobs.
 tables: build/tables/made
 
 build/tables/made: build/extracted/lna_unit_strap.spice $(CHARACTERISE)
-	$(MAKE) -j$(NPROC) $(TABLES)
+	$(MAKE) $(if $(findstring -j,$(MAKEFLAGS)),,-j$(NPROC)) $(TABLES)
 	touch $@
 
 build/tables/%.tsv: build/extracted/lna_unit_strap.spice $(CHARACTERISE)
@@ -97,12 +107,14 @@ build/tables/pmos/%.tsv: $(CHARACTERISE)
 # tables and the gate wiring of both leaf arrays
 SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex yparam,cirfet/$(module).tcl) \
     $(DESIGN) $(SPECIFICATION)
+SIZE_INPUTS := build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
+    build/extracted/lna_output.spice $(FIXTURES:%=build/extracted/%.spice) build/tables/made
 size: $(OUT)/sizing.tcl
 
-$(OUT)/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
-    build/extracted/lna_output.spice \
-    $(FIXTURES:%=build/extracted/%.spice) build/tables/made
+$(OUT)/sizing.tcl: $(SIZER) $(SIZE_INPUTS)
 	bin/cirfet size $(DESIGN)
+
+$(OUT)/lna.sp $(OUT)/bench.sp: $(OUT)/sizing.tcl ;
 
 # the sized mixer, at schematic level in this release
 MIXER := bin/cirfet $(foreach module,mixer lna tables design limits sizer netlist,cirfet/$(module).tcl) \
@@ -190,12 +202,23 @@ check-design: size layout layout-pex check-prediction check-guard-ring
 	signoff run $(CONFIG)
 	$(MAKE) DESIGN=$(DESIGN) check-invariants
 
-check: all test check-tables check-prediction check-guard-ring
+# The second design's build and its checks before sign-off, in a make of
+# its own once what every design reads is made. signoff extract writes
+# every design's pair and core to one path, so the proof design's come
+# first.
+second: $(SIZE_INPUTS) $(OUT)/extracted/lna_pair.spice $(OUT)/extracted/lna_core.spice
+	$(MAKE) DESIGN=$(SECOND) size layout layout-pex check-prediction check-guard-ring
+
+# Everything before sign-off runs side by side on every core, and each
+# signoff run takes every core itself, so the runs follow one another.
+check:
+	$(MAKE) -j$(NPROC) all test check-tables check-prediction check-guard-ring second
 	signoff run signoff/lna.toml
 	$(MAKE) check-invariants
 	signoff run signoff/mixer.toml
 	$(MAKE) check-mixer
-	$(MAKE) DESIGN=$(SECOND) check-design
+	signoff run signoff/$(basename $(notdir $(SECOND))).toml
+	$(MAKE) DESIGN=$(SECOND) check-invariants
 
 clean:
 	rm -rf build

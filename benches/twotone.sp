@@ -22,15 +22,21 @@ fminus primary 0 vminus -0.5
 rloadp outp 0 50
 rloadn outn 0 50
 
+* KLU solves the extracted core's equations in less than half the time
+* that Sparse takes, with the same figures (doc/benches.md, section Run
+* time); ngspice 45 has no noise analysis with it, so the noise bench
+* keeps Sparse
+.options klu
+
 .control
-* The bias comes from the operating point. 30 ns lets the input and output
+* The bias comes from the operating point. 15 ns lets the input and output
 * resonances settle, and the next 50 ns, one period of the 20 MHz beat, hold
 * whole periods of every tone and product, which the tones' grid of 20 MHz
 * ensures, so each is one bin of a DFT with no window.
-tran 5p 80n 30n 5p
+tran 5p 65n 15n 5p
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
-* 10001 points from 30 to 80 ns; the last is the first of the next period
+* 10001 points from 15 to 65 ns; the last is the first of the next period
 let x = out[0,9999]
 let t = time[0,9999]
 

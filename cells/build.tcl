@@ -1,5 +1,6 @@
-# Draws the leaf cells and the leaf test array in Magic, then writes each
-# as .mag under build/mag and as GDS under build/gds.
+# Draws the leaf cells, the leaf test arrays and the input and output
+# fixtures in Magic, then writes each as .mag under build/mag and as GDS
+# under build/gds.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set magdir [file join $root build mag]
 set gdsdir [file join $root build gds]
@@ -34,25 +35,15 @@ source [file join $root cirfet core.tcl]
 ::cirfet::draw::finish lna_input $magdir
 
 # the output fixture: both sides' C1 and straps over pieces of the drain
-# buses, and the pair fixtures, tiled by the pair's own code at the sizes
-# whose wiring the sizer reads
+# buses; the pair fixtures are drawn one to a run by cells/fixture.tcl
 source [file join $root cirfet pair.tcl]
 ::cirfet::draw::start lna_output
 ::cirfet::core::output_fixture $::cirfet::core::c1_fixture
 ::cirfet::draw::finish lna_output $magdir
 
-set fixtures {}
-foreach fixture [::cirfet::pair::fixture_list] {
-    lassign $fixture cell n1 n2 current mirror
-    ::cirfet::draw::start $cell
-    ::cirfet::pair::draw $n1 $n2 $mirror $mirror $current
-    ::cirfet::draw::finish $cell $magdir
-    lappend fixtures $cell
-}
-
 # Magic's rules are a quick look only: the kit's KLayout deck in signoff
 # judges, and a planted DRC fault must still build.
-foreach cell [concat $leaves lna_leaf_array lna_leaf_array4 lna_unit_strap lna_input lna_output $fixtures] {
+foreach cell [concat $leaves lna_leaf_array lna_leaf_array4 lna_unit_strap lna_input lna_output] {
     ::cirfet::draw::write_gds $cell $gdsdir
 }
 quit -noprompt

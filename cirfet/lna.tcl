@@ -469,46 +469,75 @@ proc ::cirfet::lna::output_admittance {design side w} {
 }
 
 # Inverse of a square complex matrix, a list of rows, by Gauss-Jordan
-# elimination with the largest pivot of each column
+# elimination with the largest pivot of each column. The sizer inverts
+# some thirty thousand of these, so the complex products are written out
+# on flat rows of real and imaginary parts, each in the order of
+# operations of cirfet::complex::mul, to give the same bits.
 proc ::cirfet::lna::inverse {matrix} {
     set n [llength $matrix]
     set rows {}
     for {set i 0} {$i < $n} {incr i} {
-        set row [lindex $matrix $i]
+        set row [concat {*}[lindex $matrix $i]]
         for {set j 0} {$j < $n} {incr j} {
-            lappend row [c [expr {$i == $j}]]
+            lappend row [expr {double($i == $j)}] 0.0
         }
         lappend rows $row
     }
     for {set k 0} {$k < $n} {incr k} {
+        set at [expr {2 * $k}]
         set pivot $k
         for {set i $k} {$i < $n} {incr i} {
-            if {[mag [lindex $rows $i $k]] > [mag [lindex $rows $pivot $k]]} {
+            if {hypot([lindex $rows $i $at], [lindex $rows $i $at+1])
+                    > hypot([lindex $rows $pivot $at], [lindex $rows $pivot $at+1])} {
                 set pivot $i
             }
         }
-        if {[mag [lindex $rows $pivot $k]] == 0} {
+        if {hypot([lindex $rows $pivot $at], [lindex $rows $pivot $at+1]) == 0} {
             error "lna: the node equations are singular"
         }
         set swap [lindex $rows $k]
         lset rows $k [lindex $rows $pivot]
         lset rows $pivot $swap
-        set scale [inv [lindex $rows $k $k]]
-        lset rows $k [lmap value [lindex $rows $k] {mul $value $scale}]
+
+        # the pivot row over its pivot
+        set x [lindex $rows $k $at]
+        set y [lindex $rows $k $at+1]
+        set d [expr {$x * $x + $y * $y}]
+        set sx [expr {$x / $d}]
+        set sy [expr {-$y / $d}]
+        set pivot_row {}
+        foreach {vx vy} [lindex $rows $k] {
+            set re [expr {1.0 * $vx - 0.0 * $vy}]
+            set im [expr {1.0 * $vy + 0.0 * $vx}]
+            lappend pivot_row [expr {$re * $sx - $im * $sy}] [expr {$re * $sy + $im * $sx}]
+        }
+        lset rows $k $pivot_row
+
+        # the pivot's column cleared from every other row
         for {set i 0} {$i < $n} {incr i} {
             if {$i == $k} {
                 continue
             }
-            set factor [lindex $rows $i $k]
-            set pivot_row [lindex $rows $k]
+            set fx [lindex $rows $i $at]
+            set fy [lindex $rows $i $at+1]
+            set re [expr {1.0 * $fx - 0.0 * $fy}]
+            set im [expr {1.0 * $fy + 0.0 * $fx}]
             set row {}
-            foreach value [lindex $rows $i] p $pivot_row {
-                lappend row [sub $value [mul $factor $p]]
+            foreach {vx vy} [lindex $rows $i] {px py} $pivot_row {
+                lappend row [expr {$vx - ($re * $px - $im * $py)}] [expr {$vy - ($re * $py + $im * $px)}]
             }
             lset rows $i $row
         }
     }
-    return [lmap row $rows {lrange $row $n end}]
+    set result {}
+    foreach row $rows {
+        set inverse_row {}
+        foreach {re im} [lrange $row [expr {2 * $n}] end] {
+            lappend inverse_row [list $re $im]
+        }
+        lappend result $inverse_row
+    }
+    return $result
 }
 
 # Node equations of the device at w, nodes h (the gate line's head, at

@@ -605,9 +605,10 @@ proc ::cirfet::prediction::check {root form {paths {}}} {
     if {![dict exists $paths design]} {
         error "prediction: no design input given"
     }
+    set design [::cirfet::design::load [dict get $paths design] $root]
     set defaults [dict merge [::cirfet::design::paths $root [dict get $paths design]] [dict create \
         unit [file join $root build extracted lna_unit_strap.spice] \
-        runs [file join $root build runs prediction $form]]]
+        runs [file join $root build runs [dict get $design name] prediction $form]]]
     set paths [dict merge $defaults $paths]
     set predicted [load [dict get $paths prediction]]
     set mus [stability [dict get $paths stability]]

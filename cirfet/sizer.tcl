@@ -187,23 +187,25 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
                 the design at [dict get $design vdd] V"
         }
     }
+    # the design's own run folders, so that two designs size side by side
+    set runs [file join $root build runs [dict get $design name]]
     if {$pair eq ""} {
-        set pair [::cirfet::wiring::pair_fixtures $root [file join $root build runs fixtures]]
+        set pair [::cirfet::wiring::pair_fixtures $root [file join $runs fixtures]]
     }
     if {$built} {
-        rg_at_centre $root $design $reference
+        rg_at_centre $root $design $reference $runs
     }
     set input [::cirfet::wiring::input [file join $root build extracted lna_input.spice] lna_input \
-        [file join $root build runs input_series]]
+        [file join $runs input_series]]
     set output [::cirfet::wiring::output [file join $root build extracted lna_output.spice] lna_output \
-        [file join $root build runs output_series]]
+        [file join $runs output_series]]
     return [dict create design $design rows $rows corners $corners nominal $reference \
         pair $pair input $input output $output file $file]
 }
 
 # The unit's Rg at the band's centre by one Y-parameter run, against the
 # tables' own at the same bias; returns {tables centre}
-proc ::cirfet::sizer::rg_at_centre {root design tables} {
+proc ::cirfet::sizer::rg_at_centre {root design tables runs} {
     variable rg_bias
     variable rg_share
     variable nominal
@@ -211,7 +213,7 @@ proc ::cirfet::sizer::rg_at_centre {root design tables} {
     dict with rg_bias {}
     set tabled [::cirfet::lna::unit $tables Rg $vgs $vds $vsb]
     set failed [catch {
-        ::cirfet::yparam::measure [file join $root build runs rg_[dict get $design name]] \
+        ::cirfet::yparam::measure [file join $runs rg] \
             [::cirfet::yparam::extracted [file join $root build extracted lna_unit_strap.spice] lna_unit_strap] \
             [dict create vgs $vgs vds $vds vsb $vsb corner mos_[lindex $nominal 0] temp [lindex $nominal 1]] \
             $centre
@@ -908,6 +910,13 @@ proc ::cirfet::sizer::first_met {inputs bias points ratio wires loading budget b
                 dict set nearest supply_current [list supply_current $current $budget \
                     [worst_corner $sizing idd_ma]]
             }
+            set within 0
+            break
+        }
+
+        # The current rises with n1, as the budget's test above takes it,
+        # so once it reaches the best's no larger n1 of this walk can win
+        if {$best ne "" && $current >= [worst_current $best]} {
             set within 0
             break
         }

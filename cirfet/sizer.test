@@ -635,7 +635,8 @@ test sizer-9.4 {no reach line where nothing bounded the search} -body {
 
 test sizer-9.5 {the unit's Rg at 3.5 GHz agrees with the tables' within 1%} -body {
     set inputs [cirfet::sizer::inputs $root [file join $root designs wman35_lna.tcl]]
-    lassign [cirfet::sizer::rg_at_centre $root [dict get $inputs design] [dict get $inputs nominal]] tabled centre
+    lassign [cirfet::sizer::rg_at_centre $root [dict get $inputs design] [dict get $inputs nominal] \
+        [file join $runs rg_wman35]] tabled centre
     list [expr {abs($centre - $tabled) <= 0.01 * $tabled}] [format "%.3f %.3f" $tabled $centre]
 } -match glob -result {1 *}
 
@@ -648,7 +649,7 @@ test sizer-9.6 {tables whose Rg is 2% off the unit's at the centre fail} -body {
         dict set main groups $group [lmap row $rows {lreplace $row $column $column [expr {1.02 * [lindex $row $column]}]}]
     }
     dict set nominal main $main
-    cirfet::sizer::rg_at_centre $root [dict get $inputs design] $nominal
+    cirfet::sizer::rg_at_centre $root [dict get $inputs design] $nominal [file join $runs rg_wman35_off]
 } -returnCodes error -match glob -result {*characterise the tables at this band}
 
 test sizer-9.7 {with a target the nearer Re(Zin) and resonance are kept, both orders} -body {

@@ -1,17 +1,43 @@
-# Runs every cirfet/*.test under tcltest. A failing test named in
-# tests/misses is a listed miss: printed, and not counted as failed.
+# Runs every cirfet/*.test under tcltest, each file in a tclsh of its own
+# and as many at once as there are cores, then prints their output in the
+# order of the files. A failing test named in tests/misses is a listed
+# miss: printed, and not counted as failed.
 package require tcltest 2.5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests]
 file mkdir $scratch
-set log [file join $scratch tcltest.out]
-file delete $log
 
-# listed misses, in a namespace of their own, because the test files are
-# sourced at global level and may use any plain name
+# One file, in a child: its output and its totals beside the scratch
+# folder. The test files are sourced at global level and may use any plain
+# name, so what the child needs after them is kept in a namespace.
+if {[lindex $argv 0] eq "-one"} {
+    namespace eval ::one {}
+    set ::one::name [lindex $argv 1]
+    set ::one::totals [file join $scratch $::one::name.totals]
+    set own [file join $scratch tmp $::one::name]
+    file mkdir $own
+    set log [file join $scratch $::one::name.out]
+    file delete $log
+    tcltest::configure -testdir [file join $root cirfet] -file $::one::name -singleproc 1 \
+        -tmpdir $own -outfile $log -errfile $log
+    set ::one::total {}
+    proc tcltest::cleanupTestsHook {} {
+        variable numTests
+        set ::one::total [array get numTests]
+    }
+    tcltest::runAllTests
+    set handle [open $::one::totals w]
+    puts $handle $::one::total
+    close $handle
+    exit 0
+}
+
+# listed misses, in a namespace of their own
 namespace eval ::all {
     variable misses [dict create]
+    variable running 0
+    variable crashed {}
 }
 set listed [file join $root tests misses]
 if {[file exists $listed]} {
@@ -26,18 +52,66 @@ if {[file exists $listed]} {
     close $handle
 }
 
-tcltest::configure -testdir [file join $root cirfet] -file *.test -singleproc 1 \
-    -tmpdir $scratch -outfile $log -errfile $log
-set total {Total 0 Passed 0 Skipped 0 Failed 0}
-proc tcltest::cleanupTestsHook {} {
-    variable numTests
-    set ::total [array get numTests]
+# the files side by side, one child each
+proc ::all::finished {name channel} {
+    variable running
+    variable crashed
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend crashed "$name: $message"
+    }
+    incr running -1
 }
-tcltest::runAllTests
 
-set handle [open $log]
-set output [read $handle]
-close $handle
+set names [lsort [lmap file [glob -directory [file join $root cirfet] *.test] {file tail $file}]]
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    puts "tests: the number of cores could not be read: $cores"
+    exit 1
+}
+foreach name $names {
+    file delete [file join $scratch $name.out] [file join $scratch $name.totals]
+}
+foreach name $names {
+    while {$::all::running >= $cores} {
+        vwait ::all::running
+    }
+    set channel [open |[list [info nameofexecutable] [info script] -one $name 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::all::finished $name $channel]
+    incr ::all::running
+}
+while {$::all::running > 0} {
+    vwait ::all::running
+}
+
+# every file's output, and the totals summed
+set output ""
+set total {Total 0 Passed 0 Skipped 0 Failed 0}
+foreach name $names {
+    set log [file join $scratch $name.out]
+    set counts [file join $scratch $name.totals]
+    if {![file exists $log] || ![file exists $counts]} {
+        lappend ::all::crashed "$name: no output or no totals"
+        continue
+    }
+    set handle [open $log]
+    append output [read $handle]
+    close $handle
+    set handle [open $counts]
+    set counted [read $handle]
+    close $handle
+    foreach key [dict keys $total] {
+        if {![dict exists $counted $key]} {
+            lappend ::all::crashed "$name: no $key in its totals"
+            continue
+        }
+        dict incr total $key [dict get $counted $key]
+    }
+}
 puts -nonewline $output
 
 set failed {}
@@ -67,6 +141,9 @@ foreach name $missed {
 foreach name $mended {
     puts "listed miss that no longer fails (take it off tests/misses): $name"
 }
+foreach line $::all::crashed {
+    puts "test file that did not finish: $line"
+}
 set passed [dict get $total Passed]
 set skipped [dict get $total Skipped]
 if {$skipped} {
@@ -74,4 +151,5 @@ if {$skipped} {
 }
 puts "[llength $missed] listed misses"
 puts "$passed passed, [llength $unlisted] failed"
-exit [expr {[llength $unlisted] > 0 || [llength $mended] > 0 || $skipped > 0 || $passed == 0}]
+exit [expr {[llength $unlisted] > 0 || [llength $mended] > 0 || $skipped > 0 || $passed == 0
+    || [llength $::all::crashed] > 0}]

@@ -8,7 +8,7 @@ This release holds the leaf cells, their test arrays, the sign-off path, the cha
 
 ```
 make          # draws the leaves and their test arrays, extracts the unit, builds its tables and charts, sizes the LNA, tiles lna_pair and lna_core
-make check    # runs the unit tests, the second simulation of the tables, the prediction check, the guard-ring check, signoff run signoff/lna.toml and the invariant check on its bench figures, then signoff run signoff/mixer.toml and the mixer's check
+make check    # builds both LNA designs and the mixer, and runs the unit tests, the second simulation of the tables, the prediction and guard-ring checks, all side by side on every core; then signoff run signoff/lna.toml and the invariant and accuracy checks on its bench figures, signoff run signoff/mixer.toml and the mixer's check, and signoff run signoff/n79_lna.toml with its own checks
 ```
 
 The project needs `signoff`, the sign-off command of this machine, besides Magic, ngspice and KLayout with the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Until every row of signoff/pending is met, the run ends SIGNOFF OPEN. `.ci/run` installs the Debian packages that a fresh machine lacks and runs `make check` with an empty HOME.
@@ -26,7 +26,7 @@ The leaves are drawn in Magic with box and paint by the scripts in cells/, with 
 | lna_leaf_array4 | the same with four units per side, extracted only, for the gate wiring per unit | SA, DA, DB, SB, GA, GB, VSS |
 | lna_unit_strap | characterisation fixture: one lna_unit with both gate bars driven from G through a Via2 and Metal3 each | D, G, S |
 
-Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input and output fixtures lna_input and lna_output (Cc, Rb and C1 with their straps, drawn by the core's own code) and the pair fixtures lna_pair_N1_N2, which cirfet/pair.tcl tiles at three sizes for each cascode ratio. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
+Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input and output fixtures lna_input and lna_output (Cc, Rb and C1 with their straps, drawn by the core's own code) and the pair fixtures lna_pair_N1_N2, which cirfet/pair.tcl tiles at six sizes for each cascode ratio, each in a Magic run of its own (cells/fixture.tcl), so that make can draw and extract them side by side. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
 
 The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
 
@@ -40,7 +40,7 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 ## Layout
 
-Every design builds in a folder of its own, build/NAME/ after its input's file: `make` builds the proof design into build/wlan5g_lna/, and `make DESIGN=designs/NAME.tcl size layout layout-pex check-prediction` builds another, whose signoff configuration is signoff/NAME.toml. `make check` also runs `make DESIGN=designs/n79_lna.tcl check-design`, the 4.4 to 4.6 GHz design sized, tiled, extracted, held by the prediction check and signed off by signoff/n79_lna.toml against the specification's rows at its band (signoff/n79_lna.limits.toml, the project's own). Every bench takes its band, fine sweep and tones from the sized design's bench.sp (doc/sizing.md, section A second design in CI).
+Every design builds in a folder of its own, build/NAME/ after its input's file: `make` builds the proof design into build/wlan5g_lna/, and `make DESIGN=designs/NAME.tcl size layout layout-pex check-prediction` builds another, whose signoff configuration is signoff/NAME.toml. `make check` also builds the 4.4 to 4.6 GHz design (designs/n79_lna.tcl) beside the proof design, sized, tiled, extracted and held by the prediction check, and signs it off by signoff/n79_lna.toml against the specification's rows at its band (signoff/n79_lna.limits.toml, the project's own). Every bench takes its band, fine sweep and tones from the sized design's bench.sp (doc/sizing.md, section A second design in CI).
 
 `make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/wlan5g_lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
 
@@ -52,6 +52,103 @@ The benches under benches/ are plain ngspice decks around one fixture, benches/l
 
 `bin/cirfet size designs/wlan5g_mixer.tcl` (`make mixer`) sizes the mixer from the nMOS unit tables and bare sg13_lv_pmos tables and writes build/mixer/sizing.tcl, build/mixer/mixer.sp (mixer_core, kit devices only), build/mixer/bench.sp and build/mixer/prediction.tsv, of which designs/wlan5g_mixer.sized.tcl is the committed copy. signoff/mixer.toml runs the conversion and dc benches (benches/mixer_*.sp) on the schematic at the six corners, and `bin/cirfet check mixer` then holds the bleed ratio and the margins at every corner. doc/mixer.md gives the circuit, the sizing, the hand check and the figures.
 
+## CI
+
+`.ci/run` must end within 60 minutes on a machine of 2 cores. Before sign-off, `make check` runs its builds and checks in one `make -j` over every core: the leaf cells, the 18 pair fixtures (each drawn and extracted on its own), the 45 tables, both LNA designs and the mixer, the unit tests (tests/all.tcl runs each test file in a tclsh of its own, as many at once as there are cores) and the prediction and guard-ring checks. Each sizer, prediction check and characterisation deck runs ngspice in a folder of its own under build/runs/, so that two designs can be sized side by side. The three `signoff run`s then follow one another, because each one takes every core itself. The twotone and sparam benches solve with KLU, which takes less than half of Sparse's time on the extracted core and gives the same figures (doc/benches.md, section Run time).
+
+The table below is from a clean clone run by `.ci/run` under `taskset -c 0,1` with an empty HOME. Make ran every recipe line through tests/timing/steptime (`MAKEFLAGS='SHELL=tests/timing/steptime'` in the environment, with STEPTIME_LOG naming the log), which logs its wall and CPU seconds, and `tclsh tests/timing/table.tcl LOG OUTPUT ROOT` made the tables from that log, the run's output and signoff's run folders. Wall seconds of steps that ran side by side add up to more than the time they took. A make under make holds the steps listed after it.
+
+The run of the change that brought CI within its budget took 23 min 10 s (2548 s of user and 139 s of system CPU), against 46 min 30 s (4174 s and 132 s) for the same run of 14bab9f. Its steps:
+
+| where | make step | runs | wall s, summed | CPU s |
+|---|---|---|---|---|
+| project | other recipe lines | 74 | 0 | 0 |
+| project | make -j2 all test ... | 1 | 579 | 1138 |
+| project | pair fixtures' schematics | 1 | 0 | 0 |
+| project | leaf cells drawn in Magic | 1 | 0 | 0 |
+| project | EXTBlock over Rb | 3 | 0 | 0 |
+| project | lna_unit_strap extracted | 1 | 1 | 1 |
+| project | lna_leaf_array of lna extracted | 1 | 1 | 1 |
+| project | lna_leaf_array4 extracted | 1 | 1 | 1 |
+| project | lna_input extracted | 1 | 1 | 1 |
+| project | lna_output extracted | 1 | 1 | 1 |
+| project | pair fixtures drawn in Magic | 18 | 82 | 82 |
+| project | make build/tables/tt_0.tsv build/tables/tt_27.tsv ... | 1 | 235 | 274 |
+| project | characterise, extracted tables | 15 | 108 | 108 |
+| project | pair fixtures extracted | 18 | 182 | 180 |
+| project | characterise, bare tables | 15 | 86 | 85 |
+| project | characterise, pmos tables | 15 | 79 | 79 |
+| project | wlan5g_lna sized | 1 | 38 | 38 |
+| project | charts | 1 | 1 | 1 |
+| project | wlan5g_mixer sized | 1 | 144 | 144 |
+| project | check-tables | 1 | 5 | 5 |
+| project | wlan5g_lna tiled | 1 | 2 | 2 |
+| project | lna_pair of lna extracted | 1 | 2 | 2 |
+| project | lna_core of lna extracted | 1 | 2 | 2 |
+| project | check-guard-ring | 2 | 1 | 1 |
+| project | make DESIGN=designs/n79_lna.tcl size layout ... | 1 | 63 | 63 |
+| project | n79_lna sized | 1 | 24 | 24 |
+| project | n79_lna tiled | 1 | 2 | 2 |
+| project | lna_pair of n79_lna extracted | 1 | 2 | 2 |
+| project | lna_core of n79_lna extracted | 1 | 2 | 2 |
+| project | check-prediction of n79_lna | 1 | 33 | 33 |
+| project | check-prediction of wlan5g_lna | 1 | 33 | 33 |
+| project | unit tests | 1 | 158 | 303 |
+| project | signoff run lna | 1 | 380 | 721 |
+| project | check-invariants of wlan5g_lna | 1 | 0 | 0 |
+| project | check-accuracy of wlan5g_lna | 1 | 0 | 0 |
+| project | signoff run mixer | 1 | 147 | 288 |
+| project | check-mixer | 1 | 0 | 0 |
+| project | signoff run n79_lna | 1 | 282 | 540 |
+| project | make DESIGN=designs/n79_lna.tcl check-invariants ... | 1 | 0 | 0 |
+| project | check-invariants of n79_lna | 1 | 0 | 0 |
+| project | check-accuracy of n79_lna | 1 | 0 | 0 |
+| fault copies | other recipe lines | 98 | 0 | 0 |
+| fault copies | leaf cells drawn in Magic | 2 | 2 | 2 |
+| fault copies | wlan5g_lna tiled | 5 | 10 | 10 |
+| fault copies | EXTBlock over Rb | 13 | 2 | 2 |
+| fault copies | wlan5g_lna sized | 6 | 208 | 208 |
+| fault copies | n79_lna tiled | 6 | 10 | 10 |
+| fault copies | n79_lna sized | 6 | 175 | 175 |
+
+| signoff run | check | verdict | wall s |
+|---|---|---|---|
+| lna | rebuilt | PASS | 0 |
+| lna | lock | PASS | 0 |
+| lna | lef | PASS | 0 |
+| lna | lvs | PASS | 1 |
+| lna | pex | PASS | 5 |
+| lna | drc | PASS | 10 |
+| lna | spec | PASS | 197 |
+| lna | faults | OPEN | 183 |
+| mixer | rebuilt | PASS | 0 |
+| mixer | lock | PASS | 0 |
+| mixer | spec | OPEN | 146 |
+| n79_lna | rebuilt | PASS | 0 |
+| n79_lna | lef | PASS | 0 |
+| n79_lna | lock | PASS | 0 |
+| n79_lna | lvs | PASS | 4 |
+| n79_lna | pex | PASS | 6 |
+| n79_lna | drc | PASS | 10 |
+| n79_lna | spec | PASS | 122 |
+| n79_lna | faults | OPEN | 159 |
+
+| signoff run | bench | runs | seconds |
+|---|---|---|---|
+| lna | dc | 6 | 7 |
+| lna | headroom | 6 | 10 |
+| lna | noise | 6 | 8 |
+| lna | psrr | 6 | 13 |
+| lna | sparam | 46 | 92 |
+| lna | twotone | 6 | 240 |
+| mixer | conversion | 6 | 205 |
+| mixer | dc | 6 | 83 |
+| n79_lna | dc | 6 | 4 |
+| n79_lna | headroom | 6 | 5 |
+| n79_lna | noise | 6 | 9 |
+| n79_lna | psrr | 6 | 7 |
+| n79_lna | sparam | 6 | 18 |
+| n79_lna | twotone | 6 | 190 |
 ## Layout of the repository
 
 | folder | contents |
@@ -60,7 +157,7 @@ The benches under benches/ are plain ngspice decks around one fixture, benches/l
 | lef/ | the committed LEF of lna_core |
 | cirfet/ | the Tcl package, with a .test file beside each module |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases and fault patches |
+| tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases, fault patches, and the CI timing wrapper and its table maker under tests/timing/ |
 | bin/ | the cirfet command |
 | designs/ | the design inputs of the proof LNA and the mixer with their sized values, a 4.4 to 4.6 GHz LNA input that `make check` sizes, tiles, extracts and signs off, and inputs that the sizer refuses (doc/sizing.md, section What bounds the search) |
 | benches/ | the bench decks and their fixture |

@@ -53,7 +53,7 @@ The sparam bench writes both sweeps with wrdata, because `meas` on an .sp plot c
 
 The noise source is the 100 ohm resistor of the balun's primary. In ngspice 45 a resistor's temp sets a noise temperature of 300.15 K plus the value, and dtemp, which is relative to the circuit, works. The circuit's temperature is not a param, so a B source carries it as a voltage, the control block reads it after an operating point, and `alter` sets the source's dtemp to 16.85 C minus it. The balun is made of noiseless controlled sources, two voltage sources that put plus and minus half the primary's voltage on RFP and RFN and two current sources that draw the matching current from the primary, and the 50 ohm loads carry noisy=0, so NF follows the IEEE definition.
 
-The twotone bench takes its bias from the operating point and runs a transient to 80 ns at a fixed 5 ps step. The first 30 ns let the input and output resonances settle. The next 50 ns are one period of the 20 MHz beat, so they hold whole periods of both tones and both products, which lie 20 MHz apart, and each is a single bin of a discrete Fourier transform with no window. After `linearize` the deck forms each amplitude as 2 abs(mean(x exp(-j w t))) over the 10000 points of the window in its own control block, so no post step is needed. The tones' level is the one place where the design review's guidance and the measurement part (section Two-tone level below).
+The twotone bench takes its bias from the operating point and runs a transient to 65 ns at a fixed 5 ps step. The first 15 ns let the input and output resonances settle. The next 50 ns are one period of the 20 MHz beat, so they hold whole periods of both tones and both products, which lie 20 MHz apart, and each is a single bin of a discrete Fourier transform with no window. After `linearize` the deck forms each amplitude as 2 abs(mean(x exp(-j w t))) over the 10000 points of the window in its own control block, so no post step is needed. The tones' level is the one place where the design review's guidance and the measurement part (section Two-tone level below).
 
 The psrr bench sets the supply's AC magnitude with `alter @vdd[acmag] = 1`, so it needs no line of its own in the fixture. The specification has no row for PSRR, so it gates nothing. The invariant check after `signoff run` reads both figures at every corner and fails on a missing or garbled one (tests invariants-3.8 and 3.9).
 
@@ -94,6 +94,29 @@ The design review (finding R23) asked for a level that puts IM3 40 to 50 dB unde
 | -38 | 71.29 | -100.53 | -2.36 |
 
 Made by `cirfet::bench::run` of benches/twotone.sp at commit 86c6719, one run per level. From -26 to -32 dBm IM3 moves 20.15 dB and the IIP3 1.12 dB, so at -26 dBm, where IM3 lies 44 dB down, the core is not yet in the 3:1 region: a fifth-order term still bends it. From -32 to -38 dBm IM3 moves 18.86 dB and the IIP3 0.44 dB, both inside the review's bounds, so the deck runs at -32 dBm, where IM3 sits 58 dB under the tones. The floor is no concern there: the linear stand-in reads IM3 150 dB under the tones (bench-8.2), 90 dB under the IM3 that is read. Test bench-8.3 runs the core at -32 and -38 dBm on every build and holds the move to 18 +- 1 dB, the IIP3 to 0.5 dB and the floor to 20 dB under the IM3. The IIP3 still creeps up by some 0.1 dB per dB at lower levels, so the figure at -32 dBm is about 0.4 dB on the low side of the small-signal intercept.
+
+## Run time
+
+Most of a sign-off run's CPU went into the twotone transients and the 40 mismatch samples of the sparam bench, so both decks solve with KLU (`.options klu`), and the twotone deck lets its resonances settle for 15 ns instead of 30. ngspice 45 has no noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench and the others keep Sparse. The seconds are the sums of each bench's runs in `signoff run`, from clean clones under `taskset -c 0,1` (14bab9f before, and the CI run that the README's CI section names after):
+
+| configuration | bench | runs | before (s) | after (s) |
+|---|---|---|---|---|
+| lna | twotone | 6 | 718 | 240 |
+| lna | sparam, the 40 mismatch samples | 40 | 175 | 78 |
+| n79_lna | twotone | 6 | 564 | 190 |
+
+KLU alone changes no figure: at tt 0 C the twotone deck read IIP3 -3.232 dBm, IM3 -57.537 dBc and tones -22.659 dB with either solver, in 46.5 s of CPU against 109.9 s, and every figure that the sparam bench prints, the 40 samples' included, is the same to every digit printed. The shorter settling moves the IIP3 by no more than 0.04 dB at any corner of either design:
+
+| corner | proof, 30 ns (dBm) | proof, 15 ns (dBm) | 4.4 to 4.6 GHz, 30 ns (dBm) | 4.4 to 4.6 GHz, 15 ns (dBm) |
+|---|---|---|---|---|
+| tt_0c | -3.232 | -3.219 | -4.052 | -4.027 |
+| tt_85c | -3.587 | -3.574 | -4.364 | -4.339 |
+| ss_0c | -2.050 | -2.025 | -2.824 | -2.789 |
+| ss_85c | -2.129 | -2.103 | -2.863 | -2.825 |
+| ff_0c | -5.405 | -5.397 | -6.474 | -6.462 |
+| ff_85c | -6.049 | -6.043 | -7.028 | -7.016 |
+
+The 30 ns column is from `signoff run` in the clean clone of 14bab9f, the 15 ns column from the CI run of the change. A 10 ps step, tried as well, moved the IIP3 at tt 0 C by 0.37 dB and was not taken.
 
 ## Second simulations
 

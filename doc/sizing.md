@@ -468,9 +468,23 @@ Three [[fault]] entries of signoff/lna.toml plant a patch into the sizer or its 
 | cgs_doubled | the table reader returns twice Cgs | FAIL Cgs at every corner in `bin/cirfet check prediction schematic` |
 | tt_tables_in_ss_sizing | the sizer's table lookup loads tt tables for an ss corner | FAIL VGS_M1 and VGS_Mb at the ss corners in the same check |
 | s22_as_s11 | the node model takes the output's reflection S22 as the input's S11, so its mu reads high | FAIL mu at every corner in the same check |
-| tt_tables_in_ss_sizing_s21 | the same | not caught: the design sized so (22 and 22 units) gives 15.56 dB at ss_0c and 14.79 dB at ss_85c on its extracted core, inside the sizer's 0.5 dB margin, as design review R3 expects; it stands in signoff/pending |
+| tt_tables_in_ss_sizing_s21 | the same | not caught on the proof design or the 4.4 to 4.6 GHz design; caught on the 5.725 to 5.875 GHz input (below) |
 
 Made by `signoff run signoff/lna.toml` at commit 86c6719. At commit c5ccff3 the sizer refused twice the Cgs outright, because no candidate then met NF within the budget, and cgs_doubled ran the sizer as its command for that commit. With the source's DC drop and the output fixture in the node model a candidate meets every row again, and the entry is back on the prediction check. The prediction check's own catch of a Cgs off by a factor of two is held on written figures by tests prediction-1.3 (10% just past and just inside) and prediction-2.2 (a measured Cgs twice the predicted).
+
+### The tt tables in ss sizing, against S21
+
+Design review R3 is the analysis: the mirror holds M1's current density at every corner, and at a fixed density the tt and ss tables differ by about 2% in gm, worth 0.16 to 0.24 dB of S21, inside the sizer's 0.5 dB margin. A design sized from tt tables at the ss corners therefore still meets 14 dB there unless S21 binds its sizing. The fault list is the same on every design, so the entry runs on the proof design and the 4.4 to 4.6 GHz design, and three attempts were recorded. None weakens a design or moves a margin.
+
+| attempt | design | sized clean | sized with the patch | S21 at ss_0c, ss_85c with the patch (dB) | S21 clean (dB) | result |
+|---|---|---|---|---|---|---|
+| 1 | the proof design | 16 and 16 units at 7 S/A | 16 and 16 units at 8 S/A | 16.26, 15.24 | 15.95, 15.13 | not caught |
+| 2 | the 4.4 to 4.6 GHz design | 20 and 10 units at 8 S/A | the same units and density | 16.09, 15.22 | 16.09, 15.23 | not caught |
+| 3 | 5.725 to 5.875 GHz (designs/unii3_lna.tcl) | 14 and 14 units at 7 S/A | 14 and 8 units at 7 S/A | 14.89, 13.99 | 15.14, 14.31 | caught at ss_85c |
+
+Attempts 1 and 2 are the fault runs of `signoff run signoff/lna.toml` and `signoff run signoff/n79_lna.toml` in the CI run that the README's CI section names. For attempt 3 the sizer was run on inputs of four bands beside the proof design's, otherwise the proof design's input, to find the one whose sizing holds S21 nearest its limit: 5.725 to 5.875 GHz sized with 14.58 dB predicted at ss_85c, 0.08 dB above the sizing limit of 14.5 dB, against 14.84 to 14.88 dB for 5.47 to 5.725 and 5.5 to 5.7 GHz, and 5.8 to 6.0 GHz was refused. It has a limits file and a configuration of its own (signoff/unii3_lna.limits.toml, signoff/unii3_lna.toml), and `make DESIGN=designs/unii3_lna.tcl size layout layout-pex` then `signoff run signoff/unii3_lna.toml --only spec,faults` at the tree of this change met every row and caught 9 of 9 faults. Sized from tt tables, its ss corners read a cascode of half the units as enough (14.53 dB predicted at ss_85c), and the extracted core gives 13.99 dB there.
+
+The entry therefore stays on every design. It is caught where S21 binds the sizing, as on the 5.725 to 5.875 GHz input, whose configuration keeps the entry, and it goes uncaught where S21 has more than the tables' 0.2 dB of room, as on the proof and the 4.4 to 4.6 GHz designs. There it stands in signoff/pending with these figures, and the prediction check's entry tt_tables_in_ss_sizing catches the same patch through VGS on every design. The 5.725 to 5.875 GHz input is not built by `make check`.
 
 ## A design of another band
 
@@ -525,7 +539,7 @@ Made by `bin/cirfet size designs/wlan5g_lna.tcl`, `make layout layout-pex`, `sig
 
 ## A second design in CI
 
-`make check` builds a second input, designs/n79_lna.tcl, after the proof design, with `make DESIGN=designs/n79_lna.tcl check-design`. It is the proof design's input with the band moved to 4.4 to 4.6 GHz, in the 5G NR band n79. Every design builds in a folder of its own, build/NAME/ after the input's file, which holds the sizer's files, the tiled .mag, GDS and LEF and the extracted pair and core. The leaf cells, pair fixtures and tables under build/ serve every design. The design's rows are the specification's at its own band, in signoff/n79_lna.limits.toml, a limits file of the project's own that says so, and signoff/n79_lna.toml runs the proof design's benches and faults on it. One fault is left out of that list, tt_tables_in_ss_sizing_s21, because it goes uncaught on the proof design (design review R3) and the locked pending list takes no new open row; its patch is caught by the prediction check's entry.
+`make check` builds a second input, designs/n79_lna.tcl, beside the proof design, sizes, tiles, extracts and holds it by the prediction check in a make of its own (the target `second`), and signs it off after the proof design and the mixer. It is the proof design's input with the band moved to 4.4 to 4.6 GHz, in the 5G NR band n79. Every design builds in a folder of its own, build/NAME/ after the input's file, which holds the sizer's files, the tiled .mag, GDS and LEF and the extracted pair and core. The leaf cells, pair fixtures and tables under build/ serve every design. The design's rows are the specification's at its own band, in signoff/n79_lna.limits.toml, a limits file of the project's own that says so, and signoff/n79_lna.toml runs the proof design's benches and all nine of its faults on it. tt_tables_in_ss_sizing_s21 goes uncaught there as on the proof design and stands in signoff/pending (section The tt tables in ss sizing, against S21).
 
 Until this change the second input was the 3.4 to 3.6 GHz one, designs/wman35_lna.tcl. With the node model mended (section The node model held to the benches) the sizer refuses it: its Re(Zin) at the ff corners, which the extracted core of its old sizing read at 42.4 and 42.9 ohm against the model's 45.1 and 45.6 ohm of then, now reads under 45 ohm on the model too, and its IIP3 and M1's margin at 1.14 V miss as well (section What bounds the search). The 4.4 to 4.6 GHz band is the lowest of the bands tried that sizes: 3.7 to 3.9 GHz is refused too, its nearest candidate (24 and 24 units at 7 S/A) missing only IIP3 at ff 85 C, and 4.4 to 4.6, 4.9 to 5.1 and 5.725 to 5.875 GHz size (`cirfet::sizer::run` on copies of the input, on the tree of this change).
 
