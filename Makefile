@@ -94,9 +94,10 @@ build/tables/pmos/%.tsv: $(CHARACTERISE)
 	bin/cirfet characterise $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) pmos
 
 # the sized LNA: values, netlist, bench models and prediction, from the
-# tables and the gate wiring of both leaf arrays
+# tables, the gate wiring of both leaf arrays and the two-tone bench's
+# tone power
 SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex yparam,cirfet/$(module).tcl) \
-    $(DESIGN) $(SPECIFICATION)
+    $(DESIGN) $(SPECIFICATION) benches/twotone.sp
 size: $(OUT)/sizing.tcl
 
 $(OUT)/sizing.tcl: $(SIZER) build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \

@@ -133,6 +133,32 @@ proc ::cirfet::design::tones {band} {
     return [list $first $second]
 }
 
+# The power of each tone in dBm of the two-tone bench deck, its one line
+# '.param tone_dbm = N': the sizer reads the intercept at the bench's own
+# tones, where a large swing adds products above the third order
+proc ::cirfet::design::tone_power {deck} {
+    if {![file isfile $deck]} {
+        error "design: no two-tone bench $deck"
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.param\s+tone_dbm\s*=\s*(\S+)\s*$} $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "design: $deck sets tone_dbm [llength $found] times, not once"
+    }
+    set value [lindex $found 0]
+    if {![finite $value]} {
+        error "design: $deck sets tone_dbm to '$value', not a number of dBm"
+    }
+    return [expr {double($value)}]
+}
+
 # The build folder of a design input, which make names after its file, so
 # the name inside must be the file's
 proc ::cirfet::design::folder {root file design} {

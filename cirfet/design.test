@@ -284,4 +284,20 @@ test design-8.7 {a design whose name is not its file's fails} -body {
     cirfet::design::folder $root [file join $root designs other.tcl] [cirfet::design::load $wlan $root]
 } -returnCodes error -match glob -result {*other.tcl is named wlan5g_lna, not other*}
 
+# the two-tone bench's tone power, which the sizer reads its intercept at
+
+test design-9.1 {the tone power of the two-tone bench} -body {
+    cirfet::design::tone_power [file join $root benches twotone.sp]
+} -result -32.0
+
+test design-9.2 {a deck that sets the tone power twice or not at all fails} -body {
+    list [catch {cirfet::design::tone_power [file join $cases design_tones_twice.sp]} twice] $twice \
+        [catch {cirfet::design::tone_power [file join $cases design_tones_none.sp]} none] $none
+} -match glob -result {1 {*sets tone_dbm 2 times, not once} 1 {*sets tone_dbm 0 times, not once}}
+
+test design-9.3 {a garbled tone power or a missing deck fails} -body {
+    list [catch {cirfet::design::tone_power [file join $cases design_tones_garbled.sp]} garbled] $garbled \
+        [catch {cirfet::design::tone_power [file join $cases no_such_deck.sp]} missing] $missing
+} -match glob -result {1 {*sets tone_dbm to '-32dBm', not a number of dBm} 1 {design: no two-tone bench *no_such_deck.sp}}
+
 cleanupTests

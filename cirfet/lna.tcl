@@ -22,6 +22,11 @@ namespace eval ::cirfet::lna {
 
     # bisection steps for the mirror and the output match
     variable steps 32
+
+    # The least grid of the tones' phases for tone_product: n phases a side
+    # keep the products apart up to the order n - 2, and the fifth order
+    # must not fold onto the component at 2 f1 - f2
+    variable tone_points_least 7
 }
 
 # tables of one corner
@@ -227,16 +232,37 @@ proc ::cirfet::lna::taylor {tables vgs vds {vsb 0} {body 0}} {
 }
 
 # The Taylor series of M1's and the cascode's drain currents at a point,
-# for n1 and n2 units, as the side's keys taylor and taylor_cascode. M1's
-# source sits near the bulk, so its series leaves VSB out; the cascode's
-# source sits at M1's drain, and its own VSB moves with the signal.
-proc ::cirfet::lna::device_taylors {tables point n1 n2} {
+# for n1 and n2 units, as the side's keys taylor and taylor_cascode, and
+# the trajectory that intercept reads each device's own product of the
+# tones along. M1's source sits near the bulk, so its series leaves VSB
+# out; the cascode's source sits at M1's drain, and its own VSB moves with
+# the signal. biases, where given, holds each device's bias as the core
+# sees it, {m1 {g d b} cascode {g d b}} in V, after the DC drops that the
+# tables' cascode leaves out; without it the devices sit where the tables
+# put them.
+proc ::cirfet::lna::device_taylors {tables point n1 n2 {biases {}}} {
     set vgs2 [dict get $point vgs2]
-    set m1 [taylor $tables [dict get $point vgs] [dict get $point vds1]]
-    set m2 [taylor $tables $vgs2 $vgs2 [dict get $point vds1] 1]
+    if {$biases eq ""} {
+        set biases [dict create m1 [dict create g [dict get $point vgs] d [dict get $point vds1] b 0.0] \
+            cascode [dict create g $vgs2 d $vgs2 b [dict get $point vds1]]]
+    }
+    foreach device {m1 cascode} {
+        foreach name {g d b} {
+            if {![dict exists $biases $device $name]} {
+                error "lna: the devices' biases have no $name of $device"
+            }
+        }
+    }
+    dict with biases {}
+    set m1_series [taylor $tables [dict get $m1 g] [dict get $m1 d] [dict get $m1 b]]
+    set cascode_series [taylor $tables [dict get $cascode g] [dict get $cascode d] [dict get $cascode b] 1]
+    set table [dict get $tables main]
     return [dict create \
-        taylor [dict map {key value} $m1 {expr {$n1 * $value}}] \
-        taylor_cascode [dict map {key value} $m2 {expr {$n2 * $value}}]]
+        taylor [dict map {key value} $m1_series {expr {$n1 * $value}}] \
+        taylor_cascode [dict map {key value} $cascode_series {expr {$n2 * $value}}] \
+        trajectory [dict create \
+            m1 [dict create table $table bias $m1 units $n1] \
+            cascode [dict create table $table bias $cascode units $n2]]]
 }
 
 # One derivative of ID by central differences: letters names the axes, one
@@ -284,7 +310,9 @@ proc ::cirfet::lna::difference {tables bias steps letters} {
 # cirfet::wiring::pair_at gives it) and the operating point per unit. The
 # wiring enters the node equations as a matrix over the nodes g s x d (see
 # wiring_matrix), the gate's and the source's spread and the input
-# fixture's series resistance from Cc to the gate line as series resistance.
+# fixture's series resistance from Cc to the gate line as series resistance,
+# and the cascode node's drop (rc) between M1's drains and the cascode's
+# sources.
 proc ::cirfet::lna::side {design point} {
     set n1 [dict get $design units m1]
     set n2 [dict get $design units m2]
@@ -322,7 +350,9 @@ proc ::cirfet::lna::side {design point} {
         gds2 [expr {$n2 * [dict get $m2 gds]}] \
         csd1 [expr {$n1 * [dict get $m1 Csd]}] \
         csd2 [expr {$n2 * [dict get $m2 Csd]}] \
-        cx [expr {$n1 * [dict get $m1 Cdb] + $n2 * ([dict get $m2 Cgs] + [dict get $m2 Cdb])}] \
+        cx [expr {$n1 * [dict get $m1 Cdb]}] \
+        cx2 [expr {$n2 * ([dict get $m2 Cgs] + [dict get $m2 Cdb])}] \
+        rc [part $pair cascode] \
         cd [expr {$n2 * ([dict get $m2 Cdb] + [dict get $m2 Cgd])}] \
         cd_wiring $drain \
         wiring_matrix $matrix \
@@ -359,7 +389,13 @@ proc ::cirfet::lna::input_series {design} {
     return 0.0
 }
 
-proc ::cirfet::lna::part {pair kind key} {
+proc ::cirfet::lna::part {pair kind {key {}}} {
+    if {$key eq ""} {
+        if {![dict exists $pair $kind]} {
+            error "lna: the pair's wiring has no $kind"
+        }
+        return [dict get $pair $kind]
+    }
     if {![dict exists $pair $kind $key]} {
         error "lna: the pair's wiring has no $kind $key"
     }
@@ -513,19 +549,23 @@ proc ::cirfet::lna::inverse {matrix} {
 
 # Node equations of the device at w, nodes h (the gate line's head, at
 # Cc), g (the gates, behind the line and the units' Rg, together rg), s, x
-# (M1's drain) and d, with y_gate the admittance that the ladder puts on h
+# (M1's drains), d and c (the cascode's sources, behind the cascode node's
+# drop rc from x), with y_gate the admittance that the ladder puts on h
 # and y_out the admittance of the drain node's load. The wiring's
 # capacitance of the gate net stands at h, before rg: the extraction lumps
 # a net's wiring capacitance at one node, for the gate net Cc's terminal,
 # so in the extracted core the spread and the strap lie between that
 # capacitance and the gates, and their noise partly drains into it
-# (the design note "Sizing", section Noise).
+# (the design note "Sizing", section Noise). The cascode node's wiring
+# stands at c, where the extraction puts it, at the cascode's sources.
 proc ::cirfet::lna::nodes {side w y_gate y_out} {
-    foreach name {gm gmb gds1 cgs cgd cgb csb gm2 gds2 cx csd1 csd2 rg} {
+    foreach name {gm gmb gds1 cgs cgd cgb csb gm2 gds2 cx cx2 csd1 csd2 rg rc} {
         set $name [dict get $side $name]
     }
-    if {$rg <= 0} {
-        error "lna: the gate's series resistance rg is $rg, not above zero"
+    foreach name {rg rc} {
+        if {[set $name] <= 0} {
+            error "lna: the series resistance $name is [set $name], not above zero"
+        }
     }
     set y1 [c $gds1 [expr {$w * $csd1}]]
     set y2 [c 0 [expr {$w * $csd2}]]
@@ -533,19 +573,24 @@ proc ::cirfet::lna::nodes {side w y_gate y_out} {
     set ygd [c 0 [expr {$w * $cgd}]]
     set ygb [c 0 [expr {$w * $cgb}]]
     set yr [c [expr {1.0 / $rg}]]
+    set yc [c [expr {1.0 / $rc}]]
     set ys [add [inv [dict get $side zs]] [c 0 [expr {$w * $csb}]]]
     set yx [c 0 [expr {$w * $cx}]]
-    set h [list [add $yr $y_gate] [scale -1 $yr] [c 0] [c 0] [c 0]]
-    set g [list [scale -1 $yr] [add $ygs $ygd $ygb $yr] [scale -1 $ygs] [scale -1 $ygd] [c 0]]
-    set s [list [c 0] [sub [scale -1 $ygs] [c $gm]] [add $ygs $y1 [c [expr {$gm + $gmb}]] $ys] \
-        [scale -1 $y1] [c 0]]
-    set x [list [c 0] [sub [c $gm] $ygd] [sub [scale -1 $y1] [c [expr {$gm + $gmb}]]] \
-        [add $ygd $yx $y1 $y2 [c [expr {$gm2 + $gds2}]]] [sub [c [expr {-$gds2}]] $y2]]
-    set d [list [c 0] [c 0] [c 0] [sub [c [expr {-$gm2 - $gds2}]] $y2] [add [c $gds2] $y2 $y_out]]
-    set rows [list $h $g $s $x $d]
+    set yx2 [c 0 [expr {$w * $cx2}]]
+    set zero [c 0]
+    set h [list [add $yr $y_gate] [scale -1 $yr] $zero $zero $zero $zero]
+    set g [list [scale -1 $yr] [add $ygs $ygd $ygb $yr] [scale -1 $ygs] [scale -1 $ygd] $zero $zero]
+    set s [list $zero [sub [scale -1 $ygs] [c $gm]] [add $ygs $y1 [c [expr {$gm + $gmb}]] $ys] \
+        [scale -1 $y1] $zero $zero]
+    set x [list $zero [sub [c $gm] $ygd] [sub [scale -1 $y1] [c [expr {$gm + $gmb}]]] \
+        [add $ygd $yx $y1 $yc] $zero [scale -1 $yc]]
+    set d [list $zero $zero $zero $zero [add [c $gds2] $y2 $y_out] [sub [c [expr {-$gm2 - $gds2}]] $y2]]
+    set top [list $zero $zero $zero [scale -1 $yc] [sub [c [expr {-$gds2}]] $y2] \
+        [add $yc $yx2 $y2 [c [expr {$gm2 + $gds2}]]]]
+    set rows [list $h $g $s $x $d $top]
     if {[dict exists $side wiring_matrix]} {
-        # the wiring's nodes g s x d at the equations' h s x d
-        set at {0 2 3 4}
+        # the wiring's nodes g s x d at the equations' h s c d
+        set at {0 2 5 4}
         set wiring [dict get $side wiring_matrix]
         for {set i 0} {$i < 4} {incr i} {
             for {set j 0} {$j < 4} {incr j} {
@@ -679,8 +724,10 @@ proc ::cirfet::lna::figures {design side frequency temp} {
         * [mag [mul [inv [dict get $z zs]] [lindex $matrix 4 2]]] ** 2}]
     set channel [sub [lindex $matrix 4 2] [lindex $matrix 4 3]]
     dict set terms m1 [expr {$kt * $gamma * [dict get $side gm] * [mag $channel] ** 2}]
-    set cascode [sub [lindex $matrix 4 3] [lindex $matrix 4 4]]
+    set cascode [sub [lindex $matrix 4 5] [lindex $matrix 4 4]]
     dict set terms m2 [expr {$kt * $gamma * [dict get $side gm2] * [mag $cascode] ** 2}]
+    dict set terms rc [expr {$kt / [dict get $side rc] \
+        * [mag [sub [lindex $matrix 4 3] [lindex $matrix 4 5]]] ** 2}]
     dict set terms ld [expr {$kt * [real [dict get $out y_ld]] * [mag [lindex $matrix 4 4]] ** 2}]
     set noise [tcl::mathop::+ {*}[dict values $terms]]
     set factor [expr {1 + $noise / $wanted}]
@@ -700,21 +747,33 @@ proc ::cirfet::lna::figures {design side frequency temp} {
 # through the common-mode half circuit, in which the balun holds the input
 # port at 0 V; there they mix with a tone again and add to the third-order
 # current. spacing is the tones' distance.
-proc ::cirfet::lna::intercept {design side frequency spacing} {
+#
+# With tone, the power of each tone in dBm, the intercept is the two-tone
+# bench's reading at that power, and each device's own product of the tones
+# is its current along the tones' waveform, read from its tables where the
+# side holds a trajectory (see tone_product), in place of the third-order
+# term alone. A cascode whose drain swings near its saturation edge at the
+# peaks adds fifth-order and higher products there, which the bench sees.
+proc ::cirfet::lna::intercept {design side frequency spacing {tone {}}} {
     set rs [dict get $design source]
-    set tone [network $design $side $frequency]
-    set matrix [dict get $tone matrix]
+    set network [network $design $side $frequency]
+    set matrix [dict get $network matrix]
+    if {$tone ne "" && (![string is double -strict $tone] || $tone != $tone)} {
+        error "lna: the tones' power '$tone' is not a number of dBm"
+    }
 
     # the devices: taylor dict, the nodes of their controlling voltages,
-    # and the nodes that their current leaves and enters (h g s x d)
-    set devices [list [list [dict get $side taylor] {g {1 2} d {3 2} b {2 -}} 3 2]]
+    # the nodes that their current leaves and enters (h g s x d c), and
+    # their name in a trajectory
+    set devices [list [list [dict get $side taylor] {g {1 2} d {3 2} b {2 -}} 3 2 m1]]
     if {[dict exists $side taylor_cascode]} {
-        lappend devices [list [dict get $side taylor_cascode] {g {- 3} d {4 3} b {3 -}} 4 3]
+        lappend devices [list [dict get $side taylor_cascode] {g {- 5} d {4 5} b {5 -}} 4 5 cascode]
     }
+    set count [llength $matrix]
 
     # node voltages for a unit EMF, and the output for a unit current of
     # each device
-    set v [lmap i {0 1 2 3 4} {mul [dict get $tone signal] [lindex $matrix $i 0]}]
+    set v [lmap row $matrix {mul [dict get $network signal] [lindex $row 0]}]
     set out [lindex $v 4]
     set first {}
     foreach device $devices {
@@ -732,7 +791,7 @@ proc ::cirfet::lna::intercept {design side frequency spacing} {
         dict set common zs [dict get $z zs]
         set y_out [dict get [output_admittance $design $common $w] y]
         set m [nodes $common $w [inv [dict get $z zgext]] $y_out]
-        set injected [lrepeat 5 [c 0]]
+        set injected [lrepeat $count [c 0]]
         foreach device $devices u $first {
             lassign $device taylor nodes from to
             set names [dict keys [dict filter $nodes script {key value} {dict exists $taylor $key}]]
@@ -754,28 +813,91 @@ proc ::cirfet::lna::intercept {design side frequency spacing} {
         dict set second $kind $voltages
     }
 
-    # each device's current at 2 f1 - f2, and the output that it drives
+    # The EMF phasor of each tone at the bench's power: each side's EMF
+    # has the amplitude 2 A and 50 ohm, and the differential source twice
+    # the power, so P = A^2 / rs
+    if {$tone ne ""} {
+        set phasor [expr {sqrt(1e-3 * 10 ** ($tone / 10.0) * $rs)}]
+    }
+
+    # each device's current at 2 f1 - f2 for a unit EMF, its own product
+    # at the tones' phasor where it is read along the waveform, and the
+    # output that it drives
     set product [c 0]
     foreach device $devices u $first {
-        lassign $device taylor nodes from to
+        lassign $device taylor nodes from to name
         set names [dict keys [dict filter $nodes script {key value} {dict exists $taylor $key}]]
         set conjugate [lmap value $u {conj $value}]
         set at_difference [device_controls $taylor $nodes [dict get $second difference]]
         set at_sum [device_controls $taylor $nodes [dict get $second sum]]
-        set current [add [scale 0.5 [cubic $taylor $names $u $u $conjugate]] \
-            [quadratic $taylor $names $u $at_difference] [quadratic $taylor $names $conjugate $at_sum]]
+        if {$tone ne "" && [dict exists $side trajectory $name]} {
+            set path [dict get $side trajectory $name]
+            set own [scale [expr {[dict get $path units] / $phasor ** 3}] \
+                [tone_product [dict get $path table] [dict get $path bias] $names \
+                [lmap value $u {scale $phasor $value}]]]
+        } else {
+            set own [scale 0.5 [cubic $taylor $names $u $u $conjugate]]
+        }
+        set current [add $own [quadratic $taylor $names $u $at_difference] \
+            [quadratic $taylor $names $conjugate $at_sum]]
         set product [add $product [mul $current [sub [lindex $matrix 4 $to] [lindex $matrix 4 $from]]]]
     }
     if {[mag $product] == 0} {
         error "lna: the third-order product is zero at $frequency Hz"
     }
 
-    # the EMF phasor A where the product's output equals the tone's:
-    # |out| A = |product| A^3; each side's EMF has the amplitude 2 A and
-    # 50 ohm, and the differential source twice the power
-    set phasor [expr {sqrt([mag $out] / [mag $product])}]
-    set power [expr {2 * (2 * $phasor) ** 2 / (8.0 * $rs)}]
-    return [expr {10 * log10($power / 1e-3)}]
+    # Without the tones' power, the EMF phasor A where the product's output
+    # equals the tone's, |out| A = |product| A^3; with it, the bench's
+    # reading, the tones' power less half the product's level below the
+    # tone's at the output
+    if {$tone eq ""} {
+        set phasor [expr {sqrt([mag $out] / [mag $product])}]
+        set power [expr {$phasor ** 2 / $rs}]
+        return [expr {10 * log10($power / 1e-3)}]
+    }
+    return [expr {$tone + 10 * log10([mag $out] / ([mag $product] * $phasor ** 2))}]
+}
+
+# The current of one unit at 2 f1 - f2 along the two tones' waveform, read
+# from its table with cirfet::tables::smooth_id: each controlling voltage
+# of names (g, d or b) is its bias plus 2 Re(c exp(j theta)) for each tone,
+# with c its phasor in controls, and the product is the component at
+# exp(j (2 theta1 - theta2)) of the current over a grid of both tones'
+# phases. A voltage that names leaves out stays at its bias. bias holds
+# g, d and b in V. The default grid of 12 phases a side keeps the products
+# apart to the ninth order.
+proc ::cirfet::lna::tone_product {table bias names controls {points 12}} {
+    variable tone_points_least
+    if {![string is integer -strict $points] || $points < $tone_points_least} {
+        error "lna: a grid of '$points' phases a side can't hold the tones' products;\
+            $tone_points_least or more"
+    }
+    foreach name {g d b} {
+        if {![dict exists $bias $name]} {
+            error "lna: the trajectory's bias has no $name"
+        }
+    }
+    if {[llength $names] != [llength $controls]} {
+        error "lna: [llength $names] controlling voltages named for [llength $controls] phasors"
+    }
+    set pi [expr {acos(-1)}]
+    set sum [c 0]
+    for {set i 0} {$i < $points} {incr i} {
+        set first [expr {2 * $pi * $i / $points}]
+        for {set k 0} {$k < $points} {incr k} {
+            set second [expr {2 * $pi * $k / $points}]
+            set at $bias
+            foreach name $names phasor $controls {
+                lassign $phasor re im
+                dict set at $name [expr {[dict get $at $name] + 2 * ($re * cos($first) - $im * sin($first)) \
+                    + 2 * ($re * cos($second) - $im * sin($second))}]
+            }
+            set current [::cirfet::tables::smooth_id $table [dict get $at g] [dict get $at d] [dict get $at b]]
+            set angle [expr {2 * $first - $second}]
+            set sum [add $sum [c [expr {$current * cos($angle)}] [expr {-$current * sin($angle)}]]]
+        }
+    }
+    return [scale [expr {1.0 / $points ** 2}] $sum]
 }
 
 # A device's controlling voltages from the node voltages h g s x d, for the

@@ -232,7 +232,7 @@ set side_design [dict create units {m1 4 m2 2} bond_wires 1 bond {L 1e-9 R 0.2 k
     input {series 3.0} \
     pair {rail {g 1e-15 s 0.0 x 0.0 d 3e-15} same {g 0.5e-15 s 0.0 x 0.0 d 0.25e-15}
         own {{g s} 2e-15 {g x} 4e-15 {x d} 6e-15} cross {{g s} 16e-15 {g x} 8e-15 {x d} 7e-15}
-        gate 2.5 source 0.75}]
+        gate 2.5 source 0.75 cascode 1.5}]
 set side_point {miller 2.0 cin 1e-15
     m1 {gm 0.01 gmb 0.002 gds 0.001 Cgs 2e-15 Cgd 0.5e-15 Cgg 3e-15 Cdb 0.4e-15 Rg 40 Csd 0.1e-15}
     m2 {gm 0.01 gmb 0.002 gds 0.001 Cgs 2e-15 Cdb 0.4e-15 Cgd 0.5e-15 Csd 0.1e-15}}
@@ -244,6 +244,18 @@ test lna-6.7 {one side: gate and drain wiring, the spreads and Cc's series resis
         [near [dict get $side rg] 15.5] [near [dict get $side rbond] 0.95] \
         [lmap row [dict get $side wiring_matrix] {lmap value $row {format %.2f [expr {$value * 1e15}]}}]
 } -result {1 1 1 1 1 1 {{32.00 14.00 4.00 0.00} {14.00 18.00 0.00 0.00} {4.00 0.00 25.00 1.00} {0.00 0.00 1.00 16.50}}}
+
+# The cascode node's drop stands between M1's drains and the cascode's
+# sources: M1's drains hold their own Cdb, 4 units of 0.4 fF, and the
+# cascode's sources its Cgs and Cdb, 2 units of 2.4 fF.
+test lna-6.7b {one side: the cascode node's drop and the capacitances on either side of it} -body {
+    set side [cirfet::lna::side $side_design $side_point]
+    list [near [dict get $side rc] 1.5] [near [dict get $side cx] 1.6e-15] [near [dict get $side cx2] 4.8e-15]
+} -result {1 1 1}
+
+test lna-6.7c {a side whose pair lacks the cascode node's drop fails} -body {
+    cirfet::lna::side [dict replace $side_design pair [dict remove [dict get $side_design pair] cascode]] $side_point
+} -returnCodes error -result {lna: the pair's wiring has no cascode}
 
 test lna-6.8 {without the input fixture's series resistance Rg holds the unit's and the spread only} -body {
     near [dict get [cirfet::lna::side [dict remove $side_design input] $side_point] rg] 12.5
@@ -262,9 +274,10 @@ test lna-6.10 {a side whose pair lacks a coupling the gate formula needs fails} 
 # The matrix enters the node equations as jw C at the gate line's head h,
 # not at the gates: inverting the equations' inverse gives the admittance
 # matrix back, and the wiring adds jw C exactly where its nets sit (the
-# wiring's g, s, x, d at the equations' h, s, x, d), a rail at g to the
-# head's diagonal, own {g x} and own {g s} between the head and x or s.
-test lna-6.11 {the node equations with the wiring matrix: jw C at h s x d, nothing at the gates} -body {
+# wiring's g, s, x, d at the equations' h, s, c, d, its cascode node at
+# the cascode's sources), a rail at g to the head's diagonal, own {g x}
+# and own {g s} between the head and c or s.
+test lna-6.11 {the node equations with the wiring matrix: jw C at h s c d, nothing at the gates or x} -body {
     set side [cirfet::lna::side $side_design $side_point]
     dict set side zs [c 5 20]
     set w [expr {2 * acos(-1) * 5.25e9}]
@@ -275,8 +288,9 @@ test lna-6.11 {the node equations with the wiring matrix: jw C at h s x d, nothi
     dict set side wiring_matrix [cirfet::lna::wiring_matrix $wiring]
     set with [cirfet::lna::inverse [cirfet::lna::nodes $side $w $y_gate $y_out]]
     set without [cirfet::lna::inverse [cirfet::lna::nodes [dict remove $side wiring_matrix] $w $y_gate $y_out]]
-    # expected jw C in fF at h g s x d
-    set expected {{120 0 -70 -20 0} {0 0 0 0 0} {-70 0 70 0 0} {-20 0 0 20 0} {0 0 0 0 50}}
+    # expected jw C in fF at h g s x d c
+    set expected {{120 0 -70 0 0 -20} {0 0 0 0 0 0} {-70 0 70 0 0 0} {0 0 0 0 0 0} {0 0 0 0 50 0}
+        {-20 0 0 0 0 20}}
     set ok 1
     foreach row_a $with row_b $without row_c $expected {
         foreach a $row_a b $row_b value $row_c {
@@ -307,6 +321,36 @@ test lna-6.13 {an rg of zero or below fails} -body {
     dict set side rg 0
     cirfet::lna::nodes $side 3e10 [c 0] [c 0.002]
 } -returnCodes error -match glob -result {*rg is 0*}
+
+test lna-6.13b {an rc of zero or below fails, and one just above zero is solved} -body {
+    set side [cirfet::lna::side $side_design $side_point]
+    dict set side zs [c 5 20]
+    set result {}
+    foreach value {-1e-3 0 1e-3} {
+        dict set side rc $value
+        lappend result [catch {cirfet::lna::nodes $side 3e10 [c 0] [c 0.002]} message]
+    }
+    lappend result $message
+} -returnCodes ok -match glob -result {1 1 0 *}
+
+# The cascode node's drop carries the cascode's whole current, so between
+# x and c the voltage is rc times the current that leaves c into the
+# cascode and its capacitance: with a current of 1 A injected at x, what
+# leaves c for the cascode's channel, gm2 v(c) + gds2 (v(c) - v(d)) and
+# jw cx2 v(c), flows through rc.
+test lna-6.13c {the cascode node's drop carries the cascode's current} -body {
+    set side [cirfet::lna::side $side_design $side_point]
+    dict set side zs [c 5 20]
+    set w [expr {2 * acos(-1) * 5.25e9}]
+    set m [cirfet::lna::nodes [dict remove $side wiring_matrix] $w [c 0.001] [c 0.002 -0.001]]
+    set vx [lindex $m 3 3]
+    set vd [lindex $m 4 3]
+    set vc [lindex $m 5 3]
+    set through [add [scale [expr {[dict get $side gm2] + [dict get $side gds2]}] $vc] \
+        [scale [expr {-[dict get $side gds2]}] $vd] [mul [c 0 [expr {$w * ([dict get $side cx2] + [dict get $side csd2])}]] $vc] \
+        [mul [c 0 [expr {-$w * [dict get $side csd2]}]] $vd]]
+    same [sub $vx $vc] [expr {1.5 * [real $through]}] [expr {1.5 * [imag $through]}] 1e-9
+} -result 1
 
 # In common mode the other side's nets move with this side's, so a
 # capacitor to the same net drops out and a cross one couples as an own
@@ -474,7 +518,7 @@ test lna-8.4 {the noise terms' shares sum to F - 1} -body {
     set figures [cirfet::lna::figures $port_design [port_side] 5.25e9 27]
     set sum [tcl::mathop::+ {*}[dict values [dict get $figures noise_shares]]]
     list [near $sum [expr {[dict get $figures factor] - 1}] 1e-12] [lsort [dict keys [dict get $figures noise_shares]]]
-} -result {1 {bias bond ld m1 m2 rg series shunt_a shunt_b}}
+} -result {1 {bias bond ld m1 m2 rc rg series shunt_a shunt_b}}
 
 # A cubic ID in VGS, VDS and VSB about 0.7, 0.5 and 0.4 V, read through
 # the tables' lookup: central differences give its second and third
@@ -563,5 +607,80 @@ test lna-9.5 {a cascode series adds its product, and a series of zeros fails} -b
         [catch {cirfet::lna::intercept $port_design [dict merge [port_side] [list taylor $zero]] 5.25e9 20e6} message] \
         $message
 } -result {1 1 {lna: the third-order product is zero at 5.25e9 Hz}}
+
+# The tones' product along their waveform: smooth_id replaced by a
+# polynomial ID in the gate's voltage about 0.6 V, c3 g^3 + c5 g^5. With
+# each tone's phasor a, the component at 2 f1 - f2 is 3 c3 a |a|^2 from
+# the cube and 50 c5 a |a|^4 from the fifth power (20 ways of a a a a* a*
+# and 30 of a a a a* a* with the second tone's), by hand.
+proc with_smooth {c3 c5 script} {
+    rename ::cirfet::tables::smooth_id ::cirfet::tables::smooth_id_kept
+    proc ::cirfet::tables::smooth_id {table vgs vds vsb} [string map [list C3 $c3 C5 $c5] {
+        set g [expr {$vgs - 0.6}]
+        expr {1e-4 + 2e-3 * $g + 3e-4 * ($vds - 0.5) + C3 * $g ** 3 + C5 * $g ** 5}
+    }]
+    set code [catch {uplevel 1 $script} result options]
+    rename ::cirfet::tables::smooth_id {}
+    rename ::cirfet::tables::smooth_id_kept ::cirfet::tables::smooth_id
+    return -options $options $result
+}
+set tone_bias {g 0.6 d 0.5 b 0.0}
+
+test lna-9.6 {the tones' product of a cube and a fifth power, by hand, at two phases} -body {
+    set result {}
+    foreach a [list [c 0.01 0.02] [c -0.03 0.005]] {
+        set cube [scale 0.05 [mul [c 3] $a [c [expr {[mag $a] ** 2}]]]]
+        set fifth [scale 2.0 [mul [c 50] $a [c [expr {[mag $a] ** 4}]]]]
+        set product [with_smooth 0.05 2.0 {cirfet::lna::tone_product {} $tone_bias {g d} [list $a [c 0.2 0.1]]}]
+        lappend result [same $product [real [add $cube $fifth]] [imag [add $cube $fifth]] 1e-9]
+    }
+    set result
+} -result {1 1}
+
+# A cubic ID gives the Volterra series' own term, 0.5 ggg a a a*, with
+# ggg = 6 c3, and the linear terms and the drain's add nothing at 2 f1 - f2
+test lna-9.7 {a cubic ID along the waveform is the third-order term of the series} -body {
+    set a [c 0.012 -0.007]
+    set product [with_smooth 0.05 0.0 {cirfet::lna::tone_product {} $tone_bias {g d} [list $a [c 0.3 0.0]]}]
+    set series [scale [expr {0.5 * 6 * 0.05}] [mul $a $a [conj $a]]]
+    same $product [real $series] [imag $series] 1e-9
+} -result 1
+
+test lna-9.8 {a grid of 7 phases holds the fifth order, 6 fail} -body {
+    set a [c 0.01 0.02]
+    set hand [add [scale 0.05 [mul [c 3] $a [c [expr {[mag $a] ** 2}]]]] [scale 2.0 [mul [c 50] $a [c [expr {[mag $a] ** 4}]]]]]
+    set seven [with_smooth 0.05 2.0 {cirfet::lna::tone_product {} $tone_bias {g} [list $a] 7}]
+    list [same $seven [real $hand] [imag $hand] 1e-9] \
+        [catch {cirfet::lna::tone_product {} $tone_bias {g} [list $a] 6} message] $message
+} -result {1 1 {lna: a grid of '6' phases a side can't hold the tones' products; 7 or more}}
+
+test lna-9.9 {a trajectory without a drain bias, or with a phasor too few, fails} -body {
+    list [catch {cirfet::lna::tone_product {} {g 0.6 b 0.0} {g} [list [c 0.01]]} bias] $bias \
+        [catch {cirfet::lna::tone_product {} $tone_bias {g d} [list [c 0.01]]} count] $count
+} -result {1 {lna: the trajectory's bias has no d} 1 {lna: 2 controlling voltages named for 1 phasors}}
+
+# The intercept at the tones' power with M1's series a cube alone and its
+# trajectory a cube: the bench's reading is the series' intercept at any
+# power. With a fifth power in phase the product grows by 1 + r, r =
+# 50 c5 |u A|^2 / (3 c3) for M1's gate-source phasor u per unit EMF, so
+# the reading falls by 10 log10(1 + r).
+test lna-9.10 {the intercept at the tones' power: a cube reads the series' figure, a fifth power less by hand} -body {
+    set zero {g 0.0 d 0.0 gg 0.0 gd 0.0 dd 0.0 ggg 0.0 ggd 0.0 gdd 0.0 ddd 0.0}
+    set side [dict merge [port_side] [list taylor [dict replace $zero ggg 0.3] \
+        trajectory [dict create m1 [dict create table {} bias $tone_bias units 1]]]]
+    set series [cirfet::lna::intercept $port_design $side 5.25e9 20e6]
+    set cube [with_smooth 0.05 0.0 {cirfet::lna::intercept $port_design $side 5.25e9 20e6 -32}]
+    set fifth [with_smooth 0.05 5.0 {cirfet::lna::intercept $port_design $side 5.25e9 20e6 -32}]
+    set network [cirfet::lna::network $port_design $side 5.25e9]
+    set m [dict get $network matrix]
+    set u [mag [mul [dict get $network signal] [sub [lindex $m 1 0] [lindex $m 2 0]]]]
+    set phasor [expr {sqrt(1e-3 * 10 ** (-3.2) * 50.0)}]
+    set r [expr {50 * 5.0 * ($u * $phasor) ** 2 / (3 * 0.05)}]
+    list [near $cube $series 1e-9] [near [expr {$series - $fifth}] [expr {10 * log10(1 + $r)}] 1e-6]
+} -result {1 1}
+
+test lna-9.11 {a tones' power that is no number fails} -body {
+    cirfet::lna::intercept $port_design [port_side] 5.25e9 20e6 -32x
+} -returnCodes error -result {lna: the tones' power '-32x' is not a number of dBm}
 
 cleanupTests

@@ -51,6 +51,9 @@ namespace eval ::cirfet::sizer {
     variable zin_readings {re_zin_model}
     variable headroom 0.050
 
+    # secant steps of the node model's resonance
+    variable resonance_steps 8
+
     # the supply's range around the design's VDD over which the headroom
     # holds at the ss corners, that of the crossings
     variable supply_tolerance 0.05
@@ -198,7 +201,8 @@ proc ::cirfet::sizer::inputs {root file {tables {}} {pair {}}} {
     set output [::cirfet::wiring::output [file join $root build extracted lna_output.spice] lna_output \
         [file join $root build runs output_series]]
     return [dict create design $design rows $rows corners $corners nominal $reference \
-        pair $pair input $input output $output file $file]
+        pair $pair input $input output $output file $file \
+        tone_dbm [::cirfet::design::tone_power [file join $root benches twotone.sp]]]
 }
 
 # The unit's Rg at the band's centre by one Y-parameter run, against the
@@ -416,6 +420,67 @@ proc ::cirfet::sizer::margins {inputs sizing name point wires} {
     return $result
 }
 
+# M1's current through a side, and the DC drops that the tables' cascode
+# leaves out: Ld's, the source's rise across its spread and the bond
+# wires, and the cascode node's resistance, as margins reads them
+proc ::cirfet::sizer::drops {sizing point wires} {
+    set n1 [dict get $sizing units m1]
+    set id [expr {$n1 * [dict get $point id]}]
+    if {![dict exists $sizing pair cascode]} {
+        error "sizer: the pair's wiring holds no cascode node drop"
+    }
+    return [list $id [expr {$id * [dict get $sizing ld_values R]}] \
+        [expr {$id * ([dict get $sizing pair source] + [dict get $sizing bond R] / double($wires))}] \
+        [dict get $sizing pair cascode]]
+}
+
+# Each device's bias as the core sees it at the design's VDD, {m1 {g d b}
+# cascode {g d b}}: the cascode's source sits where the tables put M1's
+# drain, lowered a little by Ld's drop through its output conductance, and
+# its drain lies below VDD by Ld's drop; M1's drain lies below the
+# cascode's source by the cascode node's drop and its source above ground
+# by the source's rise, which its gate voltage has already taken. Ld's drop
+# alone moves the cascode's drain by 18 to 22 mV at the ff corners of the
+# 5.15 to 5.825 GHz design, which brings its saturation edge that much
+# nearer the drain's swing.
+proc ::cirfet::sizer::device_biases {inputs sizing point wires} {
+    set vdd [dict get $inputs design vdd]
+    lassign [drops $sizing $point $wires] id ld_drop source cascode
+    set m2 [dict get $point m2]
+    set upper [expr {[dict get $point vds1] - $ld_drop * [dict get $m2 gds] \
+        / ([dict get $m2 gm] + [dict get $m2 gmb] + [dict get $m2 gds])}]
+    return [dict create \
+        m1 [dict create g [dict get $point vgs] d [expr {$upper - $id * $cascode - $source}] b $source] \
+        cascode [dict create g [expr {$vdd - $upper}] d [expr {$vdd - $ld_drop - $upper}] b $upper]]
+}
+
+# Where the node model's Im(Zin) crosses zero near a first reading f,
+# by secant steps on the model itself: the band's five points lie up to
+# 170 MHz apart, and Im(Zin) bends enough between them to put a linear
+# reading 10 MHz off
+proc ::cirfet::sizer::resonance {design side f} {
+    variable resonance_steps
+    set step [expr {1e-3 * $f}]
+    set a $f
+    set xa [::cirfet::complex::imag [dict get [::cirfet::lna::network $design $side $a] zin]]
+    set b [expr {$f + $step}]
+    set xb [::cirfet::complex::imag [dict get [::cirfet::lna::network $design $side $b] zin]]
+    for {set i 0} {$i < $resonance_steps && $xb != $xa} {incr i} {
+        set next [expr {$b - $xb * ($b - $a) / ($xb - $xa)}]
+        set a $b
+        set xa $xb
+        set b $next
+        set xb [::cirfet::complex::imag [dict get [::cirfet::lna::network $design $side $b] zin]]
+        if {abs($b - $a) < 1e-6 * $f} {
+            break
+        }
+    }
+    if {abs($xb) > 1e-6 * [::cirfet::complex::mag [dict get [::cirfet::lna::network $design $side $b] zin]]} {
+        error "sizer: Im(Zin) of the node model does not reach zero near [format %.6g $f] Hz"
+    }
+    return $b
+}
+
 # A whole candidate: element values from the mean of the corners, then the
 # predicted figures at every corner. A quick candidate stops at the first
 # corner that misses a row, so its figures may be partial.
@@ -565,10 +630,14 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
             set nf [expr {max($nf, 10 * log10([dict get $figures factor]))}]
         }
         set centre [::cirfet::lna::figures $local $side $f0 $temp]
-        dict set sizing corners $name re_zin_model [::cirfet::complex::real [dict get $centre zin]]
-        # the resonance is the model's Im(Zin) = 0 point, and the effective
-        # Cin the capacitance that resonates there with Lg + Ls and Cc
-        set f_res [crossing $frequencies $reactances]
+        # The resonance is the model's Im(Zin) = 0 point, and the effective
+        # Cin the capacitance that resonates there with Lg + Ls and Cc.
+        # Re(Zin) is read there, where the sparam bench reads it, because
+        # it rises with frequency: 38 ohm/GHz at ff 0 C on the 5.15 to
+        # 5.825 GHz design, whose resonance sat 80 MHz under the centre.
+        set f_res [resonance $local $side [crossing $frequencies $reactances]]
+        dict set sizing corners $name re_zin_model [::cirfet::complex::real \
+            [dict get [::cirfet::lna::network $local $side $f_res] zin]]
         set w_res [expr {2 * acos(-1) * $f_res}]
         set cin [expr {1.0 / ($w_res ** 2 * ($lg + $ls) - 1.0 / [dict get $local cc])}]
         dict set side cin $cin
@@ -581,9 +650,18 @@ proc ::cirfet::sizer::candidate {inputs bias points ratio n1 n2 wires loading {q
         dict set sizing corners $name s21_db [::cirfet::lna::db [::cirfet::complex::mag [dict get $centre s21]]]
         lassign [::cirfet::design::tones $band] tone_low tone_high
         set nonlinear [dict merge $side [::cirfet::lna::device_taylors [dict get $inputs corners $name] \
-            [dict get $points $name] $n1 $n2]]
-        dict set sizing corners $name iip3_dbm [::cirfet::lna::intercept $local $nonlinear $f0 \
-            [expr {$tone_high - $tone_low}]]
+            [dict get $points $name] $n1 $n2 [device_biases $inputs $sizing [dict get $points $name] $wires]]]
+        # A candidate whose devices swing beyond the tables at the bench's
+        # tones is refused: its cascode's drain then reaches 0.3 V above
+        # the tables' top VDS at the peaks, or below their bottom.
+        if {[catch {::cirfet::lna::intercept $local $nonlinear $f0 [expr {$tone_high - $tone_low}] \
+                [dict get $inputs tone_dbm]} iip3 options]} {
+            if {[dict get $options -errorcode] eq {CIRFET TABLES REACH}} {
+                return {}
+            }
+            return -options $options $iip3
+        }
+        dict set sizing corners $name iip3_dbm $iip3
         if {$quick && [llength [misses $inputs $sizing]]} {
             return $sizing
         }

@@ -98,6 +98,17 @@ test sizer-1.11 {M1's and M2's margins with the drops of Ld, the cascode node an
         [near [dict get $margins m2_margin] 0.51464] [lsort [dict keys $margins]]
 } -result {1 1 1 {m1_margin m2_margin vds1_device}}
 
+# The devices' biases with the same drops: the cascode's source at
+# 0.44936 V, its drain 16 mV under VDD, so VGS 0.75064, VDS 0.73464 and
+# VSB 0.44936; M1's VDS 0.44344 V, its source 2.72 mV up.
+test sizer-1.11b {the devices' biases after the drops of Ld, the cascode node and the source, by hand} -body {
+    set point [dict merge $margin_point {m2 {gm 2e-3 gmb 4e-4 gds 1e-4 VDSsat 0.22}}]
+    set biases [cirfet::sizer::device_biases $margin_inputs $margin_sizing $point 1]
+    list [near [dict get $biases cascode g] 0.75064] [near [dict get $biases cascode d] 0.73464] \
+        [near [dict get $biases cascode b] 0.44936] [near [dict get $biases m1 g] 0.7] \
+        [near [dict get $biases m1 d] 0.44344] [near [dict get $biases m1 b] 0.00272]
+} -result {1 1 1 1 1 1}
+
 test sizer-1.12 {a pair without the cascode node's drop fails} -body {
     cirfet::sizer::margins $margin_inputs [dict replace $margin_sizing pair {source 1.5}] tt_0c $margin_point 1
 } -returnCodes error -match glob -result {*no cascode node drop*}
@@ -230,6 +241,33 @@ test sizer-3.5 {a crossing below the band is extrapolated below it} -body {
 test sizer-3.6 {a flat Im(Zin) fails} -body {
     cirfet::sizer::crossing {5e9 5.2e9} {1 1}
 } -returnCodes error -match glob -result {*flat*}
+
+# The resonance refined on the node model itself, here a series LC of
+# 5.4 GHz whose reactance bends between the band's points, and a model
+# whose reactance stays above zero, which fails
+proc with_network {reactance script} {
+    rename ::cirfet::lna::network ::cirfet::lna::network_saved
+    proc ::cirfet::lna::network {design side f} [string map [list BODY $reactance] {
+        dict create zin [list 40.0 [expr {BODY}]]
+    }]
+    set code [catch {uplevel 1 $script} result options]
+    rename ::cirfet::lna::network {}
+    rename ::cirfet::lna::network_saved ::cirfet::lna::network
+    return -options $options $result
+}
+
+test sizer-3.6b {the resonance refined on the model from a reading 3% off, in either direction} -body {
+    with_network {120.0 * ($f / 5.4e9 - 5.4e9 / $f)} {
+        list [expr {abs([cirfet::sizer::resonance {} {} 5.24e9] - 5.4e9) < 1e3}] \
+            [expr {abs([cirfet::sizer::resonance {} {} 5.56e9] - 5.4e9) < 1e3}]
+    }
+} -result {1 1}
+
+test sizer-3.6c {a model whose Im(Zin) stays above zero has no resonance} -body {
+    with_network {5.0 + 1e-18 * ($f - 5.4e9) ** 2} {
+        cirfet::sizer::resonance {} {} 5.3e9
+    }
+} -returnCodes error -match glob -result {*does not reach zero*}
 
 # runs that must stop and write nothing
 

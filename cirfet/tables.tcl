@@ -15,6 +15,9 @@ namespace eval ::cirfet::tables {
     # Rounding slack at the ends of a figure's range, relative to its size
     variable range_tolerance 1e-9
 
+    # how far above the grid's top VDS smooth_id reads ID on (V)
+    variable vds_reach 0.3
+
     # Columns of a pMOS table that hold magnitudes: biases at or above zero,
     # figures above zero
     variable pmos_biases {VGS VDS VSB}
@@ -445,6 +448,165 @@ proc ::cirfet::tables::at_vgs {table quantity vgs vds vsb} {
         }
     }
     return $result
+}
+
+# smooth reading of ID
+
+# ID at a bias between the grid's points by cubic Hermite interpolation
+# along each axis, with the table's own gm, gds and gmb as the slopes, so
+# that ID and its first derivatives are continuous across the cells: what
+# a waveform spanning many cells must read, where at_vgs, linear in VDS
+# and VSB, would put its curvature in kinks at the grid's values. gds and
+# gmb between VGS rows are the cubic through the four nearest rows.
+#
+# A cascode's drain swings above the grid's top VDS at the tones' peaks,
+# in saturation, so up to vds_reach beyond the top ID goes on from the top
+# along gds and its change over the last step. A bias beyond that, or off
+# the grid elsewhere, fails with the error code CIRFET TABLES REACH.
+proc ::cirfet::tables::smooth_id {table vgs vds vsb} {
+    variable grid_tolerance
+    variable vds_reach
+    foreach {name bias} [list VGS $vgs VDS $vds VSB $vsb] {
+        if {![string is double -strict $bias] || $bias != $bias} {
+            error "tables: $name '$bias' is not a number"
+        }
+    }
+    set top [lindex [dict get $table grid VDS] end]
+    if {$vds > $top + $grid_tolerance && $vds <= $top + $vds_reach} {
+        set below [lindex [dict get $table grid VDS] end-1]
+        set at_top [smooth_id $table $vgs $top $vsb]
+        set slopes {}
+        foreach d [list $below $top] {
+            set slope 0.0
+            foreach {s weight} [smooth_weights $table $vsb] {
+                lassign [group_columns $table [list [key $d] [key $s]] {VGS gds}] gates gdss
+                set slope [expr {$slope + $weight * [cubic $gates $gdss $vgs]}]
+            }
+            lappend slopes $slope
+        }
+        lassign $slopes gds_below gds_top
+        set change [expr {($gds_top - $gds_below) / ($top - $below)}]
+        set step [expr {$vds - $top}]
+        return [expr {$at_top + $gds_top * $step + 0.5 * $change * $step ** 2}]
+    }
+    foreach {axis value} [list VDS $vds VSB $vsb] {
+        set values [dict get $table grid $axis]
+        if {$value < [lindex $values 0] - $grid_tolerance || $value > [lindex $values end] + $grid_tolerance} {
+            return -code error -errorcode {CIRFET TABLES REACH} "tables: [dict get $table file]:\
+                $axis $value is outside the grid, [lindex $values 0] to [lindex $values end]"
+        }
+        set i [cell $values $value]
+        set cells($axis) [lrange $values $i $i+1]
+    }
+
+    # along VGS at the four (VDS, VSB) points around the bias
+    foreach d $cells(VDS) {
+        foreach s $cells(VSB) {
+            lassign [group_columns $table [list [key $d] [key $s]] {VGS ID gm gds gmb}] gates ids gms gdss gmbs
+            if {$vgs < [lindex $gates 0] - $grid_tolerance || $vgs > [lindex $gates end] + $grid_tolerance} {
+                return -code error -errorcode {CIRFET TABLES REACH} "tables: [dict get $table file]:\
+                    VGS $vgs is outside the range [lindex $gates 0] to [lindex $gates end] at VDS $d VSB $s"
+            }
+            set i [cell $gates $vgs]
+            set node($d,$s,ID) [hermite [lindex $gates $i] [lindex $gates $i+1] \
+                [lindex $ids $i] [lindex $ids $i+1] [lindex $gms $i] [lindex $gms $i+1] $vgs]
+            set node($d,$s,gds) [cubic $gates $gdss $vgs]
+            set node($d,$s,gmb) [cubic $gates $gmbs $vgs]
+        }
+    }
+
+    # along VDS at each VSB, gmb linear between the two
+    lassign $cells(VDS) d0 d1
+    foreach s $cells(VSB) {
+        set along($s,ID) [hermite $d0 $d1 $node($d0,$s,ID) $node($d1,$s,ID) \
+            $node($d0,$s,gds) $node($d1,$s,gds) $vds]
+        set fraction [expr {double($vds - $d0) / ($d1 - $d0)}]
+        set along($s,gmb) [expr {$node($d0,$s,gmb) + $fraction * ($node($d1,$s,gmb) - $node($d0,$s,gmb))}]
+    }
+
+    # along VSB, where ID falls by gmb
+    lassign $cells(VSB) s0 s1
+    return [hermite $s0 $s1 $along($s0,ID) $along($s1,ID) [expr {-$along($s0,gmb)}] \
+        [expr {-$along($s1,gmb)}] $vsb]
+}
+
+# Linear weights of the VSB grid's values around vsb, {value weight ...}
+proc ::cirfet::tables::smooth_weights {table vsb} {
+    set values [dict get $table grid VSB]
+    set i [cell $values $vsb]
+    lassign [lrange $values $i $i+1] low high
+    set fraction [expr {double($vsb - $low) / ($high - $low)}]
+    return [list $low [expr {1.0 - $fraction}] $high $fraction]
+}
+
+# Columns of one (VDS, VSB) group as lists in VGS, read once for each
+# table, file and group
+proc ::cirfet::tables::group_columns {table group names} {
+    variable columns_read
+    set key [list [dict get $table file] $group $names]
+    if {[info exists columns_read] && [dict exists $columns_read $key]} {
+        return [dict get $columns_read $key]
+    }
+    set columns [dict get $table columns]
+    set result {}
+    foreach name $names {
+        set index [lsearch -exact $columns $name]
+        if {$index < 0} {
+            error "tables: [dict get $table file]: no column '$name', the table has $columns"
+        }
+        lappend result [lmap row [dict get $table groups $group] {lindex $row $index}]
+    }
+    dict set columns_read $key $result
+    return $result
+}
+
+# The index of the grid's cell that holds value, the last cell for its top
+proc ::cirfet::tables::cell {values value} {
+    set last [expr {[llength $values] - 2}]
+    if {$last < 0} {
+        error "tables: a grid of [llength $values] value has no cell"
+    }
+    set low 0
+    set high $last
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {$value < [lindex $values $middle]} {
+            set high [expr {$middle - 1}]
+        } else {
+            set low $middle
+        }
+    }
+    return $low
+}
+
+# The cubic Hermite curve from (x0, y0) to (x1, y1) with slopes s0 and s1
+proc ::cirfet::tables::hermite {x0 x1 y0 y1 s0 s1 x} {
+    set h [expr {double($x1 - $x0)}]
+    set t [expr {($x - $x0) / $h}]
+    return [expr {(2 * $t ** 3 - 3 * $t ** 2 + 1) * $y0 + ($t ** 3 - 2 * $t ** 2 + $t) * $h * $s0
+        + (3 * $t ** 2 - 2 * $t ** 3) * $y1 + ($t ** 3 - $t ** 2) * $h * $s1}]
+}
+
+# The cubic through the four points of xs nearest x, three at the ends
+# of a short list
+proc ::cirfet::tables::cubic {xs ys x} {
+    set count [llength $xs]
+    if {$count < 2} {
+        error "tables: a cubic needs two points or more, not $count"
+    }
+    set first [expr {max(0, min([cell $xs $x] - 1, $count - 4))}]
+    set last [expr {min($count - 1, $first + 3)}]
+    set sum 0.0
+    for {set k $first} {$k <= $last} {incr k} {
+        set weight 1.0
+        for {set m $first} {$m <= $last} {incr m} {
+            if {$m != $k} {
+                set weight [expr {$weight * ($x - [lindex $xs $m]) / ([lindex $xs $k] - [lindex $xs $m])}]
+            }
+        }
+        set sum [expr {$sum + $weight * [lindex $ys $k]}]
+    }
+    return $sum
 }
 
 package provide cirfet::tables 0.1

@@ -511,4 +511,83 @@ test tables-10.12 {an nMOS table keeps its signs unchecked} -body {
     cirfet::tables::header $table device
 } -result extracted
 
+# smooth reading of ID
+
+# A table of ID = f(g, d, s) cubic along each axis, with gm, gds and gmb
+# its exact derivatives and gmb linear in VDS: the Hermite reading along
+# VGS, VDS and VSB gives f itself between the grid's points.
+proc smooth_f {g d s} {
+    expr {1e-4 * (1 + $g ** 3 - 2 * $g ** 2 + $d ** 3 + 0.5 * $d ** 2 + $s ** 3 + $g * $d + $g ** 2 * $d
+        + $d * $s + $g * $s + $g ** 2 * $s)}
+}
+proc smooth_gm {g d s} {expr {1e-4 * (3 * $g ** 2 - 4 * $g + $d + 2 * $g * $d + $s + 2 * $g * $s)}}
+proc smooth_gds {g d s} {expr {1e-4 * (3 * $d ** 2 + $d + $g + $g ** 2 + $s)}}
+proc smooth_gmb {g d s} {expr {-1e-4 * (3 * $s ** 2 + $d + $g + $g ** 2)}}
+proc smooth_table {{file smooth.tsv} {columns {VGS VDS VSB ID gm gds gmb}}} {
+    set vds {0.05 0.1 0.2 0.3 0.4 0.5}
+    set vsb {0 0.25 0.5}
+    set groups [dict create]
+    foreach d $vds {
+        foreach s $vsb {
+            set rows {}
+            for {set i 0} {$i <= 16} {incr i} {
+                set g [expr {0.4 + 0.025 * $i}]
+                set values [dict create VGS $g VDS $d VSB $s ID [smooth_f $g $d $s] gm [smooth_gm $g $d $s] \
+                    gds [smooth_gds $g $d $s] gmb [smooth_gmb $g $d $s]]
+                lappend rows [lmap name $columns {dict get $values $name}]
+            }
+            dict set groups [list [cirfet::tables::key $d] [cirfet::tables::key $s]] $rows
+        }
+    }
+    dict create file $file columns $columns groups $groups grid [dict create VDS $vds VSB $vsb]
+}
+set smooth [smooth_table]
+
+test tables-11.1 {smooth_id between the grid's points is the cubic itself} -body {
+    set result {}
+    foreach {g d s} {0.4375 0.07 0.1 0.61 0.15 0.33 0.7 0.45 0.49 0.5 0.3 0.25 0.8 0.5 0.5} {
+        lappend result [near [cirfet::tables::smooth_id $smooth $g $d $s] [smooth_f $g $d $s] 1e-9]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+# above the top VDS, ID goes on along gds and its change over the last
+# step: f(0.5) + gds(0.5) 0.1 + 0.5 (gds(0.5) - gds(0.4)) / 0.1 0.01
+test tables-11.2 {smooth_id above the top VDS, by hand, up to 0.3 V beyond and no further} -body {
+    set g 0.55; set s 0.2
+    set top [smooth_gds $g 0.5 $s]
+    set expected [expr {[smooth_f $g 0.5 $s] + $top * 0.1 + 0.5 * ($top - [smooth_gds $g 0.4 $s]) / 0.1 * 0.01}]
+    list [near [cirfet::tables::smooth_id $smooth $g 0.6 $s] $expected 1e-9] \
+        [string is double [cirfet::tables::smooth_id $smooth $g 0.8 $s]] \
+        [catch {cirfet::tables::smooth_id $smooth $g 0.8001 $s} message] $message
+} -result {1 1 1 {tables: smooth.tsv: VDS 0.8001 is outside the grid, 0.05 to 0.5}}
+
+test tables-11.3 {smooth_id at each edge of the grid holds, just past it fails} -body {
+    set result {}
+    foreach {g d s} {0.4 0.05 0 0.8 0.5 0.5} {
+        lappend result [near [cirfet::tables::smooth_id $smooth $g $d $s] [smooth_f $g $d $s] 1e-9]
+    }
+    foreach {g d s} {0.399 0.2 0.1 0.801 0.2 0.1 0.6 0.049 0.1 0.6 0.2 -0.001 0.6 0.2 0.501} {
+        lappend result [catch {cirfet::tables::smooth_id $smooth $g $d $s}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+test tables-11.4 {a table without gmb can't be read smoothly} -body {
+    cirfet::tables::smooth_id [smooth_table no_gmb.tsv {VGS VDS VSB ID gm gds}] 0.6 0.2 0.1
+} -returnCodes error -result {tables: no_gmb.tsv: no column 'gmb', the table has VGS VDS VSB ID gm gds}
+
+test tables-11.5 {a bias that is no number fails} -body {
+    cirfet::tables::smooth_id $smooth 0.6 0.2x 0.1
+} -returnCodes error -result {tables: VDS '0.2x' is not a number}
+
+# The cubic through the four nearest points, three where only three are
+test tables-11.6 {cubic through four points is exact for a cubic, through three for a parabola} -body {
+    set xs {0 1 2 3 4 5}
+    set ys [lmap x $xs {expr {$x ** 3 - 2 * $x}}]
+    list [near [cirfet::tables::cubic $xs $ys 2.5] [expr {2.5 ** 3 - 5}]] \
+        [near [cirfet::tables::cubic $xs $ys 4.75] [expr {4.75 ** 3 - 9.5}]] \
+        [near [cirfet::tables::cubic {0 1 2} {0 1 4} 1.5] 2.25] [catch {cirfet::tables::cubic {1} {1} 1}]
+} -result {1 1 1 1}
+
 cleanupTests

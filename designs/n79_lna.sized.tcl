@@ -8,8 +8,8 @@ ibias           0.000273704
 cc              {c 2.00421e-12 side 36.5}
 c1              {c 1.93343e-13 side 11.3}
 rb              {r 19665.7 w 0.5 l 38}
-lg              5.32521e-09
-lg_formula      6.72486e-09
+lg              5.28106e-09
+lg_formula      6.64101e-09
 ld              4.93644e-09
 q               10
 loading         2

@@ -8,8 +8,8 @@ ibias           0.000376703
 cc              {c 2.00421e-12 side 36.5}
 c1              {c 1.81606e-13 side 10.95}
 rb              {r 19665.7 w 0.5 l 38}
-lg              4.85833e-09
-lg_formula      6.40587e-09
+lg              4.82244e-09
+lg_formula      6.32989e-09
 ld              3.59485e-09
 q               10
 loading         2

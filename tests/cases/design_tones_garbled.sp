@@ -1,0 +1,3 @@
+Two-tone case: tone_dbm garbled
+.param tone_dbm = -32dBm
+.end

@@ -156,7 +156,7 @@ Mbc runs in triode at 0.06 to 0.2 V, which is below the 0.2 V that the plan's gr
 
 ### Small-signal model
 
-Each side is a node model of five nodes (the gate line's head at Cc, M1's gates behind the line and the units' Rg, its source, its drain and M2's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output, with what the output fixture adds (section Output fixture below). The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The pair's wiring capacitance of the gate net stands at the head, before the line's resistance, because the extraction lumps a net's wiring capacitance at one node, and for the gate net that node is Cc's terminal (section The node model held to the benches, Noise). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
+Each side is a node model of six nodes (the gate line's head at Cc, M1's gates behind the line and the units' Rg, its source, its drain, M2's drain, and M2's source behind the cascode node's wiring resistance from M1's drain) with the unit tables' gm, gmb, gds, Cgs, Cgd, Cgb, Csd and Cdb scaled by the unit counts, the pair's wiring matrix and spreads (section Wiring of the pair), the bond wires at the source, and the Ld pi model, the drain capacitance and C1 into 50 ohm at the output, with what the output fixture adds (section Output fixture below). The input ladder is the Lg pi model, Cc and Rb, with what the core adds around them: Cc's bottom plate at INP, and Cc's strap and top plate, Rb's head and the gate line at the gate node (section Input fixture below). The pair's wiring capacitance of the gate net stands at the head, before the line's resistance, because the extraction lumps a net's wiring capacitance at one node, and for the gate net that node is Cc's terminal (section The node model held to the benches, Noise). The drain noise of each device is 4 k T gamma gm with gamma = 0.85, which an ngspice .noise of the kit device gives within 10% (test lna-5.1). Test lna-2.1 holds the ladder to a hand answer, and lna-1.2 to 1.4 the node solver.
 
 Csd, the source current for a drain drive, is a column that the tables gained for this model. In the extracted unit it is mostly the wiring between the drain and source strips, 0.95 fF per unit, and in the cascode it carries the output's swing to M1's drain and, through Cgd, to the gate. With that path and M2's gds, the model's S12 of the first candidates was -28 to -29 dB, which misses the specification's -30 dB. The search answers with a smaller cascode and by loading the drain node harder.
 
@@ -166,7 +166,7 @@ C1 sets the load's conductance at the drain node to the loading times the node's
 
 The plan's formula takes Lg = (1/Cin + 1/Cc)/w0^2 - Ls with Cin from the cascode table or Cgg + Cgd gm1/(gm2 + gmb2 + gds1 + gds2). Both are 100 MHz values of a cascode of equal size. The sizer reads Cin instead from the node model at the band centre, with the real cascode and the loaded drain (Cin_device in the table below), which lands within 1.5% of the 100 MHz formula (Cin_low) for the chosen design. Lg from the formula with that Cin still put the port's Im(Zin) = 0 point below the band (4.96 to 5.08 GHz for the first candidates of this work), because the Lg pi model's oxide capacitance at the gate end (about 25 fF behind its substrate resistance), Rb and the core's input parasitics load the ladder as well. The sizer therefore takes Lg from the formula first and then trims it until the mean Im(Zin) of the six corners is zero at the band centre. The trimmed Lg of the chosen design is 3.69 nH against 4.30 nH from the formula (lg_formula in sizing.tcl).
 
-The resonance that the sizer predicts is the port's Im(Zin) = 0 point, read between five points across the band. The effective Cin of the invariants is the capacitance that resonates there with Lg + Ls and Cc in series, as the design review's finding R6 reads it.
+The resonance that the sizer predicts is the port's Im(Zin) = 0 point, read between five points across the band and then refined by secant steps on the node model itself, because across a wide band the five points lie up to 170 MHz apart and Im(Zin) bends enough between them to move a linear reading by some 10 MHz. Re(Zin) is read at that point, where the sparam bench reads it (section The 5.15 to 5.825 GHz input). The effective Cin of the invariants is the capacitance that resonates there with Lg + Ls and Cc in series, as the design review's finding R6 reads it.
 
 ### Input fixture
 
@@ -284,11 +284,11 @@ NF was where the node model was still pessimistic at commit 86c6719: 2.35 to 2.9
 
 ### Invariants
 
-The first three invariants of the plan are held by `cirfet::sizer::invariant_misses` on every candidate and on the chosen design, with the limits applied to the effective-Cin reading of finding R6. Re(Zin) is held on the node model's reading, the real part of the impedance that the port sees at the band centre, which the extracted core follows (section Predicted against extracted).
+The first three invariants of the plan are held by `cirfet::sizer::invariant_misses` on every candidate and on the chosen design, with the limits applied to the effective-Cin reading of finding R6. Re(Zin) is held on the node model's reading, the real part of the impedance that the port sees at the model's own input resonance, which is where the sparam bench reads the extracted core's. Until the change of section The 5.15 to 5.825 GHz input the sizer read it at the band centre.
 
 | invariant | limit | chosen design, worst corner |
 |---|---|---|
-| Re(Zin) of the node model at the band centre | 45 to 55 ohm | 46.5 ohm, ff_85c, and 48.9 ohm, ss_0c |
+| Re(Zin) of the node model at the band centre (at its resonance since the change of section The 5.15 to 5.825 GHz input) | 45 to 55 ohm | 46.5 ohm, ff_85c, and 48.9 ohm, ss_0c |
 | resonance, Im(Zin) = 0 | 5.15 to 5.35 GHz | 5.291 GHz, ss_85c |
 | M1 above VDSsat at ss | 50 mV or more | 162 mV at 1.2 V, ss_0c; 110 mV at 1.14 V, ss_0c |
 | M2 above VDSsat at ss, with the DC drop on Ld | 50 mV or more | 494 mV at 1.14 V, ss_85c |
@@ -365,8 +365,11 @@ The sizer's IIP3 is a Volterra series on the node equations (`cirfet::lna::inter
 | 2 | M1 in VGS, with the second-order products fed back in common mode | 7.8 to 13.9 dB above, 22 and 22 units |
 | 3 | M1 in VGS and VDS | 4.3 to 10.4 dB above, 22 and 22 units; 3.2 to 8.9 dB above, 16 and 16 units |
 | 4 | M1 and the cascode, the cascode with its VSB | -1.0 to +1.1 dB, 16 and 16 units |
+| 5 | as 4, each device at its bias after the DC drops, and each device's own product of the tones read along the bench's waveform at -32 dBm from the tables | +0.19 to +0.40 dB on the proof design, +0.17 to +0.41 dB on the 5.15 to 5.825 GHz design, +0.13 to +0.63 dB on the 4.4 to 4.6 GHz design |
 
-The bench located the missing part. In the twotone deck on the extracted core at tt 0 C the IM3 of M1's source current lay 2.5 dB under the output's, and that of M1's drain-source voltage at one finger (-57.5 dBc) matched the output's, while its gate-source voltage's lay 17 dB lower (-74.8 dBc), so the distortion returns from the cascode through M1's drain. M1's body effect changed attempt 3 by 0.1 dB. Taylor coefficients fitted to an ngspice grid of the extracted unit at the same biases agreed with the tables' differences within a few per cent and moved the intercept by less than 0.4 dB, so the tables' 25 mV, 100 mV and 250 mV steps are fine enough. The grid holds no VSB two steps either way of the cascode's, so its third derivative in VSB is taken as zero, which the fit put near 7% of its third derivative in VGS. The 1.0 dB of margin on IIP3 is the plan's, as before. On the 4.4 to 4.6 GHz design the sizer lies 0.9 to 1.3 dB above the bench at the ff corners and 0.6 to 6.5 dB below it at tt and ss, pessimistic there, most at ss 0 C (section A second design in CI).
+The bench located the missing part. In the twotone deck on the extracted core at tt 0 C the IM3 of M1's source current lay 2.5 dB under the output's, and that of M1's drain-source voltage at one finger (-57.5 dBc) matched the output's, while its gate-source voltage's lay 17 dB lower (-74.8 dBc), so the distortion returns from the cascode through M1's drain. M1's body effect changed attempt 3 by 0.1 dB. Taylor coefficients fitted to an ngspice grid of the extracted unit at the same biases agreed with the tables' differences within a few per cent and moved the intercept by less than 0.4 dB, so the tables' 25 mV, 100 mV and 250 mV steps are fine enough. The grid holds no VSB two steps either way of the cascode's, so its third derivative in VSB is taken as zero, which the fit put near 7% of its third derivative in VGS. The 1.0 dB of margin on IIP3 is the plan's, as before. On the 4.4 to 4.6 GHz design the sizer lay 0.9 to 1.3 dB above the bench at the ff corners and 0.6 to 6.5 dB below it at tt and ss, pessimistic there, most at ss 0 C (section A second design in CI).
+
+Attempt 5 came from the 5.15 to 5.825 GHz input (section The 5.15 to 5.825 GHz input). The twotone bench reads its intercept at -32 dBm a tone, and a design whose cascode's drain swings near its saturation edge at the envelope's peaks is not in its third-order range there. The sizer therefore reads the intercept at the bench's own tone power, taken from benches/twotone.sp (`cirfet::design::tone_power`). Each device's own product at 2 f1 - f2 is the component of its current along the tones' waveform, the first-order voltages at that power, over a grid of 12 phases of each tone (`cirfet::lna::tone_product`). The current is read from the tables by cubic Hermite interpolation along VGS, VDS and VSB with the tables' own gm, gds and gmb as slopes (`cirfet::tables::smooth_id`), because the linear lookup would put the curvature in kinks at the grid values. Above the tables' top VDS of 0.9 V the current goes on along gds and its change for up to 0.3 V, and a candidate whose waveform leaves that reach is refused. The second-order products still come from the Taylor series. Both the series and the waveform are now taken at each device's bias as the core sees it, after Ld's drop, the cascode node's drop and the source's rise (`cirfet::sizer::device_biases`). Tests lna-9.6 to 9.11, tables-11.1 to 11.6, design-9.1 to 9.3 and sizer-1.11b hold these against hand figures.
 
 ### Headroom
 
@@ -558,6 +561,86 @@ Where no candidate meets the specification, the message gives each row's best fi
 | 5.15 to 5.35 GHz, 6 mA | The resonance, IIP3 and Re(Zin). The nearest candidate, 14 and 8 units at 8 S/A, leaves ss 85 C at 5.366 GHz and reads IIP3 -12.7 dBm at ss 0 C and Re(Zin) 44.5 ohm at ff 0 C. NF, which bound it at commit 97fd615 (3.31 dB at ss 85 C), no longer does: its best is 3.06 dB against 3.0 dB with the margin, and the least current of any candidate 6.01 mA against 6 mA. |
 
 Made by `bin/cirfet size` of each input on the tree of this change. None was tiled or extracted here, because none sized.
+
+## The 5.15 to 5.825 GHz input
+
+designs/wlan5g_wide_lna.tcl is the proof design's input with the band of the whole 5 GHz WLAN front end, 5.15 to 5.825 GHz. Its rows are the specification's at that band in signoff/wlan5g_wide_lna.limits.toml, a limits file of the project's own made as the 4.4 to 4.6 GHz design's, and signoff/wlan5g_wide_lna.toml runs the proof design's benches on it. It is not in `make check`. The tones of its two-tone bench are 5.48 and 5.50 GHz.
+
+### What the sizer of commit 14bab9f chose
+
+The sizer of commit 14bab9f sized it to 16 and 16 units at 8 S/A, one bond wire, loading 1, Lg 4.32 nH, Ld 4.37 nH and C1 of 8.25 um square, drawing 4.67 to 4.84 mA on its extracted core. The figures that issue 40 quotes are confirmed: IIP3 fails its row at both ff corners and Re(Zin) falls under 45 ohm there.
+
+| corner | IIP3 sizer | IIP3 bench | Re(Zin) model | Re(Zin) ext. | f_res model | f_res ext. | S21 model | S21 bench | NF sizer | NF bench | M1 sizer | M1 bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0c | -7.22 | -8.52 | 49.15 | 47.51 | 5.4770 | 5.4426 | 16.49 | 16.27 | 2.201 | 2.139 | 263.3 | 263.7 |
+| tt_85c | -7.33 | -8.53 | 49.69 | 48.86 | 5.4935 | 5.4617 | 15.51 | 15.27 | 2.787 | 2.750 | 274.3 | 275.2 |
+| ss_0c | -6.29 | -6.01 | 50.42 | 51.11 | 5.5797 | 5.5382 | 16.05 | 15.91 | 2.195 | 2.135 | 223.5 | 223.4 |
+| ss_85c | -5.06 | -5.91 | 50.48 | 51.68 | 5.6099 | 5.5758 | 15.06 | 14.89 | 2.791 | 2.760 | 231.5 | 232.2 |
+| ff_0c | -9.71 | -12.04 | 45.59 | 42.39 | 5.4329 | 5.4063 | 16.79 | 16.49 | 2.201 | 2.136 | 312.9 | 313.1 |
+| ff_85c | -10.13 | -12.11 | 46.40 | 43.06 | 5.4299 | 5.4038 | 15.87 | 15.55 | 2.776 | 2.733 | 321.9 | 322.3 |
+
+IIP3 in dBm, Re(Zin) in ohm, the resonance in GHz, S21 and NF in dB, M1's margin in mV. Made by `make DESIGN=designs/wlan5g_wide_lna.tcl size layout layout-pex`, `signoff run signoff/wlan5g_wide_lna.toml --only spec` and `bin/cirfet check invariants|accuracy` on the tree of commit 14bab9f with this input and its two signoff files added. The model's Re(Zin) is its reading at the band centre, as that sizer read it. S11 was -11.57 dB at ff 0 C, S12 -30.92 dB at ff 85 C and mu 1.0003 at its least.
+
+### Why IIP3 read optimistic at the fast corners
+
+Neither candidate of the notes was the cause. M1's Taylor series at the device's VDS after the drops, 12 mV under the tables', moved the sizer's IIP3 by 0.02 dB at every corner. A fit to an ngspice grid of the extracted unit at the cascode's bias in the core put its VSB third derivative at -1.55e-4 A/V^3 a unit, but along the cascode's source, where VGS falls as VSB rises, it adds 1% to the third derivative of the others, 0.1 dB. The tables' first and second derivatives agreed with the fit within 4%, their third derivatives in VDS alone read 16% (the cascode) and 29% (M1) high over the tables' 0.1 V steps, and the fit's coefficients of both devices in place of the tables' moved the intercept by 0.13 dB.
+
+The cause was the level of the bench's tones. The same deck at other powers read this core's intercept at ff 0 C as follows:
+
+| tone power (dBm) | -50 | -44 | -38 | -32 | -26 |
+|---|---|---|---|---|---|
+| IIP3 of the bench (dBm) | -9.42 | -9.50 | -10.01 | -12.04 | -15.18 |
+
+The sizer's third-order series gave -9.71 dBm, within 0.3 dB of the bench's small-signal figure. At -44 dBm the bench read -7.22, -7.28, -5.38, -5.26, -9.50 and -9.93 dBm at the six corners against the series' -7.22, -7.33, -6.29, -5.06, -9.71 and -10.13 dBm. At a loading of 1 the drain node's resistance is twice that of a loading of 2, and at -32 dBm the cascode's drain swings 0.21 V for each tone, 0.41 V at the envelope's peaks, where at ff 0 C it sits 0.44 V above its saturation edge. The ff corners have the least room there, because the cascode's VDS over VDSsat is least. The fifth and higher products of the cascode's current then add to the third-order one in phase. For one extracted unit at the cascode's bias, the component at 2 f1 - f2 of its DC current along the bench's own waveform, taken over a grid of both tones' phases, is 2.62e-7 A against 1.48e-7 A from the third-order series, 1.78 times as much, and the bench's IM3 at -32 dBm was 1.80 times its small-signal level. At -38 dBm the ratio is 1.07. A 0 V probe in one finger's drain gave the same answer: at -44 dBm the cascode finger's current at 2 f1 - f2 lay within 8% of its linear response plus the Taylor series applied to its own terminal voltages, and at -32 dBm it lay 73% off, while M1's finger held within 1% at both. The proof design, at a loading of 2, sees the same effect more mildly.
+
+The sizer now reads the intercept at the bench's tone power (section The node model held to the benches, Intercept, attempt 5). For the design above it reads -12.74 and -12.79 dBm at the ff corners, under the row, and the search goes on to another candidate. That reading is 0.7 dB under the bench, because the node model's drain swing at the tones is 4.6% above the extracted core's (21.4 against 20.5 V per volt of EMF at ff 0 C, from the finger averages of the twotone deck), and the fifth-order part grows as the swing's square. The node model's S21 lay 0.18 dB above the core's there. That error is left in, and it errs on the side of refusal.
+
+### Why Re(Zin) read optimistic at the fast corners
+
+The node model's input impedance across the band agreed with the extracted core's within 0.3 ohm in its real part at every frequency of the sparam bench's fine sweep at ff 0 C. The sizer read Re(Zin) at the band centre, 5.4875 GHz, and the bench reads it at the input resonance, 5.406 GHz there, and near there Re(Zin) rises by 38 ohm/GHz. That accounts for 3.2 of the 3.3 ohm. The resonance sat below the centre at the ff corners because the sizer trims Lg for the mean of the corners, and the wider band makes the distance larger. The sizer now reads Re(Zin) at its own resonance.
+
+The model's resonance also lay 0.5 to 0.75% above the core's on all three designs. A 0 V probe between Lg and INP gave the core's input impedance behind Lg. Its real part matched the model's within 0.3 ohm and its reactance was 1.7 ohm less capacitive, about 2 fF more at the gate. The finger averages of the twotone deck showed M1's drains swinging 3.3% more than the cascode's sources, across the cascode node's wiring, which the model had joined into one node. That raises the Miller multiplication of Cgd. The model now holds the cascode node's drop of the pair fixtures (3.15 ohm at 16 units) between M1's drains and the cascode's sources, with the pair's wiring capacitance of that net at the cascode's sources, where the extraction lumps it on this core. With it the model's phasors at M1's drains and the cascode's sources agree with the core's within 0.5% at ff 0 C, the resonance lies 0.07 to 0.25% above the core's, and S21 0.03 to 0.21 dB above. Test lna-6.13c holds the new node's equation by hand.
+
+A series-like offset is left. At the same frequency the model's real part lies 0.2 to 0.8 ohm above the core's, constant across the band, most on the 4.4 to 4.6 GHz design. No element has been found for it yet (sweeps of the model against the fine sweep of each design at ff 0 C).
+
+### The designs sized again
+
+With the mended model the sizer refuses the 8 S/A, loading 1 candidate and sizes this input to 16 and 16 units at 7 S/A, one bond wire, loading 2, Lg 4.49 nH, Ld 3.39 nH and C1 of 10.75 um square, the proof design's operating point at this band. Its extracted core meets every row at the six corners: S11 -13.8 dB, S21 14.76 dB, S12 -32.4 dB, NF 2.65 dB, IIP3 -5.53 dBm, 6.55 mA and mu 1.0010 at their worst. The invariant check passes with Re(Zin) 46.4 to 49.4 ohm, the resonance 5.440 to 5.525 GHz and M1's margin 162 mV at ss 0 C, and the model check passes.
+
+| design | corner | IIP3 sizer | IIP3 bench | Re(Zin) model | Re(Zin) ext. | f_res model | f_res ext. | S21 model | S21 bench | NF sizer | NF bench | M1 sizer | M1 bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 5.15 to 5.825 GHz | tt_0c | -2.39 | -2.80 | 49.25 | 48.81 | 5.4857 | 5.4766 | 16.18 | 16.05 | 2.112 | 2.044 | 202.0 | 202.3 |
+| 5.15 to 5.825 GHz | tt_85c | -2.87 | -3.15 | 48.55 | 48.26 | 5.4897 | 5.4822 | 15.45 | 15.28 | 2.669 | 2.621 | 209.6 | 210.5 |
+| 5.15 to 5.825 GHz | ss_0c | -1.49 | -1.66 | 49.99 | 49.43 | 5.5246 | 5.5169 | 15.72 | 15.58 | 2.111 | 2.054 | 161.7 | 162.1 |
+| 5.15 to 5.825 GHz | ss_85c | -1.44 | -1.75 | 48.96 | 48.59 | 5.5305 | 5.5246 | 14.92 | 14.76 | 2.682 | 2.646 | 166.3 | 166.8 |
+| 5.15 to 5.825 GHz | ff_0c | -4.55 | -4.89 | 47.43 | 46.95 | 5.4522 | 5.4401 | 16.53 | 16.40 | 2.111 | 2.040 | 252.0 | 252.7 |
+| 5.15 to 5.825 GHz | ff_85c | -5.25 | -5.53 | 46.66 | 46.39 | 5.4510 | 5.4396 | 15.82 | 15.67 | 2.663 | 2.607 | 258.5 | 259.6 |
+| proof | tt_0c | -2.82 | -3.23 | 48.84 | 48.40 | 5.2476 | 5.2377 | 16.55 | 16.43 | 2.034 | 1.973 | 202.0 | 202.3 |
+| proof | tt_85c | -3.30 | -3.58 | 48.16 | 47.86 | 5.2526 | 5.2441 | 15.81 | 15.65 | 2.577 | 2.534 | 209.6 | 210.5 |
+| proof | ss_0c | -1.86 | -2.04 | 49.63 | 49.07 | 5.2848 | 5.2763 | 16.09 | 15.95 | 2.032 | 1.980 | 161.7 | 162.1 |
+| proof | ss_85c | -1.81 | -2.12 | 48.62 | 48.25 | 5.2920 | 5.2850 | 15.28 | 15.13 | 2.587 | 2.556 | 166.3 | 166.8 |
+| proof | ff_0c | -5.08 | -5.40 | 46.94 | 46.45 | 5.2157 | 5.2034 | 16.91 | 16.78 | 2.034 | 1.970 | 252.0 | 252.7 |
+| proof | ff_85c | -5.78 | -6.05 | 46.18 | 45.89 | 5.2157 | 5.2039 | 16.20 | 16.05 | 2.571 | 2.522 | 258.5 | 259.6 |
+| 4.4 to 4.6 GHz | tt_0c | -3.86 | -4.04 | 47.96 | 47.04 | 4.4943 | 4.4891 | 16.66 | 16.59 | 2.094 | 2.023 | 185.5 | 187.8 |
+| 4.4 to 4.6 GHz | tt_85c | -4.09 | -4.36 | 47.58 | 46.79 | 4.5094 | 4.5037 | 15.85 | 15.78 | 2.660 | 2.603 | 189.6 | 192.4 |
+| 4.4 to 4.6 GHz | ss_0c | -2.19 | -2.82 | 49.04 | 48.24 | 4.5204 | 4.5157 | 16.12 | 16.09 | 2.095 | 2.028 | 144.9 | 146.9 |
+| 4.4 to 4.6 GHz | ss_85c | -2.39 | -2.86 | 48.46 | 47.73 | 4.5373 | 4.5325 | 15.28 | 15.22 | 2.669 | 2.622 | 145.6 | 148.3 |
+| 4.4 to 4.6 GHz | ff_0c | -6.23 | -6.47 | 45.67 | 44.75 | 4.4689 | 4.4634 | 16.99 | 16.91 | 2.093 | 2.019 | 235.2 | 237.7 |
+| 4.4 to 4.6 GHz | ff_85c | -6.89 | -7.03 | 45.33 | 44.48 | 4.4771 | 4.4714 | 16.26 | 16.16 | 2.648 | 2.588 | 236.9 | 239.9 |
+
+Units as in the first table. Made by `make size layout layout-pex` for each design (`make DESIGN=...` for the two others), `signoff run CONFIG --only spec` and `bin/cirfet check invariants|accuracy DESIGN CONFIG` on the tree of this change. The proof design and the 4.4 to 4.6 GHz design keep their operating points, and only Lg moves, by 0.7 and 0.8%, because the node model's input is now more capacitive. Their layouts and LEFs are unchanged. The sizer lies 0.13 to 0.63 dB above the bench on IIP3, 0.27 to 0.92 ohm above it on Re(Zin), 0.10 to 0.24% above it on the resonance and 0.03 to 0.17 dB above it on S21. Before, on the same three designs, these were -6.51 to +2.32 dB, -1.19 to +3.34 ohm, +0.48 to +0.75% and +0.14 to +0.31 dB.
+
+The 4.4 to 4.6 GHz design still reads Re(Zin) at 44.75 and 44.48 ohm at the ff corners against the model's 45.67 and 45.33 ohm, so its two listed misses stay in tests/invariant_misses_n79_lna. The sizer holds Re(Zin) and the resonance with no margin of their own, and these two misses are what a margin of about 1 ohm would cover.
+
+Current and figure of merit (G / ((F - 1) P), P in mW) on the extracted cores, least and greatest over the six corners:
+
+| design | IDD before (mA) | FoM before | IDD after (mA) | FoM after |
+|---|---|---|---|---|
+| 5.15 to 5.825 GHz | 4.67 to 4.84 | 6.2 to 12.3 | 6.41 to 6.55 | 4.6 to 9.4 |
+| proof | 6.41 to 6.55 | 5.3 to 10.7 | 6.41 to 6.55 | 5.3 to 10.7 |
+| 4.4 to 4.6 GHz | 5.49 to 5.68 | 6.1 to 12.4 | 5.49 to 5.68 | 6.1 to 12.4 |
+
+The design of commit 14bab9f for the wide input had the better figure of merit, but it missed the IIP3 row at both ff corners and Re(Zin) there. Meeting them costs 1.7 mA. The sizer now takes 81 s for the proof design against the 53 s of section The sizer, most of it in the tones' waveform.
 
 ## The extracted pair against the tables
 
