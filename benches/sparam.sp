@@ -10,10 +10,8 @@ vport4 outn 0 dc 0 ac 1 portnum 4 z0 50
 * the band's fine sweep, whose edges the control language would round
 .sp lin {sweep_points} {sweep_low} {sweep_high}
 
-* KLU solves the extracted core's equations in less than half the time
-* that Sparse takes, with the same figures (doc/benches.md, section Run
-* time); ngspice 45 has no noise analysis with it, so the noise bench
-* keeps Sparse
+* KLU solves the extracted core's equations in half the time that Sparse
+* takes, with the same figures (doc/benches.md, section Run time)
 .options klu
 
 .control

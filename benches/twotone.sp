@@ -22,23 +22,23 @@ fminus primary 0 vminus -0.5
 rloadp outp 0 50
 rloadn outn 0 50
 
-* KLU solves the extracted core's equations in less than half the time
-* that Sparse takes, with the same figures (doc/benches.md, section Run
-* time); ngspice 45 has no noise analysis with it, so the noise bench
-* keeps Sparse
-.options klu
+* Sparse, not KLU: ngspice 45 under KLU hung in this transient on the
+* extracted core of 18 units a side (doc/benches.md, section Run time).
+* Only the outputs are kept, which the deck reads.
+.save v(outp) v(outn)
 
 .control
-* The bias comes from the operating point. 15 ns lets the input and output
+* The bias comes from the operating point. 10 ns lets the input and output
 * resonances settle, and the next 50 ns, one period of the 20 MHz beat, hold
 * whole periods of every tone and product, which the tones' grid of 20 MHz
-* ensures, so each is one bin of a DFT with no window.
-tran 5p 65n 15n 5p
+* ensures, so each is one bin of a DFT with no window. The 6.25 ps step
+* puts 32 points in a period at 5 GHz.
+tran 6.25p 60n 10n 6.25p
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
-* 10001 points from 15 to 65 ns; the last is the first of the next period
-let x = out[0,9999]
-let t = time[0,9999]
+* 8001 points from 10 to 60 ns; the last is the first of the next period
+let x = out[0,7999]
+let t = time[0,7999]
 
 * the amplitude at each frequency, 2 |mean(x exp(-j w t))|
 let f1 = tone_low

@@ -1,26 +1,78 @@
-# The sizer's own figures against the benches on the extracted core: NF,
-# IIP3 and M1's margin from prediction.tsv, each held within its bound of
-# what signoff's noise, twotone and headroom benches printed at every corner.
-# A miss fails unless it is listed with its reason, as in the invariant check.
+# The sizer's own figures against the benches on the extracted core: every
+# figure that the sizer holds against a limit, from prediction.tsv, against
+# what signoff's benches printed at every corner. The sizer may be
+# optimistic by at most model_share of the margin that it keeps on the
+# figure, and NF and M1's margin are held closer still, either way. A miss
+# fails unless it is listed with its reason, as in the invariant check.
 
 package provide cirfet::accuracy 0.1
 package require cirfet::after_signoff
 package require cirfet::design
 package require cirfet::limits
 package require cirfet::ngspice
+package require cirfet::sizer
 
 namespace eval ::cirfet::accuracy {
-    # bench, log and figure of each comparison, and the prediction's column
+    # Each figure as {bench log figure column scale sense margin}: the
+    # prediction's column times scale is in the bench's unit; sense max
+    # for a figure held under a limit, min over one, both inside two; the
+    # margin is the sizer's, a row's name or an invariant's variable.
     variable figures {
-        nf {noise run.log nf_max_db NF_max}
-        iip3 {twotone run.log iip3_dbm IIP3}
-        m1_margin {headroom run.log m1_margin_mv M1_margin}
+        s11 {sparam post.log s11_max_db S11_max 1 max s11_band}
+        s21 {sparam post.log s21_db S21 1 min s21_center}
+        s12 {sparam post.log s12_max_db S12_max 1 max s12_band}
+        nf {noise run.log nf_max_db NF_max 1 max nf_band}
+        iip3 {twotone run.log iip3_dbm IIP3 1 min iip3}
+        idd {dc run.log idd_ma IDD 1000 max supply_current}
+        mu {sparam post.log mu_min mu_min 1 min stability}
+        re_zin {sparam post.log zin_re_ohm ReZin_model 1 both zin_margin}
+        f_res {sparam post.log f_res_ghz f_res 1e-9 both resonance_margin}
+        m1_margin {headroom run.log m1_margin_mv M1_margin 1000 min headroom_margin}
+        m2_margin {headroom run.log m2_margin_mv M2_margin 1000 min headroom_margin}
     }
 
-    # NF and M1's margin within these either way; IIP3 no more than its
-    # bound above the bench, and any amount below it, where the sizer is
-    # pessimistic
-    variable bounds {nf 0.15 iip3 2.0 m1_margin 10.0}
+    # NF and M1's margin within these either way as well
+    variable either {nf 0.15 m1_margin 10.0}
+
+    variable units {s11 {} s21 dB s12 dB nf dB iip3 dB idd mA mu {} re_zin ohm f_res GHz
+        m1_margin mV m2_margin mV}
+}
+
+# The bound on the sizer's optimism for each figure, in the bench's unit,
+# from the sizer's margins and the design: S11's is taken on the magnitude
+# of the reflection at the row's limit, where its margin of 0.5 dB is
+# 0.0177, because its error in dB grows without bound as the match deepens
+# while the design moves away from the limit; the resonance's is a share
+# of the band's centre
+proc ::cirfet::accuracy::bounds {design rows} {
+    variable figures
+    set share $::cirfet::sizer::model_share
+    set result [dict create]
+    foreach {name entry} $figures {
+        set margin_name [lindex $entry 6]
+        if {[dict exists $::cirfet::sizer::margins $margin_name]} {
+            set margin [dict get $::cirfet::sizer::margins $margin_name]
+        } else {
+            set margin [set ::cirfet::sizer::$margin_name]
+        }
+        switch $name {
+            s11 {
+                set limit [dict get $rows s11_band max]
+                set bound [expr {$share * (pow(10, $limit / 20.0) - pow(10, ($limit - $margin) / 20.0))}]
+            }
+            f_res {
+                set bound [expr {$share * $margin * 1e-9 * [::cirfet::design::centre [dict get $design band]]}]
+            }
+            m1_margin - m2_margin {
+                set bound [expr {$share * 1000 * $margin}]
+            }
+            default {
+                set bound [expr {$share * $margin}]
+            }
+        }
+        dict set result $name $bound
+    }
+    return $result
 }
 
 # prediction.tsv as corner -> column -> value, every column of figures
@@ -86,12 +138,34 @@ proc ::cirfet::accuracy::gather {folder corners} {
     return $result
 }
 
+# How far the sizer's value is on the optimistic side of the bench's, in
+# the bench's unit, or below zero where it is on the pessimistic side;
+# S11 on the reflection's magnitude
+proc ::cirfet::accuracy::optimism {name sense sizer measured} {
+    if {$name eq "s11"} {
+        return [expr {pow(10, $measured / 20.0) - pow(10, $sizer / 20.0)}]
+    }
+    switch $sense {
+        max {
+            return [expr {$measured - $sizer}]
+        }
+        min {
+            return [expr {$sizer - $measured}]
+        }
+        both {
+            return [expr {abs($sizer - $measured)}]
+        }
+    }
+    error "accuracy: no sense '$sense' for $name"
+}
+
 # One row per corner, {corner values misses}: values holds each figure's
 # sizer and bench value, and each miss is {name difference bound corner},
-# the difference the sizer's less the bench's in the figure's own unit
-proc ::cirfet::accuracy::compare {corners predicted benches} {
+# the difference the sizer's optimism, or for an either-way bound the
+# sizer's value less the bench's, in the bench's unit
+proc ::cirfet::accuracy::compare {corners predicted benches bounds} {
     variable figures
-    variable bounds
+    variable either
     set rows {}
     foreach corner $corners {
         foreach {source what} [list $predicted prediction $benches benches] {
@@ -102,20 +176,21 @@ proc ::cirfet::accuracy::compare {corners predicted benches} {
         set values [dict create]
         set misses {}
         foreach {name entry} $figures {
-            lassign $entry bench log figure column
-            set sizer [dict get $predicted $corner $column]
-            # the prediction holds the margin in V, the bench in mV
-            if {$name eq "m1_margin"} {
-                set sizer [expr {1000 * $sizer}]
-            }
+            lassign $entry bench log figure column scale sense
+            set sizer [expr {$scale * [dict get $predicted $corner $column]}]
             set measured [dict get $benches $corner $figure]
-            set difference [expr {$sizer - $measured}]
+            set optimism [optimism $name $sense $sizer $measured]
             set bound [dict get $bounds $name]
-            set miss [expr {$name eq "iip3" ? $difference > $bound : abs($difference) > $bound}]
-            if {$miss} {
-                lappend misses [list $name $difference $bound $corner]
+            if {$optimism > $bound} {
+                lappend misses [list $name $optimism $bound $corner]
             }
-            dict set values $name [list $sizer $measured]
+            if {[dict exists $either $name]} {
+                set difference [expr {$sizer - $measured}]
+                if {abs($difference) > [dict get $either $name]} {
+                    lappend misses [list $name $difference [dict get $either $name] $corner]
+                }
+            }
+            dict set values $name [list $sizer $measured $optimism $bound]
         }
         lappend rows [list $corner $values $misses]
     }
@@ -137,40 +212,49 @@ proc ::cirfet::accuracy::check {root paths} {
     }
     set report [::cirfet::after_signoff::read_report accuracy [dict get $paths report]]
     set design [::cirfet::design::load [dict get $paths design] $root]
-    set limits [::cirfet::limits::load [file join $root [dict get $design specification]]]
+    set specification [file join $root [dict get $design specification]]
+    set limits [::cirfet::limits::load $specification]
     set corners [lmap corner [dict get $limits corners] {dict get $corner name}]
+    set rows [dict create]
+    foreach row [::cirfet::limits::binding $specification] {
+        dict set rows [dict get $row name] $row
+    }
+    if {![dict exists $rows s11_band max]} {
+        error "accuracy: the specification $specification has no limit on s11_band"
+    }
     return [dict create \
         verdict [dict get $report verdict] \
         rows [compare $corners [prediction [dict get $paths prediction]] \
-            [gather [dict get $paths spec] $corners]] \
+            [gather [dict get $paths spec] $corners] [bounds $design $rows]] \
         listed [read_misses [dict get $paths misses]] \
         misses [dict get $paths misses]]
 }
 
 proc ::cirfet::accuracy::miss_text {corner miss} {
+    variable units
+    variable either
     lassign $miss name difference bound
-    set unit [dict get {nf dB iip3 dB m1_margin mV} $name]
-    set sense [expr {$name eq "iip3" ? "above the bound of" : "beyond the bound of"}]
-    return [format "%s %s the sizer's figure less the bench's is %.3g %s, %s %g %s" $corner $name \
-        $difference $unit $sense $bound $unit]
+    set unit [dict get $units $name]
+    set what [expr {[dict exists $either $name] && $bound == [dict get $either $name]
+        ? "the sizer's figure less the bench's" : "the sizer's optimism over the bench"}]
+    return [string trimright [format "%s %s %s is %.4g %s, beyond the bound of %.4g %s" $corner $name $what \
+        $difference $unit $bound $unit]]
 }
 
 # Lines to print and the number of failures
 proc ::cirfet::accuracy::report {result} {
+    variable figures
     set lines [list "signoff verdict [dict get $result verdict]" \
-        "corner\tNF sizer dB\tNF bench dB\tIIP3 sizer dBm\tIIP3 bench dBm\tM1 sizer mV\tM1 bench mV\tresult"]
+        "corner\tfigure\tsizer\tbench\toptimism\tbound"]
     lassign [::cirfet::after_signoff::judge [dict get $result rows] [dict get $result listed] \
         [dict get $result misses] ::cirfet::accuracy::miss_text] verdicts notes failed
     foreach row [dict get $result rows] {
         lassign $row corner values
-        set cells [list $corner]
-        foreach name {nf iip3 m1_margin} {
-            foreach value [dict get $values $name] {
-                lappend cells [format %.4g $value]
-            }
+        foreach name [dict keys $figures] {
+            lappend lines [join [concat [list $corner $name] \
+                [lmap value [dict get $values $name] {format %.4g $value}]] \t]
         }
-        lappend cells [dict get $verdicts $corner]
-        lappend lines [join $cells \t]
+        lappend lines "$corner\tresult\t[dict get $verdicts $corner]"
     }
     return [list [concat $lines $notes] $failed]
 }

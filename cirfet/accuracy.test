@@ -28,51 +28,103 @@ proc outcome {name {misses none}} {
     return [list [expr {$failed ? "fail" : "pass"}] $names]
 }
 
-# a corner's figures as the check reads them, the sizer's and the bench's
-proc corner_figures {nf iip3 margin} {
-    return [list [dict create NF_max [lindex $nf 0] IIP3 [lindex $iip3 0] M1_margin [lindex $margin 0]] \
-        [dict create nf_max_db [lindex $nf 1] iip3_dbm [lindex $iip3 1] m1_margin_mv [lindex $margin 1]]]
+# The bounds of the check's own design and limits, and the misses of one
+# corner whose figures are the good tree's tt_0c with changes
+set design_dict [cirfet::design::load [file join $root tests cases invariants_design.tcl] $root]
+set bounds [cirfet::accuracy::bounds $design_dict {s11_band {name s11_band max -10}}]
+set good_sizer {S11_max -19.5 S21 16.2 S12_max -33.2 mu_min 1.0022 ReZin_model 49.5 f_res 5.26e9
+    NF_max 2.1 IIP3 -2.5 IDD 0.00652 M1_margin 0.201 M2_margin 0.451}
+set good_bench {s11_max_db -20 s21_db 16 s12_max_db -33 mu_min 1.002 zin_re_ohm 49 f_res_ghz 5.25
+    nf_max_db 2.0 iip3_dbm -3.0 idd_ma 6.5 m1_margin_mv 200 m2_margin_mv 450}
+
+proc misses {{sizer {}} {bench {}}} {
+    set predicted [dict merge $::good_sizer $sizer]
+    set benches [dict merge $::good_bench $bench]
+    set rows [cirfet::accuracy::compare {tt_0c} [dict create tt_0c $predicted] [dict create tt_0c $benches] \
+        $::bounds]
+    return [lmap miss [lindex $rows 0 2] {lindex $miss 0}]
 }
 
-proc misses {nf iip3 margin} {
-    lassign [corner_figures $nf $iip3 $margin] predicted benches
-    set rows [cirfet::accuracy::compare {tt_0c} [dict create tt_0c $predicted] [dict create tt_0c $benches]]
-    return [lmap miss [lindex $rows 0 2] {lindex $miss 0}]
+# the S11 of a reflection's magnitude
+proc db {magnitude} {
+    expr {20 * log10($magnitude)}
 }
 
 # the good tree
 
-test accuracy-1.1 {the good tree passes with one line per corner} -body {
+test accuracy-1.1 {the good tree passes, each figure on a line of its corner} -body {
     lassign [cirfet::accuracy::report [run good]] lines failed
-    list $failed [lrange $lines 1 end]
-} -result [list 0 [list "corner\tNF sizer dB\tNF bench dB\tIIP3 sizer dBm\tIIP3 bench dBm\tM1 sizer mV\tM1 bench mV\tresult" \
-    "tt_0c\t2.1\t2\t-2\t-3\t205\t200\tpass" "ss_0c\t2.4\t2.5\t-5\t-2\t152\t160\tpass"]]
+    list $failed [llength $lines] [lsearch -all -inline -glob $lines *result*] \
+        [lsearch -inline -glob $lines "tt_0c\tiip3\t*"]
+} -result [list 0 26 [list "tt_0c\tresult\tpass" "ss_0c\tresult\tpass"] "tt_0c\tiip3\t-2.5\t-3\t0.5\t0.8"]
+
+test accuracy-1.2 {the bounds are model_share of the sizer's margins: S11 on the reflection at -10 dB, the resonance of 5.249 GHz} -body {
+    list [format %.6f [dict get $bounds s11]] [dict get $bounds s21] [dict get $bounds iip3] \
+        [format %.5f [dict get $bounds f_res]] [dict get $bounds re_zin] [format %.2f [dict get $bounds m1_margin]] \
+        [format %.3f [dict get $bounds idd]] [format %.4f [dict get $bounds mu]]
+} -result {0.014152 0.4 0.8 0.01680 1.0 1.60 0.040 0.0004}
 
 # each bound just past and just inside, both ways
 
 test accuracy-2.1 {NF 0.1501 dB over or under the bench misses, 0.1499 does not} -body {
-    list [misses {2.1501 2.0} {-3 -3} {0.2 200}] [misses {1.8499 2.0} {-3 -3} {0.2 200}] \
-        [misses {2.1499 2.0} {-3 -3} {0.2 200}] [misses {1.8501 2.0} {-3 -3} {0.2 200}]
+    list [misses {NF_max 2.1501}] [misses {NF_max 1.8499}] [misses {NF_max 2.1499}] [misses {NF_max 1.8501}]
 } -result {nf nf {} {}}
 
-test accuracy-2.2 {IIP3 2.001 dB above the bench misses, 1.999 above or far below does not} -body {
-    list [misses {2 2} {-0.999 -3} {0.2 200}] [misses {2 2} {-1.001 -3} {0.2 200}] \
-        [misses {2 2} {-13 -3} {0.2 200}]
+test accuracy-2.2 {IIP3 0.801 dB above the bench misses, 0.799 above or far below does not} -body {
+    list [misses {IIP3 -2.199}] [misses {IIP3 -2.201}] [misses {IIP3 -13}]
 } -result {iip3 {} {}}
 
-test accuracy-2.3 {M1's margin 10.01 mV over or under the bench misses, 9.99 does not} -body {
-    list [misses {2 2} {-3 -3} {0.21001 200}] [misses {2 2} {-3 -3} {0.18999 200}] \
-        [misses {2 2} {-3 -3} {0.20999 200}] [misses {2 2} {-3 -3} {0.19001 200}]
-} -result {m1_margin m1_margin {} {}}
+test accuracy-2.3 {M1's margin 10.01 mV under the bench misses, 9.99 does not, and 1.61 mV over misses} -body {
+    list [misses {M1_margin 0.18999}] [misses {M1_margin 0.19001}] [misses {M1_margin 0.20161}] \
+        [misses {M1_margin 0.20159}]
+} -result {m1_margin {} m1_margin {}}
 
-test accuracy-2.4 {the tree with IIP3 2.01 dB over at tt_0c fails, and passes with it listed} -body {
+test accuracy-2.4 {the tree with IIP3 0.81 dB over at tt_0c fails, and passes with it listed} -body {
     list [outcome iip3_past] [outcome iip3_past iip3_tt] [lindex [outcome good iip3_ss] 0]
 } -result {{fail {{tt_0c iip3}}} {pass {{tt_0c iip3}}} fail}
 
-test accuracy-2.5 {the miss's line names the figure, its difference and the bound} -body {
+test accuracy-2.5 {the miss's line names the figure, the sizer's optimism and the bound} -body {
     lassign [cirfet::accuracy::report [run iip3_past]] lines failed
     list $failed [lsearch -all -inline -glob $lines FAIL*]
-} -result {1 {{FAIL: tt_0c iip3 the sizer's figure less the bench's is 2.01 dB, above the bound of 2 dB}}}
+} -result {1 {{FAIL: tt_0c iip3 the sizer's optimism over the bench is 0.81 dB, beyond the bound of 0.8 dB}}}
+
+test accuracy-2.6 {S21 0.401 dB above the bench misses, 0.399 does not, and far below does not} -body {
+    list [misses {S21 16.401}] [misses {S21 16.399}] [misses {S21 10}]
+} -result {s21 {} {}}
+
+test accuracy-2.7 {S12 0.401 dB under the bench misses, 0.399 does not, and far over does not} -body {
+    list [misses {S12_max -33.401}] [misses {S12_max -33.399}] [misses {S12_max -20}]
+} -result {s12 {} {}}
+
+test accuracy-2.8 {S11's reflection 0.01416 under the bench's misses, 0.01414 does not, and far over does not} -body {
+    list [misses [list S11_max [db [expr {0.1 - 0.01416}]]]] [misses [list S11_max [db [expr {0.1 - 0.01414}]]]] \
+        [misses {S11_max -8}]
+} -result {s11 {} {}}
+
+test accuracy-2.9 {the supply current 0.041 mA under the bench misses, 0.039 does not} -body {
+    list [misses {IDD 0.006459}] [misses {IDD 0.006461}] [misses {IDD 0.009}]
+} -result {idd {} {}}
+
+test accuracy-2.10 {mu 0.00041 over the bench misses, 0.00039 does not} -body {
+    list [misses {mu_min 1.00241}] [misses {mu_min 1.00239}] [misses {mu_min 0.5}]
+} -result {mu {} {}}
+
+test accuracy-2.11 {Re(Zin) 1.001 ohm off the bench misses either way, 0.999 does not} -body {
+    list [misses {ReZin_model 50.001}] [misses {ReZin_model 47.999}] [misses {ReZin_model 49.999}] \
+        [misses {ReZin_model 48.001}]
+} -result {re_zin re_zin {} {}}
+
+test accuracy-2.12 {the resonance 16.9 MHz off the bench misses either way, 16.7 MHz does not} -body {
+    list [misses {f_res 5.2669e9}] [misses {f_res 5.2331e9}] [misses {f_res 5.2667e9}] [misses {f_res 5.2333e9}]
+} -result {f_res f_res {} {}}
+
+test accuracy-2.13 {M2's margin 1.61 mV over the bench misses, 1.59 does not, far under does not} -body {
+    list [misses {M2_margin 0.45161}] [misses {M2_margin 0.45159}] [misses {M2_margin 0.1}]
+} -result {m2_margin {} {}}
+
+test accuracy-2.14 {NF optimistic by 0.41 dB misses on both bounds} -body {
+    misses {NF_max 1.59}
+} -result {nf nf}
 
 # missing or garbled inputs
 
@@ -113,7 +165,7 @@ test accuracy-3.7 {a missing prediction file or report fails} -body {
 
 test accuracy-3.8 {a misses file naming no figure of the check fails} -body {
     run good unknown
-} -returnCodes error -match glob -result {*no figure 's21'*}
+} -returnCodes error -match glob -result {*no figure 'gain'*}
 
 test accuracy-3.9 {a prediction file without its header fails} -body {
     set file [makeFile "# made by hand\ntt_0c\t2.1\t-2\t0.2\n" headless.tsv]

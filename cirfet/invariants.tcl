@@ -90,8 +90,9 @@ proc ::cirfet::invariants::compare {design corners figures} {
     }
     # on the core both readings are the port's one Re(Zin), named re_zin
     set misses {}
-    # signoff runs the headroom bench at the design's VDD alone
-    foreach miss [::cirfet::sizer::invariant_misses $inputs $sizing {{}}] {
+    # signoff runs the headroom bench at the design's VDD alone, and the
+    # benches are held to the limits without the sizer's margins
+    foreach miss [::cirfet::sizer::invariant_misses $inputs $sizing {{}} 0] {
         if {[lindex $miss 0] eq "re_zin_model"} {
             lset miss 0 re_zin
         }

@@ -105,11 +105,11 @@ test invariants-3.7 {margins of 10 mV at tt hold, as margins are held at ss only
 
 test invariants-4.1 {each corner is named with its own figures, tt the worse} -body {
     notes unequal_tt_worse
-} -result {{FAIL: tt_0c re_zin Re(Zin) 43 ohm, outside 50 +- 10.0%} {FAIL: tt_0c resonance f_res 5.38 GHz, outside 5.15e9 to 5.35e9 Hz} {FAIL: ss_0c re_zin Re(Zin) 44 ohm, outside 50 +- 10.0%} {FAIL: ss_0c resonance f_res 5.36 GHz, outside 5.15e9 to 5.35e9 Hz}}
+} -result {{FAIL: tt_0c re_zin Re(Zin) 43 ohm, outside 45 to 55} {FAIL: tt_0c resonance f_res 5.38 GHz, outside 5.15e+09 to 5.35e+09 Hz} {FAIL: ss_0c re_zin Re(Zin) 44 ohm, outside 45 to 55} {FAIL: ss_0c resonance f_res 5.36 GHz, outside 5.15e+09 to 5.35e+09 Hz}}
 
 test invariants-4.2 {each corner is named with its own figures, ss the worse} -body {
     notes unequal_ss_worse
-} -result {{FAIL: tt_0c re_zin Re(Zin) 44 ohm, outside 50 +- 10.0%} {FAIL: tt_0c resonance f_res 5.36 GHz, outside 5.15e9 to 5.35e9 Hz} {FAIL: ss_0c re_zin Re(Zin) 43 ohm, outside 50 +- 10.0%} {FAIL: ss_0c resonance f_res 5.38 GHz, outside 5.15e9 to 5.35e9 Hz}}
+} -result {{FAIL: tt_0c re_zin Re(Zin) 44 ohm, outside 45 to 55} {FAIL: tt_0c resonance f_res 5.36 GHz, outside 5.15e+09 to 5.35e+09 Hz} {FAIL: ss_0c re_zin Re(Zin) 43 ohm, outside 45 to 55} {FAIL: ss_0c resonance f_res 5.38 GHz, outside 5.15e+09 to 5.35e+09 Hz}}
 
 test invariants-4.3 {the corner lines carry each corner's verdict} -body {
     lassign [cirfet::invariants::report [run unequal_ss_worse]] lines failed
@@ -189,7 +189,7 @@ test invariants-6.6 {a checks.spec without items fails} -body {
 
 test invariants-7.1 {a listed miss passes and is printed with its reason} -body {
     list [outcome zin_low_past listed] [notes zin_low_past listed]
-} -result {{pass {{tt_0c re_zin}}} {{listed miss: tt_0c re_zin Re(Zin) 44.99 ohm, outside 50 +- 10.0% (Re(Zin) is 44.99 ohm, below 45 ohm)}}}
+} -result {{pass {{tt_0c re_zin}}} {{listed miss: tt_0c re_zin Re(Zin) 44.99 ohm, outside 45 to 55 (Re(Zin) is 44.99 ohm, below 45 ohm)}}}
 
 test invariants-7.2 {a listed miss that no longer misses fails} -body {
     list [outcome good mended] [notes good mended]

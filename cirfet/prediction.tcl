@@ -282,7 +282,9 @@ proc ::cirfet::prediction::deck {root corner band bench {drain xcore.xpair.xp}} 
         "let id_m1 = i(vprobep)" \
         "print vgs_m1 vgs_mb vds_m1 vsb_m1 id_m1" \
         "ac lin $points $first $last" \
-        "let zin = (v(rfp) - v(rfn)) / ((v(rfp_s) - v(rfp)) / 50)" \
+        "* Zin over the differential current, as Sdd11 takes it, because the" \
+        "* extracted core's sides differ and the P side's alone reads 0.3 ohm low" \
+        "let zin = (v(rfp) - v(rfn)) / (((v(rfp_s) - v(rfp)) - (v(rfn_s) - v(rfn))) / 100)" \
         "let zre = real(zin)" \
         "let zim = imag(zin)" \
         "set wr_singlescale" \

@@ -392,6 +392,23 @@ test prediction-9.16 {the deck writes Sdd21 of the 100 ohm ports beside Zin} -bo
         [expr {[lsearch -exact $deck {wrdata s21.txt s21re s21im}] > [lsearch -exact $deck {ac lin 301 3937500000.0 7087500000.0}]}]
 } -result {1 1}
 
+# Sides of 40 and 60 ohm in the 100 ohm differential drive: the differential
+# current gives (40/90 + 60/110) / ((1/90 + 1/110) / 2) = 98.00 ohm, 49.00 a
+# side as the sparam bench's Sdd11 reads it, where the P side's current alone
+# would give 89.09 ohm. Lg, the bond wire and the core's series add 2 mohm.
+test prediction-9.23 {Zin of unequal sides from the differential current} -setup {
+    set folder [file join $runs unequal]
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force [file join $cases prediction_unequal_core.sp] [file join $folder lna.sp]
+} -body {
+    set deck [cirfet::prediction::deck $root {name tt_27c process tt temp 27 vdd 1.2} {5.15e9 5.35e9} \
+        [file join $cases prediction_unequal_bench.sp]]
+    cirfet::ngspice::run $folder $deck {vgs_m1} [list ROOT $root]
+    lassign [lindex [cirfet::prediction::sweep_rows [file join $folder zin.txt]] 0] f re im
+    list [expr {abs($re - 98.00) < 0.01}] [expr {abs($im) < 1e-6}]
+} -result {1 1}
+
 # C1 and the output fixture's wiring in the schematic form
 # (tests/cases/prediction_output_schematic.sp: the pair case with Ld and C1)
 

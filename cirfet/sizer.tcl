@@ -42,14 +42,25 @@ namespace eval ::cirfet::sizer {
     variable rg_bias {vgs 0.6 vds 0.6 vsb 0}
     variable rg_share 0.01
 
-    # sizing margins on the specification's rows, in the rows' units
-    variable margins {s11_band 0.5 s21_center 0.5 nf_band 0.5 iip3 1.0 s12_band 0 supply_current 0
-        stability 0}
+    # Sizing margins on the specification's rows, in the rows' units. Each
+    # covers its model's error on the extracted core, which the accuracy
+    # check allows on the optimistic side up to model_share of the margin:
+    # S12 reads up to 0.23 dB low, the supply current 5 uA low and mu
+    # within the 1e-4 that the bench prints (the design note "Sizing",
+    # section Margins).
+    variable margins {s11_band 0.5 s21_center 0.5 nf_band 0.5 iip3 1.0 s12_band 0.5 supply_current 0.05
+        stability 0.0005}
+    variable model_share 0.8
 
-    # invariant limits
+    # Invariant limits, and the margins held inside them: the node model's
+    # Re(Zin) reads up to 0.92 ohm above the extracted core's, its input
+    # resonance up to 0.24% high, and M2's margin up to 1.2 mV high
     variable zin_tolerance 0.10
     variable zin_readings {re_zin_model}
+    variable zin_margin 1.25
+    variable resonance_margin 0.004
     variable headroom 0.050
+    variable headroom_margin 0.002
 
     # secant steps of the node model's resonance
     variable resonance_steps 8
@@ -778,14 +789,25 @@ proc ::cirfet::sizer::misses {inputs sizing} {
 
 # The first three invariants of the plan, on the effective-Cin reading;
 # the headroom at the ss corners at each supply of the suffixes, the
-# design's VDD ("") and the low end of the range (_low)
-proc ::cirfet::sizer::invariant_misses {inputs sizing {supplies {{} _low}}} {
+# design's VDD ("") and the low end of the range (_low). The sizer holds
+# its margins inside the limits, and a reading of the benches (held 0)
+# the limits alone.
+proc ::cirfet::sizer::invariant_misses {inputs sizing {supplies {{} _low}} {held 1}} {
     variable zin_tolerance
     variable zin_readings
     variable headroom
+    foreach name {zin_margin resonance_margin headroom_margin} {
+        set $name [expr {$held ? [set [namespace current]::$name] : 0.0}]
+    }
     set design [dict get $inputs design]
     set source [dict get $design source]
     lassign [dict get $design band] low high
+    set zin_low [expr {$source * (1 - $zin_tolerance) + $zin_margin}]
+    set zin_high [expr {$source * (1 + $zin_tolerance) - $zin_margin}]
+    set edge [expr {$resonance_margin * [centre [dict get $design band]]}]
+    set f_low [expr {$low + $edge}]
+    set f_high [expr {$high - $edge}]
+    set least [expr {$headroom + $headroom_margin}]
     set misses {}
     dict for {name values} [dict get $sizing corners] {
         foreach reading $zin_readings {
@@ -794,23 +816,23 @@ proc ::cirfet::sizer::invariant_misses {inputs sizing {supplies {{} _low}}} {
                 if {![::cirfet::ngspice::finite $re]} {
                     error "sizer: $reading at $name is '$re', not a number"
                 }
-                if {$re < $source * (1 - $zin_tolerance) || $re > $source * (1 + $zin_tolerance)} {
-                    lappend misses [list $reading $re "$source +- [expr {100 * $zin_tolerance}]%" $name]
+                if {$re < $zin_low || $re > $zin_high} {
+                    lappend misses [list $reading $re "[g $zin_low] to [g $zin_high]" $name]
                 }
             }
         }
         if {[dict exists $values f_res]} {
             set f [dict get $values f_res]
-            if {$f < $low || $f > $high} {
-                lappend misses [list resonance $f "$low to $high" $name]
+            if {$f < $f_low || $f > $f_high} {
+                lappend misses [list resonance $f "[g $f_low] to [g $f_high]" $name]
             }
         }
         if {[dict get $inputs corners $name process] eq "ss"} {
             foreach device {m1 m2} {
                 foreach suffix $supplies {
                     set margin [dict get $values ${device}_margin$suffix]
-                    if {$margin < $headroom} {
-                        lappend misses [list ${device}_margin$suffix $margin $headroom $name]
+                    if {$margin < $least} {
+                        lappend misses [list ${device}_margin$suffix $margin $least $name]
                     }
                 }
             }

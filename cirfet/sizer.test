@@ -32,28 +32,29 @@ proc flagged {ss {tt {}}} {
 
 # invariants on the effective-Cin reading
 
-test sizer-1.1 {the node model's Re(Zin) at 45 and 55 ohm holds} -body {
-    list [flagged {re_zin_model 45.0}] [flagged {re_zin_model 55.0}]
+test sizer-1.1 {the node model's Re(Zin) at 46.25 and 53.75 ohm, 1.25 ohm inside 45 and 55, holds} -body {
+    list [flagged {re_zin_model 46.25}] [flagged {re_zin_model 53.75}]
 } -result {{} {}}
 
-test sizer-1.2 {the node model's Re(Zin) just outside 45 and 55 ohm fails} -body {
-    list [flagged {re_zin_model 44.99}] [flagged {re_zin_model 55.01}]
+test sizer-1.2 {the node model's Re(Zin) just outside 46.25 and 53.75 ohm fails} -body {
+    list [flagged {re_zin_model 46.24}] [flagged {re_zin_model 53.76}]
 } -result {re_zin_model re_zin_model}
 
-test sizer-1.3 {resonance just inside each band edge holds} -body {
-    list [flagged {f_res 5.1501e9}] [flagged {f_res 5.3499e9}]
+# the resonance's margin, 0.4% of the band's centre, is 21.00 MHz at 5.249 GHz
+test sizer-1.3 {resonance just inside each band edge less its margin holds} -body {
+    list [flagged {f_res 5.1711e9}] [flagged {f_res 5.3289e9}]
 } -result {{} {}}
 
-test sizer-1.4 {resonance just outside each band edge fails} -body {
-    list [flagged {f_res 5.1499e9}] [flagged {f_res 5.3501e9}]
+test sizer-1.4 {resonance just outside each band edge less its margin fails} -body {
+    list [flagged {f_res 5.1709e9}] [flagged {f_res 5.3291e9}]
 } -result {resonance resonance}
 
-test sizer-1.5 {M2 margin of 51 mV holds and of 49 mV fails at ss} -body {
-    list [flagged {m2_margin 0.051}] [flagged {m2_margin 0.049}]
+test sizer-1.5 {M2 margin of 52.1 mV holds and of 51.9 mV fails at ss} -body {
+    list [flagged {m2_margin 0.0521}] [flagged {m2_margin 0.0519}]
 } -result {{} m2_margin}
 
-test sizer-1.6 {M1 margin of 51 mV holds and of 49 mV fails at ss} -body {
-    list [flagged {m1_margin 0.051}] [flagged {m1_margin 0.049}]
+test sizer-1.6 {M1 margin of 52.1 mV holds and of 51.9 mV fails at ss} -body {
+    list [flagged {m1_margin 0.0521}] [flagged {m1_margin 0.0519}]
 } -result {{} m1_margin}
 
 test sizer-1.7 {margins are held at the ss corners only} -body {
@@ -67,11 +68,17 @@ test sizer-1.8 {a corner without figures yet is judged on what it has} -body {
 } -result {}
 
 # the headroom at the low end of the supply's range, 1.14 V for 1.2 V
-test sizer-1.9 {margins of 50.1 mV at the low supply hold and of 49.9 mV fail at ss} -body {
-    list [flagged {m1_margin_low 0.0501}] [flagged {m1_margin_low 0.0499}] \
-        [flagged {m2_margin_low 0.0501}] [flagged {m2_margin_low 0.0499}] \
+test sizer-1.9 {margins of 52.1 mV at the low supply hold and of 51.9 mV fail at ss} -body {
+    list [flagged {m1_margin_low 0.0521}] [flagged {m1_margin_low 0.0519}] \
+        [flagged {m2_margin_low 0.0521}] [flagged {m2_margin_low 0.0519}] \
         [flagged {} {m1_margin_low 0.01 m2_margin_low 0.01}]
 } -result {{} m1_margin_low {} m2_margin_low {}}
+
+test sizer-1.9b {a reading of the benches holds the limits alone: 45 ohm, the band's edge and 50.1 mV pass} -body {
+    set sizing [dict create corners [dict create ss_85c [corner re_zin_model 45.0 f_res 5.1501e9 m1_margin 0.0501]]]
+    list [cirfet::sizer::invariant_misses [inputs] $sizing {{}} 0] \
+        [lmap miss [cirfet::sizer::invariant_misses [inputs] $sizing {{}} 1] {lindex $miss 0}]
+} -result {{} {re_zin_model resonance m1_margin}}
 
 test sizer-1.10 {an ss corner without its low-supply margin fails, unless only the design's VDD is held} -body {
     set sizing [dict create corners [dict create ss_85c {m1_margin 0.2 m2_margin 0.4}]]
@@ -167,10 +174,17 @@ test sizer-2.4 {a max row names its highest corner, in either order} -body {
         [lrange [lindex [cirfet::sizer::misses [rows_inputs] [dict create corners $two]] 0] 1 3]
 } -result {{3.6 3.0 ss_85c} {3.6 3.0 ss_85c}}
 
-test sizer-2.5 {the supply current has no margin: 10 mA holds, 10.01 fails} -body {
-    list [cirfet::sizer::misses [rows_inputs] [dict create corners [dict create tt_0c [figures idd_ma 10.0]]]] \
-        [lindex [cirfet::sizer::misses [rows_inputs] [dict create corners [dict create tt_0c [figures idd_ma 10.01]]]] 0 0]
+test sizer-2.5 {the supply current's margin of 0.05 mA: 9.95 mA holds, 9.96 fails} -body {
+    list [cirfet::sizer::misses [rows_inputs] [dict create corners [dict create tt_0c [figures idd_ma 9.95]]]] \
+        [lindex [cirfet::sizer::misses [rows_inputs] [dict create corners [dict create tt_0c [figures idd_ma 9.96]]]] 0 0]
 } -result {{} supply_current}
+
+test sizer-2.5b {S12's margin of 0.5 dB and mu's of 0.0005: just inside holds, just past fails} -body {
+    set met [dict create tt_0c [figures s12_max_db -30.5 mu_min 1.0005]]
+    list [cirfet::sizer::misses [rows_inputs] [dict create corners $met]] \
+        [lmap miss [cirfet::sizer::misses [rows_inputs] [dict create corners \
+            [dict create tt_0c [figures s12_max_db -30.49 mu_min 1.0004]]]] {lindex $miss 0}]
+} -result {{} {s12_band stability}}
 
 test sizer-2.6 {nearer a limit: least for a max row, greatest for a min row, both orders} -body {
     list [cirfet::sizer::closer s11_band -9 -8] [cirfet::sizer::closer s11_band -8 -9] \
@@ -374,9 +388,9 @@ test sizer-5.3 {a cascode of N1/4 units fails M1's margin at ss} -body {
 
 # the output fixture, the node model's Re(Zin) and M1's source degeneration
 
-test sizer-6.1 {the node model's Re(Zin): 45.1 and 54.9 ohm hold, 44.9 and 55.1 fail} -body {
-    list [flagged {re_zin_model 45.1}] [flagged {re_zin_model 54.9}] \
-        [flagged {re_zin_model 44.9}] [flagged {re_zin_model 55.1}]
+test sizer-6.1 {the node model's Re(Zin): 46.3 and 53.7 ohm hold, 46.2 and 53.8 fail} -body {
+    list [flagged {re_zin_model 46.3}] [flagged {re_zin_model 53.7}] \
+        [flagged {re_zin_model 46.2}] [flagged {re_zin_model 53.8}]
 } -result {{} {} re_zin_model re_zin_model}
 
 test sizer-6.2 {the formula's re_zin alone no longer flags, low or high, the model's reading does} -body {
@@ -389,7 +403,7 @@ test sizer-6.3 {a model reading out at each corner names both, whichever corner 
     list [lmap miss [cirfet::sizer::invariant_misses [inputs] $one] {lrange $miss 0 1}] \
         [lmap miss [cirfet::sizer::invariant_misses [inputs] $two] {lrange $miss 0 1}] \
         [lindex [cirfet::sizer::invariant_misses [inputs] $one] 0]
-} -result {{{re_zin_model 44.9} {re_zin_model 55.1}} {{re_zin_model 55.1} {re_zin_model 44.9}} {re_zin_model 44.9 {50 +- 10.0%} tt_0c}}
+} -result {{{re_zin_model 44.9} {re_zin_model 55.1}} {{re_zin_model 55.1} {re_zin_model 44.9}} {re_zin_model 44.9 {46.25 to 53.75} tt_0c}}
 
 test sizer-6.4 {a model reading that is no number fails (50x, which expr compares as a string, passes now)} -body {
     flagged {re_zin_model 50x}
@@ -556,21 +570,21 @@ test sizer-7.2 {a corner without the key fails} -body {
 
 # stability: the least mu of the node model at every corner
 
-test sizer-8.1 {a candidate at mu 0.99 is refused, at 1.01 and 1.0 kept} -body {
+test sizer-8.1 {a candidate at mu 0.99 and 1.0 is refused, at 1.01 and 1.0005 kept} -body {
     set result {}
-    foreach mu {0.99 1.01 1.0} {
+    foreach mu {0.99 1.01 1.0005 1.0} {
         lappend result [lmap miss [cirfet::sizer::misses [rows_inputs] [dict create corners [dict create \
             tt_0c [figures mu_min $mu] ss_85c [figures]]]] {lindex $miss 0}]
     }
     set result
-} -result {stability {} {}}
+} -result {stability {} {} stability}
 
 test sizer-8.2 {the stability miss names the least corner, in either order} -body {
     set one [dict create tt_0c [figures mu_min 0.97] ss_85c [figures mu_min 0.99]]
     set two [dict create ss_85c [figures mu_min 0.99] tt_0c [figures mu_min 0.97]]
     list [lindex [cirfet::sizer::misses [rows_inputs] [dict create corners $one]] 0] \
         [lindex [cirfet::sizer::misses [rows_inputs] [dict create corners $two]] 0]
-} -result {{stability 0.97 1 tt_0c} {stability 0.97 1 tt_0c}}
+} -result {{stability 0.97 1.0005 tt_0c} {stability 0.97 1.0005 tt_0c}}
 
 test sizer-8.3 {closer on stability: the greater mu is nearer, both orders} -body {
     list [cirfet::sizer::closer stability 0.98 0.95] [cirfet::sizer::closer stability 0.95 0.98]

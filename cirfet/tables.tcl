@@ -56,7 +56,11 @@ proc ::cirfet::tables::number {text} {
 
 # Canonical text of a grid value, so 0.3 and 0.30000000000000004 are one key
 proc ::cirfet::tables::key {value} {
-    return [format %.9g $value]
+    variable keys
+    if {![info exists keys($value)]} {
+        set keys($value) [format %.9g $value]
+    }
+    return $keys($value)
 }
 
 proc ::cirfet::tables::read_lines {file} {
@@ -510,8 +514,15 @@ proc ::cirfet::tables::smooth_id {table vgs vds vsb} {
             set i [cell $gates $vgs]
             set node($d,$s,ID) [hermite [lindex $gates $i] [lindex $gates $i+1] \
                 [lindex $ids $i] [lindex $ids $i+1] [lindex $gms $i] [lindex $gms $i+1] $vgs]
-            set node($d,$s,gds) [cubic $gates $gdss $vgs]
-            set node($d,$s,gmb) [cubic $gates $gmbs $vgs]
+            lassign [cubic_weights $gates $vgs $i] first weights
+            set last [expr {$first + [llength $weights] - 1}]
+            foreach {name column} [list gds $gdss gmb $gmbs] {
+                set sum 0.0
+                foreach weight $weights y [lrange $column $first $last] {
+                    set sum [expr {$sum + $weight * $y}]
+                }
+                set node($d,$s,$name) $sum
+            }
         }
     }
 
@@ -590,13 +601,28 @@ proc ::cirfet::tables::hermite {x0 x1 y0 y1 s0 s1 x} {
 # The cubic through the four points of xs nearest x, three at the ends
 # of a short list
 proc ::cirfet::tables::cubic {xs ys x} {
+    lassign [cubic_weights $xs $x] first weights
+    set sum 0.0
+    foreach weight $weights y [lrange $ys $first [expr {$first + [llength $weights] - 1}]] {
+        set sum [expr {$sum + $weight * $y}]
+    }
+    return $sum
+}
+
+# The Lagrange weights of that cubic as {first weights}, first the index
+# of the first of its points, so that two columns over one VGS row read
+# them once; i is x's cell of xs where the caller has it
+proc ::cirfet::tables::cubic_weights {xs x {i {}}} {
     set count [llength $xs]
     if {$count < 2} {
         error "tables: a cubic needs two points or more, not $count"
     }
-    set first [expr {max(0, min([cell $xs $x] - 1, $count - 4))}]
+    if {$i eq ""} {
+        set i [cell $xs $x]
+    }
+    set first [expr {max(0, min($i - 1, $count - 4))}]
     set last [expr {min($count - 1, $first + 3)}]
-    set sum 0.0
+    set weights {}
     for {set k $first} {$k <= $last} {incr k} {
         set weight 1.0
         for {set m $first} {$m <= $last} {incr m} {
@@ -604,9 +630,9 @@ proc ::cirfet::tables::cubic {xs ys x} {
                 set weight [expr {$weight * ($x - [lindex $xs $m]) / ([lindex $xs $k] - [lindex $xs $m])}]
             }
         }
-        set sum [expr {$sum + $weight * [lindex $ys $k]}]
+        lappend weights $weight
     }
-    return $sum
+    return [list $first $weights]
 }
 
 package provide cirfet::tables 0.1

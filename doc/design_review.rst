@@ -483,3 +483,28 @@ The third round's reading of the mixer, R24 to R28, is answered by the mixer's f
        extracted at commit 59cfcd4, with the sparam bench at six corners on
        its extracted core (the design note "Sizing", section A design of
        another band). That design is not yet in ``make check``.
+   * - R43
+     - serious
+     - A design input for 5.15 to 5.825 GHz (designs/wlan5g_wide_lna.tcl),
+       otherwise the proof design's, was sized at commit 14bab9f to 16 and
+       16 units at 8 S/A with loading 1. On its extracted core,
+       ``signoff run signoff/wlan5g_wide_lna.toml --only spec`` read IIP3
+       -12.04 and -12.11 dBm at the ff corners, under the row, where the
+       sizer read -9.71 and -10.13 dBm, and Re(Zin) 42.39 and 43.06 ohm,
+       where the node model read 45.6 and 46.4 ohm. The sizer kept 1 dB of
+       margin on IIP3 while its check allowed 2 dB of optimism, and held
+       Re(Zin), the resonance, S12, the supply current, mu and the margins
+       with no margin at all.
+     - The node model reads the intercept at the bench's own tone power,
+       holds the cascode node's drop between M1's drains and the cascode's
+       sources, and reads Re(Zin) at its own resonance (the design note
+       "Sizing", section The 5.15 to 5.825 GHz input). Every figure that
+       the sizer holds against a limit has a margin that covers its
+       model's error, and the accuracy check lets the model be optimistic
+       by at most 80% of it (section Margins). The three designs are sized
+       again, and the 4.4 to 4.6 GHz design's two listed Re(Zin) misses
+       are met.
+     - ``bin/cirfet check accuracy`` with tests accuracy-1.1 to 2.14, on
+       the proof design and the 4.4 to 4.6 GHz design in ``make check``;
+       the wide input sized, tiled, extracted and run once with
+       ``signoff run --only spec`` outside ``make check``.

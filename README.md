@@ -46,7 +46,7 @@ Every design builds in a folder of its own, build/NAME/ after its input's file: 
 
 ## Benches
 
-The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current), headroom (VDS over VDSsat of M1 and M2 on named replicas), twotone (IIP3 from tones at 5.24 and 5.26 GHz) and psrr (the supply's ripple against the outputs). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants, and `bin/cirfet check accuracy` holds the sizer's NF, IIP3 and M1 margin to the noise, twotone and headroom benches (doc/sizing.md, section The node model held to the benches). doc/benches.md gives the definitions, the known answers and the figures of every row.
+The benches under benches/ are plain ngspice decks around one fixture, benches/lna_fixture.inc, which holds the supply, the reference current, Lg, the bond wires, Ld and lna_core. signoff runs them on the extracted core at the six corners of the specification: sparam (S11, S21, S12, mu, the input resonance and Re(Zin) there, the S21 peak and M1's current, through the post step `bin/cirfet post sparam`), noise (NF with a 100 ohm source at 290 K), dc (the supply current), headroom (VDS over VDSsat of M1 and M2 on named replicas), twotone (IIP3 from tones at 5.24 and 5.26 GHz) and psrr (the supply's ripple against the outputs). `make test` runs each deck on circuits with known answers in place of the fixture, and `bin/cirfet check invariants`, after `signoff run`, holds the input resonance, Re(Zin) and the margins of every corner to the sizer's invariants, and `bin/cirfet check accuracy` holds every figure that the sizer keeps against a limit (each row, Re(Zin), the input resonance and both margins) to its bench, the sizer optimistic by at most 80% of the margin that it keeps on the figure (doc/sizing.md, section The node model held to the benches). doc/benches.md gives the definitions, the known answers and the figures of every row.
 
 ## Mixer
 
@@ -54,101 +54,102 @@ The benches under benches/ are plain ngspice decks around one fixture, benches/l
 
 ## CI
 
-`.ci/run` must end within 60 minutes on a machine of 2 cores. Before sign-off, `make check` runs its builds and checks in one `make -j` over every core: the leaf cells, the 18 pair fixtures (each drawn and extracted on its own), the 45 tables, both LNA designs and the mixer, the unit tests (tests/all.tcl runs each test file in a tclsh of its own, as many at once as there are cores) and the prediction and guard-ring checks. Each sizer, prediction check and characterisation deck runs ngspice in a folder of its own under build/runs/, so that two designs can be sized side by side. The three `signoff run`s then follow one another, because each one takes every core itself. The twotone and sparam benches solve with KLU, which takes less than half of Sparse's time on the extracted core and gives the same figures (doc/benches.md, section Run time).
+`.ci/run` must end within 60 minutes on a machine of 2 cores. Before sign-off, `make check` runs its builds and checks in one `make -j` over every core: the leaf cells, the 18 pair fixtures (each drawn and extracted on its own), the 45 tables, both LNA designs and the mixer, the unit tests (tests/all.tcl runs each test file in a tclsh of its own, as many at once as there are cores) and the prediction and guard-ring checks. Each sizer, prediction check and characterisation deck runs ngspice in a folder of its own under build/runs/, so that two designs can be sized side by side. The three `signoff run`s then follow one another, because each one takes every core itself. The sparam bench solves with KLU, which takes half of Sparse's time on the extracted core and gives the same figures, and the twotone bench settles for 10 ns and steps at 6.25 ps (doc/benches.md, section Run time).
 
 The table below is from a clean clone run by `.ci/run` under `taskset -c 0,1` with an empty HOME. Make ran every recipe line through tests/timing/steptime (`MAKEFLAGS='SHELL=tests/timing/steptime'` in the environment, with STEPTIME_LOG naming the log), which logs its wall and CPU seconds, and `tclsh tests/timing/table.tcl LOG OUTPUT ROOT` made the tables from that log, the run's output and signoff's run folders. Wall seconds of steps that ran side by side add up to more than the time they took. A make under make holds the steps listed after it.
 
-The run of the change that brought CI within its budget took 23 min 10 s (2548 s of user and 139 s of system CPU), against 46 min 30 s (4174 s and 132 s) for the same run of 14bab9f. Its steps:
+The run of commit 5b2a044, which brought CI within its budget, took 21 min 40 s (2395 s of user and 131 s of system CPU), against 46 min 30 s (4174 s and 132 s) for the same run of 14bab9f. Its steps:
 
 | where | make step | runs | wall s, summed | CPU s |
 |---|---|---|---|---|
-| project | other recipe lines | 74 | 0 | 0 |
-| project | make -j2 all test ... | 1 | 579 | 1138 |
+| project | other recipe lines | 74 | 0 | 1 |
+| project | make -j2 all test ... | 1 | 574 | 1120 |
 | project | pair fixtures' schematics | 1 | 0 | 0 |
-| project | leaf cells drawn in Magic | 1 | 0 | 0 |
+| project | leaf cells drawn in Magic | 1 | 1 | 1 |
 | project | EXTBlock over Rb | 3 | 0 | 0 |
-| project | lna_unit_strap extracted | 1 | 1 | 1 |
 | project | lna_leaf_array of lna extracted | 1 | 1 | 1 |
+| project | lna_unit_strap extracted | 1 | 1 | 1 |
+| project | lna_input extracted | 1 | 2 | 1 |
 | project | lna_leaf_array4 extracted | 1 | 1 | 1 |
-| project | lna_input extracted | 1 | 1 | 1 |
 | project | lna_output extracted | 1 | 1 | 1 |
-| project | pair fixtures drawn in Magic | 18 | 82 | 82 |
-| project | make build/tables/tt_0.tsv build/tables/tt_27.tsv ... | 1 | 235 | 274 |
-| project | characterise, extracted tables | 15 | 108 | 108 |
+| project | pair fixtures drawn in Magic | 18 | 89 | 88 |
+| project | make build/tables/tt_0.tsv build/tables/tt_27.tsv ... | 1 | 229 | 264 |
+| project | characterise, extracted tables | 15 | 106 | 106 |
 | project | pair fixtures extracted | 18 | 182 | 180 |
-| project | characterise, bare tables | 15 | 86 | 85 |
-| project | characterise, pmos tables | 15 | 79 | 79 |
-| project | wlan5g_lna sized | 1 | 38 | 38 |
+| project | characterise, bare tables | 15 | 84 | 84 |
+| project | characterise, pmos tables | 15 | 73 | 73 |
+| project | wlan5g_lna sized | 1 | 31 | 31 |
 | project | charts | 1 | 1 | 1 |
-| project | wlan5g_mixer sized | 1 | 144 | 144 |
+| project | wlan5g_mixer sized | 1 | 140 | 140 |
 | project | check-tables | 1 | 5 | 5 |
 | project | wlan5g_lna tiled | 1 | 2 | 2 |
 | project | lna_pair of lna extracted | 1 | 2 | 2 |
 | project | lna_core of lna extracted | 1 | 2 | 2 |
 | project | check-guard-ring | 2 | 1 | 1 |
-| project | make DESIGN=designs/n79_lna.tcl size layout ... | 1 | 63 | 63 |
+| project | make DESIGN=designs/n79_lna.tcl size layout ... | 1 | 58 | 58 |
 | project | n79_lna sized | 1 | 24 | 24 |
 | project | n79_lna tiled | 1 | 2 | 2 |
 | project | lna_pair of n79_lna extracted | 1 | 2 | 2 |
 | project | lna_core of n79_lna extracted | 1 | 2 | 2 |
-| project | check-prediction of n79_lna | 1 | 33 | 33 |
-| project | check-prediction of wlan5g_lna | 1 | 33 | 33 |
-| project | unit tests | 1 | 158 | 303 |
-| project | signoff run lna | 1 | 380 | 721 |
+| project | check-prediction of n79_lna | 1 | 28 | 28 |
+| project | check-prediction of wlan5g_lna | 1 | 31 | 31 |
+| project | unit tests | 1 | 160 | 305 |
+| project | signoff run lna | 1 | 325 | 630 |
 | project | check-invariants of wlan5g_lna | 1 | 0 | 0 |
 | project | check-accuracy of wlan5g_lna | 1 | 0 | 0 |
-| project | signoff run mixer | 1 | 147 | 288 |
+| project | signoff run mixer | 1 | 144 | 284 |
 | project | check-mixer | 1 | 0 | 0 |
-| project | signoff run n79_lna | 1 | 282 | 540 |
+| project | signoff run n79_lna | 1 | 256 | 492 |
 | project | make DESIGN=designs/n79_lna.tcl check-invariants ... | 1 | 0 | 0 |
 | project | check-invariants of n79_lna | 1 | 0 | 0 |
 | project | check-accuracy of n79_lna | 1 | 0 | 0 |
 | fault copies | other recipe lines | 98 | 0 | 0 |
-| fault copies | leaf cells drawn in Magic | 2 | 2 | 2 |
-| fault copies | wlan5g_lna tiled | 5 | 10 | 10 |
-| fault copies | EXTBlock over Rb | 13 | 2 | 2 |
-| fault copies | wlan5g_lna sized | 6 | 208 | 208 |
-| fault copies | n79_lna tiled | 6 | 10 | 10 |
-| fault copies | n79_lna sized | 6 | 175 | 175 |
+| fault copies | leaf cells drawn in Magic | 2 | 1 | 1 |
+| fault copies | wlan5g_lna tiled | 5 | 8 | 8 |
+| fault copies | EXTBlock over Rb | 13 | 1 | 2 |
+| fault copies | wlan5g_lna sized | 6 | 178 | 177 |
+| fault copies | n79_lna tiled | 6 | 9 | 9 |
+| fault copies | n79_lna sized | 6 | 160 | 159 |
 
 | signoff run | check | verdict | wall s |
 |---|---|---|---|
 | lna | rebuilt | PASS | 0 |
 | lna | lock | PASS | 0 |
 | lna | lef | PASS | 0 |
-| lna | lvs | PASS | 1 |
-| lna | pex | PASS | 5 |
-| lna | drc | PASS | 10 |
-| lna | spec | PASS | 197 |
-| lna | faults | OPEN | 183 |
+| lna | lvs | PASS | 5 |
+| lna | pex | PASS | 7 |
+| lna | drc | PASS | 11 |
+| lna | spec | PASS | 175 |
+| lna | faults | OPEN | 150 |
 | mixer | rebuilt | PASS | 0 |
 | mixer | lock | PASS | 0 |
-| mixer | spec | OPEN | 146 |
+| mixer | spec | OPEN | 144 |
+| n79_lna | lock | PASS | 0 |
 | n79_lna | rebuilt | PASS | 0 |
 | n79_lna | lef | PASS | 0 |
-| n79_lna | lock | PASS | 0 |
-| n79_lna | lvs | PASS | 4 |
-| n79_lna | pex | PASS | 6 |
+| n79_lna | lvs | PASS | 1 |
+| n79_lna | pex | PASS | 5 |
 | n79_lna | drc | PASS | 10 |
-| n79_lna | spec | PASS | 122 |
-| n79_lna | faults | OPEN | 159 |
+| n79_lna | spec | PASS | 114 |
+| n79_lna | faults | OPEN | 141 |
 
 | signoff run | bench | runs | seconds |
 |---|---|---|---|
-| lna | dc | 6 | 7 |
-| lna | headroom | 6 | 10 |
-| lna | noise | 6 | 8 |
-| lna | psrr | 6 | 13 |
-| lna | sparam | 46 | 92 |
-| lna | twotone | 6 | 240 |
-| mixer | conversion | 6 | 205 |
-| mixer | dc | 6 | 83 |
+| lna | dc | 6 | 5 |
+| lna | headroom | 6 | 6 |
+| lna | noise | 6 | 10 |
+| lna | psrr | 6 | 8 |
+| lna | sparam | 46 | 74 |
+| lna | twotone | 6 | 222 |
+| mixer | conversion | 6 | 202 |
+| mixer | dc | 6 | 81 |
 | n79_lna | dc | 6 | 4 |
 | n79_lna | headroom | 6 | 5 |
-| n79_lna | noise | 6 | 9 |
-| n79_lna | psrr | 6 | 7 |
-| n79_lna | sparam | 6 | 18 |
-| n79_lna | twotone | 6 | 190 |
+| n79_lna | noise | 6 | 4 |
+| n79_lna | psrr | 6 | 6 |
+| n79_lna | sparam | 6 | 14 |
+| n79_lna | twotone | 6 | 182 |
+
 ## Layout of the repository
 
 | folder | contents |

@@ -53,7 +53,7 @@ The sparam bench writes both sweeps with wrdata, because `meas` on an .sp plot c
 
 The noise source is the 100 ohm resistor of the balun's primary. In ngspice 45 a resistor's temp sets a noise temperature of 300.15 K plus the value, and dtemp, which is relative to the circuit, works. The circuit's temperature is not a param, so a B source carries it as a voltage, the control block reads it after an operating point, and `alter` sets the source's dtemp to 16.85 C minus it. The balun is made of noiseless controlled sources, two voltage sources that put plus and minus half the primary's voltage on RFP and RFN and two current sources that draw the matching current from the primary, and the 50 ohm loads carry noisy=0, so NF follows the IEEE definition.
 
-The twotone bench takes its bias from the operating point and runs a transient to 65 ns at a fixed 5 ps step. The first 15 ns let the input and output resonances settle. The next 50 ns are one period of the 20 MHz beat, so they hold whole periods of both tones and both products, which lie 20 MHz apart, and each is a single bin of a discrete Fourier transform with no window. After `linearize` the deck forms each amplitude as 2 abs(mean(x exp(-j w t))) over the 10000 points of the window in its own control block, so no post step is needed. The tones' level is the one place where the design review's guidance and the measurement part (section Two-tone level below).
+The twotone bench takes its bias from the operating point and runs a transient to 60 ns at a fixed 6.25 ps step, 32 points to a period at 5 GHz, and keeps only the two outputs. The first 10 ns let the input and output resonances settle. The next 50 ns are one period of the 20 MHz beat, so they hold whole periods of both tones and both products, which lie 20 MHz apart, and each is a single bin of a discrete Fourier transform with no window. After `linearize` the deck forms each amplitude as 2 abs(mean(x exp(-j w t))) over the 8000 points of the window in its own control block, so no post step is needed. The tones' level is the one place where the design review's guidance and the measurement part (section Two-tone level below).
 
 The psrr bench sets the supply's AC magnitude with `alter @vdd[acmag] = 1`, so it needs no line of its own in the fixture. The specification has no row for PSRR, so it gates nothing. The invariant check after `signoff run` reads both figures at every corner and fails on a missing or garbled one (tests invariants-3.8 and 3.9).
 
@@ -97,17 +97,11 @@ Made by `cirfet::bench::run` of benches/twotone.sp at commit 86c6719, one run pe
 
 ## Run time
 
-Most of a sign-off run's CPU went into the twotone transients and the 40 mismatch samples of the sparam bench, so both decks solve with KLU (`.options klu`), and the twotone deck lets its resonances settle for 15 ns instead of 30. ngspice 45 has no noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench and the others keep Sparse. The seconds are the sums of each bench's runs in `signoff run`, from clean clones under `taskset -c 0,1` (14bab9f before, and the CI run that the README's CI section names after):
+Most of a sign-off run's CPU goes into the twotone transients and the 40 mismatch samples of the sparam bench. The sparam bench solves with KLU (`.options klu`), which takes half of Sparse's time on the extracted core and gives the same figures. The twotone transient keeps Sparse: under KLU, ngspice 45 ran it on the core of 16 units a side in 46.5 s of CPU against 109.9 s, with IIP3, IM3 and the tones the same to three decimals (-3.232 dBm at tt 0 C), but on the core of 18 units a side it hung after the operating point (no time point in 240 s, with Gear integration, a gmin of 1e-11 or tighter tolerances alike, where Sparse ended in 120 s), and a bench that can hang has no place in sign-off. ngspice 45 has no noise analysis under KLU at all ("Noise simulation is not (yet) supported with 'option KLU'"). The twotone deck instead settles for 10 ns instead of 30, steps at 6.25 ps instead of 5 and saves the outputs alone.
 
-| configuration | bench | runs | before (s) | after (s) |
-|---|---|---|---|---|
-| lna | twotone | 6 | 718 | 240 |
-| lna | sparam, the 40 mismatch samples | 40 | 175 | 78 |
-| n79_lna | twotone | 6 | 564 | 190 |
+KLU changes no figure of the sparam bench: every figure that it prints at the six corners, the 40 samples' included, is the same to every digit printed in the clean clone of 14bab9f and in the run of commit 5b2a044. Each of the twotone deck's two steps moves the IIP3 by no more than 0.04 dB at any corner of either design, and both together by no more than 0.08 dB:
 
-KLU alone changes no figure: at tt 0 C the twotone deck read IIP3 -3.232 dBm, IM3 -57.537 dBc and tones -22.659 dB with either solver, in 46.5 s of CPU against 109.9 s, and every figure that the sparam bench prints, the 40 samples' included, is the same to every digit printed. The shorter settling moves the IIP3 by no more than 0.04 dB at any corner of either design:
-
-| corner | proof, 30 ns (dBm) | proof, 15 ns (dBm) | 4.4 to 4.6 GHz, 30 ns (dBm) | 4.4 to 4.6 GHz, 15 ns (dBm) |
+| corner | proof, 30 ns, 5 ps (dBm) | proof, 15 ns, 5 ps (dBm) | 4.4 to 4.6 GHz, 30 ns, 5 ps (dBm) | 4.4 to 4.6 GHz, 15 ns, 5 ps (dBm) |
 |---|---|---|---|---|
 | tt_0c | -3.232 | -3.219 | -4.052 | -4.027 |
 | tt_85c | -3.587 | -3.574 | -4.364 | -4.339 |
@@ -116,7 +110,18 @@ KLU alone changes no figure: at tt 0 C the twotone deck read IIP3 -3.232 dBm, IM
 | ff_0c | -5.405 | -5.397 | -6.474 | -6.462 |
 | ff_85c | -6.049 | -6.043 | -7.028 | -7.016 |
 
-The 30 ns column is from `signoff run` in the clean clone of 14bab9f, the 15 ns column from the CI run of the change. A 10 ps step, tried as well, moved the IIP3 at tt 0 C by 0.37 dB and was not taken.
+The first step is on the designs of commit 14bab9f (16 and 16, and 20 and 10 units), the 30 ns column from `signoff run` in the clean clone of 14bab9f and the 15 ns column from the run of commit 5b2a044, both under KLU, whose own figures are Sparse's. The second step is on the designs sized with the margins of the design note "Sizing" (18 and 18, and 24 and 24 units):
+
+| corner | proof, 15 ns, 5 ps (dBm) | proof, 10 ns, 6.25 ps (dBm) | 4.4 to 4.6 GHz, 15 ns, 5 ps (dBm) | 4.4 to 4.6 GHz, 10 ns, 6.25 ps (dBm) |
+|---|---|---|---|---|
+| tt_0c | -2.688 | -2.681 | -3.060 | -3.085 |
+| tt_85c | -3.076 | -3.076 | -3.539 | -3.575 |
+| ss_0c | -1.395 | -1.382 | -1.362 | -1.344 |
+| ss_85c | -1.508 | -1.491 | -1.557 | -1.535 |
+| ff_0c | -4.910 | -4.926 | -5.715 | -5.728 |
+| ff_85c | -5.597 | -5.617 | -6.474 | -6.466 |
+
+The 5 ps column is from `signoff run` in a clean clone of the tree with the margins, the 6.25 ps column from the deck run by `cirfet::bench::run` on the same extracted cores. A 10 ps step, tried on the core of 16 units, moved the IIP3 at tt 0 C by 0.37 dB and was not taken. The seconds of each bench in a run are in the README's CI section.
 
 ## Second simulations
 

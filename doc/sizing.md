@@ -199,34 +199,34 @@ Made by `make leaf-pex` and `cirfet::wiring::output` at commit 86c6719. The node
 | value | chosen |
 |---|---|
 | gm/ID of M1 at tt 27 C | 7 S/A |
-| N1, N2 (units per side) | 16, 16 |
+| N1, N2 (units per side) | 18, 18 |
 | Nb, Nbc | 2, 2 |
 | IBIAS | 376.7 uA |
 | bond wires per side | 1 (Ls = 0.600 nH) |
-| Lg | 4.86 nH, Q 10 |
-| Ld | 3.59 nH, Q 10 |
+| Lg | 4.52 nH, Q 10 |
+| Ld | 3.43 nH, Q 10 |
 | Cc | 2.004 pF (cap_cmim 36.5 um square) |
-| C1 | 181.6 fF (cap_cmim 10.95 um square) |
+| C1 | 188.3 fF (cap_cmim 11.15 um square) |
 | Rb | 19.7 kohm (rppd 0.5 um by 38 um) |
 | output loading | 2 |
-| gate spread, source spread | 2.14 and 1.63 ohm |
-| cascode node's drop, VSS's spread at the mirror | 3.15 and 11.0 ohm |
-| worst M1 current per side | 3.09 mA (ff 85 C), for the tiler's buses |
+| gate spread, source spread | 2.29 and 1.59 ohm |
+| cascode node's drop, VSS's spread at the mirror | 2.80 and 11.0 ohm |
+| worst M1 current per side | 3.47 mA (ff 85 C), for the tiler's buses |
 
-Each M1 is 16 units of two 2 um fingers, 64 um of gate on each side, under a cascode of 16 units. The whole LNA is predicted to draw 6.41 to 6.56 mA with the reference, against the specification's 10 mA. This is the design that `make size` chose once the node model's NF, IIP3 and margins were held to the benches (section The node model held to the benches). The design of commit 86c6719 and a9a5af7 (24 and 12 units, 8.46 to 8.70 mA) and that of commit c4e1ed3 (22 and 22 units, 8.17 to 8.38 mA) were chosen with an NF 0.5 dB pessimistic, which bound the search at ss 85 C.
+Each M1 is 18 units of two 2 um fingers, 72 um of gate on each side, under a cascode of 18 units. The whole LNA is predicted to draw 7.14 to 7.31 mA with the reference, against the specification's 10 mA. This is the design that `make size` chose once every sizing margin covered its model's error (section Margins): the margin on Re(Zin) moved it from the 16 and 16 units of commit 14bab9f, which drew 6.41 to 6.55 mA. The design of commit 86c6719 and a9a5af7 (24 and 12 units, 8.46 to 8.70 mA) and that of commit c4e1ed3 (22 and 22 units, 8.17 to 8.38 mA) were chosen with an NF 0.5 dB pessimistic, which bound the search at ss 85 C.
 
-Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA in mA; Re(Zin) of the node model in ohm; margins above VDSsat in mV):
+Predicted figures of the specification's rows (dB and dBm; IDD for the whole LNA in mA; Re(Zin) of the node model at its resonance in ohm; margins above VDSsat in mV):
 
 | corner | S11 max | S21 | S12 max | NF max | IIP3 | IDD | Re(Zin) | M1 margin | M2 margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0c | -23.9 | 16.69 | -34.5 | 2.02 | -2.14 | 6.43 | 48.5 | 202 | 493 |
-| tt_85c | -23.2 | 15.94 | -33.2 | 2.56 | -3.00 | 6.48 | 47.8 | 210 | 444 |
-| ss_0c | -22.3 | 16.22 | -35.5 | 2.02 | -2.55 | 6.41 | 48.9 | 162 | 547 |
-| ss_85c | -21.6 | 15.40 | -34.2 | 2.57 | -3.13 | 6.43 | 47.9 | 166 | 501 |
-| ff_0c | -22.4 | 17.05 | -33.8 | 2.02 | -4.28 | 6.46 | 47.2 | 252 | 440 |
-| ff_85c | -22.2 | 16.33 | -32.5 | 2.56 | -5.13 | 6.56 | 46.5 | 258 | 390 |
+| tt_0c | -25.2 | 16.44 | -34.4 | 1.99 | -2.31 | 7.16 | 49.6 | 202 | 490 |
+| tt_85c | -24.7 | 15.72 | -33.1 | 2.52 | -2.82 | 7.21 | 48.8 | 210 | 441 |
+| ss_0c | -23.2 | 16.00 | -35.4 | 1.99 | -1.28 | 7.14 | 50.3 | 162 | 544 |
+| ss_85c | -22.8 | 15.21 | -34.1 | 2.53 | -1.22 | 7.17 | 49.2 | 166 | 498 |
+| ff_0c | -23.4 | 16.79 | -33.8 | 1.99 | -4.62 | 7.20 | 47.7 | 252 | 437 |
+| ff_85c | -23.1 | 16.09 | -32.5 | 2.52 | -5.35 | 7.31 | 46.9 | 259 | 387 |
 
-Made by `bin/cirfet size designs/wlan5g_lna.tcl` on the tree of this change, from build/wlan5g_lna/prediction.tsv. At ss 0 C and ss 85 C the sizer reads M1's margin at 1.14 V as 110 and 115 mV. NF no longer binds the search. Below 16 units a side, at a ratio of 1 no Lg or Ld within the spirals that hold Q 10 at the band's centre tunes the candidate, and at a ratio of 1/2 the candidates of 14 units miss the input resonance at ss 85 C (5.37 GHz), IIP3 with its margin, or M1's margin at 1.14 V (a sweep of 12 and 14 units at 6 to 8 S/A with `cirfet::sizer::candidate` on the tree of this change).
+Made by `bin/cirfet size designs/wlan5g_lna.tcl` on the tree of this change, from build/wlan5g_lna/prediction.tsv. NF does not bind the search, Re(Zin) with its margin at the ff corners does (section The designs sized with the margins).
 
 The tables below are of the design of commit 86c6719 (24 and 12 units), kept for the comparisons that name it.
 
@@ -320,18 +320,38 @@ Tests lna-8.1 to 8.3 hold the two-port. With every transconductance off, a side 
 
 ## The node model held to the benches
 
-Every figure that the search compares with a row is held to its bench on the extracted core, as S21 and the resonances are in section Predicted against extracted: NF within 0.15 dB, IIP3 within 2 dB or below the bench, and M1's margin within 10 mV. `bin/cirfet check accuracy [DESIGN CONFIG]` (cirfet/accuracy.tcl) runs after `signoff run` in `make check` for both designs. It reads the sizer's NF_max, IIP3 and M1_margin from prediction.tsv and the noise, twotone and headroom run logs at every corner, fails on a missing or garbled figure, file or corner, and keeps listed misses in tests/model_misses and tests/model_misses_n79_lna, both empty now. Its tests (cirfet/accuracy.test) hold each bound just past and just inside in both senses, on cases written by tests/cases/accuracy_make.tcl.
+Every figure that the sizer holds against a limit is held to its bench on the extracted core at every corner: each row of the specification, Re(Zin) and the input resonance of the invariants, and the margins of M1 and M2. The sizer keeps a margin on each, and a margin must cover its model's error, so `bin/cirfet check accuracy [DESIGN CONFIG]` (cirfet/accuracy.tcl) lets the sizer be optimistic by at most 80% of the margin (`model_share` of cirfet/sizer.tcl), where optimistic means the side on which the design would pass the sizer and fail the bench. It reads the margins from the sizer itself, so the two cannot drift apart. NF is held within 0.15 dB and M1's margin within 10 mV either way as well. The check runs after `signoff run` in `make check` for both designs, reads prediction.tsv and the sparam post step's, noise, twotone, dc and headroom logs at every corner, fails on a missing or garbled figure, file or corner, and keeps listed misses in tests/model_misses and tests/model_misses_n79_lna, both empty. Its tests (cirfet/accuracy.test) hold each bound just past and just inside, on cases written by tests/cases/accuracy_make.tcl.
 
-| corner | NF sizer | NF bench | IIP3 sizer | IIP3 bench | M1 sizer | M1 bench |
+S11 is taken on the magnitude of the reflection, where the margin of 0.5 dB at the -10 dB limit is 0.0177, because its error in dB grows without bound as the match deepens, at a point where the design is far from its limit. The resonance's margin is a share of the band's centre.
+
+### Margins
+
+| figure | sizer's margin | optimism allowed | worst optimism measured | where |
+|---|---|---|---|---|
+| S11 | 0.5 dB | 0.0142 in the reflection | 0.0031 | proof, ff_0c |
+| S21 | 0.5 dB | 0.4 dB | 0.18 dB | proof, tt_85c |
+| S12 | 0.5 dB | 0.4 dB | 0.23 dB | 4.4 to 4.6 GHz, ff_0c |
+| NF | 0.5 dB | 0.4 dB (and 0.15 dB either way) | none, 0.04 to 0.08 dB pessimistic | |
+| IIP3 | 1 dB | 0.8 dB | 0.39 dB | 5.15 to 5.825 GHz, tt_0c |
+| supply current | 0.05 mA | 0.04 mA | 0.027 mA | 4.4 to 4.6 GHz, tt_0c |
+| mu | 0.0005 | 0.0004 | none, within the 1e-4 that the bench prints | |
+| Re(Zin) | 1.25 ohm inside 45 and 55 ohm | 1.0 ohm either way | 0.56 ohm | 5.15 to 5.825 GHz, ss_0c |
+| input resonance | 0.4% of the centre inside each band edge | 0.32% either way | 0.24% | 4.4 to 4.6 GHz, ff_0c |
+| M1's and M2's margins | 2 mV over 50 mV | 1.6 mV | 1.19 mV (M2) | 4.4 to 4.6 GHz, ff_0c |
+
+Made by `bin/cirfet check accuracy` after `signoff run CONFIG --only spec` on the three designs sized with these margins (section The designs sized with the margins below), on the tree of this change. Before it, S12, the supply current, mu, Re(Zin), the resonance and the margins had no sizing margin, so any optimism at all could pass the sizer and fail the specification. The measured errors that set them, on the same designs before the margins: S12 0.12 to 0.23 dB low, the supply current up to 5 uA low, mu 1e-4 to 2e-4 low, Re(Zin) 0.27 to 0.92 ohm high, the resonance 0.10 to 0.24% high, M1's margin 0.3 to 3.1 mV low and M2's 0.6 to 1.2 mV high.
+
+### The designs sized with the margins
+
+Only the Re(Zin) margin moves a design. With each margin in turn set back to zero, the sizer picks the same design as with all of them, except without the Re(Zin) margin, which gives the sizing of section The 5.15 to 5.825 GHz input. The 4.4 to 4.6 GHz design there read 0.73 to 0.92 ohm too high on Re(Zin) at 20 input and 10 cascode units, the sum of several errors of both signs that three recorded attempts did not mend (section Re(Zin) of the node model against the extracted core), and its extracted core read 44.48 and 44.75 ohm at the ff corners, under the invariant's 45 ohm. With the margin the sizer moves it to 24 and 24 units at 7 S/A, where the core reads 46.5 ohm at its least and the model's error is 0.21 ohm, and the two listed misses of tests/invariant_misses_n79_lna are met.
+
+| design | sized before | IDD before (mA) | FoM before | sized with the margins | IDD after (mA) | FoM after |
 |---|---|---|---|---|---|---|
-| tt_0c | 2.023 | 1.974 | -2.14 | -3.23 | 202.0 | 202.3 |
-| tt_85c | 2.564 | 2.534 | -3.00 | -3.59 | 209.6 | 210.5 |
-| ss_0c | 2.022 | 1.981 | -2.55 | -2.05 | 161.7 | 162.1 |
-| ss_85c | 2.574 | 2.556 | -3.13 | -2.13 | 166.3 | 166.8 |
-| ff_0c | 2.023 | 1.971 | -4.28 | -5.41 | 252.0 | 252.7 |
-| ff_85c | 2.559 | 2.523 | -5.13 | -6.05 | 258.5 | 259.6 |
+| proof | 16 and 16 units at 7 S/A | 6.41 to 6.55 | 5.3 to 10.7 | 18 and 18 units at 7 S/A | 7.14 to 7.29 | 4.8 to 9.6 |
+| 4.4 to 4.6 GHz | 20 and 10 units at 8 S/A | 5.49 to 5.68 | 6.1 to 12.4 | 24 and 24 units at 7 S/A | 9.31 to 9.51 | 5.1 to 9.9 |
+| 5.15 to 5.825 GHz | 16 and 16 units at 7 S/A | 6.41 to 6.55 | 4.6 to 9.4 | the same | 6.41 to 6.55 | 4.6 to 9.4 |
 
-NF in dB, IIP3 in dBm, margins in mV. Made by `bin/cirfet check accuracy` after `signoff run signoff/lna.toml --only spec` on the proof design of section The chosen design, on the tree of this change. NF lies 0.02 to 0.05 dB above the bench, IIP3 -1.00 to +1.13 dB from it and M1's margin 0.3 to 1.1 mV under it.
+The currents are the dc bench's on each extracted core, and the figure of merit is that of section Figure of merit, least and greatest over the six corners. For the 5.15 to 5.825 GHz input, before means the sizing of section The 5.15 to 5.825 GHz input, after the model's mends, not the design of commit 14bab9f that failed its rows. The margin on Re(Zin) costs the proof design 0.75 mA and the 4.4 to 4.6 GHz design 3.8 mA, which now leaves it 0.5 mA under the 10 mA budget. Every binding row and every invariant is met on the extracted cores of all three at the six corners, by `signoff run CONFIG --only spec` and `bin/cirfet check invariants` and `bin/cirfet check accuracy` on each, on the tree of this change.
 
 ### Noise
 
@@ -418,7 +438,7 @@ S21 and NF in dB. The design of a9a5af7 is the one of commit 86c6719 (24 and 12 
 
 `bin/cirfet check prediction schematic|extracted` (`make check-prediction`, run by `make check`) holds build/wlan5g_lna/prediction.tsv to ngspice at the six corners of the specification, without reading the tables. The schematic form runs a copy of build/wlan5g_lna/lna.sp in which lna_unit_bulk is the extracted strapped unit, M1's gates and sources sit behind the gate's and the source's spread, and each side carries the pair's wiring and the input and output fixtures' figures as the sizer reads them, Cc and C1 behind their series resistance. The sized netlist itself keeps bare devices, because it is the LVS schematic. The extracted form runs the same copy with lna_core replaced by build/wlan5g_lna/extracted/lna_core.spice, as signoff extracts it with parasitics "rc". Both place the core in the benches' own fixture, with its 0 V probe in each source lead, its Lg, bond wires and Ld and the reference current from VDD, and drive the input through ideal baluns and a 50 ohm port on each side into 50 ohm loads. The models and the stated passives follow the corner.
 
-For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero nearest the band centre, in an AC sweep of 301 points from 0.75 to 1.35 times the centre of the design's band (3.94 to 7.09 GHz for the proof band; at commit 86c6719 it was 4 to 7 GHz whatever the band), and reads Re(Zin) of one side there and the effective Cin that resonates there. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). Last, it runs the sparam bench itself on the same netlist and reads mu from its 1 to 20 GHz sweep, which it holds to the node model's mu in build/wlan5g_lna/stability.tsv at each 100 MHz point where either lies under 1.5 (section Stability). A band wider than the sweep fails with a message rather than reading a resonance outside it. It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
+For each corner the check reads the operating point (VGS of M1 and of Mb, M1's current), then finds the input resonance as the point where Im(Zin) of the port rises through zero nearest the band centre, in an AC sweep of 301 points from 0.75 to 1.35 times the centre of the design's band (3.94 to 7.09 GHz for the proof band; at commit 86c6719 it was 4 to 7 GHz whatever the band), and reads Re(Zin) of one side there and the effective Cin that resonates there. Zin is the differential voltage over the differential current, as the sparam bench's Sdd11 reads it. Until this change the check took the P side's current alone, which on the proof design's extracted core read Re(Zin) 0.26 to 0.37 ohm and the resonance 0.15 to 0.20% under the sparam bench, because the core's two sides are not equal. It now reads the bench's figures (47.339 and 46.722 ohm at ff_0c and ff_85c, `bin/cirfet check prediction extracted` on the tree of this change), and test prediction-9.23 holds sides of 40 and 60 ohm to the hand figure of 98.00 ohm. From the same sweep it reads S21 between the 100 ohm differential ports, twice the differential output voltage over the source's, at the band centre, and the frequency of its peak, the output resonance, found as the sparam bench finds it. gm, Cgs and Cgd come from a Y-parameter run of one extracted unit at M1's measured VGS, VDS and VSB, with the characterisation's definitions, scaled by N1, and fT is gm / (2 pi Cgg). Last, it runs the sparam bench itself on the same netlist and reads mu from its 1 to 20 GHz sweep, which it holds to the node model's mu in build/wlan5g_lna/stability.tsv at each 100 MHz point where either lies under 1.5 (section Stability). A band wider than the sweep fails with a message rather than reading a resonance outside it. It prints one line per corner and quantity, a FAIL line for each miss and the worst difference of each quantity as a share of its limit.
 
 | quantity | limit |
 |---|---|
@@ -615,7 +635,7 @@ The node model's input impedance across the band agreed with the extracted core'
 
 The model's resonance also lay 0.5 to 0.75% above the core's on all three designs. A 0 V probe between Lg and INP gave the core's input impedance behind Lg. Its real part matched the model's within 0.3 ohm and its reactance was 1.7 ohm less capacitive, about 2 fF more at the gate. The finger averages of the twotone deck showed M1's drains swinging 3.3% more than the cascode's sources, across the cascode node's wiring, which the model had joined into one node. That raises the Miller multiplication of Cgd. The model now holds the cascode node's drop of the pair fixtures (3.15 ohm at 16 units) between M1's drains and the cascode's sources, with the pair's wiring capacitance of that net at the cascode's sources, where the extraction lumps it on this core. With it the model's phasors at M1's drains and the cascode's sources agree with the core's within 0.5% at ff 0 C, the resonance lies 0.07 to 0.25% above the core's, and S21 0.03 to 0.21 dB above. Test lna-6.13c holds the new node's equation by hand.
 
-A series-like offset is left. At the same frequency the model's real part lies 0.2 to 0.8 ohm above the core's, constant across the band, most on the 4.4 to 4.6 GHz design. No element has been found for it yet (sweeps of the model against the fine sweep of each design at ff 0 C).
+A series-like offset is left. At the same frequency the model's real part lies 0.2 to 0.8 ohm above the core's, constant across the band, most on the 4.4 to 4.6 GHz design. Section Re(Zin) of the node model against the extracted core splits it into the elements that carry it.
 
 ### The designs sized again
 
@@ -644,7 +664,7 @@ With the mended model the sizer refuses the 8 S/A, loading 1 candidate and sizes
 
 Units as in the first table. Made by `make size layout layout-pex` for each design (`make DESIGN=...` for the two others), `signoff run CONFIG --only spec` and `bin/cirfet check invariants|accuracy DESIGN CONFIG` on the tree of this change. The proof design and the 4.4 to 4.6 GHz design keep their operating points, and only Lg moves, by 0.7 and 0.8%, because the node model's input is now more capacitive. Their layouts and LEFs are unchanged. The sizer lies 0.13 to 0.63 dB above the bench on IIP3, 0.27 to 0.92 ohm above it on Re(Zin), 0.10 to 0.24% above it on the resonance and 0.03 to 0.17 dB above it on S21. Before, on the same three designs, these were -6.51 to +2.32 dB, -1.19 to +3.34 ohm, +0.48 to +0.75% and +0.14 to +0.31 dB.
 
-The 4.4 to 4.6 GHz design still reads Re(Zin) at 44.75 and 44.48 ohm at the ff corners against the model's 45.67 and 45.33 ohm, so its two listed misses stay in tests/invariant_misses_n79_lna. The sizer holds Re(Zin) and the resonance with no margin of their own, and these two misses are what a margin of about 1 ohm would cover.
+The 4.4 to 4.6 GHz design still read Re(Zin) at 44.75 and 44.48 ohm at the ff corners against the model's 45.67 and 45.33 ohm, because the sizer then held Re(Zin) and the resonance with no margin of their own. Section Margins gives them margins that cover these errors, and the design sized with them meets the invariant.
 
 Current and figure of merit (G / ((F - 1) P), P in mW) on the extracted cores, least and greatest over the six corners:
 
@@ -655,6 +675,68 @@ Current and figure of merit (G / ((F - 1) P), P in mW) on the extracted cores, l
 | 4.4 to 4.6 GHz | 5.49 to 5.68 | 6.1 to 12.4 | 5.49 to 5.68 | 6.1 to 12.4 |
 
 The design of commit 14bab9f for the wide input had the better figure of merit, but it missed the IIP3 row at both ff corners and Re(Zin) there. Meeting them costs 1.7 mA. The sizer now takes 81 s for the proof design against the 53 s of section The sizer, most of it in the tones' waveform.
+
+## Re(Zin) of the node model against the extracted core
+
+The sizer holds Re(Zin) of the node model, read at the model's own input resonance, 1.25 ohm inside 45 to 55 ohm (zin_margin), because the model reads up to 0.92 ohm above the sparam bench's zin_re_ohm on the extracted core. The margin costs the proof design 0.75 mA (18 and 18 units against 16 and 16) and the 4.4 to 4.6 GHz design 3.8 mA (24 and 24 units at 7 S/A against 20 and 10 at 8 S/A). We looked for the element that carries the offset, to mend the model rather than keep the margin. No single element carries it. Two elements at the gate raise the model's reading by 0.6 to 0.95 ohm each, the devices' capacitances taken as reciprocal lower it by about 1.1 ohm, and the gate's series resistance and the pair's wiring as the fixtures interpolate it add 0.14 to 0.74 ohm more, depending on the design. A rest of 0.2 to 0.6 ohm the other way was not placed. Three attempts to mend the model are recorded below. None is merged.
+
+### The designs and the bench
+
+Five extracted cores were compared at the six corners: the three designs as this branch sizes them, and the proof and 4.4 to 4.6 GHz inputs sized with zin_margin at 0, which gives the designs that the issue quotes. The last two are copies of the inputs under other names, sized by `cirfet::sizer::run` with the variable set, then tiled and extracted by `make layout layout-pex` with configurations of their own. None of the copies is committed.
+
+| design | units | density | Re(Zin) model less bench, tt_0c tt_85c ss_0c ss_85c ff_0c ff_85c (ohm) | resonance, model over bench |
+|---|---|---|---|---|
+| proof | 18, 18 | 7 S/A | +0.36 +0.22 +0.52 +0.31 +0.39 +0.17 | +0.05 to +0.19% |
+| proof, zin_margin 0 | 16, 16 | 7 S/A | +0.45 +0.31 +0.56 +0.37 +0.49 +0.29 | +0.13 to +0.24% |
+| 4.4 to 4.6 GHz | 24, 24 | 7 S/A | +0.01 -0.13 +0.21 +0.03 +0.04 -0.17 | +0.02 to +0.24% |
+| 4.4 to 4.6 GHz, zin_margin 0 | 20, 10 | 8 S/A | +0.92 +0.79 +0.80 +0.73 +0.92 +0.85 | +0.10 to +0.13% |
+| 5.15 to 5.825 GHz | 16, 16 | 7 S/A | +0.44 +0.29 +0.56 +0.36 +0.48 +0.27 | +0.11 to +0.22% |
+
+The bench of these runs is the sparam bench's fixture around the extracted core, driven through ideal baluns and a 50 ohm port on each side, with 0 V probes at Cc's inner plates and between Lg and INP. Zin is the differential voltage over the differential current, as Sdd11 reads it. On the proof and the 4.4 to 4.6 GHz designs it gives signoff's zin_re_ohm and f_res_ghz to four digits. Note that the P side's current alone reads Re(Zin) 0.26 to 0.40 ohm lower and the resonance 0.14 to 0.21% lower, because the extracted core's two sides are not equal. The prediction check read it that way until this change (section Prediction check), and so did our first probes here. The model's figures come from `cirfet::lna::network` on the sizer's own candidate, rebuilt from the design's sizing.
+
+### The elements
+
+Each element was isolated by changing the same thing in the node model and in a copy of the extracted core, or in the schematic form of the prediction check with the node model's topology at the gate (every gate capacitance at Cc's plate, the input series resistance joined to the pair's gate spread, and the mirror's sources behind VSS's spread, which the schematic form leaves out and which moves M1's current by 3.8%).
+
+| element | what it adds to the model's Re(Zin) | evidence |
+|---|---|---|
+| the unit's own gate wiring, 1.01 fF a unit (0.73 fF to the substrate, 0.21 fF to the drain, 0.07 fF to the source) | +0.81 to +0.95 ohm | The strapped unit's extraction puts it on the fingers' side of the unit's 13.3 ohm gate strap, so the tables hold it in Cgg behind Rg. The core's extraction lumps every capacitance of the gate net at Cc's terminal, in front of the strap, the bus and the input series resistance. With the core's gate network replaced by one resistor behind all of that capacitance and Rb held open at AC, Re(Zin) at Cc's inner plate moves 0.50 ohm per ohm of the resistor on the core, 0.66 on the model, and 0.49 on the model with the unit's own gate wiring at the line's head (proof design, ff_0c, 5.2 GHz). Moving M1's share of it to the head of the schematic form lowers its Re(Zin) by 0.71 to 0.88 ohm. |
+| Rb's own capacitance, 1.65 fF at the gate end in the kit's rppd model with postsim=1, as extracted | +0.59 to +0.87 ohm | The model's Rb is a plain resistor. The core with its two rppd replaced by plain 17.36 kohm resistors reads Re(Zin) 0.785 ohm higher and resonates 0.32% higher, and the model with 1.65 fF added at the gate reads 0.790 ohm lower (proof design, ff_0c). It is most of the 2 fF that section Why Re(Zin) read optimistic at the fast corners found missing at the gate. |
+| the devices' capacitance matrices | -1.15 ohm on the proof design at ff_0c | The node model builds M1 and M2 from Cgs, Cgd, Cgg, Cdb and Csd as if they were reciprocal, and puts Cdb at each source. The unit's matrix from ngspice with each terminal driven in turn at 100 MHz, at M1's bias at ff_0c, holds Cdg (gate drive, drain current) 3.00 fF against Cgd 2.23 fF, Csg 2.41 fF against Cgs 3.21 fF, Cds 0.24 fF against Csd 1.05 fF and Csb 1.88 fF against Cdb 0.70 fF, and the cascode's source node 5.10 fF against the model's 4.85 fF. The matrices are the same at 5.2 GHz. With them in the node equations and the cascode node's drop at zero, as the schematic form has none, M1's source and drain and the cascode's drain agree with the schematic form's phasors within 1%, where the reduced model's drain was 5% off, and Re(Zin) rises by 0.08 (Csg), 0.43 (Cdg), 0.17 (M1's source) and 0.46 ohm (the cascode's source) on the proof design at ff_0c. |
+| the gate's series resistance | +0.14 to +0.17 ohm | The input fixture's series resistance, the pair's gate spread and the unit's own strap over N1 sum to 6.88 ohm on the proof design. In the core the DC spread from Cc's terminal to M1P's fingers is 6.54 ohm, and the network dissipates as 6.39 ohm at 5.2 GHz. The core with its gate network lumped into 6.39 ohm reads as the core itself, and with 6.88 ohm 0.16 ohm higher. |
+| the pair's wiring as the fixtures give it | +0.20 to +0.74 ohm, by design | The sizer interpolates the pair's wiring linearly between the pair fixtures of 16 and 32 units. The design's own extracted pair holds same x 1.33 fF under it at 20 and 10 units, and same d and same s 1.0 fF over it at 24 and 24. With every net pair's capacitance taken from the extracted core instead, the unchanged model moves by -0.74 (20 and 10 units), -0.20 (24 and 24) and -0.39 ohm (16 and 16, 18 and 18) at ff_0c. |
+
+The other resistive networks carry little. The source's network lumped into one resistor of its DC spread moves the core by 0.05 ohm. Shorting the cascode node's network raises the core's Re(Zin) by 0.15 to 0.22 ohm, where the model's rises 0.06 to 0.12 ohm with its drop at zero, and shorting the drain's network lowers it by 0.10 to 0.14 ohm, for which the model holds no resistance. The elements add nearly linearly (attempt 3 below moves the proof design by -0.38 ohm at ff_0c against -0.35 from the sum of its parts), but they do not close the sum. With the first three mended as in attempt 3 and every net pair's capacitance taken from the extracted core, the model reads 0.21 to 0.60 ohm under the bench at tt_0c and ff_0c on the five designs, most at the most units, and its resonance lies within -0.08 to +0.14% of the core's. That rest, which includes the gate's series resistance, sits in the devices or the networks at the gate and was not placed by these runs.
+
+### Three attempts
+
+Each attempt changed the node model in a copy and was read against the same benches. Re(Zin) of the model less the bench's, in ohm, at tt_0c, tt_85c, ss_0c, ss_85c, ff_0c and ff_85c:
+
+| design | 1: the unit's own gate wiring at the line's head | 2: as 1, and Rg's intrinsic part behind the devices' own capacitance | 3: as 2, with Rb's capacitance and the full capacitance matrices |
+|---|---|---|---|
+| proof | -0.50 -0.65 -0.36 -0.56 -0.47 -0.69 | -0.36 -0.50 -0.23 -0.42 -0.32 -0.53 | -0.01 +0.04 +0.07 +0.05 +0.01 -0.00 |
+| proof, zin_margin 0 | -0.37 -0.50 -0.26 -0.45 -0.32 -0.52 | -0.21 -0.35 -0.11 -0.30 -0.16 -0.36 | +0.06 +0.09 +0.12 +0.10 +0.08 +0.07 |
+| 4.4 to 4.6 GHz | -0.93 -1.06 -0.74 -0.92 -0.89 -1.09 | -0.81 -0.94 -0.63 -0.81 -0.76 -0.96 | -0.35 -0.29 -0.26 -0.25 -0.32 -0.31 |
+| 4.4 to 4.6 GHz, zin_margin 0 | +0.08 -0.06 -0.06 -0.13 +0.08 +0.01 | +0.22 +0.08 +0.07 +0.00 +0.22 +0.15 | +0.55 +0.53 +0.40 +0.43 +0.54 +0.58 |
+| 5.15 to 5.825 GHz | -0.40 -0.54 -0.29 -0.48 -0.36 -0.56 | -0.24 -0.38 -0.14 -0.33 -0.20 -0.40 | +0.05 +0.09 +0.11 +0.09 +0.07 +0.06 |
+
+Attempt 1 moves the unit's own gate wiring (N1 times the strapped unit's, from `cirfet::wiring::unit_own`) out of Cgs, Cgd and Cgb and into the wiring at the line's head, and reads -1.09 to +0.08 ohm. Attempt 2 also raises Rg's part behind the unit's strap by (Cgg / (Cgg - own))^2, since the tables' Rg = Re(1/Y11) sees that part through the unit's own wiring, and reads -0.96 to +0.22 ohm. Attempt 3 adds Rb's 1.65 fF at the gate and takes each device's full capacitance matrix from an ngspice run of the unit at its bias at each corner, and reads -0.35 to +0.58 ohm. That is the best figure: within 0.12 ohm on the three 5 GHz cores, but 0.25 to 0.35 ohm low on the 4.4 to 4.6 GHz design and 0.40 to 0.58 ohm high at 20 and 10 units, where the interpolated pair wiring errs most. Its resonance lies 0.11 to 0.31% above the core's, against 0.02 to 0.24% today.
+
+Attempt 3 is not merged. It needs four more columns in the tables (Cdg, Csg, Cds and Csb, from the gate and source drives that the characterisation deck already makes) and a run of Rb in the sizer, it reads up to 0.36 ohm further from the bench than today on the 4.4 to 4.6 GHz design as sized, and its error still swings by 0.9 ohm between designs through the pair's wiring, which a margin must then cover. To mend the model, the pair's wiring would have to come from a fixture tiled at the candidate's own counts, or from fixtures close enough that the interpolation errs by well under a femtofarad, together with the three elements above.
+
+### What the margin buys
+
+With today's model the error to cover is +0.56 ohm on the three designs as sized, a zin_margin of 0.70 ohm at 80%, and +0.92 ohm on the 20 and 10 unit design, 1.15 ohm. The sizer of this tree then chooses:
+
+| zin_margin | proof | 4.4 to 4.6 GHz | 5.15 to 5.825 GHz |
+|---|---|---|---|
+| 1.25 (this tree) | 18, 18 at 7 S/A, 7.31 mA | 24, 24 at 7 S/A, 9.51 mA | 16, 16 at 7 S/A, 6.56 mA |
+| 1.15 | 16, 16 at 7 S/A, 6.56 mA | 24, 24 at 7 S/A, 9.51 mA | 16, 16 at 7 S/A, 6.56 mA |
+| 0.70 | 16, 16 at 7 S/A, 6.56 mA | 26, 14 at 8 S/A, 7.31 mA | 16, 16 at 7 S/A, 6.56 mA |
+
+The current is the sizer's worst over the six corners. At 0.70 ohm the 4.4 to 4.6 GHz design moves to another candidate at half the cascode ratio, the kind whose error was +0.92 ohm, so that margin does not cover it. At 1.15 ohm, the error of the worst design measured, the proof design saves the 0.75 mA and the 4.4 to 4.6 GHz design nothing. The sizer keeps 1.25 ohm, so that the worst error measured, 0.92 ohm, lies at 74% of the margin and not on the 80% bound itself. Its 26 and 14 unit candidate was not tiled or extracted.
+
+Made by ngspice runs of each extracted core in the bench described above and `cirfet::lna::network` on the sizer's candidates, on the tree of this change, and by `cirfet::sizer::search` with zin_margin set for the last table. The margins are unchanged.
 
 ## The extracted pair against the tables
 
