@@ -3,7 +3,7 @@
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := lna_unit lna_dummy lna_tie lna_unit_strap
-LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl build/leaf_sizes.txt cells/extblock.py $(LEAVES:%=cells/%.tcl)
+LEAF_SOURCES := cells/build.tcl cells/draw.tcl cirfet/layout/tiler.tcl cirfet/layout/pair.tcl cirfet/layout/core.tcl build/leaf_sizes.txt cells/extblock.py $(LEAVES:%=cells/%.tcl)
 
 # The design that make builds, in a folder of its own under build/; the proof
 # design by default, and make DESIGN=designs/other.tcl for another. Its
@@ -16,8 +16,8 @@ OUT := build/$(NAME)
 CONFIG := $(if $(filter $(PROOF),$(DESIGN)),signoff/lna.toml,signoff/$(NAME).toml)
 SPECIFICATION := $(shell sed -n 's/^specification *//p' $(DESIGN))
 
-# the pair fixtures whose wiring the sizer reads, as cirfet/pair.tcl lists them
-FIXTURES := $(shell echo 'source cirfet/pair.tcl; puts [lmap f [::cirfet::pair::fixture_list] {lindex $$f 0}]' | tclsh)
+# the pair fixtures whose wiring the sizer reads, as cirfet/layout/pair.tcl lists them
+FIXTURES := $(shell echo 'source cirfet/layout/pair.tcl; puts [lmap f [::cirfet::pair::fixture_list] {lindex $$f 0}]' | tclsh)
 
 .PHONY: all leaf leaf-pex tables charts size mixer layout retile layout-pex test check-tables check-prediction check-guard-ring check-invariants check-mixer check-design second check clean
 
@@ -26,7 +26,7 @@ CORNERS := tt ss ff sf fs
 TEMPS := 0 27 85
 POINTS := $(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(c)_$(t)))
 TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv) $(POINTS:%=build/tables/pmos/%.tsv)
-CHARACTERISE := bin/cirfet cirfet/characterise.tcl cirfet/ngspice.tcl
+CHARACTERISE := bin/cirfet cirfet/unit/characterise.tcl cirfet/common/ngspice.tcl
 
 all: leaf leaf-pex tables charts size mixer layout
 
@@ -37,7 +37,7 @@ leaf: build/gds/lna_leaf_array.gds
 # those two values alone: the file is replaced only when they change, and a
 # change elsewhere in the sizer (a planted fault's) leaves the leaf cells,
 # their extraction and the tables as built.
-build/leaf_sizes.txt: cirfet/sizer.tcl
+build/leaf_sizes.txt: cirfet/lna/sizer.tcl
 	mkdir -p build
 	echo 'lappend auto_path cirfet; package require cirfet::sizer; puts "cc_side $$::cirfet::sizer::cc_side rb $$::cirfet::sizer::rb"' | tclsh > $@.new
 	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
@@ -71,11 +71,11 @@ build/extracted/lna_output.spice: build/gds/lna_leaf_array.gds cells/lna_output.
 # The pair fixtures: their schematics from the netlister, each drawn by a
 # Magic run of its own from the built leaf cells, then each extracted. The
 # largest take the longest, so side by side they end sooner.
-build/fixtures/made: bin/cirfet cirfet/netlist.tcl cirfet/pair.tcl
+build/fixtures/made: bin/cirfet cirfet/lna/netlist.tcl cirfet/layout/pair.tcl
 	bin/cirfet fixtures
 	touch $@
 
-FIXTURE_SOURCES := cells/fixture.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl
+FIXTURE_SOURCES := cells/fixture.tcl cells/draw.tcl cirfet/layout/tiler.tcl cirfet/layout/pair.tcl
 
 build/gds/lna_pair_%.gds: $(FIXTURE_SOURCES) build/gds/lna_leaf_array.gds
 	mkdir -p build/fixtures
@@ -106,7 +106,9 @@ build/tables/pmos/%.tsv: $(CHARACTERISE)
 # the sized LNA: values, netlist, bench models and prediction, from the
 # tables, the gate wiring of both leaf arrays and the two-tone bench's
 # tone power
-SIZER := bin/cirfet $(foreach module,sizer lna netlist tables wiring passives design limits complex yparam,cirfet/$(module).tcl) \
+SIZER := bin/cirfet $(foreach module,sizer sizer_rows sizer_search sizer_outputs lna intercept netlist,cirfet/lna/$(module).tcl) \
+    $(foreach module,tables wiring yparam,cirfet/unit/$(module).tcl) \
+    $(foreach module,passives design limits complex,cirfet/common/$(module).tcl) \
     $(DESIGN) $(SPECIFICATION) benches/twotone.sp
 SIZE_INPUTS := build/extracted/lna_leaf_array4.spice build/extracted/lna_input.spice \
     build/extracted/lna_output.spice $(FIXTURES:%=build/extracted/%.spice) build/tables/made
@@ -118,7 +120,9 @@ $(OUT)/sizing.tcl: $(SIZER) $(SIZE_INPUTS)
 $(OUT)/lna.sp $(OUT)/bench.sp: $(OUT)/sizing.tcl ;
 
 # the sized mixer, at schematic level in this release
-MIXER := bin/cirfet $(foreach module,mixer lna tables design limits sizer netlist,cirfet/$(module).tcl) \
+MIXER := bin/cirfet cirfet/mixer/mixer.tcl \
+    $(foreach module,lna intercept sizer sizer_rows sizer_search sizer_outputs netlist,cirfet/lna/$(module).tcl) \
+    cirfet/unit/tables.tcl $(foreach module,design limits,cirfet/common/$(module).tcl) \
     designs/wlan5g_mixer.tcl signoff/mixer.limits.toml
 mixer: build/mixer/sizing.tcl
 
@@ -126,7 +130,7 @@ build/mixer/sizing.tcl: $(MIXER) build/tables/made
 	bin/cirfet size designs/wlan5g_mixer.tcl
 
 # the core's layout, tiled in Magic from the leaf cells and the sizing
-TILER := cells/tile.tcl cells/draw.tcl cirfet/tiler.tcl cirfet/pair.tcl cirfet/core.tcl
+TILER := cells/tile.tcl cells/draw.tcl cirfet/layout/tiler.tcl cirfet/layout/pair.tcl cirfet/layout/core.tcl
 layout: $(OUT)/gds/lna_core.gds $(OUT)/lef/lna_core.lef
 
 $(OUT)/lef/lna_core.lef: $(OUT)/gds/lna_core.gds

@@ -9,7 +9,7 @@ cd $magdir
 addpath $magdir
 
 source [file join $root cells draw.tcl]
-source [file join $root cirfet tiler.tcl]
+source [file join $root cirfet layout tiler.tcl]
 
 set leaves {lna_unit lna_dummy lna_tie}
 foreach cell $leaves {
@@ -29,14 +29,14 @@ source [file join $root cells lna_unit_strap.tcl]
 # the input fixture: one side's Cc, Rb and gate strap, at the sizer's sizes
 lappend auto_path [file join $root cirfet]
 package require cirfet::sizer
-source [file join $root cirfet core.tcl]
+source [file join $root cirfet layout core.tcl]
 ::cirfet::draw::start lna_input
 ::cirfet::core::fixture $::cirfet::sizer::cc_side [dict get $::cirfet::sizer::rb l]
 ::cirfet::draw::finish lna_input $magdir
 
 # the output fixture: both sides' C1 and straps over pieces of the drain
 # buses; the pair fixtures are drawn one to a run by cells/fixture.tcl
-source [file join $root cirfet pair.tcl]
+source [file join $root cirfet layout pair.tcl]
 ::cirfet::draw::start lna_output
 ::cirfet::core::output_fixture $::cirfet::core::c1_fixture
 ::cirfet::draw::finish lna_output $magdir

@@ -1,6 +1,6 @@
 # Draws one pair fixture in Magic from the leaf cells of build/mag, by the
-# pair's own code at the size that cirfet/pair.tcl lists under the name in
-# CIRFET_FIXTURE, which make sets, and writes its .mag and GDS.
+# pair's own code at the size that cirfet/layout/pair.tcl lists under the
+# name in CIRFET_FIXTURE, which make sets, and writes its .mag and GDS.
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists env(CIRFET_FIXTURE)] || $env(CIRFET_FIXTURE) eq ""} {
     puts stderr "fixture: CIRFET_FIXTURE does not name a pair fixture"
@@ -12,8 +12,8 @@ cd $magdir
 addpath $magdir
 
 source [file join $root cells draw.tcl]
-source [file join $root cirfet tiler.tcl]
-source [file join $root cirfet pair.tcl]
+source [file join $root cirfet layout tiler.tcl]
+source [file join $root cirfet layout pair.tcl]
 
 set found 0
 foreach fixture [::cirfet::pair::fixture_list] {
@@ -27,6 +27,6 @@ foreach fixture [::cirfet::pair::fixture_list] {
     }
 }
 if {!$found} {
-    puts stderr "fixture: $env(CIRFET_FIXTURE) is no pair fixture of cirfet/pair.tcl"
+    puts stderr "fixture: $env(CIRFET_FIXTURE) is no pair fixture of cirfet/layout/pair.tcl"
 }
 quit -noprompt

@@ -17,9 +17,9 @@ cd $magdir
 addpath $leaves
 
 source [file join $root cells draw.tcl]
-source [file join $root cirfet tiler.tcl]
-source [file join $root cirfet pair.tcl]
-source [file join $root cirfet core.tcl]
+source [file join $root cirfet layout tiler.tcl]
+source [file join $root cirfet layout pair.tcl]
+source [file join $root cirfet layout core.tcl]
 
 # sized values, comments left out
 set handle [open [file join $out sizing.tcl]]

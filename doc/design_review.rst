@@ -75,12 +75,12 @@ that part's key in the open items of sign-off.
        The prediction check finds the resonance from an AC sweep of Im(Zin)
        and compares Cgd. (Characterisation, Prediction check)
      - Cgd from Y12 in the sweep deck, checked on a network with a one-way
-       gate-to-drain term (cirfet/characterise.test), and `bin/cirfet check
-       tables`, which holds one point of every table to a second simulation
-       and whose test compare-7 fails a Cgd read from Y21. The sizer reads
-       Cin at 5.25 GHz from its node model, and prediction.tsv prints it
-       beside the cascode table's value and the Y12 formula (test lna-4.4
-       holds the last two together). The prediction check comes with
+       gate-to-drain term (cirfet/unit/characterise.test), and `bin/cirfet
+       check tables`, which holds one point of every table to a second
+       simulation and whose test compare-7 fails a Cgd read from Y21. The
+       sizer reads Cin at 5.25 GHz from its node model, and prediction.tsv
+       prints it beside the cascode table's value and the Y12 formula (test
+       lna-4.4 holds the last two together). The prediction check comes with
        cirfet:prediction.
    * - R5
      - moderate
@@ -167,7 +167,7 @@ that part's key in the open items of sign-off.
      - Bench figures are taken with vector functions, or from wrdata output
        read by a post script that has its own tests. (Benches)
      - The sparam bench writes its sweeps with wrdata, and its post step
-       (cirfet/sparam.tcl) is held by tests bench-6.1 to 7.7.
+       (cirfet/lna/sparam.tcl) is held by tests bench-6.1 to 7.7.
 
 Second round
 ------------
@@ -210,8 +210,8 @@ the numbering. The rows below are those whose part is built.
        capacitance and 1.5 ohm of source and drain wiring. The 4.5 ohm of
        gate poly that Magic's rules leave out is a known shortfall of the
        extraction. (Characterisation)
-     - Test wiring-4.2 (cirfet/wiring.test) on the tables that ``make``
-       builds.
+     - Test wiring-4.2 (cirfet/unit/wiring.test) on the tables that
+       ``make`` builds.
    * - R14
      - serious
      - Invariant tests that held the intrinsic-Cgs reading of R6 to 45 to
@@ -397,8 +397,8 @@ The third round's reading of the mixer, R24 to R28, is answered by the mixer's f
      - ``bin/cirfet check mixer``, a make step after ``signoff run
        signoff/mixer.toml``, reads report.json and the dc logs, fails on a
        missing figure, file or corner, and keeps tests/mixer_misses.
-     - cirfet/mixer_check.test on written trees: ratios of 0.69, 0.70,
-       0.80 and 0.81 in both states, margins of 49 and 51 mV, unequal
+     - cirfet/mixer/mixer_check.test on written trees: ratios of 0.69,
+       0.70, 0.80 and 0.81 in both states, margins of 49 and 51 mV, unequal
        corners in both orders, a missing corner, a garbled log.
    * - R26
      - serious

@@ -1,7 +1,8 @@
-# Runs every cirfet/*.test under tcltest, each file in a tclsh of its own
-# and as many at once as there are cores, then prints their output in the
-# order of the files. A failing test named in tests/misses is a listed
-# miss: printed, and not counted as failed.
+# Runs every .test file one folder below cirfet/ or tests/ under tcltest,
+# each file in a tclsh of its own and as many at once as there are cores,
+# then prints their output in the order of the files' names. A failing
+# test named in tests/misses is a listed miss: printed, and not counted as
+# failed.
 package require tcltest 2.5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,13 +14,14 @@ file mkdir $scratch
 # name, so what the child needs after them is kept in a namespace.
 if {[lindex $argv 0] eq "-one"} {
     namespace eval ::one {}
-    set ::one::name [lindex $argv 1]
+    set ::one::file [lindex $argv 1]
+    set ::one::name [file tail $::one::file]
     set ::one::totals [file join $scratch $::one::name.totals]
     set own [file join $scratch tmp $::one::name]
     file mkdir $own
     set log [file join $scratch $::one::name.out]
     file delete $log
-    tcltest::configure -testdir [file join $root cirfet] -file $::one::name -singleproc 1 \
+    tcltest::configure -testdir [file dirname $::one::file] -file $::one::name -singleproc 1 \
         -tmpdir $own -outfile $log -errfile $log
     set ::one::total {}
     proc tcltest::cleanupTestsHook {} {
@@ -67,7 +69,18 @@ proc ::all::finished {name channel} {
     incr running -1
 }
 
-set names [lsort [lmap file [glob -directory [file join $root cirfet] *.test] {file tail $file}]]
+# The files by name: each name's output and totals go beside the scratch
+# folder, so no two files may share one.
+set files [dict create]
+foreach file [glob -directory $root cirfet/*/*.test tests/*/*.test] {
+    set name [file tail $file]
+    if {[dict exists $files $name]} {
+        puts "tests: two test files are named $name: [dict get $files $name] and $file"
+        exit 1
+    }
+    dict set files $name $file
+}
+set names [lsort [dict keys $files]]
 if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
     puts "tests: the number of cores could not be read: $cores"
     exit 1
@@ -79,7 +92,7 @@ foreach name $names {
     while {$::all::running >= $cores} {
         vwait ::all::running
     }
-    set channel [open |[list [info nameofexecutable] [info script] -one $name 2>@1] r]
+    set channel [open |[list [info nameofexecutable] [info script] -one [dict get $files $name] 2>@1] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::all::finished $name $channel]
     incr ::all::running

@@ -80,7 +80,7 @@ proc tree {name {changes {}} {sizer {}}} {
 }
 
 file delete -force $folder
-write [file join $folder README] "$stamp\n# Each folder is one case of cirfet/accuracy.test, and misses/ holds the misses files; JSON allows no comment, so no report.json names its generator.\n"
+write [file join $folder README] "$stamp\n# Each folder is one case of cirfet/lna/accuracy.test, and misses/ holds the misses files; JSON allows no comment, so no report.json names its generator.\n"
 
 tree good
 tree nan_iip3 {tt_0c iip3_dbm nan}

@@ -1,4 +1,4 @@
-# Writes the GDS fixtures of cirfet/guard_ring.test into the folder given.
+# Writes the GDS fixtures of cirfet/layout/guard_ring.test into the folder given.
 # Each is a ring of 0.8 um tie segments around one nMOS device, as lna_tie and
 # the tiler draw it, with one fault; all coordinates are in nm.
 

@@ -93,7 +93,7 @@ proc tree {name changes {before {}}} {
 }
 
 file delete -force $folder
-write [file join $folder README] "$stamp\n# Each folder is one case of cirfet/invariants.test, and misses/ holds the misses files; JSON allows no comment, so no report.json names its generator.\n"
+write [file join $folder README] "$stamp\n# Each folder is one case of cirfet/lna/invariants.test, and misses/ holds the misses files; JSON allows no comment, so no report.json names its generator.\n"
 
 tree good {}
 

@@ -122,7 +122,7 @@ proc tree {name changes {before {}}} {
 }
 
 file delete -force $folder
-write [file join $folder README] "$stamp\n# Each folder is one case of cirfet/mixer_check.test, misses/ holds the misses files and limits/ the specifications; JSON allows no comment, so no report.json names its generator.\n"
+write [file join $folder README] "$stamp\n# Each folder is one case of cirfet/mixer/mixer_check.test, misses/ holds the misses files and limits/ the specifications; JSON allows no comment, so no report.json names its generator.\n"
 
 # specifications of two corners
 set corners {ss_0c ss 0 ff_85c ff 85}

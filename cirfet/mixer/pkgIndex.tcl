@@ -1,0 +1,3 @@
+foreach module {mixer mixer_check} {
+    package ifneeded cirfet::$module 0.1 [list source [file join $dir $module.tcl]]
+}

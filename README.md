@@ -26,9 +26,9 @@ The leaves are drawn in Magic with box and paint by the scripts in cells/, with 
 | lna_leaf_array4 | the same with four units per side, extracted only, for the gate wiring per unit | SA, DA, DB, SB, GA, GB, VSS |
 | lna_unit_strap | characterisation fixture: one lna_unit with both gate bars driven from G through a Via2 and Metal3 each | D, G, S |
 
-Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input and output fixtures lna_input and lna_output (Cc, Rb and C1 with their straps, drawn by the core's own code) and the pair fixtures lna_pair_N1_N2, which cirfet/pair.tcl tiles at six sizes for each cascode ratio, each in a Magic run of its own (cells/fixture.tcl), so that make can draw and extract them side by side. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
+Only lna_leaf_array is listed for sign-off. A unit or a dummy alone has no substrate tie, so the kit's latch-up rule LU.b fails on it, and a lone tie holds no device, which signoff's LVS refuses. Each leaf is therefore signed off inside the array, where DRC, LVS and extraction must pass. For the characterisation the unit is extracted alone inside lna_unit_strap (`make leaf-pex`, through `signoff extract` with the vars leaf and leaf_joined of signoff/lna.toml), and the characterisation brings the substrate node out as the body terminal. Magic's resistance extraction takes one drive point per net, so the lone unit would be reached through one of its two gate bars, while the array drives both. `make leaf-pex` also extracts both leaf arrays, the input and output fixtures lna_input and lna_output (Cc, Rb and C1 with their straps, drawn by the core's own code) and the pair fixtures lna_pair_N1_N2, which cirfet/layout/pair.tcl tiles at six sizes for each cascode ratio, each in a Magic run of its own (cells/fixture.tcl), so that make can draw and extract them side by side. `bin/cirfet wiring` prints what the sizer reads from them: the capacitance of every net of the pair and between the two sides per unit and fixed, and the spread resistance of the gate and the source (doc/sizing.md).
 
-The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
+The tiler in cirfet/layout/tiler.tcl sets the interdigitation order and closes the ring, and checks both before it places anything. The planted fault leaf_poly_contact_spacing moves one contact of lna_unit 0.02 um toward the gate, which the kit's rule Cnt.f must catch.
 
 ## Characterisation
 
@@ -42,7 +42,7 @@ The tiler in cirfet/tiler.tcl sets the interdigitation order and closes the ring
 
 Every design builds in a folder of its own, build/NAME/ after its input's file: `make` builds the proof design into build/wlan5g_lna/, and `make DESIGN=designs/NAME.tcl size layout layout-pex check-prediction` builds another, whose signoff configuration is signoff/NAME.toml. `make check` also builds the 4.4 to 4.6 GHz design (designs/n79_lna.tcl) beside the proof design, sized, tiled, extracted and held by the prediction check, and signs it off by signoff/n79_lna.toml against the specification's rows at its band (signoff/n79_lna.limits.toml, the project's own). Every bench takes its band, fine sweep and tones from the sized design's bench.sp (doc/sizing.md, section A second design in CI).
 
-`make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/pair.tcl and cirfet/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/wlan5g_lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
+`make layout` tiles lna_pair and lna_core in Magic (cells/tile.tcl with cirfet/layout/pair.tcl and cirfet/layout/core.tcl) from the leaf cells and the sized values: the input pair interleaved A B B A, the cascodes above it and the replica mirror at the left end inside one ptap ring, and around it Cc, Rb and C1 of each side. Both are listed for sign-off with the schematics from build/wlan5g_lna/lna.sp, and Magic writes the core's LEF, of which lef/lna_core.lef is the committed copy. `bin/cirfet check prediction extracted` holds the prediction to the extracted core. `bin/cirfet check guard-ring CELL` checks a built GDS for a closed ring of full width around every nMOS device, which no simulation can see. doc/layout.md describes the floorplan, the routing and the current density rule that set the wire widths. `make retile` tiles the two cells again from what is built and remakes nothing else, which is the build of the layout faults.
 
 ## Benches
 
@@ -156,9 +156,14 @@ The run of commit 5b2a044, which brought CI within its budget, took 21 min 40 s 
 |---|---|
 | cells/ | leaf drawings, their schematics, the build and tile scripts run by Magic, and the EXTBlock step |
 | lef/ | the committed LEF of lna_core |
-| cirfet/ | the Tcl package, with a .test file beside each module |
+| cirfet/ | the Tcl package, a folder for each block over one shared layer, with a .test file beside each module |
+| cirfet/common/ | what every block reads: the design input and limits readers, the ngspice runner, complex arithmetic, the reader of what signoff leaves and the passive models |
+| cirfet/unit/ | the unit finger: its characterisation, tables and Y-parameters, the tables' second simulation, the reports of the tables and of the leaf, and the wiring that the sizers read from the leaf arrays and the pair fixtures |
+| cirfet/lna/ | the LNA: the node model and its intercept, the sizer, the netlister, the sparam figures, the bench runner, and the prediction, invariant and accuracy checks |
+| cirfet/mixer/ | the mixer's sizer, netlister and check, and the tests of its benches |
+| cirfet/layout/ | the tiler, the pair and core drawing, and the guard-ring check |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases, fault patches, and the CI timing wrapper and its table maker under tests/timing/ |
+| tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases, fault patches, and the CI timing wrapper, its table maker and their test under tests/timing/ |
 | bin/ | the cirfet command |
 | designs/ | the design inputs of the proof LNA and the mixer with their sized values, a 4.4 to 4.6 GHz LNA input that `make check` sizes, tiles, extracts and signs off, and inputs that the sizer refuses (doc/sizing.md, section What bounds the search) |
 | benches/ | the bench decks and their fixture |

@@ -31,7 +31,7 @@ The fixture leaves the ports RFP, RFN, OUTP and OUTN to the bench. A known circu
 | twotone | .tran of two tones at 5.24 and 5.26 GHz of -32 dBm each, from the 100 ohm differential port through an ideal balun, 50 ohm loads | iip3_dbm, im3_dbc, tone_db, im3_db, pin_dbm |
 | psrr | .ac with 1 V of ripple on VDD, the inputs in 50 ohm, 50 ohm loads | psrr_db, psrr_cm_db, psrr_min_db |
 
-The sparam bench writes both sweeps with wrdata, because `meas` on an .sp plot crashes ngspice 45, and its post step `bin/cirfet post sparam designs/wlan5g_lna.tcl` reads them (cirfet/sparam.tcl). The differential two-port is formed from the 4-port matrix with ports 1 and 2 the inputs P and N and ports 3 and 4 the outputs, Sdd11 = (S11 - S12 - S21 + S22) / 2 and likewise for the others, at a reference of 100 ohm.
+The sparam bench writes both sweeps with wrdata, because `meas` on an .sp plot crashes ngspice 45, and its post step `bin/cirfet post sparam designs/wlan5g_lna.tcl` reads them (cirfet/lna/sparam.tcl). The differential two-port is formed from the 4-port matrix with ports 1 and 2 the inputs P and N and ports 3 and 4 the outputs, Sdd11 = (S11 - S12 - S21 + S22) / 2 and likewise for the others, at a reference of 100 ohm.
 
 | figure | definition |
 |---|---|
@@ -61,7 +61,7 @@ The extracted core renumbers its devices, so no device parameter of M1 or M2 can
 
 ## Known answers
 
-`make test` runs each bench deck on a circuit with a known answer in place of the fixture (cirfet/bench.test, circuits in tests/cases/bench_*.sp), through our own runner, which builds the deck as signoff does.
+`make test` runs each bench deck on a circuit with a known answer in place of the fixture (cirfet/lna/bench.test, circuits in tests/cases/bench_*.sp), through our own runner, which builds the deck as signoff does.
 
 | test | circuit | expected | read |
 |---|---|---|---|
@@ -183,7 +183,7 @@ The differential output rejects the supply's ripple by 25.7 to 29.2 dB, which on
 
 ## The invariants on the extracted core
 
-The plan's invariants hold the input resonance inside the band, Re(Zin) within 10% of 50 ohm, and M1 and M2 at least 50 mV above VDSsat at the ss corners. On the extracted core these figures exist only after `signoff run`, which empties build/signoff/lna first, so `make check` runs `bin/cirfet check invariants` after it (cirfet/invariants.tcl). The check reads report.json, to know that the run finished and that its spec check ran, and the sparam and headroom run logs of every corner, and fails on a missing file, figure or corner. report.json holds only the worst figure of each row of the specification, so the per-corner figures come from the logs. It holds them to the sizer's own invariant procedure, `cirfet::sizer::invariant_misses`, so the limits are written once. A miss listed in tests/invariant_misses is printed with its reason and does not fail, and a listed miss that no longer misses fails. Its tests (cirfet/invariants.test) run on committed fixtures, written by tests/cases/invariants_make.tcl.
+The plan's invariants hold the input resonance inside the band, Re(Zin) within 10% of 50 ohm, and M1 and M2 at least 50 mV above VDSsat at the ss corners. On the extracted core these figures exist only after `signoff run`, which empties build/signoff/lna first, so `make check` runs `bin/cirfet check invariants` after it (cirfet/lna/invariants.tcl). The check reads report.json, to know that the run finished and that its spec check ran, and the sparam and headroom run logs of every corner, and fails on a missing file, figure or corner. report.json holds only the worst figure of each row of the specification, so the per-corner figures come from the logs. It holds them to the sizer's own invariant procedure, `cirfet::sizer::invariant_misses`, so the limits are written once. A miss listed in tests/invariant_misses is printed with its reason and does not fail, and a listed miss that no longer misses fails. Its tests (cirfet/lna/invariants.test) run on committed fixtures, written by tests/cases/invariants_make.tcl.
 
 | corner | f_res (GHz) | Re(Zin) (ohm) | M1 margin (mV) | M2 margin (mV) | result |
 |---|---|---|---|---|---|

@@ -111,4 +111,4 @@ Test characterise-8.5 builds the table at mos_tt, 27 C, and compares its row at 
 
 The same deck with the corner, temperature and bias changed (a one-off run, not in the repository) agreed to the table's six digits at ss 85 C (144.54 uA, 0.7476 mS), ff 0 C (278.78 uA, 1.2397 mS), sf 27 C, fs 27 C, and at tt 27 C at |VGS| 1.0 V, |VDS| 0.9 V (470.55 uA, 1.4261 mS) and at |VGS| 0.65 V, |VDS| 1.2 V (101.82 uA, 0.7147 mS). At the tt 27 C point, gmb (0.1566 mS), gds (84.1 uS) and VDSsat (0.3375 V) also match the model's operating-point figures of the two instances. The check catches a table in the wrong sense: with ID and gm negated it misses by 200%, and the bare nMOS table at the same bias (379.0 uA, 2.088 mS) misses by 92% and 117% (test characterise-8.6). Both simulations use the same kit model, so the check is of the deck's signs and polarity, not of the model.
 
-Made by `tclsh cirfet/characterise.test` and `make tables` on the working tree after commit 8f999af. The nMOS decks and tables did not change: the deck text of `::cirfet::characterise::deck` at three corners and both probes and `bare_subckt` are byte-identical before and after, and all 30 nMOS tables and 30 cascode tables that `make tables` wrote afterwards are byte-identical to those made before the change.
+Made by `tclsh cirfet/characterise.test` (now cirfet/unit/characterise.test) and `make tables` on the working tree after commit 8f999af. The nMOS decks and tables did not change: the deck text of `::cirfet::characterise::deck` at three corners and both probes and `bare_subckt` are byte-identical before and after, and all 30 nMOS tables and 30 cascode tables that `make tables` wrote afterwards are byte-identical to those made before the change.

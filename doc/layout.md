@@ -65,7 +65,7 @@ The couplings to the own side's other nets are mostly the units' own wiring betw
 | XP to GP | 4.0 | 4.06 | 4.59 |
 | SP to GP | 3.1 | 4.18 | 4.63 |
 
-SP to GP grows by about 1 fF, where the far A bus, now wider and lower, meets more of the source straps that cross it. Rg per side, from `tclsh cirfet/pair_report.tcl` (M1P of the extracted lna_pair at the sized bias, tt 27 C):
+SP to GP grows by about 1 fF, where the far A bus, now wider and lower, meets more of the source straps that cross it. Rg per side, from `tclsh cirfet/lna/pair_report.tcl` (M1P of the extracted lna_pair at the sized bias, tt 27 C):
 
 | layout and sizing | Rg per unit (ohm) | units per side | Rg per side (ohm) | the tables' own (ohm) |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ The drain tank and S21 at 5.25 GHz of the extracted lna_core, by the sparam benc
 | ff_0c | 4.848 | 4.992 | 5.012 | 14.62 | 15.47 | 15.72 |
 | ff_85c | 4.834 | 4.978 | 5.001 | 13.74 | 14.59 | 14.86 |
 
-The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at commit f45bd73, as are the wiring tables above (`bin/cirfet wiring core` and `tclsh cirfet/pair_report.tcl` on the cores of 8982a85, of this layout with 8982a85's sizing, and of f45bd73). The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that followed at commit c5ccff3: the sizer reads every net of the pair, and the re-sized core of 30 and 16 units gives 14.50 to 16.20 dB (the design note "Benches").
+The drain tank is the frequency of the S21 peak. The figures of 8982a85 are those of `signoff run signoff/lna.toml` at commit b7ea39a, whose layout and sizing are 8982a85's. Those of this layout with 8982a85's sizing come from our own runs of the sparam bench (cirfet::bench) on a core tiled by this layout's code from 8982a85's sizing.tcl, and those of this layout and sizing from `signoff run signoff/lna.toml` at commit f45bd73, as are the wiring tables above (`bin/cirfet wiring core` and `tclsh cirfet/pair_report.tcl`, now cirfet/lna/pair_report.tcl, on the cores of 8982a85, of this layout with 8982a85's sizing, and of f45bd73). The drain tank rises by 0.13 to 0.15 GHz and S21 by 0.8 to 0.9 dB with the layout alone, and S21 by 0.8 to 1.2 dB in all with the new sizing. The tank still lies 0.25 to 0.5 GHz below the band, because the sizer sets Ld and C1 without the drain's wiring, and S21 misses 14 dB at ss 85 C (13.53 dB). That is the repair that followed at commit c5ccff3: the sizer reads every net of the pair, and the re-sized core of 30 and 16 units gives 14.50 to 16.20 dB (the design note "Benches").
 
 ### The sizing that follows
 
@@ -124,4 +124,4 @@ With the present layout and sizing signoff passed lna_core at commit 86c6719 in 
 
 ## Guard-ring check
 
-Simulation can't see a missing ring, so `bin/cirfet check guard-ring CELL` (cirfet/guard_ring.py, run by $PYTHON_EXE with the klayout module) checks the built GDS. It takes the ptap as Activ under pSD outside NWell and GatPoly, as the kit's LVS derives it, and fails when the ptap does not close into a ring (naming each gap), when the ring is narrower than the 0.8 um that lna_tie draws anywhere, when an nMOS active shape (Activ outside pSD and NWell) lies outside the ring's hole, or when the ring's Metal1 does not close. A missing, garbled or unreadable GDS, a cell that is not in the file and a cell without a ring or a device all fail. `make check-guard-ring` runs it on every cell of GUARDED in the Makefile, lna_leaf_array, lna_pair and lna_core, in under a second. The tests write their own GDS fixtures: a clean ring, a gap of one 5 nm grid step, a ring one step narrow, a device one step outside, and the bad inputs.
+Simulation can't see a missing ring, so `bin/cirfet check guard-ring CELL` (cirfet/layout/guard_ring.py, run by $PYTHON_EXE with the klayout module) checks the built GDS. It takes the ptap as Activ under pSD outside NWell and GatPoly, as the kit's LVS derives it, and fails when the ptap does not close into a ring (naming each gap), when the ring is narrower than the 0.8 um that lna_tie draws anywhere, when an nMOS active shape (Activ outside pSD and NWell) lies outside the ring's hole, or when the ring's Metal1 does not close. A missing, garbled or unreadable GDS, a cell that is not in the file and a cell without a ring or a device all fail. `make check-guard-ring` runs it on every cell of GUARDED in the Makefile, lna_leaf_array, lna_pair and lna_core, in under a second. The tests write their own GDS fixtures: a clean ring, a gap of one 5 nm grid step, a ring one step narrow, a device one step outside, and the bad inputs.

@@ -34,7 +34,7 @@ The bias is VGS = 0.7 V, VDS = 0.6 V and VSB = 0 at mos_tt and 27 C.
 | Cgd from Y21 (fF) | 3.33 | 2.90 | 2.54 | 2.91 | -12.7% |
 | Rg (ohm) | 25.0 | 25.0 | 25.0 | 32.1 | +28.2% |
 
-Made by `tclsh cirfet/leaf_report.tcl` at commit 91e4de8.
+Made by `tclsh cirfet/leaf_report.tcl` at commit 91e4de8 (now cirfet/unit/leaf_report.tcl).
 
 The table is the output of that script. The script reads whatever netlist is in build/extracted when it runs, so the table belongs with the drawings in cells/lna_unit.tcl and cells/lna_unit_strap.tcl at the same commit. At commit afa6888 the lone unit, driven through one bar, gave Cgg 5.75 fF, Cgd 2.15 fF and Rg 37.6 ohm with the other figures as above.
 

@@ -105,8 +105,8 @@ Both benches include benches/mixer_fixture.inc: the supply, 0 V probes in VDDB a
 | conversion (benches/mixer_conversion.sp) | 1 mV of differential RF and the LO at the design input's rf and lo (5.25 and 5.26 GHz for the proof design), which the sizer writes into bench.sp as mixer_rf, mixer_lo and mixer_if; a .tran at a step of 2 ps or finer, the first 100 ns left to settle; the IF of v(ifp) - v(ifn) by a single-bin DFT over the next IF period (100 ns at 10 MHz) | gain_db, if_amplitude, rf_amplitude |
 | dc (benches/mixer_dc.sp) | the LO parked and at plus and minus its peak, by a DC sweep; then the LO alone at mixer_lo, the ratio as the mean currents over the whole LO periods nearest 50 ns (263 at 5.26 GHz) | bleed_ratio (parked), bleed_ratio_lo, and VDS over VDSsat of M1, the quad and the bleed sources at each state and the least of the three |
 
-`make test` holds them to known answers (cirfet/mixer_bench.test, stand-ins in tests/cases/mixer_*.sp, each in place of the mixer's fixture line, which the bench runner takes as its option fixture): an ideal multiplier of two tones, whose 10 MHz product has a known amplitude, reads its gain by hand within 0.01 dB at 1 mV and 0.5 mV of RF and with offsets and leakage added (11.4801 against 11.4806 dB), and two DC stand-ins of kit devices read their ratios exactly and each margin within 0.01 mV of a direct operating point, with the lesser side P in one and N in the other.
+`make test` holds them to known answers (cirfet/mixer/mixer_bench.test, stand-ins in tests/cases/mixer_*.sp, each in place of the mixer's fixture line, which the bench runner takes as its option fixture): an ideal multiplier of two tones, whose 10 MHz product has a known amplitude, reads its gain by hand within 0.01 dB at 1 mV and 0.5 mV of RF and with offsets and leakage added (11.4801 against 11.4806 dB), and two DC stand-ins of kit devices read their ratios exactly and each margin within 0.01 mV of a direct operating point, with the lesser side P in one and N in the other.
 
 ## The check after sign-off
 
-The ratio and the margins exist only after `signoff run signoff/mixer.toml`, so `make check` runs `bin/cirfet check mixer` after it (design review, finding R25). It reads report.json and the dc run log of every corner, holds both ratios within the specification's 0.70 to 0.80 and each margin at 50 mV or more at every corner, fails on a missing file, figure or corner, and keeps its own listed misses in tests/mixer_misses, which holds none. cirfet/mixer_check.test runs it on trees written by tests/cases/mixer_check_make.tcl: ratios of 0.69, 0.70, 0.80 and 0.81 in both states, margins of 49 and 51 mV at each state of each device, unequal corners in both orders, a missing corner and a garbled log.
+The ratio and the margins exist only after `signoff run signoff/mixer.toml`, so `make check` runs `bin/cirfet check mixer` after it (design review, finding R25). It reads report.json and the dc run log of every corner, holds both ratios within the specification's 0.70 to 0.80 and each margin at 50 mV or more at every corner, fails on a missing file, figure or corner, and keeps its own listed misses in tests/mixer_misses, which holds none. cirfet/mixer/mixer_check.test runs it on trees written by tests/cases/mixer_check_make.tcl: ratios of 0.69, 0.70, 0.80 and 0.81 in both states, margins of 49 and 51 mV at each state of each device, unequal corners in both orders, a missing corner and a garbled log.

@@ -320,7 +320,7 @@ Tests lna-8.1 to 8.3 hold the two-port. With every transconductance off, a side 
 
 ## The node model held to the benches
 
-Every figure that the sizer holds against a limit is held to its bench on the extracted core at every corner: each row of the specification, Re(Zin) and the input resonance of the invariants, and the margins of M1 and M2. The sizer keeps a margin on each, and a margin must cover its model's error, so `bin/cirfet check accuracy [DESIGN CONFIG]` (cirfet/accuracy.tcl) lets the sizer be optimistic by at most 80% of the margin (`model_share` of cirfet/sizer.tcl), where optimistic means the side on which the design would pass the sizer and fail the bench. It reads the margins from the sizer itself, so the two cannot drift apart. NF is held within 0.15 dB and M1's margin within 10 mV either way as well. The check runs after `signoff run` in `make check` for both designs, reads prediction.tsv and the sparam post step's, noise, twotone, dc and headroom logs at every corner, fails on a missing or garbled figure, file or corner, and keeps listed misses in tests/model_misses and tests/model_misses_n79_lna, both empty. Its tests (cirfet/accuracy.test) hold each bound just past and just inside, on cases written by tests/cases/accuracy_make.tcl.
+Every figure that the sizer holds against a limit is held to its bench on the extracted core at every corner: each row of the specification, Re(Zin) and the input resonance of the invariants, and the margins of M1 and M2. The sizer keeps a margin on each, and a margin must cover its model's error, so `bin/cirfet check accuracy [DESIGN CONFIG]` (cirfet/lna/accuracy.tcl) lets the sizer be optimistic by at most 80% of the margin (`model_share` of cirfet/lna/sizer.tcl), where optimistic means the side on which the design would pass the sizer and fail the bench. It reads the margins from the sizer itself, so the two cannot drift apart. NF is held within 0.15 dB and M1's margin within 10 mV either way as well. The check runs after `signoff run` in `make check` for both designs, reads prediction.tsv and the sparam post step's, noise, twotone, dc and headroom logs at every corner, fails on a missing or garbled figure, file or corner, and keeps listed misses in tests/model_misses and tests/model_misses_n79_lna, both empty. Its tests (cirfet/lna/accuracy.test) hold each bound just past and just inside, on cases written by tests/cases/accuracy_make.tcl.
 
 S11 is taken on the magnitude of the reflection, where the margin of 0.5 dB at the -10 dB limit is 0.0177, because its error in dB grows without bound as the match deepens, at a point where the design is far from its limit. The resonance's margin is a share of the band's centre.
 
@@ -740,7 +740,7 @@ Made by ngspice runs of each extracted core in the bench described above and `ci
 
 ## The extracted pair against the tables
 
-The sizer works from the strapped unit's tables and adds the pair's wiring that the fixtures show. The check of how far the tiled device moves from that is M1P of the extracted lna_pair (`make layout-pex`, which runs `signoff extract signoff/lna.toml lna_pair`), measured by `tclsh cirfet/pair_report.tcl` with the characterisation's Y-parameter definitions at the sized bias at mos_tt 27 C. The cascodes are held off for the measurement, because M2P's source would otherwise take part of M1P's drain current, and the drain net is joined into one node, because the extraction hangs its reference node off the bus through some 40 ohm at a place that no circuit drives. The gate and source networks are as extracted. Every other port is at AC ground, so each of the gate's couplings counts once in Cgg, and the expected Rg per unit is the table's plus N1 times the gate's spread.
+The sizer works from the strapped unit's tables and adds the pair's wiring that the fixtures show. The check of how far the tiled device moves from that is M1P of the extracted lna_pair (`make layout-pex`, which runs `signoff extract signoff/lna.toml lna_pair`), measured by `tclsh cirfet/lna/pair_report.tcl` with the characterisation's Y-parameter definitions at the sized bias at mos_tt 27 C. The cascodes are held off for the measurement, because M2P's source would otherwise take part of M1P's drain current, and the drain net is joined into one node, because the extraction hangs its reference node off the bus through some 40 ohm at a place that no circuit drives. The gate and source networks are as extracted. Every other port is at AC ground, so each of the gate's couplings counts once in Cgg, and the expected Rg per unit is the table's plus N1 times the gate's spread.
 
 | figure, per unit | unit table | table plus the pair's wiring | extracted lna_pair | pair against table plus wiring |
 |---|---|---|---|---|
@@ -749,6 +749,6 @@ The sizer works from the strapped unit's tables and adds the pair's wiring that 
 | Cgd (fF) | 2.19 | 2.26 | 2.25 | -0.5% |
 | Rg (ohm) | 32.1 | 129.3 | 134.9 | +4.3% |
 
-Bias: VGS 0.6605 V, VDS 0.4276 V, VSB 0. Made by `tclsh cirfet/pair_report.tcl` at commit c5ccff3, on the pair of 30 and 16 units.
+Bias: VGS 0.6605 V, VDS 0.4276 V, VSB 0. Made by `tclsh cirfet/pair_report.tcl` (now cirfet/lna/pair_report.tcl) at commit c5ccff3, on the pair of 30 and 16 units.
 
 The capacitances and the gate's resistance land where the sizer now puts them: Cgg 2.1% under, Cgd 0.5% under and Rg 4.3% over the tables plus the pair's wiring. At commit f45bd73, with the gate's wiring from the leaf arrays and no bus resistance, Rg per unit was 111.1 ohm extracted against the tables' 32.1 ohm, +246%. gm is 9.3% low because the source's spread degenerates M1 at a fixed gate voltage and lowers its current. The node model carries the spread as AC degeneration, but the bias that it reads from the tables does not (section Prediction check).
