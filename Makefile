@@ -25,10 +25,16 @@ NPROC := $(shell nproc)
 CORNERS := tt ss ff sf fs
 TEMPS := 0 27 85
 POINTS := $(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(c)_$(t)))
-TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv) $(POINTS:%=build/tables/pmos/%.tsv)
+# The pMOS tables at the mixer's corners and the nominal tt 27 C are the
+# ones that the mixer reads; make tables adds the others, for the charts of
+# a user and the crossings, and nothing in make check reads them.
+MIXER_POINTS := tt_27 $(shell sed -n 's/^corners *//p' designs/wlan5g_mixer.tcl | tr -d '{}' | \
+    awk '{for (i = 1; i < NF; i += 2) printf "%s_%s ", $$i, $$(i + 1)}')
+READ_TABLES := $(POINTS:%=build/tables/%.tsv) $(POINTS:%=build/tables/bare/%.tsv) $(MIXER_POINTS:%=build/tables/pmos/%.tsv)
+TABLES := $(READ_TABLES) $(POINTS:%=build/tables/pmos/%.tsv)
 CHARACTERISE := bin/cirfet cirfet/unit/characterise.tcl cirfet/common/ngspice.tcl
 
-all: leaf leaf-pex tables charts size mixer layout
+all: leaf leaf-pex build/tables/made charts size mixer layout
 
 # leaf cells and their test array
 leaf: build/gds/lna_leaf_array.gds
@@ -88,9 +94,10 @@ build/extracted/lna_pair_%.spice: build/gds/lna_pair_%.gds build/fixtures/made
 # One ngspice deck for each corner, temperature and device, one per core.
 # Under a make that already runs side by side, the decks share its jobs.
 tables: build/tables/made
+	$(MAKE) $(if $(findstring -j,$(MAKEFLAGS)),,-j$(NPROC)) $(TABLES)
 
 build/tables/made: build/extracted/lna_unit_strap.spice $(CHARACTERISE)
-	$(MAKE) $(if $(findstring -j,$(MAKEFLAGS)),,-j$(NPROC)) $(TABLES)
+	$(MAKE) $(if $(findstring -j,$(MAKEFLAGS)),,-j$(NPROC)) $(READ_TABLES)
 	touch $@
 
 build/tables/%.tsv: build/extracted/lna_unit_strap.spice $(CHARACTERISE)
@@ -166,7 +173,7 @@ $(OUT)/extracted/%.spice: $(OUT)/gds/%.gds $(OUT)/lna.sp
 	mkdir -p $(OUT)/extracted && mv build/extracted/$*.spice $@
 
 # fT and Cgd/Cgg against gm/ID, bare and extracted, per corner at 27 C
-charts: tables
+charts: build/tables/made
 	bin/cirfet charts
 
 # the tests read the tables, the sizing and the extracted core
@@ -174,7 +181,7 @@ test: all layout-pex
 	tclsh tests/all.tcl
 
 # one point of each table against a second simulation
-check-tables: tables
+check-tables: build/tables/made
 	bin/cirfet check tables > build/check-tables.txt || { cat build/check-tables.txt; exit 1; }
 	grep -c pass build/check-tables.txt
 

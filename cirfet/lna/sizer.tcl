@@ -586,84 +586,124 @@ proc ::cirfet::sizer::bias_figures {inputs sizing bias points sides wires} {
 # last since it costs the most. Returns the sizing, or empty for a
 # candidate whose devices swing beyond the tables at the bench's tones.
 proc ::cirfet::sizer::small_signal {inputs sizing points sides wires quick} {
+    set order [lsort -command [list hotter $inputs] [dict keys $sides]]
+    set ls [dict get $sides [lindex [dict keys $sides] 0] ls]
+
+    # A quick reading takes the band's figures at every corner before any
+    # intercept, which costs the most: a candidate that misses a row of
+    # the band at one corner is then refused without it. Every figure is
+    # the same in either order, and so is the search's choice.
+    if {$quick} {
+        foreach name $order {
+            lassign [band_figures $inputs $sizing [dict get $sides $name] $name $ls] sizing side
+            dict set sides $name $side
+            if {[llength [misses $inputs $sizing]]} {
+                return $sizing
+            }
+        }
+        foreach name $order {
+            set sizing [nonlinear_figures $inputs $sizing $points [dict get $sides $name] $name $wires 1]
+            if {$sizing eq "" || [llength [misses $inputs $sizing]]} {
+                return $sizing
+            }
+        }
+        return $sizing
+    }
+    foreach name $order {
+        lassign [band_figures $inputs $sizing [dict get $sides $name] $name $ls] sizing side
+        set sizing [nonlinear_figures $inputs $sizing $points $side $name $wires 0]
+        if {$sizing eq ""} {
+            return {}
+        }
+    }
+    return $sizing
+}
+
+# The band's figures of one corner: S11, S12 and NF over the band, the
+# input resonance and Re(Zin) there, and S21 at the centre, with ls the
+# source's inductance; returns the sizing and the side with the Cin that
+# resonates
+proc ::cirfet::sizer::band_figures {inputs sizing side name ls} {
+    set band [dict get $sizing band]
+    set f0 [dict get $sizing centre]
+    set lg [dict get $sizing lg]
+    set frequencies [band_frequencies $band]
+    set temp [dict get [dict get $inputs corners] $name temp]
+    set local [local $inputs $sizing $name]
+    set s11 -1e9
+    set s12 -1e9
+    set nf 0.0
+    set reactances {}
+    foreach f $frequencies {
+        set figures [::cirfet::lna::figures $local $side $f $temp]
+        lappend reactances [::cirfet::complex::imag [dict get $figures zin]]
+        set s11 [expr {max($s11, [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s11]]])}]
+        set s12 [expr {max($s12, [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s12]]])}]
+        set nf [expr {max($nf, 10 * log10([dict get $figures factor]))}]
+    }
+    set centre [::cirfet::lna::figures $local $side $f0 $temp]
+    # The resonance is the model's Im(Zin) = 0 point, and the effective
+    # Cin the capacitance that resonates there with Lg + Ls and Cc.
+    # Re(Zin) is read there, where the sparam bench reads it, because
+    # it rises with frequency: 38 ohm/GHz at ff 0 C on the 5.15 to
+    # 5.825 GHz design, whose resonance sat 80 MHz under the centre.
+    set f_res [resonance $local $side [crossing $frequencies $reactances]]
+    dict set sizing corners $name re_zin_model [::cirfet::complex::real \
+        [dict get [::cirfet::lna::network $local $side $f_res] zin]]
+    set w_res [expr {2 * acos(-1) * $f_res}]
+    set cin [expr {1.0 / ($w_res ** 2 * ($lg + $ls) - 1.0 / [dict get $local cc])}]
+    dict set side cin $cin
+    dict set sizing corners $name f_res $f_res
+    dict set sizing corners $name cin $cin
+    dict set sizing corners $name re_zin [::cirfet::lna::re_zin_formula $sizing $side $f0]
+    dict set sizing corners $name s11_max_db $s11
+    dict set sizing corners $name s12_max_db $s12
+    dict set sizing corners $name nf_max_db $nf
+    dict set sizing corners $name s21_db [::cirfet::lna::db [::cirfet::complex::mag [dict get $centre s21]]]
+    return [list $sizing $side]
+}
+
+# The intercept and mu of one corner, and in full the S21 peak; empty for
+# a candidate whose devices leave the tables at the bench's tones. A
+# quick reading stops after the intercept where a row is missed.
+proc ::cirfet::sizer::nonlinear_figures {inputs sizing points side name wires quick} {
     variable stability_sweep
     set band [dict get $sizing band]
     set f0 [dict get $sizing centre]
     set n1 [dict get $sizing units m1]
     set n2 [dict get $sizing units m2]
-    set lg [dict get $sizing lg]
-    set ls [dict get $sides [lindex [dict keys $sides] 0] ls]
-    set frequencies [band_frequencies $band]
-    set order [lsort -command [list hotter $inputs] [dict keys $sides]]
-    foreach name $order {
-        set side [dict get $sides $name]
-        set temp [dict get [dict get $inputs corners] $name temp]
-        set local [local $inputs $sizing $name]
-        set s11 -1e9
-        set s12 -1e9
-        set nf 0.0
-        set reactances {}
-        foreach f $frequencies {
-            set figures [::cirfet::lna::figures $local $side $f $temp]
-            lappend reactances [::cirfet::complex::imag [dict get $figures zin]]
-            set s11 [expr {max($s11, [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s11]]])}]
-            set s12 [expr {max($s12, [::cirfet::lna::db [::cirfet::complex::mag [dict get $figures s12]]])}]
-            set nf [expr {max($nf, 10 * log10([dict get $figures factor]))}]
+    set local [local $inputs $sizing $name]
+    lassign [::cirfet::design::tones $band] tone_low tone_high
+    set nonlinear [dict merge $side [::cirfet::lna::device_taylors [dict get $inputs corners $name] \
+        [dict get $points $name] $n1 $n2 [device_biases $inputs $sizing [dict get $points $name] $wires]]]
+    # A candidate whose devices swing beyond the tables at the bench's
+    # tones is refused: its cascode's drain then reaches 0.3 V above
+    # the tables' top VDS at the peaks, or below their bottom.
+    if {[catch {::cirfet::lna::intercept $local $nonlinear $f0 [expr {$tone_high - $tone_low}] \
+            [dict get $inputs tone_dbm]} iip3 options]} {
+        if {[dict get $options -errorcode] eq {CIRFET TABLES REACH}} {
+            return {}
         }
-        set centre [::cirfet::lna::figures $local $side $f0 $temp]
-        # The resonance is the model's Im(Zin) = 0 point, and the effective
-        # Cin the capacitance that resonates there with Lg + Ls and Cc.
-        # Re(Zin) is read there, where the sparam bench reads it, because
-        # it rises with frequency: 38 ohm/GHz at ff 0 C on the 5.15 to
-        # 5.825 GHz design, whose resonance sat 80 MHz under the centre.
-        set f_res [resonance $local $side [crossing $frequencies $reactances]]
-        dict set sizing corners $name re_zin_model [::cirfet::complex::real \
-            [dict get [::cirfet::lna::network $local $side $f_res] zin]]
-        set w_res [expr {2 * acos(-1) * $f_res}]
-        set cin [expr {1.0 / ($w_res ** 2 * ($lg + $ls) - 1.0 / [dict get $local cc])}]
-        dict set side cin $cin
-        dict set sizing corners $name f_res $f_res
-        dict set sizing corners $name cin $cin
-        dict set sizing corners $name re_zin [::cirfet::lna::re_zin_formula $sizing $side $f0]
-        dict set sizing corners $name s11_max_db $s11
-        dict set sizing corners $name s12_max_db $s12
-        dict set sizing corners $name nf_max_db $nf
-        dict set sizing corners $name s21_db [::cirfet::lna::db [::cirfet::complex::mag [dict get $centre s21]]]
-        lassign [::cirfet::design::tones $band] tone_low tone_high
-        set nonlinear [dict merge $side [::cirfet::lna::device_taylors [dict get $inputs corners $name] \
-            [dict get $points $name] $n1 $n2 [device_biases $inputs $sizing [dict get $points $name] $wires]]]
-        # A candidate whose devices swing beyond the tables at the bench's
-        # tones is refused: its cascode's drain then reaches 0.3 V above
-        # the tables' top VDS at the peaks, or below their bottom.
-        if {[catch {::cirfet::lna::intercept $local $nonlinear $f0 [expr {$tone_high - $tone_low}] \
-                [dict get $inputs tone_dbm]} iip3 options]} {
-            if {[dict get $options -errorcode] eq {CIRFET TABLES REACH}} {
-                return {}
-            }
-            return -options $options $iip3
-        }
-        dict set sizing corners $name iip3_dbm $iip3
-        if {$quick && [llength [misses $inputs $sizing]]} {
-            return $sizing
-        }
-
-        lassign [least_mu $local $side [grid $stability_sweep] $quick] mu_min f_mu mus
-        if {!$quick} {
-            lassign [output_peak $local $side] f_peak fine
-            dict set sizing corners $name f_peak $f_peak
-            lassign [least_mu $local $side {} 0 $fine] fine_min fine_f
-            if {$fine_min < $mu_min} {
-                set mu_min $fine_min
-                set f_mu $fine_f
-            }
-            dict set sizing corners $name mu $mus
-        }
-        dict set sizing corners $name mu_min $mu_min
-        dict set sizing corners $name f_mu_min $f_mu
-        if {$quick && [llength [misses $inputs $sizing]]} {
-            return $sizing
-        }
+        return -options $options $iip3
     }
+    dict set sizing corners $name iip3_dbm $iip3
+    if {$quick && [llength [misses $inputs $sizing]]} {
+        return $sizing
+    }
+
+    lassign [least_mu $local $side [grid $stability_sweep] $quick] mu_min f_mu mus
+    if {!$quick} {
+        lassign [output_peak $local $side] f_peak fine
+        dict set sizing corners $name f_peak $f_peak
+        lassign [least_mu $local $side {} 0 $fine] fine_min fine_f
+        if {$fine_min < $mu_min} {
+            set mu_min $fine_min
+            set f_mu $fine_f
+        }
+        dict set sizing corners $name mu $mus
+    }
+    dict set sizing corners $name mu_min $mu_min
+    dict set sizing corners $name f_mu_min $f_mu
     return $sizing
 }
 

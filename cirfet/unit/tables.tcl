@@ -433,16 +433,11 @@ proc ::cirfet::tables::at_vgs {table quantity vgs vds vsb} {
                 error "tables: [dict get $table file]: VGS $vgs is outside the range\
                     $first to $last at VDS $d VSB $s"
             }
-            set low 0
-            set high [expr {[llength $rows] - 1}]
-            while {$high - $low > 1} {
-                set middle [expr {($low + $high) / 2}]
-                if {[lindex $rows $middle $index] <= $vgs} {
-                    set low $middle
-                } else {
-                    set high $middle
-                }
-            }
+            # the last row at or under vgs, short of the last row, so that
+            # a bias on the top row reads the top step as a bisection would
+            set top [expr {[llength $rows] - 1}]
+            set low [expr {min([lsearch -sorted -real -bisect -index $index $rows $vgs], max($top - 1, 0))}]
+            set high [expr {min($low + 1, $top)}]
             set x0 [lindex $rows $low $index]
             set x1 [lindex $rows $high $index]
             set y0 [lindex $rows $low $column]

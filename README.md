@@ -155,7 +155,7 @@ The run of commit 5b2a044, which brought CI within its budget, took 21 min 40 s 
 | folder | contents |
 |---|---|
 | cells/ | leaf drawings, their schematics, the build and tile scripts run by Magic, and the EXTBlock step |
-| lef/ | the committed LEF of lna_core |
+| lef/ | the committed LEF of lna_core, and of the other designs' cores in a folder each |
 | cirfet/ | the Tcl package, a folder for each block over one shared layer, with a .test file beside each module |
 | cirfet/common/ | what every block reads: the design input and limits readers, the ngspice runner, complex arithmetic, the reader of what signoff leaves and the passive models |
 | cirfet/unit/ | the unit finger: its characterisation, tables and Y-parameters, the tables' second simulation, the reports of the tables and of the leaf, and the wiring that the sizers read from the leaf arrays and the pair fixtures |
@@ -165,6 +165,6 @@ The run of commit 5b2a044, which brought CI within its budget, took 21 min 40 s 
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the tcltest harness, the listed misses of the tests and of the invariant check, test cases, fault patches, and the CI timing wrapper, its table maker and their test under tests/timing/ |
 | bin/ | the cirfet command |
-| designs/ | the design inputs of the proof LNA and the mixer with their sized values, a 4.4 to 4.6 GHz LNA input that `make check` sizes, tiles, extracts and signs off, and inputs that the sizer refuses (doc/sizing.md, section What bounds the search) |
+| designs/ | the design inputs of the proof LNA and the mixer with their sized values, a 4.4 to 4.6 GHz LNA input that `make check` sizes, tiles, extracts and signs off, the 5.15 to 5.825 GHz and 5.725 to 5.875 GHz inputs that were sized, extracted and run once outside it (doc/sizing.md, sections The 5.15 to 5.825 GHz input and The tt tables in ss sizing, against S21), and inputs that the sizer refuses (section What bounds the search) |
 | benches/ | the bench decks and their fixture |
 | doc/ | the leaf note, the characterisation report, the sizing note, the layout note, the bench note and the design review table |

@@ -84,7 +84,7 @@ In the data that `bin/cirfet charts` wrote at commit 91e4de8, the fT ratio at mo
 
 ## pMOS tables for the mixer's bleed sources
 
-The mixer's bleed current sources are sg13_lv_pmos from VDD, so `make tables` also runs `bin/cirfet characterise CORNER TEMP pmos` for the same five corners at 0, 27 and 85 C, 15 more decks, and writes build/tables/pmos/CORNER_TEMP.tsv. `::cirfet::tables::pmos_path` gives the path and `::cirfet::tables::load_pmos` reads a table that must be of the pMOS. The device is pmos_unit, two instances of sg13_lv_pmos with w=2u l=0.13u ng=1 and the bulk as a terminal of its own, the nMOS unit's size. There is no cascode table.
+The mixer's bleed current sources are sg13_lv_pmos from VDD, so `make tables` also runs `bin/cirfet characterise CORNER TEMP pmos` for the same five corners at 0, 27 and 85 C, 15 more decks, and writes build/tables/pmos/CORNER_TEMP.tsv. `make` and `make check` build only the seven that the mixer reads, at its design's corners and at tt 27 C, to save CI time, and `make tables` builds them all. `::cirfet::tables::pmos_path` gives the path and `::cirfet::tables::load_pmos` reads a table that must be of the pMOS. The device is pmos_unit, two instances of sg13_lv_pmos with w=2u l=0.13u ng=1 and the bulk as a terminal of its own, the nMOS unit's size. There is no cascode table.
 
 The deck is the nMOS deck with the source on ground, the gate at -VGS, the drain at -VDS and the bulk at +VSB. Every column holds a magnitude in the pMOS's own sense: VGS is VSG, VDS is VSD, VSB is VBS, and ID is the current out of the drain. A pMOS's Y-parameters have the signs of an nMOS's, so gm, gmb, gds, the capacitances and Rg are read as in the nMOS table and come out positive. VDSsat is the magnitude of the kit model's vdss. The header line `sense` says this in each table. `load` checks a table whose device is pmos: a bias below zero, or an ID, gm or Cgg at or below zero, means a table in the nMOS's sense and fails.
 

@@ -504,8 +504,10 @@ Design review R3 is the analysis: the mirror holds M1's current density at every
 | 1 | the proof design | 16 and 16 units at 7 S/A | 16 and 16 units at 8 S/A | 16.26, 15.24 | 15.95, 15.13 | not caught |
 | 2 | the 4.4 to 4.6 GHz design | 20 and 10 units at 8 S/A | the same units and density | 16.09, 15.22 | 16.09, 15.23 | not caught |
 | 3 | 5.725 to 5.875 GHz (designs/unii3_lna.tcl) | 14 and 14 units at 7 S/A | 14 and 8 units at 7 S/A | 14.89, 13.99 | 15.14, 14.31 | caught at ss_85c |
+| 1, again | the proof design sized with the margins | 18 and 18 units at 7 S/A | 16 and 8 units at 7 S/A | 15.51, 14.61 | 15.84, 15.04 | not caught |
+| 2, again | the 4.4 to 4.6 GHz design sized with the margins | 24 and 24 units at 7 S/A | 22 and 6 units at 8 S/A | 15.21, 14.24 | 16.91, 16.13 | not caught |
 
-Attempts 1 and 2 are the fault runs of `signoff run signoff/lna.toml` and `signoff run signoff/n79_lna.toml` in the CI run that the README's CI section names. For attempt 3 the sizer was run on inputs of four bands beside the proof design's, otherwise the proof design's input, to find the one whose sizing holds S21 nearest its limit: 5.725 to 5.875 GHz sized with 14.58 dB predicted at ss_85c, 0.08 dB above the sizing limit of 14.5 dB, against 14.84 to 14.88 dB for 5.47 to 5.725 and 5.5 to 5.7 GHz, and 5.8 to 6.0 GHz was refused. It has a limits file and a configuration of its own (signoff/unii3_lna.limits.toml, signoff/unii3_lna.toml), and `make DESIGN=designs/unii3_lna.tcl size layout layout-pex` then `signoff run signoff/unii3_lna.toml --only spec,faults` at the tree of this change met every row and caught 9 of 9 faults. Sized from tt tables, its ss corners read a cascode of half the units as enough (14.53 dB predicted at ss_85c), and the extracted core gives 13.99 dB there.
+Attempts 1 and 2 are the fault runs of `signoff run signoff/lna.toml` and `signoff run signoff/n79_lna.toml` in the 2-core run of commit 5b2a044, and again once both designs were sized with the margins of section Margins, in the CI run that the README's CI section names. Sized from tt tables, both designs now take fewer cascode units, and the 4.4 to 4.6 GHz design comes within 0.24 dB of the row at ss_85c. For attempt 3 the sizer was run on inputs of four bands beside the proof design's, otherwise the proof design's input, to find the one whose sizing holds S21 nearest its limit: 5.725 to 5.875 GHz sized with 14.58 dB predicted at ss_85c, 0.08 dB above the sizing limit of 14.5 dB, against 14.84 to 14.88 dB for 5.47 to 5.725 and 5.5 to 5.7 GHz, and 5.8 to 6.0 GHz was refused. It has a limits file and a configuration of its own (signoff/unii3_lna.limits.toml, signoff/unii3_lna.toml), and `make DESIGN=designs/unii3_lna.tcl size layout layout-pex` then `signoff run signoff/unii3_lna.toml --only spec,faults` at the tree of this change met every row and caught 9 of 9 faults. Sized from tt tables, its ss corners read a cascode of half the units as enough (14.53 dB predicted at ss_85c), and the extracted core gives 13.99 dB there.
 
 The entry therefore stays on every design. It is caught where S21 binds the sizing, as on the 5.725 to 5.875 GHz input, whose configuration keeps the entry, and it goes uncaught where S21 has more than the tables' 0.2 dB of room, as on the proof and the 4.4 to 4.6 GHz designs. There it stands in signoff/pending with these figures, and the prediction check's entry tt_tables_in_ss_sizing catches the same patch through VGS on every design. The 5.725 to 5.875 GHz input is not built by `make check`.
 
